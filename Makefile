@@ -26,7 +26,7 @@ netlist: $(NETLISTS)
 $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem_home/.xschem
 	cd $(BUILD)/netlist && HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
-	  -o $(abspath $(BUILD)/netlist) --tcl 'set undo_type memory; set top_is_subckt 1' $(abspath $<) > $*.log 2>&1
+	  -o $(abspath $(BUILD)/netlist) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' $(abspath $<) > $*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
 
 logic: $(LOGIC_LIB)
