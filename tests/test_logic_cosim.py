@@ -1,0 +1,75 @@
+"""The logic library in ngspice: `make logic` (Verilator through vlnggen), then
+tests/cases/logic_cosim.sp with ngspice -b from the repository root, one thread. Checks CAL_BUSY
+and the OTA hold through the settling count, DOUT = 512 before calibration ends, and the roles of
+clock 0 of the first calibration conversion on the rising CLK edge 64 clocks after the first clock
+0 (the reset synchroniser takes two clocks: clock 0 of the first conversion starts at 625 ns)."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "tests" / "cases" / "logic_cosim.sp"
+LIB = ROOT / "build" / "logic" / "storc_logic.so"
+KEYS = ("cb_1u", "cb_5u", "cb_8u", "cb_12u", "oh_5u", "arst_5u", "brst_5u", "d9_5u", "d8_5u",
+        "t_hold", "t_arst_fall", "btrk_0", "bamp_0", "bamp_1", "atrk_1")
+RESULT = re.compile(r"^RESULT (\S+) (\S+)\s*$", re.M)
+
+
+def parse_results(text):
+    """RESULT lines to floats; a missing or non-numeric value raises (a failed meas)."""
+    found = dict(RESULT.findall(text))
+    missing = [k for k in KEYS if k not in found]
+    if missing:
+        raise ValueError(f"no RESULT for {missing}")
+    return {k: float(found[k]) for k in KEYS}
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory):
+    for tool in ("ngspice", "make", "verilator"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    build = subprocess.run(["make", "-s", "logic"], cwd=ROOT, capture_output=True, text=True,
+                           timeout=600)
+    assert build.returncode == 0 and LIB.is_file(), build.stdout + build.stderr
+    init = tmp_path_factory.mktemp("spiceinit")
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    run = subprocess.run(["ngspice", "-b", str(DECK)], cwd=ROOT, env=env, capture_output=True,
+                         text=True, timeout=300)
+    return parse_results(run.stdout + run.stderr)
+
+
+def is_high(v):
+    return v > 1.7
+
+
+def is_low(v):
+    return v < 0.1
+
+
+def test_settling(results):
+    for k in ("cb_1u", "cb_5u", "cb_8u", "cb_12u", "oh_5u", "arst_5u", "brst_5u"):
+        assert is_high(results[k]), (k, results[k])
+
+
+def test_dout_512_before_calibration(results):
+    assert is_high(results["d9_5u"]) and is_low(results["d8_5u"])
+
+
+def test_clock0_roles(results):
+    # 625 ns + 4 settling conversions of 2 us; rising edge, bridges and d_cosim 0.1 ns each
+    assert 8625e-9 < results["t_hold"] < 8627e-9, results["t_hold"]
+    # A stops resetting on the falling edge before (clock 0's ph1: A keeps its sample)
+    assert 8562.5e-9 < results["t_arst_fall"] < 8564.5e-9, results["t_arst_fall"]
+    assert is_high(results["btrk_0"]) and is_low(results["bamp_0"])
+    assert is_high(results["bamp_1"]) and is_high(results["atrk_1"])
+
+
+def test_missing_result_fails():
+    with pytest.raises(ValueError):
+        parse_results("RESULT cb_1u 1.8\n")
