@@ -14,6 +14,10 @@
 // All the time: no X/Z after reset, ph2 roles change only on rising edges and ph1 roles only on
 // falling edges, no role conflicts, DOUT = 512 and no DRDY while CAL_BUSY.
 // +d_invert inverts the comparator: the bench must then fail.
+// Run (tests/test_logic.py does this, in a temporary folder):
+//   iverilog -g2012 -o tb.vvp rtl/storc_logic_top.v rtl/storc_seq.sv rtl/storc_cal.sv \
+//     rtl/storc_recon.sv rtl/storc_logic.sv tests/logic/storc_logic_tb.sv && vvp -n tb.vvp
+// Arrays are module-level: Icarus 13's vvp crashed on automatic arrays passed to a task.
 `timescale 1ns/1ps
 module storc_logic_tb;
   localparam int YW = 27, F = 10;
