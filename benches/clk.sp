@@ -32,7 +32,7 @@ rsp sump vcm 1k
 rsn sumn vcm 1k
 rop outp vcm 1k
 ron outn vcm 1k
-.tran 20p 600n
+.tran 0.2n 600n
 .control
 run
 let h = vdd/2

@@ -161,8 +161,10 @@ def drv():
                    "GATE = PH1; ph1 roles: GATE = PH2), so the non-overlap gap is the hold time whatever the logic delay.\n"
                    "The decision D reaches each set through that set's DAC latch, transparent only in the PH1 before its\n"
                    "amplify (GATE = PH1 and AMP); FORCE_EN selects FORCE_BIT in front of it (calibration).\n"
-                   "Each switch pair: EN from a _2 gate (two TGs, about 70 fF of NMOS gate), ENB from an inv_4\n"
-                   "(two PMOS gates, about 280 fF). Kit cells take VDD and VSS by attribute.} -100 -1500 0 0 0.2 0.2 {}")
+                   "Each switch pair: EN from a _2 gate (two TGs, about 70 fF of NMOS gate), ENB from an inv_2\n"
+                   "(two PMOS gates, about 280 fF; inv_4 for FB, four TGs). Kit cells take VDD and VSS by attribute.\n"
+                   "Cells are the smallest that keep the switch edges near 1 ns: each finger is a device that the\n"
+                   "converter's transient must evaluate at every step.} -100 -1500 0 0 0.2 0.2 {}")
     # Shared: OTA held in every PH1 and, by the logic, in PH2 of clocks 12-15.
     s.cell(0, 0, "dlxtp_1", "xlhold", {"D": "OTA_HOLD2", "GATE": "PH1", "Q": "hold2_l"}, "ph2 role latch, open in PH1")
     s.cell(1, 0, "dlxtp_1", "xlfen", {"D": "FORCE_EN", "GATE": "PH2", "Q": "fen_l"}, "ph1 role latch, open in PH2")
@@ -206,8 +208,8 @@ def drv():
             en = f"{x}_{name}"
             out = "X"
             s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xg{x}{name.lower()}", {**pins, out: en}, why)
-            s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4", f"xi{x}{name.lower()}", {"A": en, "Y": en + "B"},
-                   "ENB for the PMOS gates")
+            s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4" if name == "FB" else "inv_2", f"xi{x}{name.lower()}",
+                   {"A": en, "Y": en + "B"}, "ENB for the PMOS gates" + (" of four TGs" if name == "FB" else ""))
     return s
 
 
@@ -241,10 +243,10 @@ def clkgen():
     c(1, 4, "dlygate4sd3_1", "xp2d", {"A": "ph2b_i", "X": "ph2b_d"}, "non-overlap: PH1 rises one delay cell after PH2 falls")
     c(2, 4, "and2_1", "xp1", {"A": "ck", "B": "ph2b_d", "X": "ph1_i"}, "PH1: CLK high and PH2 down")
     c(3, 4, "dlygate4sd3_1", "xp1d", {"A": "ph1_i", "X": "ph1d"}, "non-overlap: PH2 and PH2E rise one delay cell after PH1 falls")
-    c(0, 6, "buf_8", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
-    c(1, 6, "inv_8", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
-    c(2, 6, "buf_8", "xo2", {"A": "ph2_i", "X": "PH2"}, "")
-    c(3, 6, "inv_8", "xo2b", {"A": "ph2_i", "Y": "PH2B"}, "")
+    c(0, 6, "buf_4", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
+    c(1, 6, "inv_4", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
+    c(2, 6, "buf_4", "xo2", {"A": "ph2_i", "X": "PH2"}, "")
+    c(3, 6, "inv_4", "xo2b", {"A": "ph2_i", "Y": "PH2B"}, "")
     c(4, 6, "buf_4", "xo3", {"A": "ph2e_i", "X": "PH2E"}, "")
     c(5, 6, "buf_4", "xo4", {"A": "cmpck_i", "X": "CMPCK"}, "the comparator's clock")
     return s
