@@ -1,0 +1,60 @@
+* ota: open-loop differential gain of storc_ota over its output swing (schematic), with storc_bias and storc_cmfb in place
+* Output-forcing DC sweep: a differential input VID is swept in 8 uV steps; A = d(OUTP-OUTN)/d(VID) at every step,
+* and gain_db is the lowest A over the steps whose differential output lies within +-0.6 V (+-0.3 V per side).
+* The run fails (prints no gain_db) unless the sweep reaches both ends of the swing.
+* CMFB clocks held DC in the refresh state (PH2 on, PH1 off): CC joins each output to CMFB, CS sits at VCM and VCMB.
+* The switched capacitors leave CMFB with no DC path; at DC their steady state is V(CMFB) = V(VCMB) + output CM - V(VCM),
+* which a bench source puts on CMFB through 1 Gohm (no current flows at DC). gm_ms: a second OTA copy with its outputs
+* held at VCM by sources; gm per side = d(I(OUTP) - I(OUTN))/d(VID) at VID = 0. power_mw: the OTA's own supply
+* (its IBIAS current comes from storc_bias and is counted there).
+vdd vdd 0 {vdd}
+vso vdd vddo 0
+vcms vcms 0 0.9
+rcm vcms vcm 50
+vph1 ph1 0 0
+vph1b ph1b 0 {vdd}
+vph2 ph2 0 {vdd}
+vph2b ph2b 0 0
+vid d 0 0
+einp inp 0 vol='v(vcm) + v(d)/2'
+einn inn 0 vol='v(vcm) - v(d)/2'
+xb ibias vcmb vdd 0 storc_bias
+xo inp inn outp outn cmfb ibias vddo 0 storc_ota
+xc outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
+ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
+rcmdc cmdc cmfb 1G
+* the next stage on each output (no effect at DC; kept so the deck is the OTA as used)
+xl1 outp vcm sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=56 m=56
+xl2 outn vcm sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=56 m=56
+* gm copy
+xb2 ibias2 vcmb2 vdd 0 storc_bias
+xo2 inp inn op2 on2 vcmb2 ibias2 vdd 0 storc_ota
+vop2 op2 0 0.9
+von2 on2 0 0.9
+.control
+dc vid -4m 4m 8u
+let vod = v(outp) - v(outn)
+let a = deriv(vod)
+let adb = db(abs(a))
+let inw = abs(vod) le 0.6
+let nin = mean(inw) * length(inw)
+let vodmax = vecmax(vod)
+let vodmin = vecmin(vod)
+let gmd = deriv(i(vop2) - i(von2))
+meas dc gm0 find gmd at=0
+meas dc ivdd find i(vso) at=0
+let gain = vecmin(adb + 1000 * (1 - inw))
+let gm_ms = abs(gm0) * 1e3
+meas dc vddv find v(vdd) at=0
+let power_mw = abs(ivdd) * vddv * 1e3
+if (vodmax > 0.6) & (vodmin < -0.6) & (nin > 10)
+  echo "gain_db = $&gain"
+else
+  echo "sweep did not cover the +-0.6 V output: vod $&vodmin to $&vodmax"
+end
+meas dc amid find adb at=0
+echo "gain_mid_db = $&amid"
+echo "gm_ms = $&gm_ms"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,443 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {storc_ota: NMOS-input folded cascode, fully differential. OUTP - OUTN = A (INP - INN): the INP device folds into OUTN.
+IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 20/2 at 10 uA.
+Tail 16 units (320 uA), top sources 34 PMOS fingers (340 uA), bottom sinks 9 fixed + 9 from CMFB (180 uA).
+Cascode gates from replica diodes over res_high_po drops (IR about 0.25-0.3 V), which track the constant-gm current.
+Schematic figures (benches ota and loop): see the bench comments; sizes set at ss_cold, ss_hot and ff_hot.} -40 -420 0 0 0.3 0.3 {}
+T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: all NMOS mirrors share this finger and density} 60 -40 0 0 0.2 0.2 {}
+T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
+T {MB2: PMOS unit diode, fingers 20/2: L=2 for the top sources output resistance} 60 360 0 0 0.2 0.2 {}
+T {RP: res_high_po 0.69 x 60: drop I R sets the top source Vsd, tracks the constant-gm current} 60 580 0 0 0.2 0.2 {}
+T {MB4: replica of the PMOS cascode at its current density (10 uA), diode: VCP} 60 780 0 0 0.2 0.2 {}
+T {MB3: one unit finger, 10 uA for the VCP branch} 60 980 0 0 0.2 0.2 {}
+T {MB5: one PMOS unit finger, 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
+T {MB6: replica of the NMOS cascode at its current density, diode: VCN} 60 1380 0 0 0.2 0.2 {}
+T {RN: res_high_po 0.69 x 60: I R sets the sink Vds above its Vdsat} 60 1600 0 0 0.2 0.2 {}
+T {MT: tail, 32 unit fingers: 320 uA at tt, about 226 uA at ss_cold; slew 8 units per side} 960 960 0 0 0.2 0.2 {}
+T {M1: input, W 96 L 1 in 12 fingers: gm/Id near 15, WL 96 um2 for offset; separate from M2 (own mismatch draw)} 710 760 0 0 0.2 0.2 {}
+T {M2: input, as M1} 1210 760 0 0 0.2 0.2 {}
+T {MP1: top source, 34 PMOS unit fingers at 10 uA (340 uA): L=2 for output resistance, Vdsat about 0.17} 710 160 0 0 0.2 0.2 {}
+T {MP2: top source, as MP1} 1210 160 0 0 0.2 0.2 {}
+T {MP3: PMOS cascode W 200 L 0.5: short L keeps the folding-node pole high, wide for Vdsat near 0.14 at the 1.2 V output} 710 360 0 0 0.2 0.2 {}
+T {MP4: PMOS cascode, as MP3} 1210 360 0 0 0.2 0.2 {}
+T {MN3: NMOS cascode W 100 L 1: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
+T {MN4: NMOS cascode, as MN3} 1210 1260 0 0 0.2 0.2 {}
+T {MN5: fixed sink, 9 unit fingers (90 uA), mirrors MB0} 560 1510 0 0 0.2 0.2 {}
+T {MN6: fixed sink, as MN5} 1360 1510 0 0 0.2 0.2 {}
+T {MN7: CMFB sink, 9 unit fingers (90 uA at VCMB): the unit density of the VCMB replica in storc_bias} 810 1510 0 0 0.2 0.2 {}
+T {MN8: CMFB sink, as MN7} 1110 1510 0 0 0.2 0.2 {}
+T {CW1: estimated wire load, output net to the capacitor array} 1960 160 0 0 0.2 0.2 {}
+T {CW2: estimated wire load, as CW1} 1960 460 0 0 0.2 0.2 {}
+T {CW3: estimated wire load, folding node} 1960 760 0 0 0.2 0.2 {}
+T {CW4: estimated wire load, folding node} 1960 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
+L=1
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 0 0 1 {name=l3 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB1
+L=1
+W=12
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 200 0 1 {name=l7 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MB2
+L=2
+W=40
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 430 0 0 {name=l10 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -20 400 0 1 {name=l11 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=RP
+W=0.69
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 590 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 0 650 0 0 {name=l14 sig_type=std_logic lab=RPX}
+C {devices/lab_pin.sym} -20 620 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MB4
+L=0.5
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 790 0 0 {name=l16 sig_type=std_logic lab=RPX}
+C {devices/lab_pin.sym} 20 850 0 0 {name=l17 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} -20 820 0 1 {name=l18 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 20 820 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1020 0 0 {name=MB3
+L=1
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l20 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 20 1050 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1020 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 20 1020 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1220 0 0 {name=MB5
+L=2
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1190 0 0 {name=l24 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1250 0 0 {name=l25 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} -20 1220 0 1 {name=l26 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1220 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1420 0 0 {name=MB6
+L=1
+W=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1390 0 0 {name=l28 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 1450 0 0 {name=l29 sig_type=std_logic lab=RNX}
+C {devices/lab_pin.sym} -20 1420 0 1 {name=l30 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 1420 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 1640 0 0 {name=RN
+W=0.69
+L=60
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1610 0 0 {name=l32 sig_type=std_logic lab=RNX}
+C {devices/lab_pin.sym} 0 1670 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1640 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MT
+L=1
+W=192
+nf=32
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 970 0 0 {name=l35 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 920 1030 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 1000 0 1 {name=l37 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 920 1000 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 650 800 0 0 {name=M1
+L=1
+W=96
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 770 0 0 {name=l39 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 670 830 0 0 {name=l40 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 630 800 0 1 {name=l41 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 670 800 0 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 800 0 0 {name=M2
+L=1
+W=96
+nf=12
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1170 770 0 0 {name=l43 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1170 830 0 0 {name=l44 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1130 800 0 1 {name=l45 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 1170 800 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 650 200 0 0 {name=MP1
+L=2
+W=680
+nf=34
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 170 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 670 230 0 0 {name=l48 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 630 200 0 1 {name=l49 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 670 200 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 200 0 0 {name=MP2
+L=2
+W=680
+nf=34
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1170 170 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1170 230 0 0 {name=l52 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1130 200 0 1 {name=l53 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1170 200 0 0 {name=l54 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 650 400 0 0 {name=MP3
+L=0.5
+W=200
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 370 0 0 {name=l55 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 670 430 0 0 {name=l56 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 630 400 0 1 {name=l57 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 670 400 0 0 {name=l58 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1150 400 0 0 {name=MP4
+L=0.5
+W=200
+nf=20
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1170 370 0 0 {name=l59 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1170 430 0 0 {name=l60 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1130 400 0 1 {name=l61 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1170 400 0 0 {name=l62 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 650 1300 0 0 {name=MN3
+L=1
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 670 1270 0 0 {name=l63 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 670 1330 0 0 {name=l64 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 630 1300 0 1 {name=l65 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 670 1300 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 1300 0 0 {name=MN4
+L=1
+W=100
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1170 1270 0 0 {name=l67 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1170 1330 0 0 {name=l68 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1130 1300 0 1 {name=l69 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1170 1300 0 0 {name=l70 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1550 0 0 {name=MN5
+L=1
+W=54
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 1520 0 0 {name=l71 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 520 1580 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 1550 0 1 {name=l73 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 520 1550 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1550 0 0 {name=MN6
+L=1
+W=54
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 1520 0 0 {name=l75 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1320 1580 0 0 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 1550 0 1 {name=l77 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1320 1550 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1550 0 0 {name=MN7
+L=1
+W=54
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 770 1520 0 0 {name=l79 sig_type=std_logic lab=S1}
+C {devices/lab_pin.sym} 770 1580 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 730 1550 0 1 {name=l81 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 770 1550 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 1550 0 0 {name=MN8
+L=1
+W=54
+nf=9
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 1520 0 0 {name=l83 sig_type=std_logic lab=S2}
+C {devices/lab_pin.sym} 1070 1580 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1030 1550 0 1 {name=l85 sig_type=std_logic lab=CMFB}
+C {devices/lab_pin.sym} 1070 1550 0 0 {name=l86 sig_type=std_logic lab=VSS}
+C {capa.sym} 1900 200 0 0 {name=CW1
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1900 170 0 0 {name=l87 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1900 230 0 0 {name=l88 sig_type=std_logic lab=VSS}
+C {capa.sym} 1900 500 0 0 {name=CW2
+m=1
+value=20f}
+C {devices/lab_pin.sym} 1900 470 0 0 {name=l89 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1900 530 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {capa.sym} 1900 800 0 0 {name=CW3
+m=1
+value=5f}
+C {devices/lab_pin.sym} 1900 770 0 0 {name=l91 sig_type=std_logic lab=F1}
+C {devices/lab_pin.sym} 1900 830 0 0 {name=l92 sig_type=std_logic lab=VSS}
+C {capa.sym} 1900 1100 0 0 {name=CW4
+m=1
+value=5f}
+C {devices/lab_pin.sym} 1900 1070 0 0 {name=l93 sig_type=std_logic lab=F2}
+C {devices/lab_pin.sym} 1900 1130 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=OUTP}
+C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=OUTN}
+C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=CMFB}
+C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=IBIAS}
+C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=VSS}
