@@ -8,7 +8,9 @@ T {storc_ota: NMOS-input folded cascode, fully differential. OUTP - OUTN = A (IN
 IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 20/2 at 10 uA.
 Tail 16 units (320 uA), top sources 34 PMOS fingers (340 uA), bottom sinks 9 fixed + 9 from CMFB (180 uA).
 Cascode gates from replica diodes over res_high_po drops (IR about 0.25-0.3 V), which track the constant-gm current.
-Schematic figures (benches ota and loop): see the bench comments; sizes set at ss_cold, ss_hot and ff_hot.} -40 -420 0 0 0.3 0.3 {}
+Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 72.4 / 72.3 / 67.5 / 68.9 dB,
+gm per side 2.29 / 2.02 / 2.05 / 2.59 mS, OTA supply 1.29 / 0.84 / 1.21 / 1.90 mW (bench ota); PM hold 75.3 / 74.9 / 76.8 / 75.4 deg (bench loop).
+ss_hot gain was 65.7 dB with a 200 um PMOS cascode (out of headroom at the 1.2 V output, 1.71 V): widened to 300 um.} -40 -420 0 0 0.3 0.3 {}
 T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: all NMOS mirrors share this finger and density} 60 -40 0 0 0.2 0.2 {}
 T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
 T {MB2: PMOS unit diode, fingers 20/2: L=2 for the top sources output resistance} 60 360 0 0 0.2 0.2 {}
@@ -23,7 +25,7 @@ T {M1: input, W 96 L 1 in 12 fingers: gm/Id near 15, WL 96 um2 for offset; separ
 T {M2: input, as M1} 1210 760 0 0 0.2 0.2 {}
 T {MP1: top source, 34 PMOS unit fingers at 10 uA (340 uA): L=2 for output resistance, Vdsat about 0.17} 710 160 0 0 0.2 0.2 {}
 T {MP2: top source, as MP1} 1210 160 0 0 0.2 0.2 {}
-T {MP3: PMOS cascode W 200 L 0.5: short L keeps the folding-node pole high, wide for Vdsat near 0.14 at the 1.2 V output} 710 360 0 0 0.2 0.2 {}
+T {MP3: PMOS cascode W 300 L 0.5: short L keeps the folding-node pole high, wide for Vdsat near 0.14 at the 1.2 V output} 710 360 0 0 0.2 0.2 {}
 T {MP4: PMOS cascode, as MP3} 1210 360 0 0 0.2 0.2 {}
 T {MN3: NMOS cascode W 100 L 1: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
 T {MN4: NMOS cascode, as MN3} 1210 1260 0 0 0.2 0.2 {}
@@ -100,7 +102,7 @@ C {devices/lab_pin.sym} 0 650 0 0 {name=l14 sig_type=std_logic lab=RPX}
 C {devices/lab_pin.sym} -20 620 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MB4
 L=0.5
-W=10
+W=15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -271,8 +273,8 @@ C {devices/lab_pin.sym} 1130 200 0 1 {name=l53 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1170 200 0 0 {name=l54 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 650 400 0 0 {name=MP3
 L=0.5
-W=200
-nf=20
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,8 +291,8 @@ C {devices/lab_pin.sym} 630 400 0 1 {name=l57 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 670 400 0 0 {name=l58 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 400 0 0 {name=MP4
 L=0.5
-W=200
-nf=20
+W=300
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
