@@ -17,7 +17,7 @@ rone one hi 1k
 rzero zero 0 1k
 xclk clk ph1 ph1b ph2 ph2b ph2e cmpck vdd 0 storc_clkgen
 xdrv ph1 ph2 ph2e one zero zero zero
-+ one zero zero zero one zero zero
++ one zero zero one zero zero zero
 + one zero zero zero zero zero one
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
 + b_topvcm b_topvcmb b_fb b_fbb b_vin b_vinb b_out1 b_out1b b_out2 b_out2b b_bvcm b_bvcmb b_cmvcm b_cmvcmb b_b3vcm b_b3vcmb b_refp b_refpb b_refn b_refnb
@@ -32,24 +32,22 @@ rsp sump vcm 1k
 rsn sumn vcm 1k
 rop outp vcm 1k
 ron outn vcm 1k
-.tran 0.2n 600n
+.tran 0.2n 460n
 .control
 run
 let h = vdd/2
-* rising CLK edge at 437.5 ns: the track set samples, the comparator fires, the amplify ends, ph1 starts
-meas tran t_ck     when v(clk)=h      rise=4
-meas tran t_sample when v(a_topvcm)=h fall=4
-meas tran t_cmp    when v(cmpck)=h    rise=4
-meas tran t_ph2end when v(b_fb)=h     fall=4
-meas tran t_ph1    when v(a_bvcm)=h   rise=5
-* the falling CLK edge before it: ph1 ends, ph2 starts
-meas tran t_ph1end when v(a_bvcm)=h   fall=4
-meas tran t_ph2    when v(b_fb)=h     rise=4
-meas tran t_ph2e   when v(a_topvcm)=h rise=4
+meas tran t_ck     when v(clk)=h      rise=1 td=430n
+meas tran t_sample when v(a_topvcm)=h fall=1 td=430n
+meas tran t_cmp    when v(cmpck)=h    rise=1 td=430n
+meas tran t_ph2end when v(b_fb)=h     fall=1 td=430n
+meas tran t_trkend when v(a_out1)=h   fall=1 td=430n
+meas tran t_ph1    when v(a_bvcm)=h   rise=1 td=430n
+meas tran t_ph1end when v(a_bvcm)=h   fall=1 td=370n
+meas tran t_ph2    when v(a_out1)=h   rise=1 td=370n
 let track_ns = (t_sample - t_ph2)*1e9
 let kick_ns  = (t_cmp - t_sample)*1e9
 let decide_ns = (t_ph2end - t_cmp)*1e9
-let gap_ns   = (t_ph1 - t_ph2end)*1e9
+let gap_ns   = (t_ph1 - max(t_ph2end, t_trkend))*1e9
 let nov_ns   = (t_ph2 - t_ph1end)*1e9
 let delay_ns = (t_ph1 - t_ck)*1e9
 echo "track_ns = $&track_ns"

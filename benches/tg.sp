@@ -1,7 +1,6 @@
 * tg: on-resistance of storc_tg over the signal range 0.6-1.2 V (printed figure, not locked)
 * EN at the supply, ENB at 0 V, as storc_drv drives them. A 1 mV drop across the gate
 * (B held 1 mV below A) gives Ron = 1 mV / I in the triode region.
-.param vdd=1.8
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0

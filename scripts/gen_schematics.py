@@ -186,21 +186,21 @@ def drv():
                "DAC latch open only in the PH1 before this set amplifies")
         s.cell(1, r0 + 1, "dlxbp_1", f"xdl{x}", {"D": "dsel", "GATE": f"{n}_dgate", "Q": f"{n}_dq", "Q_N": f"{n}_dqb"},
                "DAC latch: holds the decision through the amplify")
-        s.cell(2, r0 + 1, "or3_1", f"xtrk{x}", {"A": l["TRKIN"], "B": l["TRKOUT"], "C": l["TRKZERO"], "X": f"{n}_trk"},
+        s.cell(2, r0 + 1, "or3_1", f"xtrk{x}", {"A": l["TRKIN"], "B": l["TRKOUT"], "C": l["TRKZERO"], "X": f"{n}_trki"},
                "any track role")
-        s.cell(3, r0 + 1, "or2_1", f"xfb{x}", {"A": l["HOLD"], "B": l["AMP"], "X": f"{n}_fb"}, "hold or amplify")
-        s.cell(4, r0 + 1, "or2_1", f"xr1{x}", {"A": l["RST"], "B": l["TRKIN1"], "X": f"{n}_r1"}, "reset or ph1 track")
-        s.cell(5, r0 + 1, "or2_1", f"xza{x}", {"A": l["TRKZERO"], "B": l["AMP"], "X": f"{n}_za"}, "zero or amplify")
+        s.cell(3, r0 + 1, "or2_1", f"xfb{x}", {"A": l["HOLD"], "B": l["AMP"], "X": f"{n}_fbi"}, "hold or amplify")
+        s.cell(4, r0 + 1, "or2_1", f"xr1{x}", {"A": l["RST"], "B": l["TRKIN1"], "X": f"{n}_r1i"}, "reset or ph1 track")
+        s.cell(5, r0 + 1, "or2_1", f"xza{x}", {"A": l["TRKZERO"], "B": l["AMP"], "X": f"{n}_zai"}, "zero or amplify")
         drives = [
-            ("TOPVCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1", "B1": "PH2E", "B2": f"{n}_trk"},
+            ("TOPVCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1i", "B1": "PH2E", "B2": f"{n}_trki"},
              "PH1 and (reset or track), or PH2E and track: the top opens first"),
-            ("FB", "and2_2", {"A": "PH2", "B": f"{n}_fb"}, "PH2 and (hold or amplify): tops to the summing node, C3 to OUT"),
+            ("FB", "and2_2", {"A": "PH2", "B": f"{n}_fbi"}, "PH2 and (hold or amplify): tops to the summing node, C3 to OUT"),
             ("VIN", "a22o_2", {"A1": "PH1", "A2": l["TRKIN1"], "B1": "PH2", "B2": l["TRKIN"]}, "bottoms on VIN"),
             ("OUT1", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": l["HOLD"]}, "C1 to OUT: track residue, hold"),
-            ("OUT2", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": f"{n}_fb"}, "C2 to OUT: track, hold, amplify"),
+            ("OUT2", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": f"{n}_fbi"}, "C2 to OUT: track, hold, amplify"),
             ("BVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": l["TRKZERO"]}, "C1, C2 bottoms to VCM"),
-            ("CMVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": f"{n}_za"}, "CM unit to VCM"),
-            ("B3VCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1", "B1": "PH2", "B2": f"{n}_trk"}, "C3 shorted to VCM"),
+            ("CMVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": f"{n}_zai"}, "CM unit to VCM"),
+            ("B3VCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1i", "B1": "PH2", "B2": f"{n}_trki"}, "C3 shorted to VCM"),
             ("REFP", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dq"}, "amplify, D = 1: C1 to VREFP (side P)"),
             ("REFN", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dqb"}, "amplify, D = 0: C1 to VREFN (side P)"),
         ]
