@@ -164,4 +164,20 @@ module storc_cal #(
       end
     end
   end
+
+`ifndef SYNTHESIS
+  // Simulation report (not synthesised): when calibration ends, print the calibrated weights in
+  // units of 1/16 of the last decision, Y0 and M as "name = value" lines, so that a converter
+  // bench (ngspice with this logic in d_cosim) shows what the converter measured of itself.
+  logic busy_q;
+  always_ff @(posedge clk) begin
+    busy_q <= cal_busy;
+    if (busy_q && !cal_busy) begin
+      for (int i = 1; i <= 12; i++)
+        $display("cal_w%0d = %0.4f", i, real'(w_flat[(i-1)*YW +: YW]) / real'(1 << F));
+      $display("cal_y0 = %0.4f", real'(y0) / real'(1 << F));
+      $display("cal_m = %0d", m);
+    end
+  end
+`endif
 endmodule

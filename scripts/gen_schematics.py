@@ -229,20 +229,25 @@ def clkgen():
                    "cell later (non-overlap). PH2 rises on the CLK edge itself, not after the CMPCK chain, so PH2E stays\n"
                    "high about 62 ns (>= 57 ns needed).} -100 -1500 0 0 0.2 0.2 {}")
     c = s.cell
+    def chain(col, row, name, first, last, n, why):
+        """n dlygate4sd3_1 cells in a row (about 0.5 ns each at tt, 0.35 ns at ff_hot)."""
+        nets = [first] + [f"{name}{i}" for i in range(1, n)] + [last]
+        for i in range(n):
+            c(col + i % 6, row + i // 6, "dlygate4sd3_1", f"x{name}{i + 1}", {"A": nets[i], "X": nets[i + 1]}, why if i == 0 else "")
+
     c(0, 0, "clkbuf_2", "xin", {"A": "CLK", "X": "ck"}, "input buffer: sharp edges whatever the source")
     c(1, 0, "nor2_2", "xe", {"A": "ck", "B": "ph1d", "Y": "ph2e_i"}, "PH2E: low while CLK is high or PH1 not yet down")
     c(2, 0, "inv_1", "xeb", {"A": "ph2e_i", "Y": "ph2eb"}, "")
-    c(3, 0, "dlygate4sd3_1", "xed", {"A": "ph2eb", "X": "ph2eb_d"}, "delay cell: CMPCK >= 0.5 ns after PH2E falls")
-    c(4, 0, "and2_1", "xc", {"A": "ck", "B": "ph2eb_d", "X": "cmpck_i"}, "CMPCK: CLK high and PH2E down")
-    c(0, 2, "dlygate4sd3_1", "xcd1", {"A": "cmpck_i", "X": "cd1"}, "three delay cells: PH2 falls >= 3 ns after CMPCK")
-    c(1, 2, "dlygate4sd3_1", "xcd2", {"A": "cd1", "X": "cd2"}, "")
-    c(2, 2, "dlygate4sd3_1", "xcd3", {"A": "cd2", "X": "cd3"}, "")
-    c(3, 2, "and2_1", "xx", {"A": "cd3", "B": "ck", "X": "late"}, "ends PH2 late, but lets it start at the CLK edge")
-    c(4, 2, "nor2_1", "xp2", {"A": "late", "B": "ph1d", "Y": "ph2_i"}, "PH2: not late, PH1 down")
+    chain(0, 1, "ked", "ph2eb", "ph2eb_d", 3, "3 delay cells: CMPCK >= 0.5 ns after PH2E falls at the switch, at ff_hot too")
+    c(3, 1, "and2_1", "xc", {"A": "ck", "B": "ph2eb_d", "X": "cmpck_i"}, "CMPCK: CLK high and PH2E down")
+    chain(0, 2, "cd", "cmpck_i", "cd_o", 10, "10 delay cells: PH2 falls >= 3 ns after CMPCK at ff_hot "
+          "(the comparator decides while the feedback holds); about 12 ns at ss_cold")
+    c(4, 3, "and2_1", "xx", {"A": "cd_o", "B": "ck", "X": "late"}, "ends PH2 late, but lets it start at the CLK edge")
+    c(5, 3, "nor2_1", "xp2", {"A": "late", "B": "ph1d", "Y": "ph2_i"}, "PH2: not late, PH1 down")
     c(0, 4, "inv_1", "xp2b", {"A": "ph2_i", "Y": "ph2b_i"}, "")
-    c(1, 4, "dlygate4sd3_1", "xp2d", {"A": "ph2b_i", "X": "ph2b_d"}, "non-overlap: PH1 rises one delay cell after PH2 falls")
-    c(2, 4, "and2_1", "xp1", {"A": "ck", "B": "ph2b_d", "X": "ph1_i"}, "PH1: CLK high and PH2 down")
-    c(3, 4, "dlygate4sd3_1", "xp1d", {"A": "ph1_i", "X": "ph1d"}, "non-overlap: PH2 and PH2E rise one delay cell after PH1 falls")
+    chain(0, 5, "gd", "ph2b_i", "ph2b_d", 3, "3 delay cells: PH1 rises 1-2 ns after PH2 falls (0.75 ns at ff_hot with 2)")
+    c(3, 4, "and2_1", "xp1", {"A": "ck", "B": "ph2b_d", "X": "ph1_i"}, "PH1: CLK high and PH2 down")
+    chain(4, 4, "nd", "ph1_i", "ph1d", 1, "non-overlap: PH2 and PH2E rise one delay cell after PH1 falls")
     c(0, 6, "buf_4", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
     c(1, 6, "inv_4", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
     c(2, 6, "buf_4", "xo2", {"A": "ph2_i", "X": "PH2"}, "")

@@ -1,0 +1,114 @@
+"""Tests of scripts/adc_codes.py: known codes, the worst picked in either order, bad logs fail."""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import adc_codes  # noqa: E402
+
+VDD = 1.8
+INPUTS = [-0.55, -0.30, -0.29, -0.002, 0.002, 0.29, 0.30, 0.55, 0.65, 0.10]
+
+
+def ideal(v):
+    """An ideal 10-bit converter over +-0.6 V: 1023/1.2 codes a volt, 512 at 0 V."""
+    return max(0, min(1023, round(512 + v * 1023 / 1.2)))
+
+
+def log(codes, inputs=INPUTS, vdd=VDD, hi=None):
+    hi = vdd if hi is None else hi
+    lines = ["ngspice header", "power_mw = 1.9"]
+    for k, (v, c) in enumerate(zip(inputs, codes), 1):
+        bits = " ".join(f"{hi if (c >> b) & 1 else 0.0:.4f}" for b in range(9, -1, -1))
+        lines.append(f"CONV {k} {44e-6 + 2e-6 * k:.6e} {v:.6e} {bits}")
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, text, *extra):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/adc_codes.py"), str(path), "--vdd", str(VDD), *extra],
+                          capture_output=True, text=True)
+    values = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return done.returncode, values, done.stderr
+
+
+def test_ideal_codes(tmp_path):
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]))
+    assert code == 0
+    assert v["err_lsb"] <= 0.6          # rounding alone
+    assert v["gain_code_per_v"] == pytest.approx(1023 / 1.2, rel=0.01)   # a factor of 2 or a sign fails
+    assert v["over_code"] == 1023
+    assert v["code_1"] == ideal(-0.55) and v["code_10"] == ideal(0.10)
+    assert v["vin_mv_4"] == pytest.approx(-2.0)
+
+
+def test_one_code_off_by_three(tmp_path):
+    codes = [ideal(x) for x in INPUTS]
+    codes[5] += 3                        # +0.29 V
+    _, v, _ = run(tmp_path, log(codes))
+    assert 2.4 <= v["err_lsb"] <= 3.6
+
+
+@pytest.mark.parametrize("where,delta", [(1, +4), (6, -4), (1, -4), (6, +4)])
+def test_worst_in_either_order(tmp_path, where, delta):
+    """Two unequal errors: the larger wins wherever it stands and whatever its sign."""
+    codes = [ideal(x) for x in INPUTS]
+    other = 6 if where == 1 else 1
+    codes[where] += delta
+    codes[other] += 1 if delta > 0 else -1
+    _, v, _ = run(tmp_path, log(codes))
+    assert 3.4 <= v["err_lsb"] <= 4.6
+
+
+def test_falling_codes_give_negative_gain(tmp_path):
+    """Swapped sides (codes falling with the input): the slope says so; the line still fits."""
+    _, v, _ = run(tmp_path, log([1023 - ideal(x) for x in INPUTS]))
+    assert v["gain_code_per_v"] == pytest.approx(-1023 / 1.2, rel=0.01)
+
+
+def test_over_range_is_left_out(tmp_path):
+    codes = [ideal(x) for x in INPUTS]
+    codes[8] = 700                       # the +0.65 V row, far off the line: not judged
+    _, v, _ = run(tmp_path, log(codes))
+    assert v["err_lsb"] <= 0.6 and v["over_code"] == 700
+
+
+def test_endpoint_error_direct():
+    err, slope = adc_codes.endpoint_error([(-0.5, 0), (0.0, 55), (0.5, 100)])
+    assert slope == pytest.approx(100.0) and err == pytest.approx(5.0)
+
+
+def test_missing_log_fails(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/adc_codes.py"), str(tmp_path / "none.log"), "--vdd", "1.8"],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "err_lsb" not in done.stdout
+
+
+def test_too_few_rows_fail(tmp_path):
+    code, v, err = run(tmp_path, log([ideal(x) for x in INPUTS[:7]], INPUTS[:7]))
+    assert code == 1 and "err_lsb" not in v and "7 CONV rows" in err
+
+
+def test_garbled_row_fails(tmp_path):
+    text = log([ideal(x) for x in INPUTS]).replace("CONV 3 ", "CONV 3 x", 1)
+    code, v, _ = run(tmp_path, text)
+    assert code == 1 and "err_lsb" not in v
+
+
+def test_undecided_bit_fails(tmp_path):
+    code, _, err = run(tmp_path, log([ideal(x) for x in INPUTS], hi=0.9))
+    assert code == 1 and "neither 0 nor 1" in err
+
+
+def test_no_vdd_fails(tmp_path, monkeypatch):
+    path = tmp_path / "run.log"
+    path.write_text(log([ideal(x) for x in INPUTS]))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert adc_codes.main([str(path)]) == 1
