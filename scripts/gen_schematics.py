@@ -75,6 +75,12 @@ class Sheet:
         self.place(col, row, f"sky130_stdcells/{kind}.sym", name, nets, SC, note)
 
     def text(self):
+        # SPICE names are case-insensitive: an inner net spelt like a port (a_fb, A_FB) is that port.
+        ports = {p.lower(): p for p in self.ports}
+        for line in self.lines:
+            for net in re.findall(r"lab=(\S+?)\}", line):
+                if net.lower() in ports and net != ports[net.lower()]:
+                    raise SystemExit(f"{self.name}: inner net {net} is port {ports[net.lower()]} in SPICE")
         return "\n".join(self.lines) + "\n"
 
 
@@ -223,37 +229,44 @@ def clkgen():
     s.port("iopin", "VDD")
     s.port("iopin", "VSS")
     s.lines.append("T {Edge order at each rising CLK edge (plan, Conversion; review R1): PH2E falls (the tracking set samples),\n"
-                   "CMPCK rises after PH2E through a delay cell (kickback after the sample), PH2 falls after CMPCK\n"
-                   "through a chain of delay cells (the comparator decides while the feedback holds), then PH1 rises\n"
-                   "one delay cell after PH2 fell. At the falling CLK edge PH1 falls, then PH2E and PH2 rise one delay\n"
-                   "cell later (non-overlap). PH2 rises on the CLK edge itself, not after the CMPCK chain, so PH2E stays\n"
-                   "high about 62 ns (>= 57 ns needed).} -100 -1500 0 0 0.2 0.2 {}")
+                   "CMPCK rises after PH2E through an RC delay (kickback after the sample), PH2 falls after CMPCK through\n"
+                   "a longer RC delay (the comparator decides while the feedback holds), then PH1 rises one more RC delay\n"
+                   "after PH2 fell. At the falling CLK edge PH1 falls, then PH2E and PH2 rise after a short RC delay\n"
+                   "(non-overlap). PH2 rises on the CLK edge itself, not after the CMPCK delay, so PH2E stays high about\n"
+                   "62 ns (>= 57 ns needed). Each delay: inv_1, res_high_po_0p35 into cap_mim_m3_1, inv_1; the RC moves\n"
+                   "with the passives' corner (res and cap high at the slow corners, low at ff_hot).} -100 -1500 0 0 0.2 0.2 {}")
     c = s.cell
-    def chain(col, row, name, first, last, n, why):
-        """n dlygate4sd3_1 cells in a row (about 0.5 ns each at tt, 0.35 ns at ff_hot)."""
-        nets = [first] + [f"{name}{i}" for i in range(1, n)] + [last]
-        for i in range(n):
-            c(col + i % 6, row + i // 6, "dlygate4sd3_1", f"x{name}{i + 1}", {"A": nets[i], "X": nets[i + 1]}, why if i == 0 else "")
+    def rc_delay(col, row, name, first, last, length, cap, why):
+        """inv_1, an RC of res_high_po_0p35 (about 1.09 kohm an um at tt) and cap_mim_m3_1, inv_1:
+        one slow ramp and two edges, where a chain of delay cells gave the converter's transient
+        some 140 node transitions a clock (design notes)."""
+        c(col, row, "inv_1", f"x{name}a", {"A": first, "Y": f"{name}_n"}, why)
+        s.place(col + 1, row, "sky130_fd_pr/res_high_po_0p35.sym", f"R{name}",
+                {"P": f"{name}_n", "M": f"{name}_rc", "B": "VSS"},
+                {"L": length, "model": "res_high_po_0p35", "spiceprefix": "X", "mult": 1}, f"L = {length} um")
+        s.place(col + 2, row, "sky130_fd_pr/cap_mim_m3_1.sym", f"C{name}", {"c0": f"{name}_rc", "c1": "VSS"},
+                {"W": cap, "L": cap, "MF": 1, "spiceprefix": "X"}, f"{cap} x {cap} um")
+        c(col + 3, row, "inv_1", f"x{name}b", {"A": f"{name}_rc", "Y": last}, "")
 
     c(0, 0, "clkbuf_2", "xin", {"A": "CLK", "X": "ck"}, "input buffer: sharp edges whatever the source")
     c(1, 0, "nor2_2", "xe", {"A": "ck", "B": "ph1d", "Y": "ph2e_i"}, "PH2E: low while CLK is high or PH1 not yet down")
     c(2, 0, "inv_1", "xeb", {"A": "ph2e_i", "Y": "ph2eb"}, "")
-    chain(0, 1, "ked", "ph2eb", "ph2eb_d", 3, "3 delay cells: CMPCK >= 0.5 ns after PH2E falls at the switch, at ff_hot too")
+    rc_delay(0, 1, "ked", "ph2eb", "ph2eb_d", 4, 10, "RC, 1 ns at tt: CMPCK >= 0.5 ns after PH2E falls at the switch, at ff_hot too")
     c(3, 1, "and2_1", "xc", {"A": "ck", "B": "ph2eb_d", "X": "cmpck_i"}, "CMPCK: CLK high and PH2E down")
-    chain(0, 2, "cd", "cmpck_i", "cd_o", 10, "10 delay cells: PH2 falls >= 3 ns after CMPCK at ff_hot "
-          "(the comparator decides while the feedback holds); about 12 ns at ss_cold")
+    rc_delay(0, 2, "cd", "cmpck_i", "cd_o", 10, 14, "RC, 4.5 ns at tt: PH2 falls >= 3 ns after CMPCK at ff_hot "
+             "(the comparator decides while the feedback holds)")
     c(4, 3, "and2_1", "xx", {"A": "cd_o", "B": "ck", "X": "late"}, "ends PH2 late, but lets it start at the CLK edge")
     c(5, 3, "nor2_1", "xp2", {"A": "late", "B": "ph1d", "Y": "ph2_i"}, "PH2: not late, PH1 down")
     c(0, 4, "inv_1", "xp2b", {"A": "ph2_i", "Y": "ph2b_i"}, "")
-    chain(0, 5, "gd", "ph2b_i", "ph2b_d", 3, "3 delay cells: PH1 rises 1-2 ns after PH2 falls (0.75 ns at ff_hot with 2)")
+    rc_delay(0, 5, "gd", "ph2b_i", "ph2b_d", 5, 10, "RC, 1.5 ns at tt: PH1 rises 1-2 ns after PH2 falls")
     c(3, 4, "and2_1", "xp1", {"A": "ck", "B": "ph2b_d", "X": "ph1_i"}, "PH1: CLK high and PH2 down")
-    chain(4, 4, "nd", "ph1_i", "ph1d", 1, "non-overlap: PH2 and PH2E rise one delay cell after PH1 falls")
-    c(0, 6, "buf_4", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
-    c(1, 6, "inv_4", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
-    c(2, 6, "buf_4", "xo2", {"A": "ph2_i", "X": "PH2"}, "")
-    c(3, 6, "inv_4", "xo2b", {"A": "ph2_i", "Y": "PH2B"}, "")
-    c(4, 6, "buf_4", "xo3", {"A": "ph2e_i", "X": "PH2E"}, "")
-    c(5, 6, "buf_4", "xo4", {"A": "cmpck_i", "X": "CMPCK"}, "the comparator's clock")
+    rc_delay(0, 6, "nd", "ph1_i", "ph1d", 2, 10, "RC, 1 ns at tt: PH2 and PH2E rise after PH1 falls (non-overlap)")
+    c(0, 8, "buf_4", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
+    c(1, 8, "inv_4", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
+    c(2, 8, "buf_4", "xo2", {"A": "ph2_i", "X": "PH2"}, "")
+    c(3, 8, "inv_4", "xo2b", {"A": "ph2_i", "Y": "PH2B"}, "")
+    c(4, 8, "buf_4", "xo3", {"A": "ph2e_i", "X": "PH2E"}, "")
+    c(5, 8, "buf_4", "xo4", {"A": "cmpck_i", "X": "CMPCK"}, "the comparator's clock")
     return s
 
 
