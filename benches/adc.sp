@@ -79,8 +79,10 @@ r15 l_ota_hold2 ota_hold2 500
 r16 l_force_en force_en 500
 r17 l_force_bit force_bit 500
 
-.options method=gear
-.tran 1n 64.4u uic
+* trapezoidal integration, KLU and device bypass: the transient runs about 2.5 times faster than with
+* gear and the sparse solver (design notes); the step is capped at 10 ns between edges
+.options method=trap klu bypass=1
+.tran 10n 64.4u uic
 .control
 save vdd vdds vinp vinn vrefp vrefn vcm xadc.outp xadc.outn xadc.ph2e drdy cal_busy
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 i(vdds)

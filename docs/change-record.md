@@ -1,0 +1,27 @@
+# STORC change record
+
+Each departure from the thesis design (A. N. Karanicolas, "Digital Self-Calibration Techniques for
+High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) and from the plan
+(architecture.md), with its reason.
+
+## From the thesis
+| thesis | STORC | reason |
+|---|---|---|
+| 15-bit pipeline of 1-bit stages (chapter 6) | one stage reused every clock: a cyclic converter, two capacitor sets alternating | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
+| 2.4 um BiCMOS, bipolar amplifiers | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode gives 66 dB over +-0.3 V per side at 1.71 V without a second stage |
+| larger swing and reference | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | headroom of cascodes at 1.71 V |
+| C1 = C2, DAC step G*Vref/2 | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the comparator-offset tolerance of 21.4 mV that the box row needs (plan, P1) |
+| capacitor sizes for its resolution | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C | 10 bits and the noise budget of the plan |
+| comparator offset handled by redundancy (section 4.5) | the same, plus three extra decisions in calibration conversions and averaging over 2^AVG | plan, R7 and R8 |
+
+## From the plan
+| plan | as built | reason |
+|---|---|---|
+| storc_capset ports TOPP TOPN and BOTP/BOTN controls | ports SUMP SUMN (the OTA's summing nodes); the top-plate switches are inside the set; ten control pairs (EN, ENB) named by function: TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM REFP REFN | one cell holds everything that the set switches; the stage joins two sets to one pair of summing nodes |
+| each leaf cell hand-drawn in xschem | storc_capset, storc_drv and storc_clkgen are written by scripts/gen_schematics.py from tables of instances, each with its reason | rows of near-identical instances (30 switches, about 70 kit cells); the tables keep each device's reason beside it and a check refuses an inner net spelt like a port |
+| CMPCK and PH2 delays from any delay element | RC delays of res_high_po_0p35 and cap_mim_m3_1 between kit inverters | a chain of kit delay cells made the converter's transient too slow for CI (design notes) |
+| logic: one input vector, one output vector | storc_logic_top: din[6:0] = {d, avg[2:0], cal, rst_n, clk}; dout[28:0] = {dout[9:0], cal_busy, drdy, force_bit, force_en, ota_hold2, set B's seven roles, set A's seven roles (rst, trkin1, trkin, trkout, trkzero, hold, amp)} | the roles are decoded into switches in storc_drv, so the logic stays free of the switch network |
+| logic: reset and CAL straight in | a two-flop synchroniser on RST_N (asynchronous assert) and on CAL | both come from outside the converter's clock |
+| DOUT scale from the Y span of +-0.6 V | M = 2^(10+S) / sum of W(1..12): the span of +-Vref at the first decision's input; with the hold gain h = 56/57 the +-0.6 V input spans about 9 to 1015 | the logic has no measure of h; a 1.75 % gain error, no linearity error |
+| calibration-only decisions 13-15 | Y of a normal conversion adds half the range of W13-W15 (8.5 units) | Y0 is measured with 15 decisions, normal conversions make 12: without it 0 V reads 0.2 LSB off |
+| VREFP, VREFN, VCM decoupled on chip | 8 + 8 + 4 MIM units of 30 x 30 um (about 14, 14 and 7 pF) in storc_adc | review R10: each amplify draws up to 0.6 pC from a reference line |

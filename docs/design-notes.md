@@ -1,0 +1,60 @@
+# STORC design notes
+
+One note for each design failure met: what failed, where it showed, its cause and its fix. Figures
+are schematic (no block is drawn yet) and name the bench that showed them.
+
+## storc_tg: Ron over 0.6-1.2 V at ss_cold
+- Failed: 1479 ohm at ss_cold with nfet_01v8_lvt 6/0.15 and pfet_01v8_lvt 12/0.35 (tg bench); 745 ohm
+  at 10/20 um; 471 ohm at 30/30 um.
+- Cause: near 0.9 V both devices have little overdrive at 1.71 V and -40 C; the PMOS needs twice the
+  width for the same conductance.
+- Fix: 20/40 um: 365 ohm at ss_cold, 144 ohm at ff_hot (tg bench).
+
+## storc_drv: an inner net spelt like a port
+- Failed: set B's FB switch drive sat at 0.10 V in the clk bench (the amplifying set never closed its
+  feedback).
+- Cause: the inner OR output was called `b_fb`, the port `B_FB`; SPICE names are case-insensitive, so
+  the OR gate and the and2 driver fought on one net.
+- Fix: inner nets end in `i` (`b_fbi`); scripts/gen_schematics.py now refuses an inner net that a
+  port's name matches in any case.
+
+## storc_clkgen: edges too close at the switches
+- Failed: with one delay cell in each path, kick 0.19 ns (needs >= 0.5), decide 1.77 ns (needs >= 3)
+  and gap 0.59 ns (1-2 planned) at tt (clk bench). With 3/10/3 dlygate4sd3_1 cells, ff_hot gave
+  kick 0.75, decide 3.54, gap 0.75 ns.
+- Cause: one dlygate4sd3_1 is about 0.5 ns at tt and 0.35 ns at ff_hot, and storc_drv adds its own
+  delay to PH2E's switch but not to CMPCK.
+- Fix: longer delays, first as chains of delay cells, then as RC delays (next note).
+
+## The converter's transient is too slow to run in CI
+- Failed: 4 us of the adc bench took 19.5 minutes at tt (about 700 timepoints a clock, 6,400
+  equations, some 1,100 MOS devices); the bench needs about 64 us (settling count, 16 calibration
+  conversions, ten DC conversions).
+- Cause: every node transition is a time-step event: 17 delay cells of four stages each gave some
+  140 staggered transitions a clock, on top of the drivers; and `.tran 1n` caps the step at 1 ns.
+  Per point, the kit's BSIM4 devices and the sparse solver cost about 40 ms.
+- Fix (measured on 1.75 us from power-up, tt): trapezoidal integration 289 -> 203 s, KLU 289 -> 175 s,
+  device bypass 289 -> 239 s, reltol 3e-3 289 -> 178 s (not taken: it loosens the residue). The delay
+  chains became RC delays of kit passives (inv_1, res_high_po_0p35, cap_mim_m3_1, inv_1): one slow
+  ramp instead of dozens of edges. The step cap is 10 ns.
+
+## storc_cmp (first cut)
+- Hysteresis from the SR latch: with the NAND pair straight on the StrongARM outputs the nominal offset
+  read +4.37 mV after a D = 0 decision (cmp bench). Cause: a NAND input's load depends on the latch
+  state. Fix: an inverter between each output and its NAND; nominal offset 0.8 uV at tt.
+- Bench: `let` vectors vanish between analyses, so the bisection lost its state; kept in the const
+  plot. `eq` is an operator in ngspice expressions; renamed. An operating point in the evaluate phase
+  converged to the metastable point; `.nodeset` on one side. Clock energy from the source's power read
+  near zero (the source takes charge back); counted as the charge drawn on the rising edge.
+
+## storc_ota, storc_cmfb, storc_bias (first cut)
+- Top PMOS sources at half current: 6.6 dB with the outputs at the rail (ota bench). Cause: 17 fingers
+  of 10 uA, not 20 uA. Fix: 34 fingers.
+- Cascode biases from fixed diodes did not track: at ss_hot the folding node fell to 1.30 V and the gain
+  at the 1.2 V output was 48.7 dB. Fix: replica diodes over res_high_po drops that track the bias.
+- Top PMOS at L = 1 with 0.22 V across it: output conductance held the gain to 64 dB. Fix: L = 2.
+- ss_hot gain 65.7 dB at the swing's end with a 200 um PMOS cascode (headroom at 1.71 V). Fix: 300 um,
+  67.5 dB.
+- Start-up left half on at ss_cold (node X at 0.63 V): the sense device was too weak against the
+  pull-up. Fix: 8/1.
+- The start-up pull-up 0.42/20 failed the model's parameter check at ss. Fix: L = 10.
