@@ -216,6 +216,9 @@ def drv():
             s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xg{x}{name.lower()}", {**pins, out: en}, why)
             s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4" if name == "FB" else "inv_2", f"xi{x}{name.lower()}",
                    {"A": en, "Y": en + "B"}, "ENB for the PMOS gates" + (" of four TGs" if name == "FB" else ""))
+            for j, net in enumerate((en, en + "B")):
+                s.place(5 + j, r0 + 3 + i, "devices/capa.sym", f"CW{x}{name.lower()}{'nb'[j]}", {"p": net, "m": "VSS"},
+                        {"value": "15f"}, "estimated wire to both sides of the set, 15 fF")
     return s
 
 
@@ -267,6 +270,9 @@ def clkgen():
     c(3, 8, "inv_4", "xo2b", {"A": "ph2_i", "Y": "PH2B"}, "")
     c(4, 8, "buf_4", "xo3", {"A": "ph2e_i", "X": "PH2E"}, "")
     c(5, 8, "buf_4", "xo4", {"A": "cmpck_i", "X": "CMPCK"}, "the comparator's clock")
+    for j, net in enumerate(("PH1", "PH1B", "PH2", "PH2B", "PH2E", "CMPCK")):
+        s.place(j, 10, "devices/capa.sym", f"CW{net.lower()}", {"p": net, "m": "VSS"}, {"value": "50f"},
+                "estimated wire to the drivers, the CMFB and the comparator, 50 fF")
     return s
 
 
