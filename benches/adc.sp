@@ -84,23 +84,26 @@ r17 l_force_bit force_bit 500
 .options method=trap klu bypass=1
 .tran 10n 64.4u uic
 .control
-save vdd vdds vinp vinn vrefp vrefn vcm xadc.outp xadc.outn xadc.ph2e drdy cal_busy
+save vdd vdds vinp vinn vrefp vrefn vrps vrns xadc.outp xadc.outn xadc.ph2e drdy cal_busy
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 i(vdds)
 run
+meas tran vsup find v(vdds) at=40u
+let h = vsup/2
 * power: VDD over whole normal conversions, DRDY to DRDY (five conversions, 10 us)
-meas tran t_p0 when v(drdy)={vdd/2} rise=1
-meas tran t_p1 when v(drdy)={vdd/2} rise=6
-meas tran q_dd integ i(vdds) from=t_p0 to=t_p1
-let power_mw = -q_dd*vdd/(t_p1 - t_p0)*1e3
+meas tran t_p0 when v(drdy)=$&h rise=1
+meas tran t_p1 when v(drdy)=$&h rise=6
+meas tran q_dd integ i(vdds) from=$&t_p0 to=$&t_p1
+let power_mw = -q_dd*vsup/(t_p1 - t_p0)*1e3
 echo "power_mw = $&power_mw"
 * one CONV row a conversion: the input sampled for it (differential, at the start of the
 * conversion, 2.125 us before its DRDY) and DOUT just after DRDY rises
+let vin_w = v(vinp) - v(vinn)
 let k = 1
 while k <= 10
-  meas tran t_dr when v(drdy)={vdd/2} rise=$&k
+  meas tran t_dr when v(drdy)=$&h rise=$&k
   let t_rd = t_dr + 30n
   let t_in = t_dr - 2.125u
-  meas tran v_in find v(vinp)-v(vinn) at=$&t_in
+  meas tran v_in find vin_w at=$&t_in
   meas tran b0 find v(dout0) at=$&t_rd
   meas tran b1 find v(dout1) at=$&t_rd
   meas tran b2 find v(dout2) at=$&t_rd
@@ -114,13 +117,14 @@ while k <= 10
   echo "CONV $&k $&t_dr $&v_in $&b9 $&b8 $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0"
   let k = k + 1
 end
-* output common mode and reference error at PH2E (the sampling edge), in normal conversions
-meas tran t_e when v(xadc.ph2e)={vdd/2} fall=350
-meas tran vocm find (v(xadc.outp)+v(xadc.outn))/2 at=t_e
-meas tran vref_e find v(vrefp)-v(vrefn) at=t_e
-meas tran vref_s find v(vrps)-v(vrns) at=t_e
+* output common mode and reference error at PH2E (the sampling edge), in a normal conversion
+let vocm_w = (v(xadc.outp) + v(xadc.outn))/2
+let vref_w = v(vrefp) - v(vrefn) - (v(vrps) - v(vrns))
+meas tran t_e when v(xadc.ph2e)=$&h fall=1 td=50.1u
+meas tran vocm find vocm_w at=$&t_e
+meas tran vref_e find vref_w at=$&t_e
 let vocm_err_mv = (vocm - 0.9)*1e3
-let vref_err_mv = (vref_e - vref_s)*1e3
+let vref_err_mv = vref_e*1e3
 echo "vocm_v = $&vocm"
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "vref_err_mv = $&vref_err_mv"

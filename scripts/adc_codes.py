@@ -16,9 +16,13 @@ Printed, as "name = value" lines:
     over_code        code of the over-range input(s) (|v_in| > 0.6 V), the highest
     conversions      rows read
     code_<k>         each conversion's code, and vin_mv_<k> its input in mV
+    w_ratio_min/max  the least and largest W(k)/W(k+1), k = 1..8, of the calibrated weights that the
+                     logic prints when calibration ends ("cal_wK = value"); near G = 1.93 when the
+                     converter measured itself right
 
 Exit status 1, with a message, when the log is missing, a row is garbled, a bit is undecided,
-fewer rows than --rows are found, or fewer than three in-range inputs remain.
+fewer rows than --rows are found, fewer than three in-range inputs remain, or the calibrated
+weights W1..W9 are not all printed (calibration never ended) or not all positive.
 """
 import argparse
 import os
@@ -55,6 +59,24 @@ def read_rows(text, vdd):
     return rows
 
 
+def weight_ratios(text):
+    """W(k)/W(k+1) for k = 1..8 from the lines 'cal_wK = value'."""
+    weights = {}
+    for line in text.splitlines():
+        words = line.replace("=", " = ").split()
+        if len(words) == 3 and words[0].startswith("cal_w") and words[0][5:].isdigit() and words[1] == "=":
+            try:
+                weights[int(words[0][5:])] = float(words[2])
+            except ValueError:
+                raise Bad(f"garbled weight line: {line.strip()}") from None
+    missing = [k for k in range(1, 10) if k not in weights]
+    if missing:
+        raise Bad(f"no calibrated weight for decision(s) {missing}: calibration did not end")
+    if any(weights[k] <= 0 for k in range(1, 10)):
+        raise Bad("a calibrated weight is not positive: " + ", ".join(f"W{k} = {weights[k]}" for k in range(1, 10)))
+    return [weights[k] / weights[k + 1] for k in range(1, 9)]
+
+
 def endpoint_error(points):
     """points: [(v_in, code)] in range. Returns (largest |code - line|, slope) for the line through
     the codes of the lowest and the highest input."""
@@ -76,7 +98,9 @@ def main(argv=None):
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         path = Path(args.log) if args.log else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-        rows = read_rows(path.read_text(), vdd)
+        text = path.read_text()
+        rows = read_rows(text, vdd)
+        ratios = weight_ratios(text)
         if len(rows) < args.rows:
             raise Bad(f"{len(rows)} CONV rows in {path}, {args.rows} wanted")
         inside = [(vin, code) for _, _, vin, code in rows if abs(vin) <= FULL_SCALE]
@@ -94,6 +118,8 @@ def main(argv=None):
         print(f"over_code = {max(over)}")
     print(f"conversions = {len(rows)}")
     print(f"gain_code_per_v = {slope:.2f}")
+    print(f"w_ratio_min = {min(ratios):.4f}")
+    print(f"w_ratio_max = {max(ratios):.4f}")
     print(f"err_lsb = {err:.3f}")
     return 0
 

@@ -18,9 +18,13 @@ def ideal(v):
     return max(0, min(1023, round(512 + v * 1023 / 1.2)))
 
 
-def log(codes, inputs=INPUTS, vdd=VDD, hi=None):
+G = 1.93
+WEIGHTS = [16 * G ** (12 - k) for k in range(1, 13)]   # W1 .. W12
+
+
+def log(codes, inputs=INPUTS, vdd=VDD, hi=None, weights=WEIGHTS):
     hi = vdd if hi is None else hi
-    lines = ["ngspice header", "power_mw = 1.9"]
+    lines = ["ngspice header", "power_mw = 1.9"] + [f"cal_w{k} = {w:.4f}" for k, w in enumerate(weights, 1)]
     for k, (v, c) in enumerate(zip(inputs, codes), 1):
         bits = " ".join(f"{hi if (c >> b) & 1 else 0.0:.4f}" for b in range(9, -1, -1))
         lines.append(f"CONV {k} {44e-6 + 2e-6 * k:.6e} {v:.6e} {bits}")
@@ -112,3 +116,30 @@ def test_no_vdd_fails(tmp_path, monkeypatch):
     path.write_text(log([ideal(x) for x in INPUTS]))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     assert adc_codes.main([str(path)]) == 1
+
+
+def test_weight_ratios_known(tmp_path):
+    _, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]))
+    assert v["w_ratio_min"] == pytest.approx(G, abs=1e-3) and v["w_ratio_max"] == pytest.approx(G, abs=1e-3)
+
+
+@pytest.mark.parametrize("k", [1, 8])
+def test_weight_ratio_extremes_in_either_place(tmp_path, k):
+    """A weight of twice its value (W(k) = 2 G W(k+1)) is the largest ratio wherever it stands."""
+    weights = list(WEIGHTS)
+    weights[k - 1] *= 2
+    _, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS], weights=weights))
+    assert v["w_ratio_max"] == pytest.approx(2 * G, rel=1e-3)
+    assert v["w_ratio_min"] == pytest.approx(G if k == 1 else G / 2, rel=1e-3)
+
+
+def test_missing_weights_fail(tmp_path):
+    code, v, err = run(tmp_path, log([ideal(x) for x in INPUTS], weights=WEIGHTS[:5]))
+    assert code == 1 and "calibration did not end" in err and "err_lsb" not in v
+
+
+def test_zero_weight_fails(tmp_path):
+    weights = list(WEIGHTS)
+    weights[0] = 0.0
+    code, _, err = run(tmp_path, log([ideal(x) for x in INPUTS], weights=weights))
+    assert code == 1 and "not positive" in err
