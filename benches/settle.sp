@@ -29,9 +29,11 @@
 * Printed for each step S: S_r55_mv (residue 55 ns after PH2 rises at storc_clkgen's output),
 * S_fin_mv (final value, 140 ns into the extended PH2), S_err_mv (|difference|), S_drift_uv (final
 * value minus the value 50 ns earlier: small if settled), S_cm_mv (output common mode minus VCM at
-* 55 ns), S_d (comparator decision at the delayed edge: 1 if OUTP > OUTN).
+* 55 ns), S_d (comparator decision at the delayed edge: 1 if OUTP > OUTN), S_ideal_mv (the ideal
+* output of the step).
 * err_mv: the largest S_err_mv, a magnitude. Every measurement is checked (a failed meas keeps its old
-* value, so each starts from a sentinel): if one failed, meas_failed counts it and err_mv is not printed.
+* value, so each starts from a sentinel), and each final value must lie within 30 mV of its ideal one
+* (else the step was not applied): meas_failed counts what failed, and then err_mv is not printed.
 *
 * Sources: VREFP, VREFN, VCM from the bench through 50 ohm, decoupled on chip with MIM as in storc_adc
 * (8, 8 and 4 units of 30 x 30 um); VINP, VINN through 100 ohm (the driver); CLK with 0.3 ns edges
@@ -119,8 +121,10 @@ ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
 rcmdc cmdc xst.cmfb 1G
 .control
 save v(outp) v(outn) v(vcm) v(ph2) v(d) v(vdd)
-* steps: name, vind, dbit, amp (order as in the header)
-compose s_vind values 0 0 0.6 -0.6 0.6 -0.6
+* steps (order as in the header). compose reads "0.6 -0.6" as one difference, so the input is
+* vind = 0.6 (s_pos - s_neg) from non-negative lists
+compose s_pos values 0 0 1 0 1 0
+compose s_neg values 0 0 0 1 0 1
 compose s_dbit values 1 0 1 0 1 0
 compose s_amp values 1 1 1 1 0 0
 let vsup = @vdd[dc]
@@ -128,8 +132,11 @@ let nfail = 0
 let errmax = 0
 let k = 0
 foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
-  let vp = 0.9 + s_vind[k] / 2
-  let vn = 0.9 - s_vind[k] / 2
+  let vind = 0.6 * (s_pos[k] - s_neg[k])
+  let vp = 0.9 + vind / 2
+  let vn = 0.9 - vind / 2
+  * ideal output: amplify 56/29 vind -+ 27/29 (VREFP - VREFN) by D; hold 56/57 vind
+  let ideal = s_amp[k] * (56/29 * vind - (2 * s_dbit[k] - 1) * 27/29 * 0.6) + (1 - s_amp[k]) * 56/57 * vind
   let vb = vsup * s_dbit[k]
   let va = vsup * s_amp[k]
   let vh = vsup * (1 - s_amp[k])
@@ -143,10 +150,11 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2 - v(vcm)
   * sentinels: a failed meas keeps the old value, so each is reset and checked
+  let bad = 0
   let t2 = -1
   meas tran t2 when v(ph2)=vhalf rise=1 td=180n
   if t2 < 0
-    let nfail = nfail + 1
+    let bad = 1
     echo "$st: PH2 of the measured clock not found"
   else
     let t55 = t2 + 55n
@@ -164,9 +172,15 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
     meas tran cm find vc at=t55
     meas tran dq find v(d) at=tdec
     if (r55 > 1e8) | (fin > 1e8) | (pre > 1e8) | (cm > 1e8) | (dq > 1e8)
-      let nfail = nfail + 1
+      let bad = 1
       echo "$st: a measurement failed"
-    else
+    end
+    * a step that was not applied (wrong input, decision or role) ends far from its ideal value
+    if abs(fin - ideal) > 0.03
+      let bad = 1
+      echo "$st: final value off its ideal by more than 30 mV"
+    end
+    if bad = 0
       let r55_mv = 1e3 * r55
       let fin_mv = 1e3 * fin
       let err = 1e3 * abs(r55 - fin)
@@ -182,11 +196,14 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
       echo "{$st}_drift_uv = $&drift_uv"
       echo "{$st}_cm_mv = $&cm_mv"
       echo "{$st}_d = $&dout"
+      let ideal_mv = 1e3 * ideal
+      echo "{$st}_ideal_mv = $&ideal_mv"
       if err > errmax
         let errmax = err
       end
     end
   end
+  let nfail = nfail + bad
   let k = k + 1
 end
 echo "meas_failed = $&nfail"
