@@ -58,3 +58,13 @@ are schematic (no block is drawn yet) and name the bench that showed them.
 - Start-up left half on at ss_cold (node X at 0.63 V): the sense device was too weak against the
   pull-up. Fix: 8/1.
 - The start-up pull-up 0.42/20 failed the model's parameter check at ss. Fix: L = 10.
+
+## Stage noise at ff_hot (row noise)
+- Failed: vn_uv 158.3 uV at ff_hot against 150 (noise bench, schematic); 134.2 uV at tt. The hold
+  configuration alone gives 199 uV at ff_hot, above the 180 uV that review R9 allowed for the cascade.
+- Cause: the OTA's amplify noise is 140.6 uV at the input (plan: about 85 uV). At tt its 230.8 uV of
+  output noise is, per device: each input transistor 87 uV (44 uV of it flicker from 100 Hz, W 96 L 1),
+  each NMOS sink MN5-MN8 67-70 uV, each PMOS source MP1/MP2 62 uV, cascodes 30-40 uV, switches at most
+  22 uV. The sinks and sources add about as much as the input pair.
+- Attempt 1 (first cut, as above): 158.3 uV at ff_hot. An estimate for longer sinks alone (L = 2 um)
+  gives about 152 uV: not enough by itself.
