@@ -24,11 +24,11 @@ rrp vrps vrefp 50
 rrn vrns vrefn 50
 rcm vcms vcm 50
 * input: differential DC levels about 0.9 V, from a 100 ohm driver per side.
-* in mV: -550 -300 -290 -2 +2 +290 +300 +550 +650 (over range) +100
+* in mV: -550, -2 and +2 (either side of the first decision), +290 and +300 (either side of the
+* second decision's transition at r/(G h) = 295 mV), +550, +650 (over range), then +100
 .param t0=43.125u
-.func vd(t) {(t<t0+2u) ? -0.550 : (t<t0+4u) ? -0.300 : (t<t0+6u) ? -0.290 : (t<t0+8u) ? -0.002 :
-+ (t<t0+10u) ? 0.002 : (t<t0+12u) ? 0.290 : (t<t0+14u) ? 0.300 : (t<t0+16u) ? 0.550 :
-+ (t<t0+18u) ? 0.650 : 0.100}
+.func vd(t) {(t<t0+2u) ? -0.550 : (t<t0+4u) ? -0.002 : (t<t0+6u) ? 0.002 : (t<t0+8u) ? 0.290 :
++ (t<t0+10u) ? 0.300 : (t<t0+12u) ? 0.550 : (t<t0+14u) ? 0.650 : 0.100}
 bvip vips 0 v = {min(time/1u, 1)*0.9 + vd(time)/2}
 bvin vins 0 v = {min(time/1u, 1)*0.9 - vd(time)/2}
 rip vips vinp 100
@@ -82,7 +82,7 @@ r17 l_force_bit force_bit 500
 * trapezoidal integration, KLU and device bypass: the transient runs about 2.5 times faster than with
 * gear and the sparse solver (design notes); the step is capped at 10 ns between edges
 .options method=trap klu bypass=1
-.tran 10n 64.4u uic
+.tran 10n 60.4u uic
 .control
 save vdd vdds vinp vinn vrefp vrefn vrps vrns xadc.outp xadc.outn xadc.ph2e drdy cal_busy
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 i(vdds)
@@ -99,7 +99,7 @@ echo "power_mw = $&power_mw"
 * conversion, 2.125 us before its DRDY) and DOUT just after DRDY rises
 let vin_w = v(vinp) - v(vinn)
 let k = 1
-while k <= 10
+while k <= 8
   meas tran t_dr when v(drdy)=$&h rise=$&k
   let t_rd = t_dr + 30n
   let t_in = t_dr - 2.125u

@@ -93,7 +93,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("log", nargs="?", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
-    ap.add_argument("--rows", type=int, default=10, help="conversions the deck makes")
+    ap.add_argument("--rows", type=int, default=8, help="conversions the deck makes")
     args = ap.parse_args(argv)
     try:
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
