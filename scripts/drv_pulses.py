@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Stray pulses and overlaps of STORC's switch drives, from the drv bench (benches/drv.sp).
+
+The deck writes drv_en.txt (ngspice wrdata, one time column, names in the first line): the EN
+output of storc_drv for each switch of sets A and B (TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM
+REFP REFN, as a_fb, b_fb, ...) and HOLD. A switch is on while its EN is above half the supply;
+each crossing time is interpolated between the two samples around it. Only what happens after
+--start (the latches' start-up) is judged.
+
+Printed, as "name = value" lines:
+    stray_pulses     high pulses shorter than --min-width (10 ns) that rise after --start
+    stray_width_ns   the widest of them (0 when none)
+    min_pulse_ns     the shortest pulse that is not stray
+    overlap_ns       the longest time two switches of a pair that must never be on together are
+                     both on (0 when none)
+    min_gap_ns       the shortest time from one switch of such a pair turning off to the other
+                     turning on (the non-overlap margin); an overlap shows in overlap_ns instead
+    idle_en          drives that never turn on after --start (each should, in this bench)
+and plain lines naming each stray pulse, the pair of the overlap and of the smallest gap.
+
+Exit status 1, with a message, when the file is missing or garbled, a drive is missing, the run
+ends before --start, or the supply is unknown.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWITCHES = ["TOPVCM", "FB", "VIN", "OUT1", "OUT2", "BVCM", "CMVCM", "B3VCM", "REFP", "REFN"]
+
+# Pairs of one set that must never be on together (storc_capset's switches, gen_schematics.py):
+# two switches on one bottom plate short two sources; FB with B3VCM shorts OUT to VCM through C3's
+# bottom; FB with TOPVCM puts the summing node on VCM; TOPVCM with a reference or VIN with FB
+# changes the top plate's charge between the sample and the amplify.
+SET_PAIRS = [
+    ("VIN", "OUT1"), ("VIN", "BVCM"), ("VIN", "REFP"), ("VIN", "REFN"),      # C1 bottom
+    ("OUT1", "BVCM"), ("OUT1", "REFP"), ("OUT1", "REFN"),
+    ("BVCM", "REFP"), ("BVCM", "REFN"), ("REFP", "REFN"),
+    ("VIN", "CMVCM"), ("OUT1", "CMVCM"),                                     # C1 CM unit
+    ("VIN", "OUT2"), ("OUT2", "BVCM"),                                       # C2 bottom
+    ("FB", "B3VCM"),                                                         # C3 bottom
+    ("TOPVCM", "FB"), ("TOPVCM", "REFP"), ("TOPVCM", "REFN"), ("VIN", "FB"),  # top plates
+]
+# Across the sets: both sets' tops on the summing nodes, or the OTA hold (summing nodes to VCM)
+# with a set in feedback.
+CROSS_PAIRS = [("A_FB", "B_FB"), ("HOLD", "A_FB"), ("HOLD", "B_FB")]
+
+
+class Bad(Exception):
+    pass
+
+
+def pairs():
+    out = []
+    for x in "AB":
+        out += [(f"{x}_{p}", f"{x}_{q}") for p, q in SET_PAIRS]
+    return out + CROSS_PAIRS
+
+
+def read_waves(text):
+    """wrdata text -> (time array, {NAME: array}); names upper case, v(...) stripped."""
+    lines = [l for l in text.splitlines() if l.strip()]
+    if len(lines) < 3:
+        raise Bad("fewer than two samples")
+    names = [n.upper() for n in lines[0].split()]
+    names = [n[2:-1] if n.startswith("V(") and n.endswith(")") else n for n in names]
+    if not names or names[0] != "TIME":
+        raise Bad(f"first column is {names[0] if names else 'nothing'}, not time")
+    try:
+        data = np.array([[float(w) for w in l.split()] for l in lines[1:]])
+    except ValueError:
+        raise Bad("garbled sample (not a number)") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise Bad(f"rows do not all have the {len(names)} columns of the header")
+    t = data[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise Bad("time does not rise")
+    return t, {n: data[:, i] for i, n in enumerate(names[1:], 1)}
+
+
+def crossings(t, v, h):
+    """Interpolated times where v crosses h: (rises, falls)."""
+    above = v > h
+    i = np.nonzero(above[1:] != above[:-1])[0]
+    tc = t[i] + (h - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    up = above[i + 1]
+    return tc[up], tc[~up]
+
+
+def on_intervals(t, v, h):
+    """[(on, off)] while v > h; a pulse still on at the end runs to t[-1], one on at the start from t[0]."""
+    rises, falls = crossings(t, v, h)
+    edges = sorted([(x, 1) for x in rises] + [(x, 0) for x in falls])
+    out, start = [], (t[0] if v[0] > h else None)
+    for x, up in edges:
+        if up:
+            start = x
+        elif start is not None:
+            out.append((start, x))
+            start = None
+    if start is not None:
+        out.append((start, t[-1]))
+    return out
+
+
+def both_on(t, a, b, h):
+    """Intervals where both a and b are above h: min(a, b) crosses h where the later one does."""
+    return on_intervals(t, np.minimum(a, b), h)
+
+
+def judge(t, waves, vdd, start, min_width):
+    h = vdd / 2
+    if t[-1] <= start:
+        raise Bad(f"the run ends at {t[-1]:.4g} s, before the judged window starts ({start:.4g} s)")
+    need = [f"{x}_{s}" for x in "AB" for s in SWITCHES] + ["HOLD"]
+    missing = [n for n in need if n not in waves]
+    if missing:
+        raise Bad("missing drive(s): " + " ".join(missing))
+    strays, meant, idle, ons = [], [], [], {}
+    for name in need:
+        iv = on_intervals(t, waves[name], h)
+        ons[name] = iv
+        judged = [(a, b) for a, b in iv if a > start and b < t[-1]]   # rose and fell inside the window
+        if not [1 for a, b in iv if b > start]:
+            idle.append(name)
+        for a, b in judged:
+            (strays if b - a < min_width else meant).append((b - a, name, a))
+    overlap = (0.0, None, None)
+    gap = (None, None, None)
+    for p, q in pairs():
+        for a, b in both_on(t, waves[p], waves[q], h):
+            a = max(a, start)
+            if b > a and b - a > overlap[0]:
+                overlap = (b - a, (p, q), a)
+        # non-overlap margin: from one turning off to the other turning on, either way round
+        for x, y in ((p, q), (q, p)):
+            offs = [b for a, b in ons[x] if start < b < t[-1]]
+            for a, _ in ons[y]:
+                if a <= start:
+                    continue
+                before = [b for b in offs if b <= a]
+                if before:
+                    g = a - max(before)
+                    if gap[0] is None or g < gap[0]:
+                        gap = (g, (x, y), a)
+    return strays, meant, idle, overlap, gap
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("waves", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/drv_en.txt)")
+    ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    ap.add_argument("--start", type=float, default=187.5e-9, help="judge from this time (s)")
+    ap.add_argument("--min-width", type=float, default=10e-9, help="shorter high pulses are stray (s)")
+    args = ap.parse_args(argv)
+    try:
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        path = Path(args.waves) if args.waves else Path(os.environ["SIGNOFF_DIR"]) / "drv_en.txt"
+        t, waves = read_waves(path.read_text())
+        strays, meant, idle, overlap, gap = judge(t, waves, vdd, args.start, args.min_width)
+    except (Bad, KeyError, OSError, ValueError) as error:
+        print(f"drv_pulses: {error}", file=sys.stderr)
+        return 1
+    for w, name, a in sorted(strays, key=lambda s: s[2]):
+        print(f"stray pulse: {name} at {a * 1e9:.3f} ns, {w * 1e9:.3f} ns wide")
+    if overlap[1]:
+        print(f"overlap pair: {overlap[1][0]} {overlap[1][1]} from {overlap[2] * 1e9:.3f} ns")
+    if gap[1]:
+        print(f"smallest gap: {gap[1][0]} off, then {gap[1][1]} on at {gap[2] * 1e9:.3f} ns")
+    for name in idle:
+        print(f"idle drive: {name}")
+    print(f"stray_pulses = {len(strays)}")
+    print(f"stray_width_ns = {max((s[0] for s in strays), default=0.0) * 1e9:.4f}")
+    if meant:
+        print(f"min_pulse_ns = {min(m[0] for m in meant) * 1e9:.3f}")
+    print(f"overlap_ns = {overlap[0] * 1e9:.4f}")
+    if gap[0] is not None:
+        print(f"min_gap_ns = {gap[0] * 1e9:.4f}")
+    print(f"idle_en = {len(idle)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

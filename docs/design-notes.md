@@ -58,3 +58,14 @@ are schematic (no block is drawn yet) and name the bench that showed them.
 - Start-up left half on at ss_cold (node X at 0.63 V): the sense device was too weak against the
   pull-up. Fix: 8/1.
 - The start-up pull-up 0.42/20 failed the model's parameter check at ss. Fix: L = 10.
+
+## drv bench: closed latches flipped at the default tolerance
+- Failed: in the first run of the drv bench at tt (default reltol 1e-3, steps up to 1 ns), set A's DAC
+  latch, shut since PH1 fell, lost its forced 1 when the force latch reopened with PH2 2 ns later:
+  A took VREFN in the amplify of a forced D(2) = 1. A -10 mV comparator input also came out D = 1.
+- Cause: numerical, not the circuit. The kit latch (dlxbp_1) alone holds when D changes 2 ns after
+  GATE falls; in the bench the step across the PH2 edge was 0.3 ns, and the bistable nodes settled
+  on the wrong side. With reltol 1e-4 the same 1.26 us holds the forced 1 and decides -10 mV as 0.
+- Fix: the drv bench runs at reltol 1e-4 and checks each amplify's reference switch against its
+  schedule (dac_errors). The adc bench runs at the default reltol with steps up to 10 ns: the same
+  flip there would change a decision or a forced calibration bit. It has not been rerun at 1e-4.
