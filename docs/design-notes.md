@@ -68,3 +68,14 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   22 uV. The sinks and sources add about as much as the input pair.
 - Attempt 1 (first cut, as above): 158.3 uV at ff_hot. An estimate for longer sinks alone (L = 2 um)
   gives about 152 uV: not enough by itself.
+
+## drv bench: closed latches flipped at the default tolerance
+- Failed: in the first run of the drv bench at tt (default reltol 1e-3, steps up to 1 ns), set A's DAC
+  latch, shut since PH1 fell, lost its forced 1 when the force latch reopened with PH2 2 ns later:
+  A took VREFN in the amplify of a forced D(2) = 1. A -10 mV comparator input also came out D = 1.
+- Cause: numerical, not the circuit. The kit latch (dlxbp_1) alone holds when D changes 2 ns after
+  GATE falls; in the bench the step across the PH2 edge was 0.3 ns, and the bistable nodes settled
+  on the wrong side. With reltol 1e-4 the same 1.26 us holds the forced 1 and decides -10 mV as 0.
+- Fix: the drv bench runs at reltol 1e-4 and checks each amplify's reference switch against its
+  schedule (dac_errors). The adc bench runs at the default reltol with steps up to 10 ns: the same
+  flip there would change a decision or a forced calibration bit. It has not been rerun at 1e-4.
