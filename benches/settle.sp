@@ -145,7 +145,7 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
   alter vfbit dc = $&vb
   alter @va_amp[pwl] = [ 0 0 127n 0 127.5n $&va ]
   alter @va_hold[pwl] = [ 0 0 127n 0 127.5n $&vh ]
-  tran 0.1n 352n
+  tran 0.1n 370n
   let vhalf = v(vdd)[0] / 2
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2 - v(vcm)
