@@ -5,33 +5,36 @@ V {}
 S {}
 E {}
 T {storc_ota: NMOS-input folded cascode, fully differential. OUTP - OUTN = A (INP - INN): the INP device folds into OUTN.
-IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 20/2 at 10 uA.
-Tail 16 units (320 uA), top sources 34 PMOS fingers (340 uA), bottom sinks 9 fixed + 9 from CMFB (180 uA).
+IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 20/3 at 10 uA.
+Tail 16 units (320 uA), top sources 34 PMOS fingers (340 uA), bottom sinks 12 fixed (sink finger 4.5/3) + 6 from CMFB (180 uA).
 Cascode gates from replica diodes over res_high_po drops (IR about 0.25-0.3 V), which track the constant-gm current.
-Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 72.4 / 72.3 / 67.5 / 68.9 dB,
-gm per side 2.29 / 2.02 / 2.05 / 2.59 mS, OTA supply 1.29 / 0.84 / 1.21 / 1.90 mW (bench ota); PM hold 75.3 / 74.9 / 76.8 / 75.4 deg (bench loop).
-ss_hot gain was 65.7 dB with a 200 um PMOS cascode (out of headroom at the 1.2 V output, 1.71 V): widened to 300 um.} -40 -420 0 0 0.3 0.3 {}
-T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: all NMOS mirrors share this finger and density} 60 -40 0 0 0.2 0.2 {}
+Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 71.8 / 71.7 / 66.9 / 68.5 dB,
+gm per side 2.57 / 2.22 / 2.29 / 2.95 mS, OTA supply 1.30 / 0.85 / 1.23 / 1.92 mW (bench ota); PM hold 73.0 / 71.8 / 74.9 / 73.5, CM 76.7 / 75.6 / 75.6 / 78.0 deg (bench loop); stage noise 125.6 / 110.6 / 132.9 / 147.2 uV (bench noise).
+ss_hot gain was 65.7 dB with a 200 um PMOS cascode (out of headroom at the 1.2 V output, 1.71 V): widened to 300 um.
+Noise: sinks and top sources at lower gm/Id (own sink diode MB8, 4.5/3; PMOS L=3) and a 144 um input pair took the ff_hot stage noise from 158.3 to 147.2 uV.} -40 -420 0 0 0.3 0.3 {}
+T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: MT, MB1, MB3 share this finger and density (the fixed sinks mirror MB8)} 60 -40 0 0 0.2 0.2 {}
 T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
-T {MB2: PMOS unit diode, fingers 20/2: L=2 for the top sources output resistance} 60 360 0 0 0.2 0.2 {}
+T {MB2: PMOS unit diode, fingers 20/3: L=3 lowers the top sources gm (noise) and keeps their output resistance} 60 360 0 0 0.2 0.2 {}
 T {RP: res_high_po 0.69 x 60: drop I R sets the top source Vsd, tracks the constant-gm current} 60 580 0 0 0.2 0.2 {}
 T {MB4: replica of the PMOS cascode at its current density (10 uA), diode: VCP} 60 780 0 0 0.2 0.2 {}
 T {MB3: one unit finger, 10 uA for the VCP branch} 60 980 0 0 0.2 0.2 {}
-T {MB5: one PMOS unit finger, 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
+T {MB5: one PMOS unit finger (20/3), 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
+T {MB7: one PMOS unit finger (20/3), 10 uA into MB8} 60 1780 0 0 0.2 0.2 {}
+T {MB8: sink diode, one finger 4.5/3 at 10 uA: W/L 1.5 sets the sinks' gm/Id near 8 (noise) with Vdsat about 0.21 (tt) under the 0.3 V RN drop} 60 1980 0 0 0.2 0.2 {}
 T {MB6: replica of the NMOS cascode at its current density, diode: VCN} 60 1380 0 0 0.2 0.2 {}
 T {RN: res_high_po 0.69 x 60: I R sets the sink Vds above its Vdsat} 60 1600 0 0 0.2 0.2 {}
 T {MT: tail, 32 unit fingers: 320 uA at tt, about 226 uA at ss_cold; slew 8 units per side} 960 960 0 0 0.2 0.2 {}
-T {M1: input, W 96 L 1 in 12 fingers: gm/Id near 15, WL 96 um2 for offset; separate from M2 (own mismatch draw)} 710 760 0 0 0.2 0.2 {}
+T {M1: input, W 144 L 1 in 18 fingers: gm/Id near 17, WL 144 um2 for offset and flicker noise; separate from M2 (own mismatch draw)} 710 760 0 0 0.2 0.2 {}
 T {M2: input, as M1} 1210 760 0 0 0.2 0.2 {}
-T {MP1: top source, 34 PMOS unit fingers at 10 uA (340 uA): L=2 for output resistance, Vdsat about 0.17} 710 160 0 0 0.2 0.2 {}
+T {MP1: top source, 34 PMOS unit fingers at 10 uA (340 uA): L=3, Vdsat about 0.19 (tt): lower gm for noise, inside the RP drop} 710 160 0 0 0.2 0.2 {}
 T {MP2: top source, as MP1} 1210 160 0 0 0.2 0.2 {}
 T {MP3: PMOS cascode W 300 L 0.5: short L keeps the folding-node pole high, wide for Vdsat near 0.14 at the 1.2 V output} 710 360 0 0 0.2 0.2 {}
 T {MP4: PMOS cascode, as MP3} 1210 360 0 0 0.2 0.2 {}
 T {MN3: NMOS cascode W 100 L 1: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
 T {MN4: NMOS cascode, as MN3} 1210 1260 0 0 0.2 0.2 {}
-T {MN5: fixed sink, 9 unit fingers (90 uA), mirrors MB0} 560 1510 0 0 0.2 0.2 {}
+T {MN5: fixed sink, 12 fingers 4.5/3 (120 uA), mirrors MB8: gm/Id near 8 (6/1 fingers sit near 15), lower noise; L=3 for the gain at ff_hot} 560 1510 0 0 0.2 0.2 {}
 T {MN6: fixed sink, as MN5} 1360 1510 0 0 0.2 0.2 {}
-T {MN7: CMFB sink, 9 unit fingers (90 uA at VCMB): the unit density of the VCMB replica in storc_bias} 810 1510 0 0 0.2 0.2 {}
+T {MN7: CMFB sink, 6 unit fingers (60 uA at VCMB): the unit density of the VCMB replica in storc_bias; the fixed sink takes the rest (noise)} 810 1510 0 0 0.2 0.2 {}
 T {MN8: CMFB sink, as MN7} 1110 1510 0 0 0.2 0.2 {}
 T {CW1: estimated wire load, output net to the capacitor array} 1960 160 0 0 0.2 0.2 {}
 T {CW2: estimated wire load, as CW1} 1960 460 0 0 0.2 0.2 {}
@@ -74,7 +77,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 200 0 1 {name=l7 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MB2
-L=2
+L=3
 W=40
 nf=2
 mult=1
@@ -137,7 +140,7 @@ C {devices/lab_pin.sym} 20 1050 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 1020 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 1020 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1220 0 0 {name=MB5
-L=2
+L=3
 W=20
 nf=1
 mult=1
@@ -201,8 +204,8 @@ C {devices/lab_pin.sym} 880 1000 0 1 {name=l37 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 920 1000 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 650 800 0 0 {name=M1
 L=1
-W=96
-nf=12
+W=144
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -219,8 +222,8 @@ C {devices/lab_pin.sym} 630 800 0 1 {name=l41 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 670 800 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1150 800 0 0 {name=M2
 L=1
-W=96
-nf=12
+W=144
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -236,7 +239,7 @@ C {devices/lab_pin.sym} 1170 830 0 0 {name=l44 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1130 800 0 1 {name=l45 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1170 800 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 650 200 0 0 {name=MP1
-L=2
+L=3
 W=680
 nf=34
 mult=1
@@ -254,7 +257,7 @@ C {devices/lab_pin.sym} 670 230 0 0 {name=l48 sig_type=std_logic lab=F1}
 C {devices/lab_pin.sym} 630 200 0 1 {name=l49 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 670 200 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 200 0 0 {name=MP2
-L=2
+L=3
 W=680
 nf=34
 mult=1
@@ -344,9 +347,9 @@ C {devices/lab_pin.sym} 1170 1330 0 0 {name=l68 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1130 1300 0 1 {name=l69 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1170 1300 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1550 0 0 {name=MN5
-L=1
+L=3
 W=54
-nf=9
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -359,12 +362,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 520 1520 0 0 {name=l71 sig_type=std_logic lab=S1}
 C {devices/lab_pin.sym} 520 1580 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 1550 0 1 {name=l73 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 480 1550 0 1 {name=l73 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 520 1550 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1550 0 0 {name=MN6
-L=1
+L=3
 W=54
-nf=9
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -377,12 +380,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 1520 0 0 {name=l75 sig_type=std_logic lab=S2}
 C {devices/lab_pin.sym} 1320 1580 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 1550 0 1 {name=l77 sig_type=std_logic lab=IBIAS}
+C {devices/lab_pin.sym} 1280 1550 0 1 {name=l77 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 1320 1550 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 750 1550 0 0 {name=MN7
 L=1
-W=54
-nf=9
+W=36
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,8 +402,8 @@ C {devices/lab_pin.sym} 730 1550 0 1 {name=l81 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 770 1550 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 1550 0 0 {name=MN8
 L=1
-W=54
-nf=9
+W=36
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -435,6 +438,42 @@ m=1
 value=5f}
 C {devices/lab_pin.sym} 1900 1070 0 0 {name=l93 sig_type=std_logic lab=F2}
 C {devices/lab_pin.sym} 1900 1130 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MB7
+L=3
+W=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1790 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 1850 0 0 {name=l96 sig_type=std_logic lab=VSN}
+C {devices/lab_pin.sym} -20 1820 0 1 {name=l97 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2020 0 0 {name=MB8
+L=3
+W=4.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1990 0 0 {name=l99 sig_type=std_logic lab=VSN}
+C {devices/lab_pin.sym} 20 2050 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 2020 0 1 {name=l101 sig_type=std_logic lab=VSN}
+C {devices/lab_pin.sym} 20 2020 0 0 {name=l102 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=OUTP}
