@@ -68,6 +68,15 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   22 uV. The sinks and sources add about as much as the input pair.
 - Attempt 1 (first cut, as above): 158.3 uV at ff_hot. An estimate for longer sinks alone (L = 2 um)
   gives about 152 uV: not enough by itself.
+- Tries on the way (OTA alone swapped into the signoff decks): own sink diode and sinks 9 x 3/2: 152.4 uV;
+  sinks 2/2: 151.1 uV but ss_hot gain 65.4 dB (sink Vdsat 0.30 V against 0.34 V across it); sinks 3/2 with
+  the CMFB sinks at 60 uA, PMOS L = 3 and the input pair W 144: 147.4 uV but ff_hot gain 66.4 dB; PMOS
+  L = 4: gain 66.0 dB at ss_hot; RN longer with 2/2 sinks: 65.6 dB.
+- Fix: fixed sinks MN5/MN6 fed from their own diode (12 fingers of 4.5/3, gm/Id about 8 against 15),
+  CMFB sinks MN7/MN8 at 60 uA (6 unit fingers, still the VCMB replica's finger), PMOS unit 20/3, input
+  pair W 144 L 1 (18 fingers). Schematic, signoff sim: vn_uv 125.6 / 110.6 / 132.9 / 147.2 uV at tt /
+  ss_cold / ss_hot / ff_hot; ota gain_db 71.8 / 71.7 / 66.9 / 68.5 dB; pm_deg >= 71.8; cm_pm_deg >= 75.6;
+  output CM within 14.3 mV of VCM; OTA 1.30 mW at tt. The ss_hot gain margin fell from 1.5 to 0.9 dB.
 
 ## drv bench: closed latches flipped at the default tolerance
 - Failed: in the first run of the drv bench at tt (default reltol 1e-3, steps up to 1 ns), set A's DAC
