@@ -16,7 +16,8 @@ rises several times; the plan's loop_cm judged only the hold and amplify configu
 *Now.* The loop bench (benches/loop.sp) breaks the common-mode loop in three configurations, each
 with its own load: hold, amplify, and the held state (outputs shorted by storc_tg, the refresh
 capacitor CS placed across CC in PH1). ``cm_pm_deg``, the figure of row loop_cm, is the worst of the
-three; ``cm_pm_held_deg`` is printed on its own. Schematic, four corners: held state 71.7 deg at
-ss_cold (the worst), 73.6 at tt, 72.1 at ss_hot, 75.7 at ff_hot, against 45. No load capacitor was
-needed in PH1. The project's configuration keeps the case as a row of its own, loop_cm_held, on
+three; ``cm_pm_held_deg`` is printed on its own. Schematic, signoff sim of the loop bench at four
+corners with the OTA as now sized: the held state is the worst of the three, 76.7 deg at tt, 75.6 at
+ss_cold and ss_hot, 78.0 at ff_hot, against 45 (first cut of the OTA: 71.7 deg at ss_cold). No load
+capacitor was needed in PH1. The project's configuration keeps the case as a row of its own, loop_cm_held, on
 ``loop.cm_pm_held_deg``.
