@@ -80,8 +80,11 @@ r16 l_force_en force_en 500
 r17 l_force_bit force_bit 500
 
 * trapezoidal integration, KLU and device bypass: the transient runs about 2.5 times faster than with
-* gear and the sparse solver (design notes); the step is capped at 10 ns between edges
-.options method=trap klu bypass=1
+* gear and the sparse solver (design notes); the step is capped at 10 ns between edges. ngspice cuts
+* trtol from 7 to 1 wherever an XSPICE 'A' device is present (here only the logic's d_cosim and its
+* bridges); xtrtol=7 keeps the plain analog default, as in every other bench: 2.4 times fewer
+* timepoints (design notes)
+.options method=trap klu bypass=1 xtrtol=7
 .tran 10n 60.4u uic
 .control
 save vdd vdds vinp vinn vrefp vrefn vrps vrns xadc.outp xadc.outn xadc.ph2e drdy cal_busy

@@ -37,6 +37,11 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   device bypass 289 -> 239 s, reltol 3e-3 289 -> 178 s (not taken: it loosens the residue). The delay
   chains became RC delays of kit passives (inv_1, res_high_po_0p35, cap_mim_m3_1, inv_1): one slow
   ramp instead of dozens of edges. The step cap is 10 ns.
+- Still about 100 minutes for the whole bench at one corner with four corners running at once: the log
+  said "Reducing trtol to 1 for xspice 'A' devices". ngspice makes the truncation-error test seven times
+  stricter wherever an XSPICE device is present; here those are only the logic's d_cosim and its
+  bridges. `.options xtrtol=7` keeps the analog default that every other bench runs with: the first
+  6 us at tt took 204 s against 487 s (4,624 against 13,107 accepted timepoints).
 
 ## storc_cmp (first cut)
 - Hysteresis from the SR latch: with the NAND pair straight on the StrongARM outputs the nominal offset
