@@ -93,3 +93,11 @@ are schematic (no block is drawn yet) and name the bench that showed them.
 - Fix: the drv bench runs at reltol 1e-4 and checks each amplify's reference switch against its
   schedule (dac_errors). The adc bench runs at the default reltol with steps up to 10 ns: the same
   flip there would change a decision or a forced calibration bit. It has not been rerun at 1e-4.
+
+## The converter bench, run by run (tt unless named)
+- First whole run (first-cut OTA, ten DC inputs, trtol cut to 1 by ngspice): err_lsb 1.07 LSB, power
+  1.55 mW, weight ratios 1.926-1.948; 109 minutes beside four other simulations. Working, but too slow
+  for CI at four corners: the bench then took eight DC inputs (one side of the second decision's
+  transitions) and xtrtol=7.
+- CI run on a clean clone with the OTA's noise fix and xtrtol=7: err_lsb 0.44 / 0.83 / 1.07 / 0.88 LSB
+  at tt / ss_cold / ss_hot / ff_hot, power 1.56 mW at tt; 44-48 minutes a corner, four at once.
