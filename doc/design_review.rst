@@ -2,7 +2,7 @@ STORC: second review of the plan
 ================================
 
 Cases found by reading the plan and the specification, each checked here by the shortest
-simulation that shows it. Each case that held for the plan is entered below in brief, with what
+simulation that shows it. Each case that held for the plan is entered below, shortly, with what
 the design now does and the run that shows it.
 
 1. Common-mode loop in the OTA's held state
