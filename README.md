@@ -67,8 +67,8 @@ HOME): 48.6 minutes in all (2,917 s), of which the converter bench took 44.0 min
 ss_cold, 43.4 at ss_hot and 44.6 at ff_hot, the four running at once beside the settle bench (about 20
 minutes a corner). CI aims at 30 minutes; the converter's transient (60.4 us of about 1,200 kit MOS
 devices with the logic in d_cosim) sets the time. The verdict of that run was SIGNOFF FAIL for one
-reason only: a pending row (main_all) under which nothing failed any more. The row was taken out after
-that run, and the run was not repeated; every other failing item of it was on signoff/pending.
+reason only: a pending row (main_all) under which nothing failed any more. The row was taken out, and a
+second whole CI run on a clean clone ended SIGNOFF OPEN, exit 0, in 47.4 minutes (2,843 s).
 
 ## Layout of the tree
 
