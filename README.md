@@ -81,5 +81,4 @@ second whole CI run on a clean clone ended SIGNOFF OPEN, exit 0, in 47.4 minutes
 | scripts/ | measurements (Python), the schematic generator |
 | tests/ | pytest tests of the scripts and the logic; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults), the locked storc.limits.toml, pending |
-| docs/ | review table, design notes, change record |
-| doc/ | design_review.rst: cases of the second review of the plan |
+| doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan) |
