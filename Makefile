@@ -10,14 +10,15 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist logic adc test pytest signoff clean help
-all: netlist logic
+.PHONY: all netlist stage-netlist logic adc test pytest signoff clean help
+all: netlist stage-netlist logic
 
 help:
 	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice"
+	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
-	@echo "make test     - everything from source, the script tests, then signoff run signoff/storc.toml"
+	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
 netlist: $(NETLISTS)
 
@@ -28,6 +29,13 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	cd $(BUILD)/netlist && HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  -o $(abspath $(BUILD)/netlist) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' $(abspath $<) > $*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
+
+# The residue stage as one netlist (the schematic of signoff/storc_stage.toml): the SPICE level and
+# the xschem netlists of its leaf cells.
+STAGE_CELLS := storc_ota storc_cmfb storc_capset storc_tg
+stage-netlist: $(BUILD)/netlist/storc_stage_full.spice
+$(BUILD)/netlist/storc_stage_full.spice: spice/storc_stage.spice $(STAGE_CELLS:%=$(BUILD)/netlist/%.spice)
+	cat $^ > $@
 
 logic: $(LOGIC_LIB)
 
@@ -44,8 +52,21 @@ adc: all
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/ (the *.limits.toml files are the locked parts that they include).
+# storc.toml holds the converter bench, the longest run: it starts first and keeps its priority; the
+# others run beside it at a lower one, each into its own log, printed when it ends. Any verdict that
+# exits non-zero (SIGNOFF FAIL or ERROR) fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OTHER_CONFIGS := $(filter-out signoff/storc.toml,$(CONFIGS))
 signoff: all
-	signoff run signoff/storc.toml
+	@test -f signoff/storc.toml || { echo "signoff/storc.toml is missing"; exit 1; }
+	@mkdir -p $(BUILD)/logs
+	@for c in $(OTHER_CONFIGS); do n=$$(basename $$c .toml); rm -f $(BUILD)/logs/$$n.rc; \
+	  ( nice -n 5 signoff run $$c > $(BUILD)/logs/$$n.log 2>&1; echo $$? > $(BUILD)/logs/$$n.rc ) & done; \
+	  signoff run signoff/storc.toml; rc=$$?; wait; \
+	  for c in $(OTHER_CONFIGS); do n=$$(basename $$c .toml); echo "== signoff run $$c"; cat $(BUILD)/logs/$$n.log; \
+	    r=$$(cat $(BUILD)/logs/$$n.rc 2>/dev/null || echo missing); [ "$$r" = 0 ] || { echo "signoff run $$c: exit $$r"; rc=1; }; done; \
+	  exit $$rc
 
 test: all pytest signoff
 

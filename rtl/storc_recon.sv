@@ -5,8 +5,9 @@
 // a calibration conversion measuring k adds D(k+1..15). Y is complete in clock 0 of the next
 // conversion; DOUT = clamp(512 + round((Y + Yt - Y0)*M / 2^S)) is registered at the end of that
 // clock with DRDY high for the following clock: one word per 16 clocks, one conversion of latency.
-// Yt is half the code range of the decisions after D12 that a normal conversion does not make
-// (W13 + W14 + W15 + ... ~ 17 units): it centres the truncated code, as Y0 includes them.
+// Yt is half the range of the whole tail after D12 that a normal conversion leaves undecided,
+// 16 (1/1.93 + 1/1.93^2 + ...) = 17.2 units, rounded to 17 (W13-W15, which calibration conversions
+// add and so Y0 includes, are 14.8 units of it): it centres the truncated code.
 // DOUT holds 512 from reset and from each calibration start until M is ready.
 module storc_recon #(
   parameter int F  = 10,

@@ -87,12 +87,16 @@ are schematic (no block is drawn yet) and name the bench that showed them.
 - Failed: in the first run of the drv bench at tt (default reltol 1e-3, steps up to 1 ns), set A's DAC
   latch, shut since PH1 fell, lost its forced 1 when the force latch reopened with PH2 2 ns later:
   A took VREFN in the amplify of a forced D(2) = 1. A -10 mV comparator input also came out D = 1.
-- Cause: numerical, not the circuit. The kit latch (dlxbp_1) alone holds when D changes 2 ns after
-  GATE falls; in the bench the step across the PH2 edge was 0.3 ns, and the bistable nodes settled
-  on the wrong side. With reltol 1e-4 the same 1.26 us holds the forced 1 and decides -10 mV as 0.
-- Fix: the drv bench runs at reltol 1e-4 and checks each amplify's reference switch against its
-  schedule (dac_errors). The adc bench runs at the default reltol with steps up to 10 ns: the same
-  flip there would change a decision or a forced calibration bit. It has not been rerun at 1e-4.
+- Cause, as far as the drv bench shows: the DAC latch closed only about 2 ns before its input (the
+  force selection) could change, and at that tolerance the step across the PH2 edge was 0.3 ns and
+  the bistable nodes settled on the wrong side. The kit latch (dlxbp_1) alone holds when D changes
+  2 ns after GATE falls, and with reltol 1e-4 the same 1.26 us holds the forced 1 and decides -10 mV
+  as 0. Whether it is the simulator's tolerance alone or a margin too thin for the circuit was not
+  shown by a converter run: the design must not rest on the tolerance either way (review L3).
+- First fix: the drv bench runs at reltol 1e-4 and checks each amplify's reference switch against
+  its schedule (dac_errors). The adc bench ran at the default reltol with steps up to 10 ns, where the
+  same flip would change a decision or a forced calibration bit; one run of it at tt with reltol 1e-4
+  and no bypass (review L3) gave codes within 1 of CI's and W1 22262 against 22274.
 
 ## The converter bench, run by run (tt unless named)
 - First whole run (first-cut OTA, ten DC inputs, trtol cut to 1 by ngspice): err_lsb 1.07 LSB, power
