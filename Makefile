@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist logic adc test pytest signoff clean help
+.PHONY: all netlist stage-netlist logic adc adc-mismatch test pytest signoff clean help
 all: netlist stage-netlist logic
 
 help:
@@ -18,6 +18,7 @@ help:
 	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
+	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
 netlist: $(NETLISTS)
@@ -48,6 +49,10 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
+
+# Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
+adc-mismatch: all
+	signoff sim sweeps/adc_mismatch.toml adc --corner tt --out $(BUILD)/signoff/adc_mismatch
 
 pytest:
 	python3 -m pytest -q tests

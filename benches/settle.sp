@@ -22,10 +22,11 @@
 * Steps (one transient each; sources changed by alter, no re-parse): vind is the differential input.
 *   amp_z1  vind = 0,     D = 1: held 0 V to -27/29*0.6 = -0.559 V
 *   amp_z0  vind = 0,     D = 0: held 0 V to +0.559 V
-*   amp_p   vind = +0.6,  D = 1: to +0.600 V (the largest amplify outputs)
-*   amp_n   vind = -0.6,  D = 0: to -0.600 V
-*   hold_p  vind = +0.6,  hold: to +56/57*0.6 = +0.589 V (first operation, full-scale input)
-*   hold_n  vind = -0.6,  hold: to -0.589 V
+* These two are the worst of six: the bench once ran also amp_p (+0.6 V, D = 1, to +0.600 V), amp_n
+* (-0.6 V, D = 0), hold_p and hold_n (+-0.6 V held to +-0.589 V), and amp_z1 was the worst at tt,
+* ss_cold and ss_hot, amp_z0 next (ss_cold: 0.135, 0.131, 0.100, 0.103, 0.037 mV for amp_z1, amp_z0,
+* amp_p, amp_n, hold_p; at ff_hot all six under 0.001 mV); design notes, "settle bench". The stage
+* bench (benches/stage_settle.sp, the stage alone) still runs all six.
 * Printed for each step S: S_r55_mv (residue 55 ns after PH2 rises at storc_clkgen's output),
 * S_fin_mv (final value, 140 ns into the extended PH2), S_err_mv (|difference|), S_drift_uv (final
 * value minus the value 50 ns earlier: small if settled), S_cm_mv (output common mode minus VCM at
@@ -40,6 +41,9 @@
 * through 100 ohm. reltol 1e-4, ten times tighter than the default: step amp_z1 at tt read a residue
 * error of 0.0146 mV with it and 0.0154 mV at reltol 1e-5 (schematic, runs made while writing this bench,
 * the first with two warm-up clocks before the input clock).
+* Time step: `tran 1n` caps the step at 1 ns and leaves the rest to the truncation-error control;
+* the bench first capped it at 0.1 ns (three times the points): amp_z1 read 0.0187 mV at tt and
+* 0.141 mV at ss_cold with 0.1 ns, 0.0174 and 0.1345 mV with 1 ns (schematic, signoff sim).
 .param tclk=125n tlong=150n vind=0 dbit=1
 .param tedge=0.3n tlog=2n tr=0.5n
 .options reltol=1e-4 method=gear
@@ -123,15 +127,15 @@ rcmdc cmdc xst.cmfb 1G
 save v(outp) v(outn) v(vcm) v(ph2) v(d) v(vdd)
 * steps (order as in the header). compose reads "0.6 -0.6" as one difference, so the input is
 * vind = 0.6 (s_pos - s_neg) from non-negative lists
-compose s_pos values 0 0 1 0 1 0
-compose s_neg values 0 0 0 1 0 1
-compose s_dbit values 1 0 1 0 1 0
-compose s_amp values 1 1 1 1 0 0
+compose s_pos values 0 0
+compose s_neg values 0 0
+compose s_dbit values 1 0
+compose s_amp values 1 1
 let vsup = @vdd[dc]
 let nfail = 0
 let errmax = 0
 let k = 0
-foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
+foreach st amp_z1 amp_z0
   let vind = 0.6 * (s_pos[k] - s_neg[k])
   let vp = 0.9 + vind / 2
   let vn = 0.9 - vind / 2
@@ -145,7 +149,7 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
   alter vfbit dc = $&vb
   alter @va_amp[pwl] = [ 0 0 127n 0 127.5n $&va ]
   alter @va_hold[pwl] = [ 0 0 127n 0 127.5n $&vh ]
-  tran 0.1n 370n
+  tran 1n 370n
   let vhalf = v(vdd)[0] / 2
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2 - v(vcm)

@@ -142,6 +142,7 @@ xst vinp vinn vrefp vrefn vcm outp outn ibias vcmb ph1 ph1b ph2 ph2b
 + b_topvcm b_topvcmb b_fb b_fbb b_vin b_vinb b_out1 b_out1b b_out2 b_out2b b_bvcm b_bvcmb
 + b_cmvcm b_cmvcmb b_b3vcm b_b3vcmb b_refp b_refpb b_refn b_refnb
 + hold holdb vdd 0 storc_stage
+.include "$ROOT/spice/storc_stage.spice"
 .include "$ROOT/build/netlist/storc_bias.spice"
 .include "$ROOT/build/netlist/storc_cmp.spice"
 xbias ibias vcmb vdd 0 storc_bias
@@ -188,7 +189,7 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
   alter @vw_arpb[pwl] = [ 0 $&vsup 189n $&vsup 189.5n $&vrpb ]
   alter @vw_arn[pwl] = [ 0 0 189n 0 189.5n $&vrn ]
   alter @vw_arnb[pwl] = [ 0 $&vsup 189n $&vsup 189.5n $&vrnb ]
-  tran 0.1n 340n
+  tran 1n 340n
   let vhalf = v(vdd)[0] / 2
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2 - v(vcm)

@@ -105,3 +105,19 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   transitions) and xtrtol=7.
 - CI run on a clean clone with the OTA's noise fix and xtrtol=7: err_lsb 0.44 / 0.83 / 1.07 / 0.88 LSB
   at tt / ss_cold / ss_hot / ff_hot, power 1.56 mW at tt; 44-48 minutes a corner, four at once.
+
+## settle bench: too slow for CI at nine corners
+- Failed (cost, not a figure): the settle bench took about 3 CPU-minutes a step at tt (six steps, some
+  18 minutes a corner beside other runs; 4,563 timepoints a step): with the converter bench it would
+  not let CI fit its time on a 2-core machine, and the crossings add five corners.
+- Cause: `tran 0.1n` capped every step at 0.1 ns over the 370 ns; and every step of the six was run
+  although one case is the worst everywhere.
+- Fix, measured (schematic, signoff sim, tt unless named): `tran 1n` (1,526 timepoints a step,
+  about 2.3 CPU-minutes a step beside other runs) moved amp_z1 from 0.0187 to 0.0174 mV at tt and from
+  0.141 (CI) to 0.1345 mV at ss_cold. With 1 ns, step by step (amp_z1, amp_z0, amp_p, amp_n, hold_p,
+  hold_n): tt 0.0174, 0.0164, 0.0149, 0.0157, 0.009, 0.0094 mV; ss_cold 0.1345, 0.1308, 0.0995,
+  0.1025, 0.0366 mV (hold_n not read); ss_hot 0.0917, 0.0897, 0.0788, 0.0807, 0.0177, 0.0186 mV;
+  ff_hot all six under 0.0007 mV. The zero-input amplify with D = 1 is the worst wherever the figure
+  matters, its mirror next: the settle bench keeps those two. The stage bench (the stage alone, bench
+  drives, benches/stage_settle.sp) runs all six steps in about 20 s and stands for the stage at the
+  crossings: there `tran 1n` moved amp_z1 from 0.0233 to 0.0221 mV at tt.
