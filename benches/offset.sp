@@ -28,11 +28,15 @@
 * operation was not applied): meas_failed counts what failed, and then no figure is printed.
 * Sources: VREFP, VREFN, VCM through 50 ohm (decoupled on chip inside storc_adc), VINP, VINN through
 * 100 ohm, CLK with 0.3 ns edges through 100 ohm.
-* Tolerance: the default reltol with steps up to 1 ns (gear). Against reltol 1e-4 (runs at tt without
-* mismatch, made while writing this bench) the six outputs moved by at most 6 uV, the output offsets by
-* 1 uV and G by 0.001 %; the run took 162 s against 298 s (2,733 against 6,239 timepoints).
+* Tolerance: reltol 1e-4 (as the drv bench), steps up to 1 ns, gear. At the default reltol, one of 30
+* mismatch samples at tt (seed 15) had set B amplify clock 2 as with D = 0 (+0.557 V against -0.559 V;
+* the output check caught it). That forced 1 turns to 0 at the force latch when PH2 opens it, just
+* after B's DAC latch shut: the case of the drv bench's numerical latch flip. The same sample held the
+* bit at reltol 1e-4 (324 s) and at the default reltol with steps up to 0.1 ns (362 s), the two within
+* 1 uV of offset. At tt without mismatch the default reltol took 162 s against 298 s, outputs within
+* 6 uV of each other.
 .param tclk=125n tedge=0.3n tlog=2n tr=0.5n v1=0.3
-.options method=gear
+.options reltol=1e-4 method=gear
 vdd vdd 0 {vdd}
 vrps vrps 0 1.2
 rrp vrps vrefp 50
