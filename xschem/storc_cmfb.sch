@@ -32,16 +32,16 @@ T {S3NN: LVT NMOS of a transmission gate} 860 960 0 0 0.2 0.2 {}
 T {S3NP: LVT PMOS of the gate (least L of the LVT pfet)} 860 1110 0 0 0.2 0.2 {}
 T {S4NN: LVT NMOS of a transmission gate} 1260 960 0 0 0.2 0.2 {}
 T {S4NP: LVT PMOS of the gate (least L of the LVT pfet)} 1260 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=CMFB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CCN model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=CCN model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=CMFB}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSP model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CSP model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=TP}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=BP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CSN model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=CSN model=cap_mim_m3_1 W=4 L=4 MF=2 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=TN}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=BN}
 C {capa.sym} 0 300 0 0 {name=CB1

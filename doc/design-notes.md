@@ -121,3 +121,48 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   matters, its mirror next: the settle bench keeps those two. The stage bench (the stage alone, bench
   drives, benches/stage_settle.sp) runs all six steps in about 20 s and stands for the stage at the
   crossings: there `tran 1n` moved amp_z1 from 0.0233 to 0.0221 mV at tt.
+
+## storc_bias: the start-up row could not catch a dead bias (review L5)
+- Failed: the bias bench counted from the supply reaching 90 %, clipped negative times to 0 and judged
+  IBOTA against its own value at 20 us; the README's "0 us" was such a clipped figure. With the start-up
+  device disabled the row failed only because the dead core's leakage still drifted at 20 us.
+- Cause: the reference came from the same run, so a dead core defined its own final value.
+- Fix: benches/bias.sp takes the operating point from the DC operating point of the same circuit at the
+  final supply, the live state forced by .nodeset (VPB, VBN, X) and counted as live above 2 uA. start_us
+  runs from the start of the ramp (0 V to VDD in 1 us) to the time from which IBOTA stays within 2 % of
+  it; it is the whole run (20 us) when the current never gets there. Planted fault
+  tests/faults/bias_no_startup.patch (the start-up injector MS3's drain labelled VBP for VPB): 20 us at
+  tt, ss_cold, ss_hot and ff_hot, the dead core carrying 0.75 pA to 0.34 nA (signoff sim on a patched
+  copy, schematic). No circuit change was needed: 0.82-1.01 us at the four corners and the five
+  crossings; operating point and final current within 0.1 % (signoff sim bias, schematic). With a
+  50 us ramp (a run on a scratch copy, not committed) IBOTA is within 2 % before the ramp ends.
+
+## storc_capset, storc_cmfb: each MIM array drew one unit's mismatch
+- Failed (read in the netlists): the kit symbol writes MF as m alone, so C1 (27U) and C2 (28U) of each
+  set, and the CMFB's 8U and 2U capacitors, each scaled one unit's draw: a relative sigma of 0.12 % for
+  a 27U array instead of 0.023 %.
+- Cause: the kit's MIM model divides its sigma by sqrt(W L mult); m scales only the value.
+- Fix: scripts/gen_schematics.py writes each array of storc_capset with mult = m = MF, and
+  storc_cmfb's four arrays carry the same format. Nominal unchanged: noise bench at tt, vn_track_uv
+  61.011 uV and vn_uv 125.57 uV before and after the capset change (schematic).
+
+## Stage offset (review R5): first mismatch run, above the plan's aim
+- Run: benches/offset.sp, seven clocks of storc_adc's analog part with forced decisions: each set
+  amplifies a 0 V sample with D = 1 and with D = 0, and a 0.3 V sample with D = 1. Thirty fixed-seed
+  samples at tt (schematic, before the CMFB's arrays drew their own mismatch): input-referred offset
+  sigma 0.88 mV (set A) and 0.79 mV (set B), means -0.07 and -0.10 mV; at the output 1.69 and 1.52 mV;
+  offset_mv (the larger of the two) mean 0.79 mV, largest 1.96 mV. A and B correlate at 0.93: the
+  common part (OTA, its hold switches, CMFB) is 0.82 mV, each set's own about 0.22 mV. G 1.9284 /
+  1.9285 (sigma 0.00024 / 0.00020), r 558.07 / 558.10 mV (sigma 0.14 / 0.11); A against B, G sigma
+  0.015 %, r 0.032 %. Without mismatch at the four corners: offsets within 1.2 uV, G 1.9283-1.9289.
+- Against the plan: the input pair was to hold sigma <= 0.5 mV at the input (<= 1 mV at the output).
+  The OTA alone reads 0.56 mV (a scratch .op in unity feedback, 30 samples) and the stage 0.8-0.9 mV.
+  Not fixed yet: the plan's fallback is to store the OTA's offset in PH1, when it is idle; the box
+  row (model) will show whether 3 sigma of it fits the 1.4 mV budget.
+- Tolerance: at the default reltol, sample 15 had set B amplify as with D = 0 (+0.557 V against
+  -0.559 V), caught by the bench's check: its forced 1 turned to 0 at the force latch just after B's
+  DAC latch shut, the drv bench's latch flip (review L3). The same sample held at reltol 1e-4 and with
+  steps up to 0.1 ns. The bench runs at reltol 1e-4 (about 5.5 minutes a corner at tt; printed, no
+  row, so CI does not run it). The 30 samples above are 29 at the default reltol and sample 15 at
+  1e-4; samples 1 and 2 rerun at 1e-4 moved by at most 2 uV of offset and 0.0015 % of G. The 30 were
+  not rerun at 1e-4.
