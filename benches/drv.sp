@@ -22,16 +22,20 @@
 *  9   2      b_rst force_en force_bit     a_amp b_trkout         0  A: REFP (forced 1)
 * 10   3      a_rst                        b_amp a_trkout         1  B: REFP
 * 11   4      b_rst                        a_amp b_trkout         1  A: REFP
-* 12   12'    a_rst b_rst                  b_trkin ota_hold2      0  sets swapped from here: storc_seq
-* 13   13'    b_trkin1 a_rst               b_trkin ota_hold2      1  never has B track VIN or hold, but
-* 14   0'     a_rst                        b_hold a_trkout        0  storc_drv has the rows for it;
-* 15   1'     b_rst                        a_amp b_trkzero        0  A: REFN   calibration k = 2, f = 0
-* 16   2'     a_rst force_en               b_amp a_trkout         1  B: REFN (forced 0)
-* 17   3'     b_rst                        a_amp b_trkout         1  A: REFP
-* 18   4'     a_rst                        b_amp a_trkout         0  B: REFN   run ends mid-PH2 (2.41 us)
+* 12   15     a_rst b_rst                  ota_hold2              0  end of a calibration conversion
+* 13   0'     b_rst                        a_hold b_trkout        1  calibration conversion, k = 3, f = 0
+* 14   1'     a_rst                        b_amp a_trkout         0  B: REFN
+* 15   2'     b_rst                        a_amp b_trkzero        0  A: REFN
+* 16   3'     a_rst force_en               b_amp a_trkout         1  B: REFN (forced 0)
+* 17   4'     b_rst                        a_amp b_trkout         1  A: REFP
+* 18   5'     a_rst                        b_amp a_trkout         0  B: REFN   run ends mid-PH2 (2.41 us)
 * Rows 0-11 are storc_seq's schedule for the end of a normal conversion followed by a calibration
-* conversion of W2 (k = 2, f = 1). Every role changes in both directions; both sets reset, track
-* VIN, track OUT, track zero, hold and amplify, and each set's DAC latch loads 0 and 1.
+* conversion of W2 (k = 2, f = 1); rows 12-18 the end of a calibration conversion and the start of
+* one of W3 (k = 3, f = 0), where B takes the forced bit. Every role that storc_seq uses changes in
+* both directions; both sets reset, track OUT, track zero and amplify, A tracks VIN and holds, and
+* each set's DAC latch loads 0 and 1 and is closed in front of a forced bit's release (rows 9, 16).
+* storc_seq never has B track VIN or hold: storc_drv leaves B_TRKIN1, B_TRKIN and B_HOLD unconnected
+* and ties B_VIN off, so the bench drives those three roles low.
 * The comparator's input changes 30 ns after each rising CLK edge, for the decision at the next.
 *
 * Figures (scripts/drv_pulses.py, from the EN waveforms written here; "on" is EN above vdd/2):
@@ -66,21 +70,21 @@ vin vins 0 0.8
 rip vips vinp 100
 rin vins vinn 100
 * roles: the logic's outputs (ph1 roles from 0.2 ns after the falling edge, ph2 roles from 0.2 ns after the rising one; delays 0.2-0.5 ns by role), 0.2 ns edges
-va_rst s_a_rst 0 pwl(0 {vdd} 125.35n {vdd} 125.55n 0 250.35n 0 250.55n {vdd} 500.35n {vdd} 500.55n 0 1000.35n 0 1000.55n {vdd} 1125.35n {vdd} 1125.55n 0 1250.35n 0 1250.55n {vdd} 1375.35n {vdd} 1375.55n 0 1500.35n 0 1500.55n {vdd} 1875.35n {vdd} 1875.55n 0 2000.35n 0 2000.55n {vdd} 2125.35n {vdd} 2125.55n 0 2250.35n 0 2250.55n {vdd})
+va_rst s_a_rst 0 pwl(0 {vdd} 125.35n {vdd} 125.55n 0 250.35n 0 250.55n {vdd} 500.35n {vdd} 500.55n 0 1000.35n 0 1000.55n {vdd} 1125.35n {vdd} 1125.55n 0 1250.35n 0 1250.55n {vdd} 1375.35n {vdd} 1375.55n 0 1500.35n 0 1500.55n {vdd} 1625.35n {vdd} 1625.55n 0 1750.35n 0 1750.55n {vdd} 1875.35n {vdd} 1875.55n 0 2000.35n 0 2000.55n {vdd} 2125.35n {vdd} 2125.55n 0 2250.35n 0 2250.55n {vdd})
 va_trkin1 s_a_trkin1 0 pwl(0 0 500.45n 0 500.65n {vdd} 875.45n {vdd} 875.65n 0)
 va_trkin s_a_trkin 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0)
 va_trkout s_a_trkout 0 pwl(0 {vdd} 188.15n {vdd} 188.35n 0 313.15n 0 313.35n {vdd} 438.15n {vdd} 438.35n 0 1313.15n 0 1313.35n {vdd} 1438.15n {vdd} 1438.35n 0 1813.15n 0 1813.35n {vdd} 1938.15n {vdd} 1938.35n 0 2063.15n 0 2063.35n {vdd} 2188.15n {vdd} 2188.35n 0 2313.15n 0 2313.35n {vdd})
 va_trkzero s_a_trkzero 0 pwl(0 0 1062.85n 0 1063.05n {vdd} 1187.85n {vdd} 1188.05n 0)
-va_hold s_a_hold 0 pwl(0 0 937.95n 0 938.15n {vdd} 1062.95n {vdd} 1063.15n 0)
+va_hold s_a_hold 0 pwl(0 0 937.95n 0 938.15n {vdd} 1062.95n {vdd} 1063.15n 0 1687.95n 0 1688.15n {vdd} 1812.95n {vdd} 1813.15n 0)
 va_amp s_a_amp 0 pwl(0 0 188.05n 0 188.25n {vdd} 313.05n {vdd} 313.25n 0 1188.05n 0 1188.25n {vdd} 1313.05n {vdd} 1313.25n 0 1438.05n 0 1438.25n {vdd} 1563.05n {vdd} 1563.25n 0 1938.05n 0 1938.25n {vdd} 2063.05n {vdd} 2063.25n 0 2188.05n 0 2188.25n {vdd} 2313.05n {vdd} 2313.25n 0)
-vb_rst s_b_rst 0 pwl(0 0 125.65n 0 125.85n {vdd} 250.65n {vdd} 250.85n 0 375.65n 0 375.85n {vdd} 1000.65n {vdd} 1000.85n 0 1125.65n 0 1125.85n {vdd} 1250.65n {vdd} 1250.85n 0 1375.65n 0 1375.85n {vdd} 1625.65n {vdd} 1625.85n 0 1875.65n 0 1875.85n {vdd} 2000.65n {vdd} 2000.85n 0 2125.65n 0 2125.85n {vdd} 2250.65n {vdd} 2250.85n 0)
-vb_trkin1 s_b_trkin1 0 pwl(0 0 1625.35n 0 1625.55n {vdd} 1750.35n {vdd} 1750.55n 0)
-vb_trkin s_b_trkin 0 pwl(0 0 1562.95n 0 1563.15n {vdd} 1812.95n {vdd} 1813.15n 0)
-vb_trkout s_b_trkout 0 pwl(0 0 188.05n 0 188.25n {vdd} 313.05n {vdd} 313.25n 0 938.05n 0 938.25n {vdd} 1063.05n {vdd} 1063.25n 0 1188.05n 0 1188.25n {vdd} 1313.05n {vdd} 1313.25n 0 1438.05n 0 1438.25n {vdd} 1563.05n {vdd} 1563.25n 0 2188.05n 0 2188.25n {vdd} 2313.05n {vdd} 2313.25n 0)
+vb_rst s_b_rst 0 pwl(0 0 125.65n 0 125.85n {vdd} 250.65n {vdd} 250.85n 0 375.65n 0 375.85n {vdd} 1000.65n {vdd} 1000.85n 0 1125.65n 0 1125.85n {vdd} 1250.65n {vdd} 1250.85n 0 1375.65n 0 1375.85n {vdd} 1750.65n {vdd} 1750.85n 0 1875.65n 0 1875.85n {vdd} 2000.65n {vdd} 2000.85n 0 2125.65n 0 2125.85n {vdd} 2250.65n {vdd} 2250.85n 0)
+vb_trkin1 s_b_trkin1 0 pwl(0 0)
+vb_trkin s_b_trkin 0 pwl(0 0)
+vb_trkout s_b_trkout 0 pwl(0 0 188.05n 0 188.25n {vdd} 313.05n {vdd} 313.25n 0 938.05n 0 938.25n {vdd} 1063.05n {vdd} 1063.25n 0 1188.05n 0 1188.25n {vdd} 1313.05n {vdd} 1313.25n 0 1438.05n 0 1438.25n {vdd} 1563.05n {vdd} 1563.25n 0 1688.05n 0 1688.25n {vdd} 1813.05n {vdd} 1813.25n 0 2188.05n 0 2188.25n {vdd} 2313.05n {vdd} 2313.25n 0)
 vb_trkzero s_b_trkzero 0 pwl(0 0 1938.15n 0 1938.35n {vdd} 2063.15n {vdd} 2063.35n 0)
-vb_hold s_b_hold 0 pwl(0 0 1812.85n 0 1813.05n {vdd} 1937.85n {vdd} 1938.05n 0)
-vb_amp s_b_amp 0 pwl(0 {vdd} 187.95n {vdd} 188.15n 0 312.95n 0 313.15n {vdd} 437.95n {vdd} 438.15n 0 1062.95n 0 1063.15n {vdd} 1187.95n {vdd} 1188.15n 0 1312.95n 0 1313.15n {vdd} 1437.95n {vdd} 1438.15n 0 2062.95n 0 2063.15n {vdd} 2187.95n {vdd} 2188.15n 0 2312.95n 0 2313.15n {vdd})
-vota_hold2 s_ota_hold2 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0 1563.05n 0 1563.25n {vdd} 1813.05n {vdd} 1813.25n 0)
+vb_hold s_b_hold 0 pwl(0 0)
+vb_amp s_b_amp 0 pwl(0 {vdd} 187.95n {vdd} 188.15n 0 312.95n 0 313.15n {vdd} 437.95n {vdd} 438.15n 0 1062.95n 0 1063.15n {vdd} 1187.95n {vdd} 1188.15n 0 1312.95n 0 1313.15n {vdd} 1437.95n {vdd} 1438.15n 0 1812.95n 0 1813.15n {vdd} 1937.95n {vdd} 1938.15n 0 2062.95n 0 2063.15n {vdd} 2187.95n {vdd} 2188.15n 0 2312.95n 0 2313.15n {vdd})
+vota_hold2 s_ota_hold2 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0 1563.05n 0 1563.25n {vdd} 1688.05n {vdd} 1688.25n 0)
 vforce_en s_force_en 0 pwl(0 0 1125.65n 0 1125.85n {vdd} 1250.65n {vdd} 1250.85n 0 2000.65n 0 2000.85n {vdd} 2125.65n {vdd} 2125.85n 0)
 vforce_bit s_force_bit 0 pwl(0 0 1125.35n 0 1125.55n {vdd} 1250.35n {vdd} 1250.55n 0)
 * the logic's output drivers: 500 ohm into the kit latches of storc_drv
@@ -147,7 +151,7 @@ cdb db 0 10f
 .options reltol=1e-4
 .tran 0.1n 2410n 0 1n
 .control
-save vdd clk ph1 ph2 ph2e cmpck d hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn
+save vdd clk ph1 ph2 ph2e cmpck d xdrv.dsel xdrv.a_dgate xdrv.b_dgate hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn
 + b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
 run
 * the EN waveforms, one time column, for scripts/drv_pulses.py
@@ -156,11 +160,13 @@ set wr_vecnames
 option numdgt=9
 wrdata drv_en.txt hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn
 + b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
+* each DAC latch's gate and its input (the decision or the forced bit), for dac_hold_ns
+wrdata drv_dac.txt xdrv.a_dgate xdrv.b_dgate xdrv.dsel
 * the reference each amplify took, mid-PH2 of clock j (62.5 + 125 j + 95 ns): 1 = REFP, 0 = REFN
 compose ja values 1 9 11 15 17
 compose ea values 0 1 1 0 1
-compose jb values 2 8 10 16 18
-compose eb values 1 0 1 0 0
+compose jb values 2 8 10 14 16 18
+compose eb values 1 0 1 0 0 0
 let h = mean(vdd)/2
 let dac_errors = 0
 let i = 0
@@ -177,6 +183,10 @@ while i < 5
     let dac_errors = dac_errors + 1
     echo "DAC error: set A in clock j $&jj: REFP $&refp_v V, REFN $&refn_v V"
   end
+  let i = i + 1
+end
+let i = 0
+while i < 6
   let jj = jb[i]
   let tm = (62.5 + 125*jj + 95)*1e-9
   let refp_v = -1

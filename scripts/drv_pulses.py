@@ -5,7 +5,13 @@ The deck writes drv_en.txt (ngspice wrdata, one time column, names in the first 
 output of storc_drv for each switch of sets A and B (TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM
 REFP REFN, as a_fb, b_fb, ...) and HOLD. A switch is on while its EN is above half the supply;
 each crossing time is interpolated between the two samples around it. Only what happens after
---start (the latches' start-up) is judged.
+--start (the latches' start-up) is judged. B_VIN is tied off in storc_drv (storc_seq never has set
+B track VIN): it must never turn on, and any time it is on counts as a stray pulse.
+
+The deck also writes drv_dac.txt: each DAC latch's GATE (XDRV.A_DGATE, XDRV.B_DGATE) and their
+common input XDRV.DSEL (the decision, or the forced bit while FORCE_EN is latched). For each time a
+latch's GATE falls through half the supply after --start, the first crossing of DSEL before that
+GATE rises again is its hold: the time the shut latch has before its input moves.
 
 Printed, as "name = value" lines:
     stray_pulses     high pulses shorter than --min-width (10 ns) that rise after --start
@@ -15,11 +21,15 @@ Printed, as "name = value" lines:
                      both on (0 when none)
     min_gap_ns       the shortest time from one switch of such a pair turning off to the other
                      turning on (the non-overlap margin); an overlap shows in overlap_ns instead
-    idle_en          drives that never turn on after --start (each should, in this bench)
+    idle_en          drives that never turn on after --start (each should, in this bench; B_VIN
+                     is tied off and left out)
+    dac_hold_ns      the least hold of a DAC latch: from its GATE falling to its input crossing
+                     half the supply next (the design keeps it >= 1 ns at every corner)
 and plain lines naming each stray pulse, the pair of the overlap and of the smallest gap.
 
-Exit status 1, with a message, when the file is missing or garbled, a drive is missing, the run
-ends before --start, or the supply is unknown.
+Exit status 1, with a message, when a file is missing or garbled, a drive or a DAC latch column is
+missing, the run ends before --start, no DAC latch shuts with its input changing after it, or the
+supply is unknown.
 """
 import argparse
 import os
@@ -29,6 +39,9 @@ from pathlib import Path
 import numpy as np
 
 SWITCHES = ["TOPVCM", "FB", "VIN", "OUT1", "OUT2", "BVCM", "CMVCM", "B3VCM", "REFP", "REFN"]
+TIED = ["B_VIN"]          # tied off in storc_drv: never on
+DAC = {"A": "XDRV.A_DGATE", "B": "XDRV.B_DGATE"}
+DSEL = "XDRV.DSEL"
 
 # Pairs of one set that must never be on together (storc_capset's switches, gen_schematics.py):
 # two switches on one bottom plate short two sources; FB with B3VCM shorts OUT to VCM through C3's
@@ -123,6 +136,9 @@ def judge(t, waves, vdd, start, min_width):
         iv = on_intervals(t, waves[name], h)
         ons[name] = iv
         judged = [(a, b) for a, b in iv if a > start and b < t[-1]]   # rose and fell inside the window
+        if name in TIED:
+            strays += [(b - a, name, max(a, start)) for a, b in iv if b > start]
+            continue
         if not [1 for a, b in iv if b > start]:
             idle.append(name)
         for a, b in judged:
@@ -148,9 +164,33 @@ def judge(t, waves, vdd, start, min_width):
     return strays, meant, idle, overlap, gap
 
 
+def dac_hold(t, waves, vdd, start):
+    """Least time from a DAC latch's GATE falling (after start) to its input DSEL crossing half the
+    supply before that GATE rises again: (hold, set, time the GATE fell)."""
+    h = vdd / 2
+    missing = [n for n in list(DAC.values()) + [DSEL] if n not in waves]
+    if missing:
+        raise Bad("missing DAC latch column(s): " + " ".join(missing))
+    rises, falls = crossings(t, waves[DSEL], h)
+    moves = np.sort(np.concatenate([rises, falls]))
+    best = None
+    for x, name in DAC.items():
+        up, down = crossings(t, waves[name], h)
+        for tf in down[down > start]:
+            later = up[up > tf]
+            until = later[0] if len(later) else t[-1]
+            m = moves[(moves > tf) & (moves < until)]
+            if len(m) and (best is None or m[0] - tf < best[0]):
+                best = (m[0] - tf, x, tf)
+    if best is None:
+        raise Bad("no DAC latch shut with its input changing after it: the hold was not measured")
+    return best
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("waves", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/drv_en.txt)")
+    ap.add_argument("--dac", help="wrdata file of the DAC latches (default: drv_dac.txt beside the waves)")
     ap.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     ap.add_argument("--start", type=float, default=187.5e-9, help="judge from this time (s)")
     ap.add_argument("--min-width", type=float, default=10e-9, help="shorter high pulses are stray (s)")
@@ -160,6 +200,9 @@ def main(argv=None):
         path = Path(args.waves) if args.waves else Path(os.environ["SIGNOFF_DIR"]) / "drv_en.txt"
         t, waves = read_waves(path.read_text())
         strays, meant, idle, overlap, gap = judge(t, waves, vdd, args.start, args.min_width)
+        dac_path = Path(args.dac) if args.dac else path.parent / "drv_dac.txt"
+        td, dwaves = read_waves(dac_path.read_text())
+        hold = dac_hold(td, dwaves, vdd, args.start)
     except (Bad, KeyError, OSError, ValueError) as error:
         print(f"drv_pulses: {error}", file=sys.stderr)
         return 1
@@ -179,6 +222,8 @@ def main(argv=None):
     if gap[0] is not None:
         print(f"min_gap_ns = {gap[0] * 1e9:.4f}")
     print(f"idle_en = {len(idle)}")
+    print(f"least DAC hold: set {hold[1]} latch shut at {hold[2] * 1e9:.3f} ns")
+    print(f"dac_hold_ns = {hold[0] * 1e9:.4f}")
     return 0
 
 

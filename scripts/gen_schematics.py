@@ -167,7 +167,12 @@ def drv():
                    "falling edge. Each role waits in a latch transparent in the phase before the one it gates (ph2 roles:\n"
                    "GATE = PH1; ph1 roles: GATE = PH2), so the non-overlap gap is the hold time whatever the logic delay.\n"
                    "The decision D reaches each set through that set's DAC latch, transparent only in the PH1 before its\n"
-                   "amplify (GATE = PH1 and AMP); FORCE_EN selects FORCE_BIT in front of it (calibration).\n"
+                   "amplify (GATE = PH1 and AMP); FORCE_EN selects FORCE_BIT in front of it (calibration). A DAC latch\n"
+                   "shuts as PH1 falls; the force latches reopen only as PH2 rises, after storc_clkgen's non-overlap\n"
+                   "delay, and then pass through the latch and the mux: each DAC latch has shut >= 1 ns before its input\n"
+                   "can move, at every corner (review L3; the drv bench prints it as dac_hold_ns).\n"
+                   "Set B never tracks VIN or holds (storc_seq: A alone samples the input): B_TRKIN1, B_TRKIN and B_HOLD\n"
+                   "are left unconnected and B_VIN is tied off, so no latch or gate switches every clock for nothing.\n"
                    "Each switch pair: EN from a _2 gate (two TGs, about 70 fF of NMOS gate), ENB from an inv_2\n"
                    "(two PMOS gates, about 280 fF; inv_4 for FB, four TGs). Kit cells take VDD and VSS by attribute.\n"
                    "Cells are the smallest that keep the switch edges near 1 ns: each finger is a device that the\n"
@@ -183,8 +188,9 @@ def drv():
     s.cell(5, 0, "inv_4", "xihold", {"A": "HOLD", "Y": "HOLDB"}, "PMOS gates of the 3 hold TGs")
     for k, x in enumerate("AB"):
         r0 = 2 + 10 * k
-        l = {r: f"{x.lower()}_{r.lower()}_l" for r in roles}
-        for i, r in enumerate(roles):
+        own = SET_ROLES[x]
+        l = {r: f"{x.lower()}_{r.lower()}_l" for r in own}
+        for i, r in enumerate(own):
             gate = "PH2" if r in ("RST", "TRKIN1") else "PH1"
             s.cell(i, r0, "dlxtp_1", f"xl{x}{r.lower()}", {"D": f"{x}_{r}", "GATE": gate, "Q": l[r]},
                    f"{'ph1' if gate == 'PH2' else 'ph2'} role latch, open in {gate}")
@@ -193,34 +199,64 @@ def drv():
                "DAC latch open only in the PH1 before this set amplifies")
         s.cell(1, r0 + 1, "dlxbp_1", f"xdl{x}", {"D": "dsel", "GATE": f"{n}_dgate", "Q": f"{n}_dq", "Q_N": f"{n}_dqb"},
                "DAC latch: holds the decision through the amplify")
-        s.cell(2, r0 + 1, "or3_1", f"xtrk{x}", {"A": l["TRKIN"], "B": l["TRKOUT"], "C": l["TRKZERO"], "X": f"{n}_trki"},
-               "any track role")
-        s.cell(3, r0 + 1, "or2_1", f"xfb{x}", {"A": l["HOLD"], "B": l["AMP"], "X": f"{n}_fbi"}, "hold or amplify")
-        s.cell(4, r0 + 1, "or2_1", f"xr1{x}", {"A": l["RST"], "B": l["TRKIN1"], "X": f"{n}_r1i"}, "reset or ph1 track")
+        if x == "A":
+            s.cell(2, r0 + 1, "or3_1", f"xtrk{x}", {"A": l["TRKIN"], "B": l["TRKOUT"], "C": l["TRKZERO"], "X": f"{n}_trki"},
+                   "any track role")
+            s.cell(3, r0 + 1, "or2_1", f"xfb{x}", {"A": l["HOLD"], "B": l["AMP"], "X": f"{n}_fbi"}, "hold or amplify")
+            s.cell(4, r0 + 1, "or2_1", f"xr1{x}", {"A": l["RST"], "B": l["TRKIN1"], "X": f"{n}_r1i"}, "reset or ph1 track")
+            fbi, r1i = f"{n}_fbi", f"{n}_r1i"
+        else:
+            s.cell(2, r0 + 1, "or2_1", f"xtrk{x}", {"A": l["TRKOUT"], "B": l["TRKZERO"], "X": f"{n}_trki"},
+                   "any track role (B never tracks VIN)")
+            fbi, r1i = l["AMP"], l["RST"]      # B never holds nor tracks in PH1
         s.cell(5, r0 + 1, "or2_1", f"xza{x}", {"A": l["TRKZERO"], "B": l["AMP"], "X": f"{n}_zai"}, "zero or amplify")
         drives = [
-            ("TOPVCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1i", "B1": "PH2E", "B2": f"{n}_trki"},
+            ("TOPVCM", "a22o_2", {"A1": "PH1", "A2": r1i, "B1": "PH2E", "B2": f"{n}_trki"},
              "PH1 and (reset or track), or PH2E and track: the top opens first"),
-            ("FB", "and2_2", {"A": "PH2", "B": f"{n}_fbi"}, "PH2 and (hold or amplify): tops to the summing node, C3 to OUT"),
-            ("VIN", "a22o_2", {"A1": "PH1", "A2": l["TRKIN1"], "B1": "PH2", "B2": l["TRKIN"]}, "bottoms on VIN"),
-            ("OUT1", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": l["HOLD"]}, "C1 to OUT: track residue, hold"),
-            ("OUT2", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": f"{n}_fbi"}, "C2 to OUT: track, hold, amplify"),
+            ("FB", "and2_2", {"A": "PH2", "B": fbi}, "PH2 and (hold or amplify): tops to the summing node, C3 to OUT"),
+            ("VIN", "a22o_2", {"A1": "PH1", "A2": l["TRKIN1"], "B1": "PH2", "B2": l["TRKIN"]}, "bottoms on VIN")
+            if x == "A" else ("VIN", "conb_1", None, "tied off: B never tracks VIN"),
+            ("OUT1", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": l["HOLD"]}, "C1 to OUT: track residue, hold")
+            if x == "A" else ("OUT1", "and2_2", {"A": "PH2", "B": l["TRKOUT"]}, "C1 to OUT: track residue"),
+            ("OUT2", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": fbi}, "C2 to OUT: track, hold, amplify"),
             ("BVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": l["TRKZERO"]}, "C1, C2 bottoms to VCM"),
             ("CMVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": f"{n}_zai"}, "CM unit to VCM"),
-            ("B3VCM", "a22o_2", {"A1": "PH1", "A2": f"{n}_r1i", "B1": "PH2", "B2": f"{n}_trki"}, "C3 shorted to VCM"),
+            ("B3VCM", "a22o_2", {"A1": "PH1", "A2": r1i, "B1": "PH2", "B2": f"{n}_trki"}, "C3 shorted to VCM"),
             ("REFP", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dq"}, "amplify, D = 1: C1 to VREFP (side P)"),
             ("REFN", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dqb"}, "amplify, D = 0: C1 to VREFN (side P)"),
         ]
         for i, (name, kind, pins, why) in enumerate(drives):
             en = f"{x}_{name}"
-            out = "X"
-            s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xg{x}{name.lower()}", {**pins, out: en}, why)
-            s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4" if name == "FB" else "inv_2", f"xi{x}{name.lower()}",
-                   {"A": en, "Y": en + "B"}, "ENB for the PMOS gates" + (" of four TGs" if name == "FB" else ""))
+            if kind == "conb_1":
+                s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xt{x}{name.lower()}", {"LO": en, "HI": en + "B"}, why)
+            else:
+                s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xg{x}{name.lower()}", {**pins, "X": en}, why)
+                s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4" if name == "FB" else "inv_2", f"xi{x}{name.lower()}",
+                       {"A": en, "Y": en + "B"}, "ENB for the PMOS gates" + (" of four TGs" if name == "FB" else ""))
             for j, net in enumerate((en, en + "B")):
                 s.place(5 + j, r0 + 3 + i, "devices/capa.sym", f"CW{x}{name.lower()}{'nb'[j]}", {"p": net, "m": "VSS"},
                         {"value": "15f"}, "estimated wire to both sides of the set, 15 fF")
     return s
+
+
+def rc_delay(s, col, row, name, first, last, length, cap, why):
+    """inv_1, an RC of res_high_po_0p35 (about 1.09 kohm an um at tt) and cap_mim_m3_1, inv_1: one
+    slow ramp and two edges, where a chain of delay cells gave the converter's transient some 140
+    node transitions a clock (design notes). The output follows the input, delayed."""
+    s.cell(col, row, "inv_1", f"x{name}a", {"A": first, "Y": f"{name}_n"}, why)
+    s.place(col + 1, row, "sky130_fd_pr/res_high_po_0p35.sym", f"R{name}",
+            {"P": f"{name}_n", "M": f"{name}_rc", "B": "VSS"},
+            {"L": length, "model": "res_high_po_0p35", "spiceprefix": "X", "mult": 1}, f"L = {length} um")
+    s.place(col + 2, row, "sky130_fd_pr/cap_mim_m3_1.sym", f"C{name}", {"c0": f"{name}_rc", "c1": "VSS"},
+            {"W": cap, "L": cap, "MF": 1, "spiceprefix": "X"}, f"{cap} x {cap} um")
+    s.cell(col + 3, row, "inv_1", f"x{name}b", {"A": f"{name}_rc", "Y": last}, "")
+
+
+# Roles of each set that storc_seq drives. Set B never tracks VIN or holds (A alone samples the
+# input: architecture, Conversion), so B has no latch for TRKIN1, TRKIN or HOLD: those inputs stay
+# unconnected and B_VIN is tied off.
+SET_ROLES = {"A": ["RST", "TRKIN1", "TRKIN", "TRKOUT", "TRKZERO", "HOLD", "AMP"],
+             "B": ["RST", "TRKOUT", "TRKZERO", "AMP"]}
 
 
 # ---------------------------------------------------------------- storc_clkgen
@@ -240,31 +276,19 @@ def clkgen():
                    "62 ns (>= 57 ns needed). Each delay: inv_1, res_high_po_0p35 into cap_mim_m3_1, inv_1; the RC moves\n"
                    "with the passives' corner (res and cap high at the slow corners, low at ff_hot).} -100 -1500 0 0 0.2 0.2 {}")
     c = s.cell
-    def rc_delay(col, row, name, first, last, length, cap, why):
-        """inv_1, an RC of res_high_po_0p35 (about 1.09 kohm an um at tt) and cap_mim_m3_1, inv_1:
-        one slow ramp and two edges, where a chain of delay cells gave the converter's transient
-        some 140 node transitions a clock (design notes)."""
-        c(col, row, "inv_1", f"x{name}a", {"A": first, "Y": f"{name}_n"}, why)
-        s.place(col + 1, row, "sky130_fd_pr/res_high_po_0p35.sym", f"R{name}",
-                {"P": f"{name}_n", "M": f"{name}_rc", "B": "VSS"},
-                {"L": length, "model": "res_high_po_0p35", "spiceprefix": "X", "mult": 1}, f"L = {length} um")
-        s.place(col + 2, row, "sky130_fd_pr/cap_mim_m3_1.sym", f"C{name}", {"c0": f"{name}_rc", "c1": "VSS"},
-                {"W": cap, "L": cap, "MF": 1, "spiceprefix": "X"}, f"{cap} x {cap} um")
-        c(col + 3, row, "inv_1", f"x{name}b", {"A": f"{name}_rc", "Y": last}, "")
-
     c(0, 0, "clkbuf_2", "xin", {"A": "CLK", "X": "ck"}, "input buffer: sharp edges whatever the source")
     c(1, 0, "nor2_2", "xe", {"A": "ck", "B": "ph1d", "Y": "ph2e_i"}, "PH2E: low while CLK is high or PH1 not yet down")
     c(2, 0, "inv_1", "xeb", {"A": "ph2e_i", "Y": "ph2eb"}, "")
-    rc_delay(0, 1, "ked", "ph2eb", "ph2eb_d", 4, 10, "RC, 1 ns at tt: CMPCK >= 0.5 ns after PH2E falls at the switch, at ff_hot too")
+    rc_delay(s, 0, 1, "ked", "ph2eb", "ph2eb_d", 4, 10, "RC, 1 ns at tt: CMPCK >= 0.5 ns after PH2E falls at the switch, at ff_hot too")
     c(3, 1, "and2_1", "xc", {"A": "ck", "B": "ph2eb_d", "X": "cmpck_i"}, "CMPCK: CLK high and PH2E down")
-    rc_delay(0, 2, "cd", "cmpck_i", "cd_o", 10, 14, "RC, 4.5 ns at tt: PH2 falls >= 3 ns after CMPCK at ff_hot "
+    rc_delay(s, 0, 2, "cd", "cmpck_i", "cd_o", 10, 14, "RC, 4.5 ns at tt: PH2 falls >= 3 ns after CMPCK at ff_hot "
              "(the comparator decides while the feedback holds)")
     c(4, 3, "and2_1", "xx", {"A": "cd_o", "B": "ck", "X": "late"}, "ends PH2 late, but lets it start at the CLK edge")
     c(5, 3, "nor2_1", "xp2", {"A": "late", "B": "ph1d", "Y": "ph2_i"}, "PH2: not late, PH1 down")
     c(0, 4, "inv_1", "xp2b", {"A": "ph2_i", "Y": "ph2b_i"}, "")
-    rc_delay(0, 5, "gd", "ph2b_i", "ph2b_d", 5, 10, "RC, 1.5 ns at tt: PH1 rises 1-2 ns after PH2 falls")
+    rc_delay(s, 0, 5, "gd", "ph2b_i", "ph2b_d", 5, 10, "RC, 1.5 ns at tt: PH1 rises 1-2 ns after PH2 falls")
     c(3, 4, "and2_1", "xp1", {"A": "ck", "B": "ph2b_d", "X": "ph1_i"}, "PH1: CLK high and PH2 down")
-    rc_delay(0, 6, "nd", "ph1_i", "ph1d", 2, 10, "RC, 1 ns at tt: PH2 and PH2E rise after PH1 falls (non-overlap)")
+    rc_delay(s, 0, 6, "nd", "ph1_i", "ph1d", 2, 10, "RC, 1 ns at tt: PH2 and PH2E rise after PH1 falls (non-overlap)")
     c(0, 8, "buf_4", "xo1", {"A": "ph1_i", "X": "PH1"}, "drivers: latch gates, CMFB switches and the drv gates")
     c(1, 8, "inv_4", "xo1b", {"A": "ph1_i", "Y": "PH1B"}, "")
     c(2, 8, "buf_4", "xo2", {"A": "ph2_i", "X": "PH2"}, "")

@@ -1,5 +1,6 @@
 """Tests of scripts/drv_pulses.py: known strays, overlaps and gaps, the worst picked in either
-order, the judged window, and bad or missing waveform files fail."""
+order, the judged window, the tied-off drive, the DAC latches' hold, and bad or missing waveform
+files fail."""
 import subprocess
 import sys
 from pathlib import Path
@@ -34,9 +35,22 @@ def text(pulses, names=NAMES):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, body, *extra):
+def dac_text(gates=None, dsel=None, names=("xdrv.a_dgate", "xdrv.b_dgate", "xdrv.dsel")):
+    """wrdata text of the DAC latches: each GATE's pulses and DSEL's high pulses, (on, off) in ns.
+    Default: A open 100-160 ns, B open 225-285 ns; DSEL high 150-290 ns: it rises while A is open
+    and falls 5 ns after B shut, so the least hold is 5 ns."""
+    gates = gates or {"A": [(100, 160)], "B": [(225, 285)]}
+    dsel = [(150, 290)] if dsel is None else dsel
+    waves = {"xdrv.a_dgate": wave(gates["A"]), "xdrv.b_dgate": wave(gates["B"]), "xdrv.dsel": wave(dsel)}
+    cols = [T] + [waves[n] for n in names]
+    lines = ["time " + " ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in zip(*cols)]
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, body, *extra, dac=None):
     path = tmp_path / "drv_en.txt"
     path.write_text(body)
+    (tmp_path / "drv_dac.txt").write_text(dac_text() if dac is None else dac)
     done = subprocess.run([sys.executable, str(ROOT / "scripts/drv_pulses.py"), str(path), "--vdd", str(VDD),
                            "--start", "20e-9", *extra], capture_output=True, text=True)
     values = {}
@@ -48,8 +62,9 @@ def run(tmp_path, body, *extra):
 
 
 def base():
-    """No pair on together: each drive on once, for 15 ns, in its own slot; slots 2 ns apart."""
-    return {n: [(30 + 17 * i, 45 + 17 * i)] for i, n in enumerate(NAMES)}
+    """No pair on together: each drive on once, for 15 ns, in its own slot; slots 2 ns apart. B_VIN,
+    tied off in storc_drv, stays off."""
+    return {n: ([] if n in drv_pulses.TIED else [(30 + 17 * i, 45 + 17 * i)]) for i, n in enumerate(NAMES)}
 
 
 def test_clean_run(tmp_path):
@@ -60,6 +75,64 @@ def test_clean_run(tmp_path):
     assert v["min_pulse_ns"] == pytest.approx(15, abs=0.02)
     assert v["min_gap_ns"] == pytest.approx(2, abs=0.02)     # slot after slot, 2 ns apart
     assert v["idle_en"] == 0
+    assert v["dac_hold_ns"] == pytest.approx(5, abs=0.02)
+
+
+def test_tied_drive_on_is_stray(tmp_path):
+    p = base()
+    p["B_VIN"] = [(500, 530)]           # 30 ns: long enough to be meant anywhere else
+    code, v, out, _ = run(tmp_path, text(p))
+    assert code == 0 and v["stray_pulses"] == 1 and v["stray_width_ns"] == pytest.approx(30, abs=0.02)
+    assert "stray pulse: B_VIN at 500.000 ns" in out and v["idle_en"] == 0
+
+
+def test_dac_hold_least_in_either_set(tmp_path):
+    """DSEL moves 1.5 ns after one latch shuts and 4 ns after the other: 1.5 ns wherever it is."""
+    for a_hold, b_hold in ((1.5, 4.0), (4.0, 1.5)):
+        dsel = [(130, 160 + a_hold), (200, 285 + b_hold)]
+        code, v, out, _ = run(tmp_path, text(base()), dac=dac_text(dsel=dsel))
+        assert code == 0
+        assert v["dac_hold_ns"] == pytest.approx(1.5, abs=0.02)   # a factor of 2 or a swapped edge fails
+        assert f"set {'A' if a_hold < b_hold else 'B'} latch shut at" in out
+
+
+def test_dac_input_moving_while_open_is_not_hold(tmp_path):
+    """DSEL moves only while the latches are open, and once 40 ns after A shut: 40 ns."""
+    dsel = [(120, 200), (240, 600)]
+    code, v, _, _ = run(tmp_path, text(base()), dac=dac_text(dsel=dsel))
+    assert code == 0 and v["dac_hold_ns"] == pytest.approx(40, abs=0.02)
+
+
+def test_dac_hold_before_start_not_judged(tmp_path):
+    gates = {"A": [(5, 10), (100, 160)], "B": [(225, 285)]}
+    dsel = [(10.5, 150), (170, 290)]    # 0.5 ns after A's first shut (before --start), then 10 ns
+    code, v, _, _ = run(tmp_path, text(base()), dac=dac_text(gates=gates, dsel=dsel))
+    assert code == 0 and v["dac_hold_ns"] == pytest.approx(5, abs=0.02)
+
+
+def test_dac_hold_unmeasured_fails(tmp_path):
+    code, v, _, err = run(tmp_path, text(base()), dac=dac_text(dsel=[]))
+    assert code == 1 and "dac_hold_ns" not in v and "not measured" in err
+
+
+def test_dac_missing_column_or_file_fails(tmp_path):
+    code, _, _, err = run(tmp_path, text(base()), dac=dac_text(names=("xdrv.a_dgate", "xdrv.dsel")))
+    assert code == 1 and "XDRV.B_DGATE" in err
+    code, _, _, err = run(tmp_path, text(base()), dac="")
+    assert code == 1
+    path = tmp_path / "drv_en.txt"
+    path.write_text(text(base()))
+    (tmp_path / "drv_dac.txt").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/drv_pulses.py"), str(path), "--vdd", str(VDD),
+                           "--start", "20e-9"], capture_output=True, text=True)
+    assert done.returncode == 1 and "dac_hold_ns" not in done.stdout
+
+
+def test_dac_garbled_fails(tmp_path):
+    body = dac_text().splitlines()
+    body[50] = body[50].replace("e", "x", 1)
+    code, _, _, err = run(tmp_path, text(base()), dac="\n".join(body))
+    assert code == 1 and "garbled" in err
 
 
 def test_stray_widest_in_either_order(tmp_path):
