@@ -3,7 +3,7 @@
 // set roles, OTA hold, force, DOUT[9:0], DRDY and CAL_BUSY out. Every output is a register with
 // an asynchronous active-low reset, so it is defined as soon as RST_N is low.
 module storc_logic #(
-  parameter int SETTLE_CLOCKS = 64,
+  parameter int SETTLE_CLOCKS = 32,     // storc_seq: the bias and the output common mode settle first
   parameter int F  = 10,
   parameter int YW = 17 + F,
   parameter int S  = 24,

@@ -12,7 +12,12 @@
 // input injected in clock k-1, fifteen decisions). The next conversion is chosen on the rising
 // edge of clock 14, so the ph1 roles of its clock 0 (falling edge of clock 15) are known.
 module storc_seq #(
-  parameter int SETTLE_CLOCKS = 64   // whole conversions: rounded up to a multiple of 16
+  // Whole conversions: rounded up to a multiple of 16. 32 clocks (4 us): in the adc bench, from a
+  // 0 V supply ramp of 1 us, the bias node settles within 1 mV by 0.94 us after the ramp and the
+  // output common mode within 1 mV by 2.8-3.3 us after it (tt, ss_cold, ss_hot, ff_hot; tt the
+  // slowest); 32 clocks from clock 0 cover that even with RST_N released as the ramp ends, and
+  // leave about three time constants of the CMFB's settling as margin where the bench releases it.
+  parameter int SETTLE_CLOCKS = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,         // active low, asynchronous assert, synchronous release

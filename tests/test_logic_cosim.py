@@ -1,7 +1,7 @@
 """The logic library in ngspice: `make logic` (Verilator through vlnggen), then
 tests/cases/logic_cosim.sp with ngspice -b from the repository root, one thread. Checks CAL_BUSY
 and the OTA hold through the settling count, DOUT = 512 before calibration ends, and the roles of
-clock 0 of the first calibration conversion on the rising CLK edge 64 clocks after the first clock
+clock 0 of the first calibration conversion on the rising CLK edge 32 clocks after the first clock
 0 (the reset synchroniser takes two clocks: clock 0 of the first conversion starts at 625 ns)."""
 import os
 import re
@@ -14,7 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "logic_cosim.sp"
 LIB = ROOT / "build" / "logic" / "storc_logic.so"
-KEYS = ("cb_1u", "cb_5u", "cb_8u", "cb_12u", "oh_5u", "arst_5u", "brst_5u", "d9_5u", "d8_5u",
+KEYS = ("cb_1u", "cb_3u", "cb_8u", "cb_12u", "oh_3u", "arst_3u", "brst_3u", "d9_3u", "d8_3u",
         "t_hold", "t_arst_fall", "btrk_0", "bamp_0", "bamp_1", "atrk_1")
 RESULT = re.compile(r"^RESULT (\S+) (\S+)\s*$", re.M)
 
@@ -53,19 +53,19 @@ def is_low(v):
 
 
 def test_settling(results):
-    for k in ("cb_1u", "cb_5u", "cb_8u", "cb_12u", "oh_5u", "arst_5u", "brst_5u"):
+    for k in ("cb_1u", "cb_3u", "cb_8u", "cb_12u", "oh_3u", "arst_3u", "brst_3u"):
         assert is_high(results[k]), (k, results[k])
 
 
 def test_dout_512_before_calibration(results):
-    assert is_high(results["d9_5u"]) and is_low(results["d8_5u"])
+    assert is_high(results["d9_3u"]) and is_low(results["d8_3u"])
 
 
 def test_clock0_roles(results):
-    # 625 ns + 4 settling conversions of 2 us; rising edge, bridges and d_cosim 0.1 ns each
-    assert 8625e-9 < results["t_hold"] < 8627e-9, results["t_hold"]
+    # 625 ns + 2 settling conversions of 2 us; rising edge, bridges and d_cosim 0.1 ns each
+    assert 4625e-9 < results["t_hold"] < 4627e-9, results["t_hold"]
     # A stops resetting on the falling edge before (clock 0's ph1: A keeps its sample)
-    assert 8562.5e-9 < results["t_arst_fall"] < 8564.5e-9, results["t_arst_fall"]
+    assert 4562.5e-9 < results["t_arst_fall"] < 4564.5e-9, results["t_arst_fall"]
     assert is_high(results["btrk_0"]) and is_low(results["bamp_0"])
     assert is_high(results["bamp_1"]) and is_high(results["atrk_1"])
 

@@ -1,6 +1,6 @@
 * STORC logic in ngspice: build/logic/storc_logic.so (make logic) through d_cosim. CLK 8 MHz with
 * its first rising edge at 125 ns, RST_N released at 280 ns (after 2 clocks, between edges),
-* CAL low, AVG = 0, D a fixed square wave. 25 us = 200 clocks: the settling count (64 clocks) and
+* CAL low, AVG = 0, D a fixed square wave. 25 us = 200 clocks: the settling count (32 clocks) and
 * the start of calibration. Run from the repository root (the library path is relative to it).
 * Prints RESULT lines: CAL_BUSY and OTA hold during settling, the first A hold (clock 0 of the
 * first calibration conversion) with B's role then, the falling edge that gave B its reset.
@@ -56,14 +56,14 @@ rl_dout9 dout9 0 1meg
 .control
 tran 0.5n 25u
 meas tran cb_1u find v(cal_busy) at=1u
-meas tran cb_5u find v(cal_busy) at=5u
+meas tran cb_3u find v(cal_busy) at=3u
 meas tran cb_8u find v(cal_busy) at=8u
 meas tran cb_12u find v(cal_busy) at=12u
-meas tran oh_5u find v(ota_hold2) at=5.03u
-meas tran arst_5u find v(a_rst) at=5.01u
-meas tran brst_5u find v(b_rst) at=5.01u
-meas tran d9_5u find v(dout9) at=5u
-meas tran d8_5u find v(dout8) at=5u
+meas tran oh_3u find v(ota_hold2) at=3.03u
+meas tran arst_3u find v(a_rst) at=3.01u
+meas tran brst_3u find v(b_rst) at=3.01u
+meas tran d9_3u find v(dout9) at=3u
+meas tran d8_3u find v(dout8) at=3u
 meas tran t_hold when v(a_hold)=0.9 rise=1
 meas tran t_arst_fall when v(a_rst)=0.9 fall=1
 let t1 = t_hold + 30n
@@ -73,14 +73,14 @@ meas tran bamp_0 find v(b_amp) at=$&t1
 meas tran bamp_1 find v(b_amp) at=$&t2
 meas tran atrk_1 find v(a_trkout) at=$&t2
 echo RESULT cb_1u $&cb_1u
-echo RESULT cb_5u $&cb_5u
+echo RESULT cb_3u $&cb_3u
 echo RESULT cb_8u $&cb_8u
 echo RESULT cb_12u $&cb_12u
-echo RESULT oh_5u $&oh_5u
-echo RESULT arst_5u $&arst_5u
-echo RESULT brst_5u $&brst_5u
-echo RESULT d9_5u $&d9_5u
-echo RESULT d8_5u $&d8_5u
+echo RESULT oh_3u $&oh_3u
+echo RESULT arst_3u $&arst_3u
+echo RESULT brst_3u $&brst_3u
+echo RESULT d9_3u $&d9_3u
+echo RESULT d8_3u $&d8_3u
 echo RESULT t_hold $&t_hold
 echo RESULT t_arst_fall $&t_arst_fall
 echo RESULT btrk_0 $&btrk_0

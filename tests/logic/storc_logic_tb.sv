@@ -21,6 +21,7 @@
 `timescale 1ns/1ps
 module storc_logic_tb;
   localparam int YW = 27, F = 10;
+  localparam int SETTLE = 32;                      // storc_seq's settling count (clocks)
   localparam logic [28:0] PH1_MASK = 29'h18183;    // a_rst a_trkin1 b_rst b_trkin1 force_en/bit
   localparam logic [28:0] PH2_MASK = 29'h07E7C;    // a/b trkin trkout trkzero hold amp, ota_hold2
   localparam logic [28:0] RESET_Q  = (29'd512 << 19) | (29'd1 << 18) | (29'd1 << 14)
@@ -143,18 +144,19 @@ module storc_logic_tb;
     while (busy_fall < 0 && clocks < 16 * (16 * n_avg + 12)) begin
       @(posedge clk); #1; clocks++;
       if (first_hold < 0 && a_hold) first_hold = clocks;
-      if (after_reset && clocks <= 64 && (!cal_busy || a_amp || b_amp || a_hold || force_en))
+      if (after_reset && clocks <= SETTLE && (!cal_busy || a_amp || b_amp || a_hold || force_en))
         early = 1'b1;
       if (!cal_busy) busy_fall = clocks;
     end
     if (after_reset) begin
-      check(!early, $sformatf("%s: settling: CAL_BUSY high, no hold, amplify or force for 64 clocks", tag));
-      check(first_hold >= 65 && first_hold <= 68,
-            $sformatf("%s: first hold %0d clocks after reset release (expect 65-68)", tag, first_hold));
+      check(!early, $sformatf("%s: settling: CAL_BUSY high, no hold, amplify or force for %0d clocks", tag, SETTLE));
+      check(first_hold >= SETTLE + 1 && first_hold <= SETTLE + 4,
+            $sformatf("%s: first hold %0d clocks after reset release (expect %0d-%0d)", tag, first_hold,
+                      SETTLE + 1, SETTLE + 4));
     end
-    // 16*N calibration conversions, plus settling (4) or the request (<= 2), plus the division.
-    check(busy_fall >= 16 * (16 * n_avg + (after_reset ? 4 : 0) + 1) &&
-          busy_fall <= 16 * (16 * n_avg + (after_reset ? 4 : 2) + 4),
+    // 16*N calibration conversions, plus settling (SETTLE/16) or the request (<= 2), plus the division.
+    check(busy_fall >= 16 * (16 * n_avg + (after_reset ? SETTLE / 16 : 0) + 1) &&
+          busy_fall <= 16 * (16 * n_avg + (after_reset ? SETTLE / 16 : 2) + 4),
           $sformatf("%s: CAL_BUSY fell after %0d clocks", tag, busy_fall));
   endtask
 
