@@ -2,7 +2,9 @@
 * Verilator) in d_cosim. From a supply ramp at 0 V with uncharged capacitors (uic): reset, the
 * settling count, self-calibration with AVG = 0, then one conversion of each DC input below.
 * The post script (scripts/adc_codes.py) reads the CONV rows printed here and prints err_lsb
-* (largest |code - endpoint line| of the in-range inputs) and the codes; this deck prints
+* (largest |code - endpoint line| of the in-range inputs) and the codes, and from adc_dac.txt
+* written here dac_errors (amplifies whose reference switch disagrees with the decision or the
+* forced bit; review L3); this deck prints
 * power_mw, the output common mode and the reference error at PH2E; the logic prints the
 * calibrated weights (cal_w1 .. cal_w12, in 1/16 of the last decision) when calibration ends.
 *
@@ -89,6 +91,7 @@ r17 l_force_bit force_bit 500
 .control
 save vdd vdds vinp vinn vrefp vrefn vrps vrns xadc.outp xadc.outn xadc.ph2e drdy cal_busy
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 i(vdds)
++ clk d force_en force_bit a_amp b_amp xadc.a_refp xadc.a_refn xadc.b_refp xadc.b_refn
 run
 meas tran vsup find v(vdds) at=40u
 let h = vsup/2
@@ -131,5 +134,11 @@ let vref_err_mv = vref_e*1e3
 echo "vocm_v = $&vocm"
 echo "vocm_err_mv = $&vocm_err_mv"
 echo "vref_err_mv = $&vref_err_mv"
+* each amplify's reference switch against the decision or the forced bit (review L3): the roles,
+* the decision and the reference drives, for scripts/adc_codes.py (dac_errors)
+set wr_singlescale
+set wr_vecnames
+option numdgt=6
+wrdata adc_dac.txt clk d force_en force_bit a_amp b_amp xadc.a_refp xadc.a_refn xadc.b_refp xadc.b_refn
 .endc
 .end

@@ -1,4 +1,5 @@
-"""Tests of scripts/adc_codes.py: known codes, the worst picked in either order, bad logs fail."""
+"""Tests of scripts/adc_codes.py: known codes, the worst picked in either order, bad logs fail; the
+reference switch of each amplify against the decision or the forced bit."""
 import subprocess
 import sys
 from pathlib import Path
@@ -31,15 +32,61 @@ def log(codes, inputs=INPUTS, vdd=VDD, hi=None, weights=WEIGHTS):
     return "\n".join(lines) + "\n"
 
 
-def run(tmp_path, text, *extra):
+TCLK = 125e-9
+
+
+def dac_text(n_clocks=12, d=None, force=None, refs=None, names=None):
+    """wrdata text of adc_dac.txt: CLK rising at 100 ns + n TCLK with 0.2 ns edges, 50 %; set A
+    amplifies in even clocks from 2 on, B in odd clocks from 3 on (clocks 0 and 1 idle); D is
+    d[n] through clock n (default: the clock's number's bit 1); force = {n: bit} forces clock n;
+    refs = {n: (refp, refn)} overrides what the amplifying set's switches do (default: the
+    right bit). Sampled every 0.5 ns."""
+    vdd = VDD
+    n_pts = int((100e-9 + n_clocks * TCLK) / 0.5e-9)
+    t = [i * 0.5e-9 for i in range(n_pts)]
+    d = d or {n: (n >> 1) & 1 for n in range(n_clocks)}
+    force = force or {}
+    refs = refs or {}
+    cols = {k: [] for k in ["clk", "d", "force_en", "force_bit", "a_amp", "b_amp",
+                            "xadc.a_refp", "xadc.a_refn", "xadc.b_refp", "xadc.b_refn"]}
+    for x in t:
+        n = int((x - 100e-9) // TCLK) if x >= 100e-9 else -1
+        ph = x - 100e-9 - n * TCLK                      # time into clock n
+        hi = 0.0 <= ph < TCLK / 2 and n >= 0
+        cols["clk"].append(vdd if hi else 0.0)
+        cols["d"].append(vdd * d.get(n, 0))
+        # force is a ph1 role: from the falling edge of clock n-1 to the falling edge of clock n
+        nf = n if ph < TCLK / 2 else n + 1
+        cols["force_en"].append(vdd if nf in force else 0.0)
+        cols["force_bit"].append(vdd * force.get(nf, 0))
+        a = n >= 2 and n % 2 == 0
+        b = n >= 3 and n % 2 == 1
+        cols["a_amp"].append(vdd if a else 0.0)
+        cols["b_amp"].append(vdd if b else 0.0)
+        bit = force.get(n, d.get(n, 0))
+        refp, refn = refs.get(n, (bit, 1 - bit))
+        in_ph2 = ph >= TCLK / 2 + 2e-9
+        for x_set, on in (("a", a), ("b", b)):
+            cols[f"xadc.{x_set}_refp"].append(vdd * refp if (on and in_ph2) else 0.0)
+            cols[f"xadc.{x_set}_refn"].append(vdd * refn if (on and in_ph2) else 0.0)
+    names = names or list(cols)
+    lines = ["time " + " ".join(names)]
+    for i, x in enumerate(t):
+        lines.append(f"{x:.6e} " + " ".join(f"{cols[k][i]:.4f}" for k in names))
+    return "\n".join(lines) + "\n"
+
+
+def run(tmp_path, text, *extra, dac=None):
     path = tmp_path / "run.log"
     path.write_text(text)
+    (tmp_path / "adc_dac.txt").write_text(dac_text() if dac is None else dac)
     done = subprocess.run([sys.executable, str(ROOT / "scripts/adc_codes.py"), str(path), "--vdd", str(VDD), *extra],
                           capture_output=True, text=True)
     values = {}
     for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        values[name] = float(value)
+        name, sep, value = line.partition(" = ")
+        if sep:
+            values[name] = float(value)
     return done.returncode, values, done.stderr
 
 
@@ -143,3 +190,57 @@ def test_zero_weight_fails(tmp_path):
     weights[0] = 0.0
     code, _, err = run(tmp_path, log([ideal(x) for x in INPUTS], weights=weights))
     assert code == 1 and "not positive" in err
+
+
+def test_dac_clean(tmp_path):
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]))
+    assert code == 0
+    assert v["dac_errors"] == 0 and v["dac_checks"] == 10      # clocks 2..11 amplify
+
+
+@pytest.mark.parametrize("clock", [4, 7])
+def test_dac_planted_disagreement_counts(tmp_path, clock):
+    """One amplify takes the other reference, in set A (clock 4) or set B (clock 7)."""
+    bit = (clock >> 1) & 1
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=dac_text(refs={clock: (1 - bit, bit)}))
+    assert code == 0 and v["dac_errors"] == 1 and v["dac_checks"] == 10
+
+
+def test_dac_both_or_neither_switch_counts(tmp_path):
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=dac_text(refs={5: (1, 1), 8: (0, 0)}))
+    assert code == 0 and v["dac_errors"] == 2
+
+
+def test_dac_forced_bit_wins_over_the_decision(tmp_path):
+    """Clock 6 (set A) forced to 0 while D is 1, clock 9 (set B) forced to 1 while D is 0: the
+    switches follow the force (right) or the decision (wrong)."""
+    d = {n: 1 - (n & 1) for n in range(12)}   # 1 in even clocks, 0 in odd
+    right = dac_text(d=d, force={6: 0, 9: 1})
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=right)
+    assert code == 0 and v["dac_errors"] == 0
+    wrong = dac_text(d=d, force={6: 0, 9: 1}, refs={6: (1, 0), 9: (0, 1)})   # the decision taken
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=wrong)
+    assert code == 0 and v["dac_errors"] == 2
+
+
+def test_dac_missing_column_fails(tmp_path):
+    names = ["clk", "d", "force_en", "force_bit", "a_amp", "b_amp", "xadc.a_refp", "xadc.a_refn", "xadc.b_refp"]
+    code, v, err = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=dac_text(names=names))
+    assert code == 1 and "XADC.B_REFN" in err and "err_lsb" not in v
+
+
+def test_dac_garbled_or_missing_file_fails(tmp_path):
+    body = dac_text().splitlines()
+    body[300] = body[300].replace("e", "x", 1)
+    code, v, err = run(tmp_path, log([ideal(x) for x in INPUTS]), dac="\n".join(body))
+    assert code == 1 and "garbled" in err and "dac_errors" not in v
+    path = tmp_path / "run.log"
+    (tmp_path / "adc_dac.txt").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "scripts/adc_codes.py"), str(path), "--vdd", str(VDD)],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "dac_errors" not in done.stdout
+
+
+def test_dac_no_amplify_fails(tmp_path):
+    code, _, err = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=dac_text(n_clocks=2))
+    assert code == 1 and "no amplify" in err
