@@ -4,9 +4,9 @@
 * The post script (scripts/adc_codes.py) reads the CONV rows printed here and prints err_lsb
 * (largest |code - endpoint line| of the in-range inputs) and the codes, and from adc_dac.txt
 * written here dac_errors (amplifies whose reference switch disagrees with the decision or the
-* forced bit; review L3); this deck prints
-* power_mw, the output common mode and the reference error at PH2E; the logic prints the
-* calibrated weights (cal_w1 .. cal_w12, in 1/16 of the last decision) when calibration ends.
+* forced bit; review L3). This deck prints power_mw, the output common mode and the reference
+* error at PH2E; the logic prints the calibrated weights (cal_w1 .. cal_w12, in 1/16 of the last
+* decision) when calibration ends.
 *
 * Timing (storc_logic): RST_N rises at 1.78 us; clock 0 of the first conversion is the third
 * rising CLK edge after it (2.125 us); 32 settling clocks, 16 calibration conversions, the
@@ -138,7 +138,7 @@ echo "vref_err_mv = $&vref_err_mv"
 * the decision and the reference drives, for scripts/adc_codes.py (dac_errors)
 set wr_singlescale
 set wr_vecnames
-option numdgt=6
+option numdgt=9
 wrdata adc_dac.txt clk d force_en force_bit a_amp b_amp xadc.a_refp xadc.a_refn xadc.b_refp xadc.b_refn
 .endc
 .end

@@ -109,8 +109,8 @@ def read_waves(text):
         raise Bad(f"adc_dac.txt: rows do not all have the {len(names)} columns of the header")
     cols = list(zip(*data))
     t = cols[0]
-    if any(b <= a for a, b in zip(t, t[1:])):
-        raise Bad("adc_dac.txt: time does not rise")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise Bad("adc_dac.txt: time falls")   # equal neighbours: two timepoints closer than the digits written
     return list(t), {n: list(c) for n, c in zip(names[1:], cols[1:])}
 
 

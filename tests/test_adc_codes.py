@@ -244,3 +244,15 @@ def test_dac_garbled_or_missing_file_fails(tmp_path):
 def test_dac_no_amplify_fails(tmp_path):
     code, _, err = run(tmp_path, log([ideal(x) for x in INPUTS]), dac=dac_text(n_clocks=2))
     assert code == 1 and "no amplify" in err
+
+
+def test_dac_time_equal_neighbours_pass_falling_fails(tmp_path):
+    """Two timepoints written with equal times (closer than the digits) are read; a falling time fails."""
+    body = dac_text().splitlines()
+    body.insert(200, body[200])
+    code, v, _ = run(tmp_path, log([ideal(x) for x in INPUTS]), dac="\n".join(body))
+    assert code == 0 and v["dac_errors"] == 0
+    body = dac_text().splitlines()
+    body[200], body[201] = body[201], body[200]
+    code, v, err = run(tmp_path, log([ideal(x) for x in INPUTS]), dac="\n".join(body))
+    assert code == 1 and "time falls" in err and "dac_errors" not in v
