@@ -5,41 +5,45 @@ V {}
 S {}
 E {}
 T {storc_ota: NMOS-input folded cascode, fully differential. OUTP - OUTN = A (INP - INN): the INP device folds into OUTN.
-IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 20/3 at 10 uA.
-Tail 16 units (320 uA), top sources 34 PMOS fingers (340 uA), bottom sinks 12 fixed (sink finger 4.5/3) + 6 from CMFB (180 uA).
-Cascode gates from replica diodes over res_high_po drops (IR about 0.25-0.3 V), which track the constant-gm current.
-Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 71.8 / 71.7 / 66.9 / 68.5 dB,
-gm per side 2.57 / 2.22 / 2.29 / 2.95 mS, OTA supply 1.30 / 0.85 / 1.23 / 1.92 mW (bench ota); PM hold 73.0 / 71.8 / 74.9 / 73.5, CM 76.7 / 75.6 / 75.6 / 78.0 deg (bench loop); stage noise 125.6 / 110.6 / 132.9 / 147.2 uV (bench noise).
-ss_hot gain was 65.7 dB with a 200 um PMOS cascode (out of headroom at the 1.2 V output, 1.71 V): widened to 300 um.
-Noise: sinks and top sources at lower gm/Id (own sink diode MB8, 4.5/3; PMOS L=3) and a 144 um input pair took the ff_hot stage noise from 158.3 to 147.2 uV.} -40 -420 0 0 0.3 0.3 {}
+IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 30/3 at 10 uA.
+Tail 32 units (320 uA), top sources 28 PMOS fingers (280 uA), bottom sinks 8 fixed (sink finger 4.5/3) + 4 from CMFB (120 uA in each cascode).
+Cascode gates from wide-swing replicas, no I R drop: each is a diode replica of its cascode at the cascode's current density (MB4, MB6)
+standing on a triode device whose gate is that same cascode gate (MA1, MA2). The triode device's Vds is what the source or sink gets
+(about 0.07-0.12 V over its Vdsat); it scales with the bias current as Vdsat does, and the replica carries the cascode's body effect.
+The constant-gm current runs about 40 % high where poly is low and the transistors slow or fast and hot (the crossings): there the
+least Vds - Vdsat over the +-0.3 V swing of the output branches is still above 50 mV (bench ota, headroom_min_mv).
+Fold current 120 uA (was 180 uA): lower Vdsat in sources, cascodes and sinks for the 0.51 V over a 1.2 V output at 1.71 V, and less sink noise.
+CX1, CX2: 3 MIM units a side on the outputs: lower noise bandwidth at the output node (stage noise and the hold's), at a few % of the load.} -40 -420 0 0 0.3 0.3 {}
 T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: MT, MB1, MB3 share this finger and density (the fixed sinks mirror MB8)} 60 -40 0 0 0.2 0.2 {}
 T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
-T {MB2: PMOS unit diode, fingers 20/3: L=3 lowers the top sources gm (noise) and keeps their output resistance} 60 360 0 0 0.2 0.2 {}
-T {RP: res_high_po 0.69 x 60: drop I R sets the top source Vsd, tracks the constant-gm current} 60 580 0 0 0.2 0.2 {}
-T {MB4: replica of the PMOS cascode at its current density (10 uA), diode: VCP} 60 780 0 0 0.2 0.2 {}
+T {MB2: PMOS unit diode, 2 fingers 30/3: L=3 keeps the top sources gm low (noise); W=30 puts their Vdsat near 0.17 V (tt), 0.23 V at +40 % current} 60 360 0 0 0.2 0.2 {}
+T {MA1: triode PMOS 14/4, gate on VCP, 10 uA: its Vsd (YP) is the top sources Vsd, about 0.3 V at tt; 14/4 sets it about 0.1 V over their Vdsat} 60 580 0 0 0.2 0.2 {}
+T {MB4: diode replica of the PMOS cascode MP3 (15/0.5 at 10 uA, MP3 300/0.5 at 120 uA): VCP = YP - Vsg, with the cascode body effect} 60 780 0 0 0.2 0.2 {}
 T {MB3: one unit finger, 10 uA for the VCP branch} 60 980 0 0 0.2 0.2 {}
-T {MB5: one PMOS unit finger (20/3), 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
-T {MB7: one PMOS unit finger (20/3), 10 uA into MB8} 60 1780 0 0 0.2 0.2 {}
-T {MB8: sink diode, one finger 4.5/3 at 10 uA: W/L 1.5 sets the sinks' gm/Id near 8 (noise) with Vdsat about 0.21 (tt) under the 0.3 V RN drop} 60 1980 0 0 0.2 0.2 {}
-T {MB6: replica of the NMOS cascode at its current density, diode: VCN} 60 1380 0 0 0.2 0.2 {}
-T {RN: res_high_po 0.69 x 60: I R sets the sink Vds above its Vdsat} 60 1600 0 0 0.2 0.2 {}
+T {MB5: one PMOS unit finger (30/3), 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
+T {MB7: one PMOS unit finger (30/3), 10 uA into MB8} 60 1780 0 0 0.2 0.2 {}
+T {MB8: sink diode, one finger 4.5/3 at 10 uA: W/L 1.5 sets the sinks' gm/Id near 8 (noise), Vdsat about 0.21 V (tt), 0.28 V at +40 % current} 60 1980 0 0 0.2 0.2 {}
+T {MB6: diode replica of the NMOS cascode MN3 (5/1 at 10 uA, MN3 100/1 at 120 uA): VCN = YN + Vgs, with the cascode body effect} 60 1380 0 0 0.2 0.2 {}
+T {MA2: triode NMOS 2/4, gate on VCN, 10 uA: its Vds (YN) is the sinks Vds, about 0.3 V at tt, 0.08-0.11 V over their Vdsat at the hot crossings} 60 1600 0 0 0.2 0.2 {}
 T {MT: tail, 32 unit fingers: 320 uA at tt, about 226 uA at ss_cold; slew 8 units per side} 960 960 0 0 0.2 0.2 {}
 T {M1: input, W 144 L 1 in 18 fingers: gm/Id near 17, WL 144 um2 for offset and flicker noise; separate from M2 (own mismatch draw)} 710 760 0 0 0.2 0.2 {}
 T {M2: input, as M1} 1210 760 0 0 0.2 0.2 {}
-T {MP1: top source, 34 PMOS unit fingers at 10 uA (340 uA): L=3, Vdsat about 0.19 (tt): lower gm for noise, inside the RP drop} 710 160 0 0 0.2 0.2 {}
+T {MP1: top source, 28 PMOS unit fingers at 10 uA (280 uA = 160 from the pair + 120 folded): L=3, Vdsat about 0.17 V (tt), Vsd set by MA1} 710 160 0 0 0.2 0.2 {}
 T {MP2: top source, as MP1} 1210 160 0 0 0.2 0.2 {}
-T {MP3: PMOS cascode W 300 L 0.5: short L keeps the folding-node pole high, wide for Vdsat near 0.14 at the 1.2 V output} 710 360 0 0 0.2 0.2 {}
+T {MP3: PMOS cascode W 300 L 0.5 at 120 uA: short L keeps the folding-node pole high (W 420 L 0.7 took the hold margin under 60 deg), Vdsat near 0.11 V} 710 360 0 0 0.2 0.2 {}
 T {MP4: PMOS cascode, as MP3} 1210 360 0 0 0.2 0.2 {}
-T {MN3: NMOS cascode W 100 L 1: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
+T {MN3: NMOS cascode W 100 L 1 at 120 uA: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
 T {MN4: NMOS cascode, as MN3} 1210 1260 0 0 0.2 0.2 {}
-T {MN5: fixed sink, 12 fingers 4.5/3 (120 uA), mirrors MB8: gm/Id near 8 (6/1 fingers sit near 15), lower noise; L=3 for the gain at ff_hot} 560 1510 0 0 0.2 0.2 {}
+T {MN5: fixed sink, 8 fingers 4.5/3 (80 uA), mirrors MB8: gm/Id near 8 (6/1 fingers sit near 15), lower noise; L=3 for the gain at ff_hot} 560 1510 0 0 0.2 0.2 {}
 T {MN6: fixed sink, as MN5} 1360 1510 0 0 0.2 0.2 {}
-T {MN7: CMFB sink, 6 unit fingers (60 uA at VCMB): the unit density of the VCMB replica in storc_bias; the fixed sink takes the rest (noise)} 810 1510 0 0 0.2 0.2 {}
+T {MN7: CMFB sink, 4 unit fingers (40 uA at VCMB): the unit density of the VCMB replica in storc_bias; the fixed sink takes the rest (noise)} 810 1510 0 0 0.2 0.2 {}
 T {MN8: CMFB sink, as MN7} 1110 1510 0 0 0.2 0.2 {}
 T {CW1: estimated wire load, output net to the capacitor array} 1960 160 0 0 0.2 0.2 {}
 T {CW2: estimated wire load, as CW1} 1960 460 0 0 0.2 0.2 {}
 T {CW3: estimated wire load, folding node} 1960 760 0 0 0.2 0.2 {}
 T {CW4: estimated wire load, folding node} 1960 1060 0 0 0.2 0.2 {}
+T {CX1: output cap, 3 MIM units (4x4, about 0.1 pF) to VSS, bottom plate on VSS: cuts the output node noise bandwidth} 1960 1360 0 0 0.2 0.2 {}
+T {CX2: output cap, as CX1} 1960 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
 L=1
 W=12
@@ -78,7 +82,7 @@ C {devices/lab_pin.sym} -20 200 0 1 {name=l7 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MB2
 L=3
-W=40
+W=60
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,15 +98,24 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l10 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} -20 400 0 1 {name=l11 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 0 620 0 0 {name=RP
-W=0.69
-L=60
-model=res_high_po
+C {sky130_fd_pr/pfet_01v8.sym} 0 620 0 0 {name=MA1
+L=4
+W=14
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 590 0 0 {name=l13 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 650 0 0 {name=l14 sig_type=std_logic lab=RPX}
-C {devices/lab_pin.sym} -20 620 0 1 {name=l15 sig_type=std_logic lab=VSS}
+}
+C {devices/lab_pin.sym} 20 590 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 650 0 0 {name=l14 sig_type=std_logic lab=YP}
+C {devices/lab_pin.sym} -20 620 0 1 {name=l15 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 20 620 0 0 {name=l103 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 820 0 0 {name=MB4
 L=0.5
 W=15
@@ -117,7 +130,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 790 0 0 {name=l16 sig_type=std_logic lab=RPX}
+C {devices/lab_pin.sym} 20 790 0 0 {name=l16 sig_type=std_logic lab=YP}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l17 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} -20 820 0 1 {name=l18 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 820 0 0 {name=l19 sig_type=std_logic lab=VDD}
@@ -141,7 +154,7 @@ C {devices/lab_pin.sym} -20 1020 0 1 {name=l22 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 20 1020 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1220 0 0 {name=MB5
 L=3
-W=20
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -172,18 +185,27 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1390 0 0 {name=l28 sig_type=std_logic lab=VCN}
-C {devices/lab_pin.sym} 20 1450 0 0 {name=l29 sig_type=std_logic lab=RNX}
+C {devices/lab_pin.sym} 20 1450 0 0 {name=l29 sig_type=std_logic lab=YN}
 C {devices/lab_pin.sym} -20 1420 0 1 {name=l30 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 1420 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1640 0 0 {name=RN
-W=0.69
-L=60
-model=res_high_po
+C {sky130_fd_pr/nfet_01v8.sym} 0 1640 0 0 {name=MA2
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 1610 0 0 {name=l32 sig_type=std_logic lab=RNX}
-C {devices/lab_pin.sym} 0 1670 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -20 1640 0 1 {name=l34 sig_type=std_logic lab=VSS}
+}
+C {devices/lab_pin.sym} 20 1610 0 0 {name=l32 sig_type=std_logic lab=YN}
+C {devices/lab_pin.sym} 20 1670 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 1640 0 1 {name=l34 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 20 1640 0 0 {name=l104 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MT
 L=1
 W=192
@@ -240,8 +262,8 @@ C {devices/lab_pin.sym} 1130 800 0 1 {name=l45 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1170 800 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 650 200 0 0 {name=MP1
 L=3
-W=680
-nf=34
+W=840
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -258,8 +280,8 @@ C {devices/lab_pin.sym} 630 200 0 1 {name=l49 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 670 200 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1150 200 0 0 {name=MP2
 L=3
-W=680
-nf=34
+W=840
+nf=28
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -348,8 +370,8 @@ C {devices/lab_pin.sym} 1130 1300 0 1 {name=l69 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1170 1300 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1550 0 0 {name=MN5
 L=3
-W=54
-nf=12
+W=36
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -366,8 +388,8 @@ C {devices/lab_pin.sym} 480 1550 0 1 {name=l73 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 520 1550 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1550 0 0 {name=MN6
 L=3
-W=54
-nf=12
+W=36
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -384,8 +406,8 @@ C {devices/lab_pin.sym} 1280 1550 0 1 {name=l77 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 1320 1550 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 750 1550 0 0 {name=MN7
 L=1
-W=36
-nf=6
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -402,8 +424,8 @@ C {devices/lab_pin.sym} 730 1550 0 1 {name=l81 sig_type=std_logic lab=CMFB}
 C {devices/lab_pin.sym} 770 1550 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1050 1550 0 0 {name=MN8
 L=1
-W=36
-nf=6
+W=24
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -440,7 +462,7 @@ C {devices/lab_pin.sym} 1900 1070 0 0 {name=l93 sig_type=std_logic lab=F2}
 C {devices/lab_pin.sym} 1900 1130 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=MB7
 L=3
-W=20
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -474,6 +496,12 @@ C {devices/lab_pin.sym} 20 1990 0 0 {name=l99 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 20 2050 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 2020 0 1 {name=l101 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 20 2020 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1400 0 0 {name=CX1 model=cap_mim_m3_1 W=4 L=4 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1370 0 0 {name=l105 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} 1900 1430 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1700 0 0 {name=CX2 model=cap_mim_m3_1 W=4 L=4 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 1900 1670 0 0 {name=l107 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 1900 1730 0 0 {name=l108 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=INP}
 C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=INN}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=OUTP}
