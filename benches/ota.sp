@@ -7,6 +7,9 @@
 * which a bench source puts on CMFB through 1 Gohm (no current flows at DC). gm_ms: a second OTA copy with its outputs
 * held at VCM by sources; gm per side = d(I(OUTP) - I(OUTN))/d(VID) at VID = 0. power_mw: the OTA's own supply
 * (its IBIAS current comes from storc_bias and is counted there).
+* headroom_min_mv: the least Vds - Vdsat (BSIM4 vdsat, magnitudes) over the same +-0.3 V a side steps, of the output
+* branches' sources (MP1, MP2), PMOS cascodes (MP3, MP4), NMOS cascodes (MN3, MN4), fixed sinks (MN5, MN6) and CMFB sinks
+* (MN7, MN8); hr_src_mv, hr_pcas_mv, hr_ncas_mv, hr_sink_mv, hr_cmfb_mv: the least of each pair. Printed, no row.
 vdd vdd 0 {vdd}
 vso vdd vddo 0
 vcms vcms 0 0.9
@@ -32,6 +35,7 @@ xo2 inp inn op2 on2 vcmb2 ibias2 vdd 0 storc_ota
 vop2 op2 0 0.9
 von2 on2 0 0.9
 .control
+save all @m.xo.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp4.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp4.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmn3.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn3.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn4.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn5.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn5.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn6.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn6.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn7.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn8.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
 dc vid -4m 4m 8u
 let vod = v(outp) - v(outn)
 let a = deriv(vod)
@@ -56,5 +60,54 @@ meas dc amid find adb at=0
 echo "gain_mid_db = $&amid"
 echo "gm_ms = $&gm_ms"
 echo "power_mw = $&power_mw"
+let h_xmp1 = vecmin(1e3 * (abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let h_xmp2 = vecmin(1e3 * (abs(@m.xo.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp2.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let hr_src_mv = h_xmp1
+if h_xmp2 < hr_src_mv
+  let hr_src_mv = h_xmp2
+end
+let h_xmp3 = vecmin(1e3 * (abs(@m.xo.xmp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp3.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let h_xmp4 = vecmin(1e3 * (abs(@m.xo.xmp4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp4.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let hr_pcas_mv = h_xmp3
+if h_xmp4 < hr_pcas_mv
+  let hr_pcas_mv = h_xmp4
+end
+let h_xmn3 = vecmin(1e3 * (abs(@m.xo.xmn3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn3.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let h_xmn4 = vecmin(1e3 * (abs(@m.xo.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn4.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let hr_ncas_mv = h_xmn3
+if h_xmn4 < hr_ncas_mv
+  let hr_ncas_mv = h_xmn4
+end
+let h_xmn5 = vecmin(1e3 * (abs(@m.xo.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn5.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let h_xmn6 = vecmin(1e3 * (abs(@m.xo.xmn6.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn6.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let hr_sink_mv = h_xmn5
+if h_xmn6 < hr_sink_mv
+  let hr_sink_mv = h_xmn6
+end
+let h_xmn7 = vecmin(1e3 * (abs(@m.xo.xmn7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn7.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let h_xmn8 = vecmin(1e3 * (abs(@m.xo.xmn8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xo.xmn8.msky130_fd_pr__nfet_01v8[vdsat])) + 1e6 * (1 - inw))
+let hr_cmfb_mv = h_xmn7
+if h_xmn8 < hr_cmfb_mv
+  let hr_cmfb_mv = h_xmn8
+end
+let headroom_min_mv = hr_src_mv
+if hr_pcas_mv < headroom_min_mv
+  let headroom_min_mv = hr_pcas_mv
+end
+if hr_ncas_mv < headroom_min_mv
+  let headroom_min_mv = hr_ncas_mv
+end
+if hr_sink_mv < headroom_min_mv
+  let headroom_min_mv = hr_sink_mv
+end
+if hr_cmfb_mv < headroom_min_mv
+  let headroom_min_mv = hr_cmfb_mv
+end
+echo "hr_src_mv = $&hr_src_mv"
+echo "hr_pcas_mv = $&hr_pcas_mv"
+echo "hr_ncas_mv = $&hr_ncas_mv"
+echo "hr_sink_mv = $&hr_sink_mv"
+echo "hr_cmfb_mv = $&hr_cmfb_mv"
+echo "headroom_min_mv = $&headroom_min_mv"
 .endc
 .end
