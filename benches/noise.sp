@@ -25,10 +25,16 @@
 *   vn_amp_uv     amplify output noise / 1.931
 *   vn_hold_uv    hold output noise / 0.982 (the first operation, review R9; beside the row)
 *   vn_uv         sqrt(vn_track^2 + vn_amp^2): one sample plus one amplify, the locked row
+*   vn_conv_uv    the converter's input-referred cascade, for the model's SNDR row: A's sample, then the hold at gain
+*                 h = 56/57, then the amplify over G = 56/29 in each of the eleven later cycles, each output referred back
+*                 through the gains before it:
+*                   vn_conv^2 = vn_track^2 + vn_hold^2 + sum_{k=1..11} (vn_amp_out / (h G^k))^2
+*                             = vn_track^2 + vn_hold^2 + (vn_amp / h)^2 * sum_{j=0..10} G^(-2j)
+*                 (every amplify taken with the noise of this one, D = 1; the sum is about 1.366)
 *   vn_amp_out_uv, vn_hold_out_uv: the output noise itself
 * Checks that the noise sources are alive (from ngspice's per-generator totals, amplify copy):
 *   ota_pair_uv   the OTA input pair's share of the amplify output noise (devices)
-*   poly_uv       the share of the poly resistors (res_high_po in storc_bias and storc_ota)
+*   poly_uv       the share of the poly resistor (res_high_po RS in storc_bias; storc_ota has none)
 *   trk_switch_uv the share of set A's VIN switch on C2, side P, in the sampled noise
 * each must be nonzero: noise_dead = 1 if one is zero, and then vn_uv is not printed (the row fails).
 * The direct linear solver stays SPARSE (KLU breaks .noise).
@@ -96,7 +102,7 @@ let x = 1e6 * onoise_total
 set vamp = "$&x"
 let x = 1e6 * sqrt(onoise_total.m.xam.xota.xm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xam.xota.xm2.msky130_fd_pr__nfet_01v8^2)
 set vpair = "$&x"
-let x = 1e6 * sqrt(onoise_total_r.xba.xrs.rbody^2 + onoise_total_r.xam.xota.xrp.rbody^2 + onoise_total_r.xam.xota.xrn.rbody^2)
+let x = 1e6 * onoise_total_r.xba.xrs.rbody
 set vpoly = "$&x"
 noise v(ohp,ohn) vin dec 20 100 100G 10000
 let vn_hold_out_uv = 1e6 * onoise_total
@@ -108,6 +114,13 @@ let vn_amp_uv = vn_amp_out_uv * 29 / 56
 let ota_pair_uv = $vpair
 let poly_uv = $vpoly
 let vn_uv = sqrt(vn_track_uv^2 + vn_amp_uv^2)
+let gsum = 0
+let j = 0
+while j < 11
+  let gsum = gsum + (29/56)^(2*j)
+  let j = j + 1
+end
+let vn_conv_uv = sqrt(vn_track_uv^2 + vn_hold_uv^2 + (vn_amp_uv * 57/56)^2 * gsum)
 let noise_dead = 0
 if (ota_pair_uv = 0) | (poly_uv = 0) | (trk_switch_uv = 0)
   let noise_dead = 1
@@ -123,6 +136,7 @@ echo "trk_switch_uv = $&trk_switch_uv"
 echo "noise_dead = $&noise_dead"
 if noise_dead = 0
   echo "vn_uv = $&vn_uv"
+  echo "vn_conv_uv = $&vn_conv_uv"
 end
 .endc
 .end
