@@ -13,7 +13,10 @@ standing on a triode device whose gate is that same cascode gate (MA1, MA2). The
 The constant-gm current runs about 40 % high where poly is low and the transistors slow or fast and hot (the crossings): there the
 least Vds - Vdsat over the +-0.3 V swing of the output branches is still above 50 mV (bench ota, headroom_min_mv).
 Fold current 120 uA (was 180 uA): lower Vdsat in sources, cascodes and sinks for the 0.51 V over a 1.2 V output at 1.71 V, and less sink noise.
-CX1, CX2: 3 MIM units a side on the outputs: lower noise bandwidth at the output node (stage noise and the hold's), at a few % of the load.} -40 -420 0 0 0.3 0.3 {}
+CX1, CX2: 3 MIM units a side on the outputs: lower noise bandwidth at the output node (stage noise and the hold's), at a few % of the load.
+Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 74.1 / 73.4 / 71.0 / 72.8 dB, headroom_min_mv 79 / 63 / 88 / 101,
+OTA supply 1.09 / 0.71 / 1.03 / 1.61 mW (bench ota); PM 67.9 / 66.1 / 69.9 / 69.1, CM 79.1 / 78.0 / 78.6 / 79.9 deg (bench loop); stage noise 118.3 / 101.9 / 123.8 / 139.6 uV (bench noise).
+At the crossings (storc_crossings.toml): gain 67.8 dB and headroom_min_mv 78 at x_ss_hot_plo, 68.9 dB at x_ff_hot_lv_plo; noise 143.9 uV at x_ss_hot_plo; PM >= 63.7 deg.} -40 -420 0 0 0.3 0.3 {}
 T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: MT, MB1, MB3 share this finger and density (the fixed sinks mirror MB8)} 60 -40 0 0 0.2 0.2 {}
 T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
 T {MB2: PMOS unit diode, 2 fingers 30/3: L=3 keeps the top sources gm low (noise); W=30 puts their Vdsat near 0.17 V (tt), 0.23 V at +40 % current} 60 360 0 0 0.2 0.2 {}
