@@ -8,7 +8,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | thesis | STORC | reason |
 |---|---|---|
 | 15-bit pipeline of 1-bit stages (chapter 6) | one stage reused every clock: a cyclic converter, two capacitor sets alternating | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
-| 2.4 um BiCMOS, bipolar amplifiers | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode gives 66 dB over +-0.3 V per side at 1.71 V without a second stage |
+| 2.4 um BiCMOS, bipolar amplifiers | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode holds >= 66 dB over +-0.3 V per side without a second stage once its cascode gates come from wide-swing replicas: least 67.8 dB over the four corners and five crossings (ota bench, schematic, signoff sim; the first cut, with I*R cascode biases, fell to 60.3 dB at a crossing, review L1) |
 | larger swing and reference | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | headroom of cascodes at 1.71 V |
 | C1 = C2, DAC step G*Vref/2 | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the comparator-offset tolerance of 21.4 mV that the box row needs (plan, P1) |
 | capacitor sizes for its resolution | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C | 10 bits and the noise budget of the plan |
@@ -23,5 +23,8 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | logic: one input vector, one output vector | storc_logic_top: din[6:0] = {d, avg[2:0], cal, rst_n, clk}; dout[28:0] = {dout[9:0], cal_busy, drdy, force_bit, force_en, ota_hold2, set B's seven roles, set A's seven roles (rst, trkin1, trkin, trkout, trkzero, hold, amp)} | the roles are decoded into switches in storc_drv, so the logic stays free of the switch network |
 | logic: reset and CAL straight in | a two-flop synchroniser on RST_N (asynchronous assert) and on CAL | both come from outside the converter's clock |
 | DOUT scale from the Y span of +-0.6 V | M = 2^(10+S) / sum of W(1..12): the span of +-Vref at the first decision's input; with the hold gain h = 56/57 the +-0.6 V input spans about 9 to 1015 | the logic has no measure of h; a 1.75 % gain error, no linearity error |
-| calibration-only decisions 13-15 | Y of a normal conversion adds half the range of W13-W15 (8.5 units) | Y0 is measured with 15 decisions, normal conversions make 12: without it 0 V reads 0.2 LSB off |
+| calibration-only decisions 13-15 | Y of a normal conversion adds half the range of the whole tail after D12 (16 (1/1.93 + 1/1.93^2 + ...) = 17.2 units, taken as 17: 8.5 units) | Y0 is measured with 15 decisions, normal conversions make 12: without it 0 V reads 0.2 LSB off |
 | VREFP, VREFN, VCM decoupled on chip | 8 + 8 + 4 MIM units of 30 x 30 um (about 14, 14 and 7 pF) in storc_adc | review R10: each amplify draws up to 0.6 pC from a reference line |
+| storc_ota cascode gates from I*R drops of res_high_po (first cut) | each cascode gate from a diode replica of the cascode on a triode device gated by the same node; folded current 120 uA; 3 MIM units on each output | review L1, L2: headroom and noise at the crossings (design notes) |
+| settling count 64 clocks after reset | 32 clocks (SETTLE_CLOCKS) | the bias and the output common mode settle within 1 mV by 4.3 us at the slowest corner (adc bench); the converter bench is 4 us shorter for CI (review L6) |
+| one `settle` bench at every corner | settle (the two worst steps, with clocks and drivers) at the four corners; `stage` (the stage alone, six steps) at the corners of signoff/storc_stage.toml and at the crossings | the worst steps are known (design notes); CI's time (review L6) |

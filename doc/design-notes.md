@@ -166,3 +166,86 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   row, so CI does not run it). The 30 samples above are 29 at the default reltol and sample 15 at
   1e-4; samples 1 and 2 rerun at 1e-4 moved by at most 2 uV of offset and 0.0015 % of G. The 30 were
   not rerun at 1e-4.
+
+## storc_ota: gain and noise at the crossings (review L1, L2)
+- Failed: ota bench gain_db 60.4 dB at x_ff_hot_lv_plo and 60.3 dB at x_ss_hot_plo (limit 66); noise
+  bench vn_uv 152.3 uV at x_ss_hot_plo (limit 150). Schematic, signoff run of
+  signoff/storc_crossings.toml (60.27 dB and 152.32 uV there).
+- Cause: the cascode gates came from res_high_po I*R drops. Where the constant-gm current runs about
+  38 % high, the split of the 0.51 V above a 1.2 V output (at 1.71 V) went wrong: MP1 kept 106 mV over
+  its Vdsat while MP3 kept 23 mV, and MN5 kept 78 mV (headroom at x_ff_hot_lv_plo, a copy of the ota
+  deck). The sum of the Vdsats is the real limit there (MP1 about 0.24 V, MP3 about 0.13 V): with
+  60-70 mV each, MP1 sits so near the edge of saturation that its gm*ro is about 55.
+- Attempts (the OTA swapped into copies of the ota, noise and loop decks, 100 fF plain capacitors where
+  the schematic now has 3 MIM units): (1) wide-swing replicas with the old sizes: every device
+  >= 44 mV over Vdsat, but 60.6 dB at x_ss_hot_plo and 61.8 dB at x_ff_hot_lv_plo; (2) PMOS fingers
+  40/3: 64.1 dB; (3) folded current 180 -> 140 uA: 67.4 dB but noise 150.9 uV; (4) PMOS cascode W 420
+  L 0.7: 67.3 dB but hold phase margin 57.7 deg at tt; W 600 L 1: 69.7 dB but 43.1 deg (the folding
+  node's pole); (5) input pair W 288: noise 153.5 uV (more input capacitance, lower feedback factor);
+  (6) tail 400 uA: 150.6 uV (the integrated noise follows the bandwidth, not gm); (7) CMFB sinks 4
+  fingers: 149.4 uV.
+- Fix: each cascode gate comes from a diode replica of that cascode at its current density, standing
+  on a triode device gated by the same cascode gate (MA1 PMOS 14/4, MA2 NMOS 2/4): the source or sink
+  under the cascode gets the triode device's Vds, which scales with the bias current, and the replica
+  carries the cascode's body effect. PMOS finger 30/3; folded current 120 uA (sources 28 fingers,
+  fixed sinks 8, CMFB sinks 4); 3 MIM units from each output to VSS (in the copy they took the noise at
+  x_ss_hot_plo from 146.4 to 143.6 uV and the hold's at tt from 152.9 to 148.8 uV).
+- Figures (signoff sim, schematic, the nine corners of storc.toml and storc_crossings.toml): lowest gain
+  67.8 dB (x_ss_hot_plo; 71.0 dB at ss_hot); headroom_min_mv >= 57 mV everywhere (ota bench); vn_uv
+  <= 143.9 uV (x_ss_hot_plo; 139.6 uV at ff_hot); pm_deg >= 63.7 deg (x_ss_cold_plo); cm_pm_deg >=
+  78.0 deg; settle err_mv 0.208 mV at ss_cold (was 0.141; the slewing current fell from 160 to 120 uA)
+  and 0.107 mV at ss_hot; OTA supply 1.09 mW at tt (was 1.30). The output common mode now sits up to
+  19.8 mV from VCM at ff_hot (loop bench, printed; plan: within 20 mV): the CMFB sinks' share fell from
+  60 to 40 uA.
+- The planted OTA fault patched the bias resistor RP, which is gone; it now draws MA1 140 um wide where
+  14 was meant: ota gain 53.0 / 53.9 / 48.8 / 46.9 dB at tt / ss_cold / ss_hot / ff_hot (signoff sim on
+  a patched copy).
+
+## noise bench: the converter's cascade and the hold (review L4)
+- The bench prints vn_conv_uv: vn_conv^2 = vn_track^2 + vn_hold^2 + (vn_amp/h)^2 * sum_{j=0..10}
+  G^(-2j), h = 56/57, G = 56/29 (the sum is 1.366): A's sample, the hold, then the eleven later
+  amplifies, each referred back through the gains before it. Signoff sim, schematic: 200.9 uV at tt,
+  234.4 at ff_hot, 247.0 at x_ss_hot_plo.
+- Hold (aim <= 150 uV): 148.7 uV at tt (was 160.7); not met at ss_hot (161.9), ff_hot (171.8),
+  x_ss_hot_plo (183.8), x_ff_hot_lv_plo (175.5). Tried: output capacitance 0, 100 and 200 fF a side (in
+  an earlier copy the hold at tt read 158.6, 154.2 and 150.3 uV); more costs the settling margin. Not
+  tried: a load switched in during the hold alone (no pin tells the OTA it holds).
+- The bench reads the noise at the OTA's output node; in a copy at x_ss_hot_plo about 29 % of the
+  amplify output noise power lies above 300 MHz, largely the output node's own kT/C, which the next
+  set's capacitors behind their switches do not sample: the figure is conservative.
+
+## Settling count after reset (review R6, L6)
+- Measured in the adc bench, 0-6 us, at four corners (schematic, supply ramp 0 -> VDD in 1 us), read at
+  the end of each PH1: the OTA's bias node is within 1 mV of its final value by 1.56 us at tt, 1.94 us at
+  ss_cold, 1.56 us at ss_hot and 1.31 us at ff_hot; the CMFB's node by 2.06, 2.56, 2.19 and 1.81 us; the
+  held output common mode by 4.31 us at tt, 4.19 at ss_cold and 3.81 at ss_hot and ff_hot, settling
+  with a time constant of about 5 clocks (tt is the slowest, not ss_cold). The bias bench gives the bias
+  current within 2 % 0.82-1.01 us from the ramp's start at every corner and crossing.
+- Fix: SETTLE_CLOCKS = 32 (was 64; rtl/storc_seq.sv, with its reason). Calibration starts at
+  6.125 us, 1.8 us (about three time constants) after the slowest 1 mV point; the count still covers
+  that settling when RST_N rises as the ramp ends. The converter bench is 56.4 us long (was 60.4).
+  Measured with the OTA before its wide-swing bias (previous note); the converter runs of the CI that
+  follows are the check with the present OTA.
+
+## The converter bench's cost (review L6)
+- Failed: the adc bench cost 27-30 CPU-minutes a corner, four corners at once in CI, the most of CI's
+  time; the aim was about 15.
+- Measured on the first 6 us of the adc bench at tt (schematic, ngspice's analysis time, three runs at
+  once beside other simulations):
+  - storc_drv without set B's VIN and hold roles, which storc_seq never uses (756 -> 672 kit MOS):
+    195.1 -> 180.5 s (-7.5 %), timepoints unchanged (4,624 against 4,613): the drivers' device count
+    is the cost.
+  - vntol=1e-5 abstol=1e-10: 180.5 -> 174.2 s (-3.5 %); a whole run at tt 2,181 s against 2,354 s
+    (-7.4 %), but code +0.55 V read 973 against 972 and W1-W3 22276/11540/5982 against
+    22264/11536/5980. Not taken: codes and weights differ from the slower run's.
+  - Settling count 64 -> 32 clocks (previous note): 60.4 -> 56.4 us simulated (-6.6 %). Taken.
+  - storc_clkgen's CMPCK and PH1 gates straight on their RC node (four inverters fewer): 181.0 ->
+    188.0 s, 4,613 -> 4,830 timepoints (gates switching on a slow ramp take more steps), and kick 1.20
+    -> 1.70 ns at tt. Dropped.
+  - An RC delay in front of the force latches (for the DAC latches' hold): 4,795 against 4,624
+    timepoints, and not needed (the hold is >= 1.8 ns without it). Dropped.
+- Whole runs under this session's load: 38.4-40.9 CPU-minutes a corner (four at once with other
+  work); the aim of 15 CPU-minutes a corner is not met. What remains: the drivers are still most of
+  the kit MOS, their role latches being the R3 rule; and a calibration conversion of W(k) spends
+  clocks 0 to k-2 on a residue it discards, 56 clocks (7 us) over the 16 conversions, which a change
+  of the sequencer would save (not made).

@@ -1,20 +1,28 @@
 # STORC review table
 
-One row for each finding of the plan's review (P1, P2, R1-R10): the bench figure or test that shows
-it, or what it waits for. Figures are schematic unless they say otherwise; the runs are named. Cases
-of the second review of the plan are in doc/design_review.rst.
+One row for each finding of the plan's review (P1, P2, R1-R10) and of the review of the first landing
+(L1-L6): the bench figure or test that shows it, or what it waits for. Figures are schematic unless
+they say otherwise; the runs are named ("signoff sim" is one bench at one corner; "CI" is the whole
+`signoff run` of the configurations on a clean clone, README). Cases of the second review of the plan
+are in doc/design_review.rst.
 
 | # | finding | shown by | state |
 |---|---|---|---|
-| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM (r = 27/29 Vref); the adc bench converts with the comparator's own offset | the box row (model.residue_v, with +-20 mV) waits for the model |
-| P2 | stability judged only in amplify | loop bench: pm_hold_deg and pm_amp_deg, pm_deg the worse (hold, beta 0.95, is the worse: 71.8 deg at ss_cold) | met, schematic, four corners (signoff sim) |
-| R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches: kick_ns (CMPCK after PH2E) 0.90 at ff_hot, 2.03 at ss_cold; decide_ns (PH2 after CMPCK) 3.76 at ff_hot; track_ns (PH2E after PH2 rises) 58.2 at ss_cold; per-set DAC latch in storc_drv; adc bench | edge order met at tt, ff_hot, ss_cold (clk bench, schematic) |
-| R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm 365 at ss_cold (20/40 um LVT pair) | met at ss_cold and ff_hot |
-| R3 | logic outputs change on the edge that ends the phase they gate | storc_logic changes ph2 roles on the rising and ph1 roles on the falling CLK edge (checked by the Icarus logic bench); storc_drv latches each in the phase before; stray pulses and overlaps at the switch gates: drv bench (clocks 9-15 of a normal conversion, then a calibration conversion of W2, then the same with sets swapped) | drv bench (schematic; runs `signoff sim -j 1 signoff/storc.toml drv --corner C`): no stray pulse and no overlap of a forbidden pair at ss_cold, tt and ff_hot (stray_pulses 0, overlap_ns 0); non-overlap margin min_gap_ns 2.61 at ss_cold, 1.66 at tt, 1.25 at ff_hot (PH2 end to PH1 start: OUT1 to CMVCM, FB to B3VCM); shortest meant pulse 50.8 ns at ss_cold; dac_errors 0 (decisions and forced bits reach the reference switches); the adc bench shows each weight against G times the next |
-| R4 | settling budgeted at typical with too small a load | settle bench: stage with both sets, clocks, drivers and the comparator, six steps, err_mv the worst | met on the schematic (first-cut OTA: 0.015 mV tt, 0.118 ss_hot, 0.137 ss_cold; figures of the current OTA in README); the extracted run waits for the layout |
-| R5 | stage offsets use up the box margin | fixed-seed mismatch run of the stage offset | not run yet: waits for the mismatch run and the model |
-| R6 | calibration starts before bias and CMFB settle | adc bench from a 0 V supply ramp with the 64-clock settling count; loop bench prints the output common mode (vocm_err_mv); bias bench start_us | adc bench (transistors, CI): calibrated weights W(k)/W(k+1) 1.913-1.948 and err_lsb <= 1.07 LSB at all four corners; output CM at PH2E within 4.9 mV of VCM |
-| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2 (-2/+2 mV read 510/514, +290/+300 mV read 755/763 at tt); Icarus logic bench checks the codes over G = 1.92-1.935 and +-15 mV | adc bench and logic bench met; dnl row waits for the model |
+| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM (r = 27/29 Vref); the adc bench converts with the comparator's own offset; offset bench: r of each set 558.1 mV (ideal 558.6) | the box row (model.residue_v, with +-20 mV) waits for the model |
+| P2 | stability judged only in amplify | loop bench: pm_hold_deg and pm_amp_deg, pm_deg the worse (hold is the worse) | met at the four corners and the five crossings: least 63.7 deg (x_ss_cold_plo), signoff sim with the present OTA |
+| R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches (track_ns, kick_ns, decide_ns, gap_ns); per-set DAC latch in storc_drv; adc bench | edge order met at tt, ss_cold, ff_hot and at the five crossings (signoff sim clk); figures in the README |
+| R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm (20/40 um LVT pair) | met: 365 ohm at ss_cold, 365 at x_ss_cold_plo, at most 282 elsewhere (signoff sim tg) |
+| R3 | logic outputs change on the edge that ends the phase they gate | storc_logic changes ph2 roles on the rising and ph1 roles on the falling CLK edge (Icarus logic bench); storc_drv latches each in the phase before; drv bench: stray pulses, overlaps and non-overlap margin at the switch gates | drv bench (signoff sim at ss_cold, tt, ff_hot): no stray pulse, no overlap of a forbidden pair; figures in the README |
+| R4 | settling budgeted at typical with too small a load | settle bench (stage with clocks, drivers and comparator; the two worst steps of six) and stage bench (the stage alone, six steps) | met on the schematic at every corner and crossing (CI); the extracted run waits for the layout |
+| R5 | stage offsets use up the box margin | offset bench (benches/offset.sp), 30 fixed-seed samples at tt; MIM arrays draw the mismatch of their whole area (mult) | run: input-referred sigma 0.88 mV (set A), 0.79 mV (set B), above the plan's 0.5 mV (the OTA alone 0.56 mV); the plan's fallback, offset storage in PH1, not built; the box row waits for the model |
+| R6 | calibration starts before bias and CMFB settle | adc bench from a 0 V supply ramp with the settling count (32 clocks, from the settling measured at four corners, design notes); bias bench start_us | adc bench (transistors, CI): weights and codes at four corners (README) |
+| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; Icarus logic bench over G = 1.92-1.935 and +-15 mV | adc bench and logic bench met; dnl row waits for the model |
 | R8 | DNL margin and model averaging | model benches with AVG >= 5 | waits for the model |
-| R9 | noise cascade without the hold | noise bench prints vn_hold_uv beside vn_uv: the hold alone is 199 uV at ff_hot with the first-cut OTA, above the 180 uV of the corrected cascade | vn_uv met at four corners after the OTA's noise fix (147.2 uV at ff_hot; design notes) |
-| R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | adc bench (transistors, CI): under 0.001 mV at all four corners |
+| R9 | noise cascade without the hold | noise bench prints vn_hold_uv and the cascade vn_conv_uv | vn_uv met at the nine corners (<= 143.9 uV); the hold 148.7 uV at tt, up to 183.8 uV at x_ss_hot_plo (L4) |
+| R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | adc bench (transistors, CI), README |
+| L1 | OTA gain collapses at the crossings (60.3-60.4 dB) | ota bench at the four corners (row ota_gain) and at the five crossings (row x_ota_gain of signoff/storc_crossings.toml); headroom_min_mv printed | met: cascode gates from wide-swing replicas on triode devices (design notes); least 67.8 dB at x_ss_hot_plo, headroom >= 57 mV everywhere (signoff sim) |
+| L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the four corners (row noise) and the five crossings (row x_noise) | met: least margin 143.9 uV at x_ss_hot_plo (signoff sim) |
+| L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench prints dac_hold_ns (each DAC latch shut before its input may move); adc bench counts every amplify whose reference switch disagrees with the decision or forced bit (dac_errors, project row at 0) | dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot (signoff sim drv); dac_errors in CI (README) |
+| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv (A's sample, the hold, the later amplifies) for the model's SNDR | printed: 200.9 uV tt, 234.4 ff_hot, 247.0 x_ss_hot_plo; the hold's aim (<= 150 uV) met at tt only; the sndr row waits for the model |
+| L5 | the start-up row cannot catch a dead bias | bias bench: start_us from the ramp's start to IBOTA within 2 % of its operating point (from .op with the live state), whole run if never; planted fault tests/faults/bias_no_startup.patch | met: 0.82-1.01 us at the nine corners; the fault reads 20 us (the whole run) at the four corners (signoff sim; CI's faults check) |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on 8 cores and under `taskset -c 0,1` (README); levers measured (design notes) | README |
