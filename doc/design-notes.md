@@ -249,3 +249,26 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   the kit MOS, their role latches being the R3 rule; and a calibration conversion of W(k) spends
   clocks 0 to k-2 on a residue it discards, 56 clocks (7 us) over the 16 conversions, which a change
   of the sequencer would save (not made).
+
+## storc_drv: the DAC latches' hold (review L3)
+- Failed (review L3): the drv bench at the default reltol flipped a shut DAC latch when the force latch
+  reopened 2 ns later, and the adc bench never checked the reference switch of each amplify.
+- Cause: the hold comes from storc_clkgen's non-overlap (PH1 falls, then PH2 rises) plus the force
+  latch's and the mux's delays, and no bench measured it.
+- Fix: the drv bench writes each DAC latch's GATE and its input and prints dac_hold_ns, the time from a
+  latch shutting to its input moving: 2.41 ns at tt, 4.15 at ss_cold, 1.83 at ff_hot (signoff sim drv,
+  schematic; >= 1 ns asked). Its rows 12-18 include a forced 0 released in front of B's latch. The adc
+  bench counts every amplify whose reference switch disagrees with the decision or the forced bit
+  (dac_errors, project row, max 0; scripts/adc_codes.py with its tests).
+- Open, seen once: with the OTA before its wide-swing bias, the converter bench at ff_hot (signoff sim,
+  four corners at once) gave dac_errors 2: set B took REFP with D = 0 through the whole clock and force
+  off, at 33.75 and 44.75 us, and codes 495 and 512 read for +2 mV and +290 mV (err_lsb 243). The drv
+  bench at ff_hot showed no error, at reltol 1e-4 and with the adc bench's options. The cause was not
+  found. With the present OTA the same bench gave dac_errors 0 at all four corners, with storc_drv as
+  it is and with the earlier storc_drv (B's VIN and hold latches back) alike (next run, below); the
+  row keeps watching every corner in CI.
+- Runs that decided which storc_drv to keep (signoff sim adc, the present OTA, eight at once, schematic):
+  the present storc_drv: err_lsb 0.817 / 0.826 / 0.774 / 0.441 LSB, dac_errors 0 at tt / ss_cold /
+  ss_hot / ff_hot, 2,298 / 2,520 / 2,238 / 2,302 CPU-seconds; the earlier storc_drv: 0.685 / - / 1.076
+  / 0.671 LSB, dac_errors 0 at tt, ss_hot, ff_hot (ss_cold stopped unfinished), 2,608 / - / 2,513 /
+  2,645 CPU-seconds.
