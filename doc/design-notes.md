@@ -264,9 +264,9 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   four corners at once) gave dac_errors 2: set B took REFP with D = 0 through the whole clock and force
   off, at 33.75 and 44.75 us, and codes 495 and 512 read for +2 mV and +290 mV (err_lsb 243). The drv
   bench at ff_hot showed no error, at reltol 1e-4 and with the adc bench's options. The cause was not
-  found. With the present OTA the same bench gave dac_errors 0 at all four corners, with storc_drv as
-  it is and with the earlier storc_drv (B's VIN and hold latches back) alike (next run, below); the
-  row keeps watching every corner in CI.
+  found. With the present OTA the same bench gave dac_errors 0 at all four corners with storc_drv as
+  it is, and at the three corners that finished with the earlier storc_drv (B's VIN and hold latches
+  back); runs below. The row keeps watching every corner in CI.
 - Runs that decided which storc_drv to keep (signoff sim adc, the present OTA, eight at once, schematic):
   the present storc_drv: err_lsb 0.817 / 0.826 / 0.774 / 0.441 LSB, dac_errors 0 at tt / ss_cold /
   ss_hot / ff_hot, 2,298 / 2,520 / 2,238 / 2,302 CPU-seconds; the earlier storc_drv: 0.685 / - / 1.076
