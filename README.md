@@ -24,30 +24,64 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic, the whole
-converter on transistors, or the model. No block is drawn yet: nothing here is extracted.
+converter on transistors, or the model. No block is drawn yet: nothing here is extracted. "CI" is
+the whole `signoff run` of every configuration in signoff/ on a clean clone (below); "signoff sim"
+is one bench at the corners named.
 
 | figure | limit | result | run | view |
 |---|---|---|---|---|
-| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.44 LSB (codes 51, 510, 514, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI (signoff run), adc bench at tt | transistors |
-| the same at every corner (row main_all) | <= 2 LSB | 0.44 tt, 0.83 ss_cold, 1.07 ss_hot, 0.88 ff_hot LSB | CI (signoff run) | transistors |
-| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.56 mW (1.04 ss_cold, 1.47 ss_hot, 2.27 ff_hot) | CI (signoff run), tt | transistors |
-| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt (W1 = 22274, W8 = 224, in 1/16 of the last decision); 1.913 to 1.930 at ss_hot | CI (signoff run), tt | transistors |
-| ota.gain_db, lowest over +-0.3 V a side (row ota_gain) | >= 66 dB | 71.8 tt, 71.7 ss_cold, 66.9 ss_hot, 68.5 ff_hot dB | CI (signoff run) | schematic |
-| loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 73.0 tt, 71.8 ss_cold, 74.9 ss_hot, 73.5 ff_hot deg (hold the worse) | CI (signoff run) | schematic |
-| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 76.7 tt, 75.6 ss_cold, 75.6 ss_hot, 78.0 ff_hot deg (held state the worst); output CM within 14.3 mV of VCM | CI (signoff run) | schematic |
-| cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI (signoff run), tt | schematic |
-| noise.vn_uv, estimate from .noise (row noise) | <= 150 uV | 125.6 tt, 110.6 ss_cold, 132.9 ss_hot, 147.2 ff_hot uV | CI (signoff run) | schematic |
-| settle.err_mv at 55 ns, worst of six steps (row settle; extracted run waits for the layout) | <= 0.59 mV | 0.141 mV at ss_cold, the worst of four corners | CI (signoff run) | schematic |
-| bias.start_us from a 0 V supply ramp (row startup) | <= 5 us | 0 us at every corner (the bias settles before the supply reaches 90 %) | CI (signoff run) | schematic |
-| tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm | signoff sim tg at each corner | schematic |
-| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.9 / 58.2 / 60.5 ns; 1.20 / 2.03 / 0.90 ns; 5.02 / 7.18 / 3.76 ns; 1.85 / 2.95 / 1.34 ns | signoff sim clk at three corners | schematic |
-| drv: stray switch pulses, overlaps of exclusive switches (printed) | none | 0 pulses, 0 ns overlap at ss_cold, tt, ff_hot; least non-overlap 1.25 ns (ff_hot) | signoff sim drv at three corners | schematic |
+| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.817 LSB (codes 51, 510, 513, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 595) | CI, adc bench at tt | transistors |
+| the same at every corner (row main_all) | <= 2 LSB | 0.817 tt, 0.826 ss_cold, 0.774 ss_hot, 0.441 ff_hot LSB | CI | transistors |
+| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 0 of 324 amplifies at each of the four corners | CI | transistors |
+| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.352 mW (0.906 ss_cold, 1.268 ss_hot, 1.958 ff_hot) | CI, tt | transistors |
+| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt, ss_cold and ff_hot (W1 = 22276, W8 = 224 at tt, in 1/16 of the last decision); 1.913 to 1.930 at ss_hot | CI | transistors |
+| ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 74.1 tt, 73.4 ss_cold, 71.0 ss_hot, 72.8 ff_hot dB; 67.8 to 73.8 dB at the crossings | CI | schematic |
+| loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 67.9 tt, 66.1 ss_cold, 69.9 ss_hot, 69.1 ff_hot deg (hold the worse); 63.7 to 70.9 deg at the crossings | CI | schematic |
+| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 79.1 tt, 78.0 ss_cold, 78.6 ss_hot, 79.9 ff_hot deg (held state the worst); output CM at PH2E within 6.5 mV of VCM in the adc bench | CI | schematic |
+| cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI, tt | schematic |
+| noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 118.3 tt, 101.9 ss_cold, 123.8 ss_hot, 139.6 ff_hot uV; 96.3 to 143.9 uV at the crossings | CI | schematic |
+| noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 200.9 tt, 181.1 ss_cold, 215.4 ss_hot, 234.4 ff_hot uV (of it the hold 148.7, 137.9, 161.9, 171.8 uV) | CI | schematic |
+| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle; the extracted run waits for the layout) | <= 0.59 mV | 0.028 tt, 0.204 ss_cold, 0.101 ss_hot, 0.002 ff_hot mV | CI | schematic |
+| stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.033 tt, 0.199 ss_cold, 0.099 ss_hot, 0.003 ff_hot mV; 0.007 to 0.161 mV at the crossings | CI | schematic (the row itself waits for the layout) |
+| bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.81 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
+| offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
+| tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
+| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.1 ns, 0.89-1.44 ns, 3.84-5.97 ns, 1.54-2.15 ns | signoff sim clk | schematic |
+| drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at ss_cold, tt, ff_hot; least non-overlap 1.29 ns (ff_hot); dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot | signoff sim drv at three corners | schematic |
 | model rows: DNL, SNDR, residue box, SFDR, INL, model agreement | | not built | | model |
 
-Not built yet (listed in signoff/pending with their reasons): the real-number model and its rows
-(DNL, SNDR, residue box, SFDR, INL, model agreement), the controller's self-checking bench and its
-OpenROAD flow, the layout of storc_stage with its extracted settling, and the planted faults in the
-layout and the logic.
+### At the crossings
+
+signoff/storc_crossings.toml runs each block's shortest bench at corners where process, supply,
+temperature and the passives sit at opposite extremes (a constant-gm bias moves its current by about
+40 % between them), held to the specification's limits. All at 1.71 V; passives "plo" low, "phi"
+high. CI, schematic:
+
+| row (limit) | x_ss_cold_plo (ss, -40 C) | x_ss_hot_plo (ss, 85 C) | x_ff_hot_lv_plo (ff, 85 C) | x_ff_hot_lv_phi (ff, 85 C) | x_ff_cold_phi (ff, -40 C) |
+|---|---|---|---|---|---|
+| x_ota_gain: ota gain, dB (>= 66) | 73.3 | 67.85 | 68.88 | 72.05 | 73.83 |
+| x_noise: stage noise, uV (<= 150) | 119.2 | 143.9 | 140.8 | 121.4 | 96.29 |
+| x_loop_dm: phase margin, deg (>= 60) | 63.72 | 67.79 | 68.70 | 70.90 | 67.59 |
+| x_loop_cm: CM phase margin, deg (>= 45) | 78.69 | 79.57 | 80.23 | 79.16 | 79.12 |
+| x_cmp_offset: sigma of 30 samples, mV (<= 5) | 2.91 | (samples at the first corner only) | | | |
+| x_startup: start-up, us (<= 5) | 1.003 | 0.880 | 0.847 | 1.000 | 1.005 |
+| x_settle: the stage alone, mV (<= 0.59) | 0.0331 | 0.0157 | 0.0069 | 0.0709 | 0.1609 |
+| tg: Ron max over 0.6-1.2 V, ohm (printed; plan <= 400) | 365 | 282 | 186 | 186 | 174 |
+| clk: track / kick / decide / gap, ns (printed) | 58.8 / 1.29 / 4.90 / 2.15 | 59.5 / 1.27 / 4.53 / 1.87 | 60.1 / 0.89 / 3.84 / 1.54 | 59.7 / 1.40 / 5.96 / 2.10 | 59.4 / 1.44 / 5.97 / 2.07 |
+
+Before the OTA's cascode gates came from wide-swing replicas, the first cut missed two of these rows
+there: 60.27 dB (x_ota_gain) and 152.3 uV (x_noise) at x_ss_hot_plo (review L1, L2; design notes). The
+tg and clk figures are from `signoff sim` of those benches at the five crossings (their rows are
+printed only, so `signoff run` does not run them), with storc_clkgen and storc_drv before the present
+storc_drv dropped set B's unused roles; the clk gap of 2.15 ns at x_ss_cold_plo is past the plan's 1-2
+ns, which only absorbs what remains of the period.
+
+Not built yet (listed in signoff/pending with their reasons): the layout of storc_stage with its
+DRC, LVS, area and extracted settling; the real-number model and its rows (DNL, SNDR, residue box,
+SFDR, INL, model agreement); the controller's self-checking bench and its OpenROAD flow; the planted
+faults in the layout, the logic and one that moves a model row; the datasheet. Unmet aims of the plan,
+also listed there: the stage's offset (0.8-0.9 mV against 0.5 mV) and the hold's noise at the hot
+corners (up to 184 uV against an aim of 150 uV).
 
 ## Set-up and the two commands
 
@@ -58,17 +92,23 @@ Verilog), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with num
 means that everything that failed is on the pending list (signoff/pending).
 
     make adc     # the main job: the whole converter at typical (power-up, calibration, then the codes of the DC inputs)
-    make test    # everything from source, the script tests, then signoff run signoff/storc.toml
+    make test    # everything from source, the script tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what these use and runs `make test`.
+`.ci/run` installs what these use and runs `make test`. The configurations: signoff/storc.toml (the
+locked rows, the converter and its blocks at four corners), signoff/storc_stage.toml (the drawn stage,
+kind analog, its locked limits; layout not drawn yet) and signoff/storc_crossings.toml (the project's
+own rows at the crossings). Each prints its own verdict. `make adc-mismatch` (outside CI) runs the
+converter with fixed-seed mismatch samples.
 
-Wall times on this 8-core machine, from the whole CI run on a clean clone (`bash .ci/run`, empty
-HOME): 48.6 minutes in all (2,917 s), of which the converter bench took 44.0 minutes at tt, 47.7 at
-ss_cold, 43.4 at ss_hot and 44.6 at ff_hot, the four running at once beside the settle bench (about 20
-minutes a corner). CI aims at 30 minutes; the converter's transient (60.4 us of about 1,200 kit MOS
-devices with the logic in d_cosim) sets the time. The verdict of that run was SIGNOFF FAIL for one
-reason only: a pending row (main_all) under which nothing failed any more. The row was taken out, and a
-second whole CI run on a clean clone ended SIGNOFF OPEN, exit 0, in 47.4 minutes (2,843 s).
+CI's time, from one timing of the whole CI on clean clones with an empty HOME, two runs side by side on
+this 8-core machine: `taskset -c 2-7 bash .ci/run` (six cores) took 50.7 minutes (3,044 s), exit 0,
+and `taskset -c 0,1 bash .ci/run` (two cores) took {T2}. In the six-core run each of the four converter
+benches (56.4 us of about 1,100 kit MOS devices with the logic in d_cosim) took about 45 CPU-minutes
+and set the time: the converter bench costs about 38-42 CPU-minutes a corner whenever eight
+simulations share the machine (design notes), the crossings and the stage configurations finished
+beside it within 10 minutes. No run alone on all eight cores was timed. CI aims at 30 minutes on 8
+cores and under 100 on 2: the first is not shown and the measured figures miss it; the row ci-time of
+signoff/pending holds it with the levers measured so far (design notes, "The converter bench's cost").
 
 ## Layout of the tree
 
@@ -77,8 +117,9 @@ second whole CI run on a clean clone ended SIGNOFF OPEN, exit 0, in 47.4 minutes
 | xschem/ | leaf cells, one xschem schematic each (storc_capset, storc_drv, storc_clkgen are written by scripts/gen_schematics.py from its tables) |
 | spice/ | the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
-| benches/ | plain ngspice decks, run through signoff/storc.toml |
+| benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the schematic generator |
 | tests/ | pytest tests of the scripts and the logic; tests/faults/ planted faults; tests/cases/ inputs written here |
-| signoff/ | storc.toml (benches, cells, faults), the locked storc.limits.toml, pending |
+| signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
+| sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
 | doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan) |
