@@ -103,7 +103,7 @@ converter with fixed-seed mismatch samples.
 CI's time, from one timing of the whole CI on clean clones with an empty HOME, two runs side by side on
 this 8-core machine: `taskset -c 2-7 bash .ci/run` (six cores) took 50.7 minutes (3,044 s), exit 0,
 and `taskset -c 0,1 bash .ci/run` (two cores) took {T2}. In the six-core run each of the four converter
-benches (56.4 us of about 1,100 kit MOS devices with the logic in d_cosim) took about 45 CPU-minutes
+benches (56.4 us of about 1,000 kit MOS devices with the logic in d_cosim) took about 45 CPU-minutes
 and set the time: the converter bench costs about 38-42 CPU-minutes a corner whenever eight
 simulations share the machine (design notes), the crossings and the stage configurations finished
 beside it within 10 minutes. No run alone on all eight cores was timed. CI aims at 30 minutes on 8
