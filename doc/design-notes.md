@@ -244,7 +244,7 @@ are schematic (no block is drawn yet) and name the bench that showed them.
     -> 1.70 ns at tt. Dropped.
   - An RC delay in front of the force latches (for the DAC latches' hold): 4,795 against 4,624
     timepoints, and not needed (the hold is >= 1.8 ns without it). Dropped.
-- Whole runs under this session's load: 38.4-40.9 CPU-minutes a corner (four at once with other
+- Whole runs with the machine shared (three to eight simulations at once): 38.4-40.9 CPU-minutes a corner (four at once with other
   work); the aim of 15 CPU-minutes a corner is not met. What remains: the drivers are still most of
   the kit MOS, their role latches being the R3 rule; and a calibration conversion of W(k) spends
   clocks 0 to k-2 on a residue it discards, 56 clocks (7 us) over the 16 conversions, which a change
