@@ -46,7 +46,7 @@ is one bench at the corners named.
 | bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.81 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
 | offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
 | tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
-| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.1 ns, 0.89-1.44 ns, 3.84-5.97 ns, 1.54-2.15 ns | signoff sim clk | schematic |
+| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.2 ns, 0.89-1.44 ns, 3.83-5.96 ns, 1.48-2.21 ns | signoff sim clk | schematic |
 | drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at ss_cold, tt, ff_hot; least non-overlap 1.29 ns (ff_hot); dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot | signoff sim drv at three corners | schematic |
 | model rows: DNL, SNDR, residue box, SFDR, INL, model agreement | | not built | | model |
 
@@ -67,14 +67,14 @@ high. CI, schematic:
 | x_startup: start-up, us (<= 5) | 1.003 | 0.880 | 0.847 | 1.000 | 1.005 |
 | x_settle: the stage alone, mV (<= 0.59) | 0.0331 | 0.0157 | 0.0069 | 0.0709 | 0.1609 |
 | tg: Ron max over 0.6-1.2 V, ohm (printed; plan <= 400) | 365 | 282 | 186 | 186 | 174 |
-| clk: track / kick / decide / gap, ns (printed) | 58.8 / 1.29 / 4.90 / 2.15 | 59.5 / 1.27 / 4.53 / 1.87 | 60.1 / 0.89 / 3.84 / 1.54 | 59.7 / 1.40 / 5.96 / 2.10 | 59.4 / 1.44 / 5.97 / 2.07 |
+| clk: track / kick / decide / gap, ns (printed) | 58.8 / 1.29 / 4.89 / 2.13 | 59.5 / 1.27 / 4.52 / 1.87 | 60.2 / 0.89 / 3.83 / 1.48 | 59.7 / 1.40 / 5.95 / 2.09 | 59.5 / 1.44 / 5.96 / 2.21 |
 
 Before the OTA's cascode gates came from wide-swing replicas, the first cut missed two of these rows
 there: 60.27 dB (x_ota_gain) and 152.3 uV (x_noise) at x_ss_hot_plo (review L1, L2; design notes). The
 tg and clk figures are from `signoff sim` of those benches at the five crossings (their rows are
-printed only, so `signoff run` does not run them), with storc_clkgen and storc_drv before the present
-storc_drv dropped set B's unused roles; the clk gap of 2.15 ns at x_ss_cold_plo is past the plan's 1-2
-ns, which only absorbs what remains of the period.
+printed only, so `signoff run` does not run them), on the present netlists; the clk gap of 2.1-2.2 ns
+at x_ss_cold_plo, x_ff_hot_lv_phi and x_ff_cold_phi is past the plan's 1-2 ns, which only absorbs what
+remains of the period (2.88 ns at ss_cold).
 
 Not built yet (listed in signoff/pending with their reasons): the layout of storc_stage with its
 DRC, LVS, area and extracted settling; the real-number model and its rows (DNL, SNDR, residue box,
