@@ -45,6 +45,7 @@ is one bench at the corners named.
 | stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.033 tt, 0.199 ss_cold, 0.099 ss_hot, 0.003 ff_hot mV; 0.007 to 0.161 mV at the crossings | CI | schematic (the row itself waits for the layout) |
 | bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.81 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
 | offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
+| the converter with fixed-seed mismatch, two samples at tt (make adc-mismatch, outside CI; project row main_mismatch of sweeps/adc_mismatch.toml) | <= 2 LSB | 0.680 and 0.547 LSB; codes 52, 511, 514, 755, 763, 973, 1023, 596 and 52, 511, 515, 756, 765, 974, 1022, 597; W1 = 22223 and 22181 (22276 without mismatch); weight ratios 1.920-1.948 and 1.928-1.937; dac_errors 0; power 1.292 and 1.341 mW | signoff sim, one run beside the CI timing | transistors |
 | tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
 | clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.2 ns, 0.89-1.44 ns, 3.83-5.96 ns, 1.48-2.21 ns | signoff sim clk | schematic |
 | drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at ss_cold, tt, ff_hot; least non-overlap 1.29 ns (ff_hot); dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot | signoff sim drv at three corners | schematic |
@@ -98,7 +99,9 @@ means that everything that failed is on the pending list (signoff/pending).
 locked rows, the converter and its blocks at four corners), signoff/storc_stage.toml (the drawn stage,
 kind analog, its locked limits; layout not drawn yet) and signoff/storc_crossings.toml (the project's
 own rows at the crossings). Each prints its own verdict. `make adc-mismatch` (outside CI) runs the
-converter with fixed-seed mismatch samples.
+converter with fixed-seed mismatch samples. Both `make adc` and `make adc-mismatch` end with exit 1
+while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
+not measured; their other rows print met or missed above that.
 
 CI's time, from one timing of the whole CI on clean clones with an empty HOME, two runs side by side on
 this 8-core machine: `taskset -c 2-7 bash .ci/run` (six cores) took 50.7 minutes (3,044 s), exit 0,

@@ -272,3 +272,13 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   ss_hot / ff_hot, 2,298 / 2,520 / 2,238 / 2,302 CPU-seconds; the earlier storc_drv: 0.685 / - / 1.076
   / 0.671 LSB, dac_errors 0 at tt, ss_hot, ff_hot (ss_cold stopped unfinished), 2,608 / - / 2,513 /
   2,645 CPU-seconds.
+
+## The converter with mismatch (outside CI)
+- Run: `make adc-mismatch` (sweeps/adc_mismatch.toml: storc.toml and a row main_mismatch with two
+  fixed-seed samples at tt), schematic/transistors, beside the two-core CI timing. Sample 1: err_lsb
+  0.680 LSB, codes 52, 511, 514, 755, 763, 973, 1023, 596, W1..W8 22223, 11519, 5968, 3095, 1603, 832,
+  430, 224, ratios 1.920-1.948, dac_errors 0, 1.292 mW. Sample 2: 0.547 LSB, codes 52, 511, 515, 756,
+  765, 974, 1022, 597, W1..W8 22181, 11498, 5955, 3087, 1600, 829, 430, 222, ratios 1.928-1.937,
+  dac_errors 0, 1.341 mW. The run without mismatch beside them: 0.817 LSB, W1 22276. Mismatch moves
+  the codes by 1-2 and W1 by 0.2-0.4 %; the calibration takes it in. The make target exits 1 because
+  the agree row (model) is not built and so not measured; the rows above are its result.
