@@ -1,0 +1,30 @@
+# STORC layout driver: draws one cell with Magic from the scripts in layout/ and writes its GDS.
+#   CELL=storc_stage magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
+# Writes build/layout/CELL.gds (and the .mag files of the cell and its subcells in build/layout/).
+# Every block script defines `proc draw_CELL {}`, which draws the cell (and the cells it places,
+# through their own draw procs) and leaves it loaded; the devices are the kit's generated devices
+# (magic::gencell), the wiring is drawn by the scripts.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+set cell [expr {[info exists env(CELL)] ? $env(CELL) : "storc_stage"}]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+source [file join $here common.tcl]
+foreach f [lsort [glob -directory $here *.tcl]] {
+    if {[file tail $f] ni {draw.tcl common.tcl}} { source $f }
+}
+if {[info procs draw_$cell] eq ""} {
+    puts stderr "layout: no proc draw_$cell in layout/"
+    exit 1
+}
+if {[catch {draw_$cell} err]} {
+    puts stderr "layout: draw_$cell failed: $err"
+    exit 1
+}
+load $cell
+select top cell
+writeall force
+gds write [file join $out $cell.gds]
+puts "layout: wrote [file join $out $cell.gds]"
+quit -noprompt
