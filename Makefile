@@ -34,9 +34,16 @@ $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 # The residue stage as one netlist (the schematic of signoff/storc_stage.toml): the SPICE level and
 # the xschem netlists of its leaf cells.
 STAGE_CELLS := storc_ota storc_cmfb storc_capset storc_tg
-stage-netlist: $(BUILD)/netlist/storc_stage_full.spice
+stage-netlist: $(BUILD)/netlist/storc_stage_full.spice $(BUILD)/netlist/storc_stage_lvs.spice
 $(BUILD)/netlist/storc_stage_full.spice: spice/storc_stage.spice $(STAGE_CELLS:%=$(BUILD)/netlist/%.spice)
 	cat $^ > $@
+
+# The stage's view for LVS and extraction: the same netlist without the estimated wire capacitors
+# (the ideal C elements on the long nets, which LVS refuses and the extraction replaces). Every other
+# line is kept; the block benches keep simulating the leaf cells with their estimated loads.
+$(BUILD)/netlist/storc_stage_lvs.spice: $(BUILD)/netlist/storc_stage_full.spice
+	grep -v -E '^[Cc][^ ]* ' $< > $@
+	@! grep -q -E '^[Cc]' $@ || { echo "an ideal capacitor is left in $@"; exit 1; }
 
 logic: $(LOGIC_LIB)
 
