@@ -37,3 +37,29 @@ proc device {type inst x y args} {
     set sc [cif scale out]
     return [lmap v $bb {expr {round($v * $sc * 1000) / 1000.0}}]
 }
+
+# Place cell CELL as instance INST with the lower-left corner of its bounding box at (x, y).
+# Returns the instance's bounding box in um.
+proc place {cell inst x y} {
+    set sc [cif scale out]
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $inst
+    select clear
+    select cell $inst
+    set bb [box values]
+    select clear
+    return [lmap v $bb {expr {round($v * $sc * 1000) / 1000.0}}]
+}
+
+# The rectangle (um, in the cell's own coordinates) of the shape labelled NAME in cell CELL.
+proc label_rect {cell name} {
+    set top [cellname list self]
+    set sc [cif scale out]
+    load $cell -silent
+    box 0 0 0 0
+    findlabel $name
+    set r [box values]
+    load $top -silent
+    return [lmap v $r {expr {round($v * $sc * 1000) / 1000.0}}]
+}
