@@ -10,12 +10,13 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist logic adc adc-mismatch test pytest signoff clean help
-all: netlist stage-netlist logic
+.PHONY: all netlist stage-netlist layout logic adc adc-mismatch test pytest signoff clean help
+all: netlist stage-netlist layout logic
 
 help:
 	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice"
 	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
+	@echo "make layout  - the residue stage drawn by Magic from layout/*.tcl, $(BUILD)/layout/storc_stage.gds"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
@@ -44,6 +45,16 @@ $(BUILD)/netlist/storc_stage_full.spice: spice/storc_stage.spice $(STAGE_CELLS:%
 $(BUILD)/netlist/storc_stage_lvs.spice: $(BUILD)/netlist/storc_stage_full.spice
 	grep -v -E '^[Cc][^ ]* ' $< > $@
 	@! grep -q -E '^[Cc]' $@ || { echo "an ideal capacitor is left in $@"; exit 1; }
+
+# The drawn residue stage: Magic runs layout/draw.tcl, which sources every script in layout/ and
+# draws storc_stage with its subcells; the GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(BUILD)/layout/storc_stage.gds
+$(BUILD)/layout/storc_stage.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(BUILD)/layout
+	CELL=storc_stage magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > $(BUILD)/layout/magic.log 2>&1 </dev/null \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (see $(BUILD)/layout/magic.log)"; exit 1; }
 
 logic: $(LOGIC_LIB)
 
