@@ -10,6 +10,8 @@ set cell [expr {[info exists env(CELL)] ? $env(CELL) : "storc_stage"}]
 set out [file join $root build layout]
 file mkdir $out
 cd $out
+# Every cell is drawn from scratch: a .mag left by an earlier run would be loaded under the new one.
+foreach f [glob -nocomplain -directory $out *.mag] { file delete $f }
 source [file join $here common.tcl]
 foreach f [lsort [glob -directory $here *.tcl]] {
     if {[file tail $f] ni {draw.tcl common.tcl}} { source $f }
