@@ -6,11 +6,15 @@
 #                   outer columns and top row are dummies (both plates on VSS, one merged metal3
 #                   plate); rows 1-4 of the four inner columns hold CC (8 units a side), all on
 #                   one metal3 bottom plate, which is the CMFB net itself (no wire); row 0 holds
-#                   CS (2 units a side) on their own plates BP / BN, nearest the switches.
+#                   CS (2 units a side) on their own plates BP / BN, nearest the switches, and
+#                   closes the ring around CC from below (CS has no dummy row under it).
+#   y 14.4 .. 19.5  metal3/metal4 exits of TP, OUTP, BP under the array; OUTP, OUTN to the left edge.
 #   y  3.3 .. 12.2  eight transmission gates, nfet_01v8_lvt (W 1, L 0.15) under pfet_01v8_lvt
-#                   (W 2, L 0.35), each in its own guard ring; gates on clock buses below
-#                   (PH1, PH2) and above (PH1B, PH2B) the pair.
-#   y  0   .. 17.1  metal2 buses; pins on metal2/metal3 at the left and bottom edges.
+#                   (W 2, L 0.35), each in its own guard ring; gates on metal2 clock buses below
+#                   (PH1, PH2) and above (PH1B, PH2B) the pair; VCM, VCMB buses between.
+#   y  0   .. 3.1   VSS bus and the clock buses of the nfets; the bottom pins are metal3 stripes.
+# Left-edge pins on metal2: VCM, OUTP, OUTN under the array, CMFB under the dummy column (a via2
+# in the CC plate between rows 1 and 2). The left edge above y 19.5 is the dummies' VSS metal3.
 # Unit rows sit 5.6 um apart between different bottom plates (capm.11: 1.34 um from a MIM to
 # unrelated metal3) and 4.9 um apart on the shared CC plate (capm.2a: 0.84 um between MIMs).
 
@@ -216,11 +220,14 @@ proc draw_storc_cmfb {} {
     cmfb_side P
     cmfb_side N
 
-    # CMFB: from the CC plate down the centre gap to the switches' stack, and to the left edge
+    # CMFB: from the CC plate down the centre gap to the switches' stack; to the left edge on
+    # metal2 under the dummy column, from a via2 in the row gap between CC rows 1 and 2
+    # (0.25 um from the MIMs; capm.8 asks 0.1)
     rect m3 [expr {$xc - 0.25}] 8.6 [expr {$xc + 0.25}] [expr {$ay0 + 5.6}]
     cmfb_stack12 P $xc 8.0
-    rect m2 0 14.7 [expr {$xc + 0.25}] 15.3
-    cmfb_via P via2 [expr {$xc - 0.2}] 14.8 [expr {$xc + 0.2}] 15.2
+    set yg [expr {$ay0 + 10.05}]
+    cmfb_via P via2 6.9 [expr {$yg}] 7.3 [expr {$yg + 0.4}]
+    rect m2 0 [expr {$yg - 0.1}] 7.34 [expr {$yg + 0.5}]
     # OUTP and OUTN to the left edge
     rect m2 0 15.6 11.255 16.2
     cmfb_via P via2 10.855 15.7 11.255 16.1
@@ -253,7 +260,7 @@ proc draw_storc_cmfb {} {
     }
     # pins on the left edge
     pin VCM m2 0 6.4 1.2 7.0
-    pin CMFB m2 0 14.7 1.2 15.3
+    pin CMFB m2 0 [expr {$ay0 + 9.95}] 1.2 [expr {$ay0 + 10.55}]
     pin OUTP m2 0 15.6 1.2 16.2
     pin OUTN m2 0 16.5 1.2 17.1
 }
