@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Render a GDS cell to a small PNG with the kit's layer colours (KLayout's Python module).
+
+    $PYTHON_EXE scripts/layout_png.py build/layout/storc_stage.gds storc_stage doc/storc_stage_layout.png
+
+Generator of doc/storc_stage_layout.png. Exits non-zero when the GDS, its cell or the layer
+properties are missing.
+"""
+import os
+import sys
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        return 2
+    gds, cell, png = argv[1:]
+    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    for path in (gds, lyp):
+        if not os.path.isfile(path):
+            print(f"layout_png: {path} is missing", file=sys.stderr)
+            return 1
+    import klayout.db as db
+    import klayout.lay as lay
+
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(cell)
+    if top is None:
+        print(f"layout_png: no cell {cell} in {gds}", file=sys.stderr)
+        return 1
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    idx = view.load_layout(gds, True)
+    view.active_cellview().cell = view.cellview(idx).layout().cell(cell)
+    view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    bbox = top.dbbox()
+    width = 900
+    height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-6)))
+    view.save_image(png, width, height)
+    print(f"layout_png: {png} ({width} x {height} px) from {cell}, {bbox.width():.1f} x {bbox.height():.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
