@@ -415,8 +415,9 @@ proc draw_storc_ota {} {
         ota_v2 $xo [expr {$yOUTB + 0.3}]
         ota_m3 $xo $yOUTE $ytop
     }
+    # both input columns reach down to the INN bar, so that each crosses the same bars
     ota_m3 $xINN [expr {$yINN - 0.3}] $ytop
-    ota_m3 $xINP [expr {$yINP - 0.3}] $ytop
+    ota_m3 $xINP [expr {$yINN - 0.3}] $ytop
     ota_m3 $xCM [expr {$tCM - 0.3}] $ytop
 
     # ---------------- MIM loads: 3 units of 4 x 4 in a column under each end of row T ----------
