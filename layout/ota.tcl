@@ -1,10 +1,10 @@
 # storc_ota: the folded-cascode OTA with its bias replicas and MIM loads (xschem/storc_ota.sch).
 # Rows from the bottom edge (pins IBIAS, VSS, VDD) to the top edge (OUTP, INN, INP, OUTN, CMFB):
 #   F  NMOS sinks MN8 MN6 | MB8 MB0/1/3 MB6 MA2 | MN5 MN7 (sinks mirrored about the centre line)
-#   E  NMOS cascodes MN4 | MN3
-#   D,C PMOS sources MP1/MP2 interleaved in pairs of fingers (row C starts with MP1, row D with
-#      MP2: one common centroid), with the bias fingers MB5, MB7 (row C) and MB2 (row D) at the ends
-#   B  PMOS cascodes MP4 | MA1 MB4 | MP3, the MIM loads beside them
+#   P0..P3 PMOS sources MP1/MP2 interleaved in pairs of fingers (P0 and P3 start with MP1, P1
+#      and P2 with MP2: one common centroid), the bias fingers MB2, MB7, MB5 at the row ends;
+#      the MIM loads over P2/P3
+#   B  NMOS cascode MN4 | PMOS cascodes MP4 | MA1 MB4 | MP3 | NMOS cascode MN3
 #   T  tail halves | dummy | input pair M1/M2 (ABBA, shared tail strips) | dummy | tail halves
 # Side P (F2, OUTP, S2) is the left half, side N (F1, OUTN, S1) the right half. Met1: device
 # straps, gate bars, rails; met2: strip bars across the devices and channel tracks between rows;
@@ -150,8 +150,8 @@ proc draw_storc_ota {} {
     set xINN [expr {$xc - 3.0}];  set xINP [expr {$xc + 3.0}]
     set xVCN [expr {$xc - 8.0}];  set xVSN [expr {$xc + 8.0}]
     set xF2  [expr {$xc - 14.0}]; set xF1  [expr {$xc + 14.0}]
-    set xOP  [expr {$xc - 20.0}]; set xON  [expr {$xc + 20.0}]
-    set xS2  [expr {$xc - 25.0}]; set xS1  [expr {$xc + 25.0}]
+    set xOP  [expr {$xc - 30.0}]; set xON  [expr {$xc + 30.0}]
+    set xS2  [expr {$xc - 40.0}]; set xS1  [expr {$xc + 40.0}]
 
     # ---------------- row F: sinks and bias replicas (NMOS) ----------------
     set yF 1.5
@@ -224,39 +224,12 @@ proc draw_storc_ota {} {
     ota_track $tCM [expr {[ota_gx $mn8 0] - 0.2}] [expr {$xCM + 0.3}]
     ota_v2 $xCM $tCM
 
-    # ---------------- row E: NMOS cascodes MN4 | MN3 (10 x 10/1) ----------------
-    set yE [expr {$tCM + 0.6}]
-    set hw [expr {[ota_wid 10 1] / 2.0}]
-    set mn4 [ota_mos nfet xmn4 [expr {$xS2 - $hw}] $yE 10 1 10]
-    set mn3 [ota_mos nfet xmn3 [expr {$xS1 - $hw}] $yE 10 1 10]
-    lassign [ota_rail_y $mn4] r0 r1
-    ota_r metal1 [expr {$xVSS - 0.3}] $r0 [expr {[dict get $mn3 x1] - 0.3}] $r1
-    ota_v13 $xVSS [expr {($r0 + $r1) / 2.0}]
-    set yOUTE [expr {[dict get $mn4 dbot] + 7.0}]
-    set ySE [expr {[dict get $mn4 dbot] + 2.5}]
-    foreach d [list $mn4 $mn3] {
-        ota_sbar $d 7.0 {0 2 4 6 8 10}
-        ota_sbar $d 2.5 {1 3 5 7 9}
-        ota_gbar $d
-    }
-    foreach xs [list $xS2 $xS1] {
-        ota_m3 $xs [expr {$yS}] [expr {$ySE + 0.6}]
-        ota_v2 $xs [expr {$yS + 0.3}]
-        ota_v2 $xs [expr {$ySE + 0.3}]
-    }
-    # channel E/P0: VCN track to the cascode gates
-    set tVCN2 [expr {[dict get $mn4 y1] + 0.7}]
-    ota_gup $mn4 [ota_gx $mn4 5] $tVCN2
-    ota_gup $mn3 [ota_gx $mn3 4] $tVCN2
-    ota_track $tVCN2 [expr {[ota_gx $mn4 5] - 0.2}] [expr {[ota_gx $mn3 4] + 0.2}]
-    ota_v2 $xVCN $tVCN2
-
     # ---------------- rows P0..P3: PMOS sources, 30 fingers of 15/3 each ----------------
     # strips 0 and 30: the bias fingers' drains (P0, P1 MB2, the VBP diode; P2 MB7, VSN; P3 MB5,
     # VCN); odd strips VDD; even strips 2..28 pairs of fingers of MP1 (A, F1) and MP2 (B, F2),
     # A first in P0 and P3, B first in P1 and P2 (a common centroid)
     set odd {}; for {set k 1} {$k < 30} {incr k 2} { lappend odd $k }
-    set y [expr {$tVCN2 + 1.7}]
+    set y [expr {$tCM + 0.6}]
     set rows {}
     foreach i {0 1 2 3} first {A B B A} {
         set d [ota_mos pfet xmp_r$i 4.5 $y 15 3 30]
@@ -295,7 +268,6 @@ proc draw_storc_ota {} {
         }
     }
     set p3 [lindex $rows 3]
-    ota_m3 $xVCN [expr {$tVCN - 0.3}] [expr {$yVCNP + 0.3}]
     ota_m3 $xVSN [expr {$tVSN - 0.3}] [expr {$yVSNP + 0.3}]
     ota_m3 $xVBP [expr {$yVBPF - 0.3}] [expr {$ygtop + 0.3}]
 
@@ -309,6 +281,10 @@ proc draw_storc_ota {} {
     set mp4 [ota_mos pfet xmp4 [expr {[dict get $ma1 x0] + 0.06 - [ota_wid 30 0.5]}] $yB 10 0.5 30]
     set mp3 [ota_mos pfet xmp3 [ota_abut $mb4] $yB 10 0.5 30]
     ota_bridge_x $mp4 $ma1; ota_bridge_x $ma1 $mb4; ota_bridge_x $mb4 $mp3
+    # NMOS cascodes MN4 (S2 -> OUTP) and MN3 (S1 -> OUTN), 10 x 10/1, 1.5 um off the n-wells
+    set wn [ota_wid 10 1]
+    set mn4 [ota_mos nfet xmn4 [expr {[dict get $mp4 x0] - 1.5 - $wn}] [expr {$yB + 1.56}] 10 1 10]
+    set mn3 [ota_mos nfet xmn3 [expr {[dict get $mp3 x1] + 1.5}] [expr {$yB + 1.56}] 10 1 10]
     ota_bridge_y pfet $yB [dict get $mp4 x0] [dict get $mp3 x1]
     ota_to_rail $ma1 {1}
     lassign [ota_rail_y $mp4] r0 r1
@@ -326,10 +302,28 @@ proc draw_storc_ota {} {
     set evn {}; for {set k 0} {$k <= 30} {incr k 2} { lappend evn $k }
     set yOUTB [expr {[dict get $mp4 dbot] + 7.0}]
     set yFB [expr {[dict get $mp4 dbot] + 2.5}]
-    foreach d [list $mp4 $mp3] {
-        ota_sbar $d 7.0 $evn
-        ota_sbar $d 2.5 $odd
+    foreach d [list $mp4 $mp3] { ota_sbar $d 2.5 $odd }
+    # one OUT bar over the NMOS and the PMOS cascode of a side (their drains: even strips)
+    ota_bar $mp4 [expr {$yOUTB - 0.3}] [expr {$yOUTB + 0.3}] [expr {[ota_sx $mn4 0] - 0.2}] [expr {[ota_sx $mp4 30] + 0.2}] $evn
+    ota_bar $mp3 [expr {$yOUTB - 0.3}] [expr {$yOUTB + 0.3}] [expr {[ota_sx $mp3 0] - 0.2}] [expr {[ota_sx $mn3 10] + 0.2}] $evn
+    foreach d [list $mn4 $mn3] {
+        foreach k {0 2 4 6 8 10} { ota_v1 [ota_sx $d $k] $yOUTB }
+        ota_sbar $d 2.5 {1 3 5 7 9}
+        ota_gbar $d
     }
+    set ySB [expr {[dict get $mn4 dbot] + 2.8}]
+    foreach xs [list $xS2 $xS1] {
+        ota_m3 $xs [expr {$yS}] [expr {$ySB + 0.3}]
+        ota_v2 $xs [expr {$yS + 0.3}]
+        ota_v2 $xs $ySB
+    }
+    # VCN track over the NMOS cascodes, fed by the VCN column
+    set tVCNB [expr {[dict get $mn4 y1] + 0.5}]
+    ota_gup $mn4 [ota_gx $mn4 5] $tVCNB
+    ota_gup $mn3 [ota_gx $mn3 4] $tVCNB
+    ota_track $tVCNB [expr {[ota_gx $mn4 5] - 0.2}] [expr {[ota_gx $mn3 4] + 0.2}]
+    ota_v2 $xVCN $tVCNB
+    ota_m3 $xVCN [expr {$tVCN - 0.3}] [expr {$tVCNB + 0.3}]
     foreach d [list $mp4 $ma1 $mb4 $mp3] { ota_gbar $d }
     # channel B/T: VCP track
     set tVCP [expr {[dict get $mp4 y1] + 0.8}]
@@ -342,7 +336,7 @@ proc draw_storc_ota {} {
     ota_m3 $xVCP [expr {$yVCPF - 0.3}] [expr {$tVCP + 0.3}]
 
     # ---------------- row T: tail halves, dummies, input pair (NMOS) ----------------
-    set yT [expr {$tVCP + 1.8}]
+    set yT [expr {$tVCNB + 0.9}]
     set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both]
     set dl [ota_mos nfet xduml [expr {[dict get $pr x0] + 0.06 - [ota_wid 1 1]}] $yT 8 1 1]
     set tl [ota_mos nfet xtaill [expr {[dict get $dl x0] + 0.06 - [ota_wid 12 1]}] $yT 8 1 12]
@@ -351,8 +345,16 @@ proc draw_storc_ota {} {
     ota_bridge_x $tl $dl; ota_bridge_x $dl $pr; ota_bridge_x $pr $dr; ota_bridge_x $dr $tr
     lassign [ota_rail_y $pr] r0 r1
     set yVSST [expr {($r0 + $r1) / 2.0}]
-    ota_r metal1 [expr {$xVSS - 0.3}] $r0 [expr {[dict get $tr x1] - 0.3}] $r1
+    ota_r metal1 [expr {$xVSS - 0.3}] $r0 [expr {[dict get $mn3 x1]}] $r1
     ota_v13 $xVSS $yVSST
+    # the NMOS cascodes' rings: their rails to the VSS column and up to the row T rail
+    foreach d [list $mn4 $mn3] xr [list [expr {[dict get $mn4 x0] + 0.15}] [expr {[dict get $mn3 x1] - 0.15}]] {
+        lassign [ota_rail_y $d] q0 q1
+        ota_r metal1 [expr {$xr - 0.15}] $q0 [expr {$xr + 0.15}] $r1
+    }
+    lassign [ota_rail_y $mn4] q0 q1
+    ota_r metal1 [expr {$xVSS - 0.3}] $q0 [expr {[dict get $mn4 x1] - 0.3}] $q1
+    ota_v13 $xVSS [expr {($q0 + $q1) / 2.0}]
     # dummies: one met1 plate over both strips and the gate pad, down to the rail
     foreach d [list $dl $dr] {
         lassign [ota_pad $d] p0 p1
@@ -410,32 +412,44 @@ proc draw_storc_ota {} {
     ota_v2 $xIB $tIBT
     set ytop [expr {$tIBT + 1.0}]
     # OUTP, OUTN: NMOS cascodes, PMOS cascodes, the loads, the top edge
-    foreach xo [list $xOP $xON] {
-        ota_v2 $xo [expr {$yOUTE + 0.3}]
-        ota_v2 $xo [expr {$yOUTB + 0.3}]
-        ota_m3 $xo $yOUTE $ytop
-    }
+    foreach xo [list $xOP $xON] { ota_v2 $xo $yOUTB }
     # both input columns reach down to the INN bar, so that each crosses the same bars
     ota_m3 $xINN [expr {$yINN - 0.3}] $ytop
     ota_m3 $xINP [expr {$yINN - 0.3}] $ytop
     ota_m3 $xCM [expr {$tCM - 0.3}] $ytop
 
-    # ---------------- MIM loads: 3 units of 4 x 4 in a column under each end of row T ----------
-    # top plates (met4) to OUTP / OUTN, bottom plates (met3) to the row T VSS rail
-    foreach side {P N} {
-        set cxm [expr {$side eq "P" ? $xc - 37.5 : $xc + 37.5}]
-        set xo [expr {$side eq "P" ? $xOP : $xON}]
-        set cb [device sky130_fd_pr__cap_mim_m3_1 xcx$side $cxm [expr {$yT - 16.5}] w 4 l 4 nx 1 ny 3]
-        lassign $cb c0 c1 c2 c3
+    # ---------------- MIM loads: 3 units of 4 x 4 in a column over P2/P3 on each side ----------
+    # top plates (met4) to the OUT columns, bottom plates through a met4 line to the VSS column
+    set p3y1 [dict get $p3 y1]
+    set cb {}
+    foreach side {P N} xo [list $xOP $xON] {
+        set cxm [expr {$side eq "P" ? $xc - 25.0 : $xc + 25.0}]
+        set c [device sky130_fd_pr__cap_mim_m3_1 xcx$side $cxm [expr {$p3y1 - 20.0}] w 4 l 4 nx 1 ny 3]
+        # centre the column on cxm, its top 1.5 under row B
+        lassign $c c0 c1 c2 c3
+        set dx [ota_f [expr {$cxm - ($c0 + $c2) / 2.0}]]
+        set dy [ota_f [expr {$p3y1 - 1.5 - $c3}]]
+        select cell xcx$side
+        if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [ota_f [expr {-$dx}]]um }
+        if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [ota_f [expr {-$dy}]]um }
+        select clear
+        set c [list [expr {$c0 + $dx}] [expr {$c1 + $dy}] [expr {$c2 + $dx}] [expr {$c3 + $dy}]]
+        lassign $c c0 c1 c2 c3
+        lappend cb $c
         set ccx [expr {($c0 + $c2) / 2.0}]
         set ym [expr {($c1 + $c3) / 2.0}]
         ota_r metal4 [expr {$ccx - 1.2}] $ym [expr {$ccx - 0.2}] [expr {$c3 + 1.1}]
         ota_r metal4 [expr {min($ccx - 1.2, $xo - 0.4)}] [expr {$c3 + 0.3}] \
             [expr {max($ccx - 0.2, $xo + 0.4)}] [expr {$c3 + 1.1}]
         ota_v3 $xo [expr {$c3 + 0.7}]
-        ota_r metal3 $c0 [expr {$c3 - 0.6}] [expr {$c0 + 1.0}] [expr {$yVSST + 0.3}]
-        ota_v13 [expr {$c0 + 0.5}] $yVSST
+        ota_m3 $xo [expr {$c3 + 0.3}] $ytop
+        # bottom plates: the met4 strip on the right of the column, down to the VSS line
+        ota_r metal4 [expr {$c2 - 0.5}] [expr {$c1 - 1.4}] [expr {$c2 - 0.02}] [expr {$c1 + 1.0}]
     }
+    lassign [lindex $cb 0] c0 c1 c2 c3
+    set cN [lindex $cb 1]
+    ota_r metal4 [expr {$xVSS - 0.4}] [expr {$c1 - 1.4}] [expr {[lindex $cN 2] - 0.02}] [expr {$c1 - 0.6}]
+    ota_v3 $xVSS [expr {$c1 - 1.0}]
 
     # ---------------- rails and pins ----------------
     ota_r metal3 0 0 0.8 [expr {$tIBT + 0.3}]
