@@ -142,6 +142,7 @@ proc draw_storc_ota {} {
     # CMFB (104.2 .. 104.8), VDD (105.5 .. 108)
     set xc 54.685
     set xIB 0.4
+    set xIB2 103.5          ;# second IBIAS column, for the right tail half
     set xVSS 2.55
     set xVDD 106.75
     set xCM 104.5
@@ -208,8 +209,9 @@ proc draw_storc_ota {} {
     set tIB [expr {$top + 0.6}]; set tVCN [expr {$tIB + 0.8}]
     set tVSN [expr {$tVCN + 0.8}]; set tCM [expr {$tVSN + 0.8}]
     ota_gup $mbi [ota_gx $mbi 1] $tIB
-    ota_track $tIB [expr {$xIB - 0.3}] [expr {[ota_gx $mbi 1] + 0.2}]
+    ota_track $tIB [expr {$xIB - 0.3}] [expr {$xIB2 + 0.3}]
     ota_v2 $xIB $tIB
+    ota_v2 $xIB2 $tIB
     ota_gup $mb6 [ota_gx $mb6 0] $tVCN
     ota_gup $ma2 [ota_gx $ma2 0] $tVCN
     ota_track $tVCN [expr {$xVCN - 0.3}] [expr {[ota_gx $ma2 0] + 0.2}]
@@ -404,12 +406,16 @@ proc draw_storc_ota {} {
     ota_v2 $xF1 [expr {$yFB + 0.3}]
     ota_m3 $xF2 [expr {$yF2low - 0.3}] [expr {$yF2 + 0.3}]
     ota_m3 $xF1 [expr {$yF1low - 0.3}] [expr {$yF1 + 0.3}]
-    # IBIAS: tail gates up to a track above the row, the track to the IBIAS column
+    # IBIAS: each tail half's gate up to a short track to the IBIAS column on its side (no
+    # IBIAS wire runs along the pair's INP bar)
     set tIBT [expr {[dict get $pr y1] + 0.6}]
     ota_gup $tl [ota_gx $tl 0] $tIBT
     ota_gup $tr [ota_gx $tr 11] $tIBT
-    ota_track $tIBT [expr {$xIB - 0.3}] [expr {[ota_gx $tr 11] + 0.2}]
+    ota_track $tIBT [expr {$xIB - 0.3}] [expr {[ota_gx $tl 0] + 0.2}]
+    ota_track $tIBT [expr {[ota_gx $tr 11] - 0.2}] [expr {$xIB2 + 0.3}]
     ota_v2 $xIB $tIBT
+    ota_v2 $xIB2 $tIBT
+    ota_m3 $xIB2 [expr {$tIB - 0.3}] [expr {$tIBT + 0.3}]
     set ytop [expr {$tIBT + 1.0}]
     # OUTP, OUTN: NMOS cascodes, PMOS cascodes, the loads, the top edge
     foreach xo [list $xOP $xON] { ota_v2 $xo $yOUTB }
