@@ -378,9 +378,11 @@ proc draw_storc_ota {} {
         set f [expr {$k == 0 ? 0 : $k - 1}]
         if {$f in $gA} { lappend sA $k } else { lappend sB $k }
     }
-    set yTAIL [expr {[dict get $pr dbot] + 1.0}]
-    set yF2 [expr {[dict get $pr dbot] + 3.5}]
-    set yF1 [expr {[dict get $pr dbot] + 6.0}]
+    # bars from the bottom: F2 (next to the INN pads), TAIL (centre), F1 (next to the INP pads),
+    # so that each input sees its own drain and the tail alike
+    set yF2 [expr {[dict get $pr dbot] + 1.5}]
+    set yTAIL [expr {[dict get $pr dbot] + 4.0}]
+    set yF1 [expr {[dict get $pr dbot] + 6.5}]
     ota_bar $pr [expr {$yTAIL - 0.3}] [expr {$yTAIL + 0.3}] [expr {[ota_sx $tl 1] - 0.2}] [expr {[ota_sx $tr 11] + 0.2}] $sT
     foreach d [list $tl $tr] {
         foreach k {1 3 5 7 9 11} { ota_v1 [ota_sx $d $k] $yTAIL }
