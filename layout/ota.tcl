@@ -139,7 +139,7 @@ proc ota_m3 {x ya yb} { ota_r metal3 [expr {$x-0.3}] $ya [expr {$x+0.3}] $yb }
 proc draw_storc_ota {} {
     new_cell storc_ota
     # columns: IBIAS (met3 0 .. 0.8), VSS (1.3 .. 3.8), the rows (4.5 .. 104.87, centre line xc),
-    # CMFB (104.2 .. 104.8), VDD (105.5 .. 108)
+    # IBIAS again (103.2 .. 103.8, the right tail half), CMFB (104.2 .. 104.8), VDD (105.5 .. 108)
     set xc 54.685
     set xIB 0.4
     set xIB2 103.5          ;# second IBIAS column, for the right tail half
@@ -204,7 +204,7 @@ proc draw_storc_ota {} {
     ota_bar $ma2 [expr {$yb - 0.3}] [expr {$yb + 0.3}] [expr {[ota_sx $mb6 1] - 0.2}] [expr {[ota_sx $ma2 0] + 0.2}] {0}
     ota_v1 [ota_sx $mb6 1] $yb
     foreach d [list $mn6 $mn8 $mn5 $mn7 $mb8 $mbi $mb6 $ma2] { ota_gbar $d }
-    # channel F/E: met2 tracks IBIAS, VCN, VSN, CMFB
+    # channel F/P0: met2 tracks IBIAS, VCN, VSN, CMFB
     set top [expr {[dict get $mn8 y1]}]
     set tIB [expr {$top + 0.6}]; set tVCN [expr {$tIB + 0.8}]
     set tVSN [expr {$tVCN + 0.8}]; set tCM [expr {$tVSN + 0.8}]
