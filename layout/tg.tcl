@@ -1,0 +1,79 @@
+# storc_tg: the transmission gate (nfet_01v8_lvt W=20 L=0.15 nf=2 beside pfet_01v8_lvt W=40
+# L=0.35 nf=2), drawn as a narrow tile (2.95 x 34.5 um) that abuts side by side: VSS rail (metal1)
+# along the bottom, VDD rail (metal1) along the top, n-wells meeting at the tile edges.
+# Each device keeps the kit generator's guard ring (p-tap ring round the nfet, n-tap ring round
+# the pfet), tied to its rail by a row of contacts.
+# Fingers stand vertical (the generator's w is per finger: 10 um and 20 um); the outer strips of
+# both devices are A (metal2 spine on the left, bars at the bottom and the top), the middle strips
+# B (metal2 spine in the centre). EN and ENB are metal1 bars at the gates with a metal2 pad each
+# on the right.
+
+# via1 with its metal1 and metal2 pads, centred on (x, y)
+proc tg_via1 {x y} {
+    set h 0.16
+    rect metal1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc draw_storc_tg {} {
+    new_cell storc_tg
+    set W 2.95          ;# tile pitch: the pfet generator's n-well width, so wells abut
+    set H 34.5
+    set xc [expr {$W / 2.0}]
+    # nfet centred at (xc, 6.2); generator origin is 1.05 / 5.785 from its box centre
+    set bn [device sky130_fd_pr__nfet_01v8_lvt xmn [expr {$xc - 1.05}] [expr {6.2 - 5.785}] \
+                w 10 l 0.15 nf 2 topc 1 botc 0]
+    set yn [expr {([lindex $bn 1] + [lindex $bn 3]) / 2.0}]
+    # pfet centred at (xc, 23.52): its n-well starts 0.53 um above the nfet's p-tap ring
+    set bp [device sky130_fd_pr__pfet_01v8_lvt xmp [expr {$xc - 1.21}] [expr {23.52 - 10.655}] \
+                w 20 l 0.35 nf 2 topc 0 botc 1]
+    set yp [expr {([lindex $bp 1] + [lindex $bp 3]) / 2.0}]
+    set xn [expr {([lindex $bn 0] + [lindex $bn 2]) / 2.0}]
+    set xp [expr {([lindex $bp 0] + [lindex $bp 2]) / 2.0}]
+    if {abs($xn - $xc) > 0.001 || abs($xp - $xc) > 0.001 || abs($yn - 6.2) > 0.001 || abs($yp - 23.52) > 0.001} {
+        error "storc_tg: devices not where expected: $bn / $bp"
+    }
+
+    # rails and tap ties
+    rect metal1 0 0 $W 0.64
+    rect viali [expr {$xc - 0.9}] [expr {$yn - 5.87}] [expr {$xc + 0.9}] [expr {$yn - 5.70}]
+    rect metal1 0 [expr {$H - 0.6}] $W $H
+    rect viali [expr {$xc - 0.9}] [expr {$yp + 10.57}] [expr {$xc + 0.9}] [expr {$yp + 10.74}]
+
+    # EN: the nfet's two gate contacts (one below, one above the fingers) joined round the left
+    rect metal1 [expr {$xc - 0.975}] [expr {$yn - 5.39}] [expr {$xc - 0.095}] [expr {$yn - 5.16}]
+    rect metal1 [expr {$xc - 0.975}] [expr {$yn - 5.39}] [expr {$xc - 0.805}] [expr {$yn + 5.48}]
+    rect metal1 [expr {$xc - 0.975}] [expr {$yn + 5.16}] [expr {$xc + 1.21}] [expr {$yn + 5.48}]
+    tg_via1 [expr {$xc + 0.88}] [expr {$yn + 5.32}]
+    # ENB: the pfet's two gate contacts (both below the fingers) joined
+    rect metal1 [expr {$xc - 0.475}] [expr {$yp - 10.345}] [expr {$xc + 1.21}] [expr {$yp - 10.025}]
+    tg_via1 [expr {$xc + 0.88}] [expr {$yp - 10.185}]
+
+    # A: outer strips (nfet at xc -/+ 0.48, pfet at xc -/+ 0.64)
+    set ya0 [expr {$yn - 4.84}]
+    set ya1 [expr {$yp + 10.02}]
+    rect metal2 [expr {$xc - 0.80}] $ya0 [expr {$xc - 0.32}] $ya1
+    for {set y $ya0} {$y < $yn + 4.8} {set y [expr {$y + 1.0}]} { tg_via1 [expr {$xc - 0.48}] $y }
+    for {set y [expr {$yp - 9.66}]} {$y < $yp + 10.1} {set y [expr {$y + 1.0}]} { tg_via1 [expr {$xc - 0.64}] $y }
+    tg_via1 [expr {$xc + 0.48}] $ya0
+    rect metal2 [expr {$xc - 0.80}] [expr {$ya0 - 0.16}] [expr {$xc + 0.64}] [expr {$ya0 + 0.16}]
+    tg_via1 [expr {$xc + 0.64}] $ya1
+    tg_via1 [expr {$xc - 0.64}] $ya1
+    rect metal2 [expr {$xc - 0.80}] [expr {$ya1 - 0.16}] [expr {$xc + 0.80}] [expr {$ya1 + 0.16}]
+
+    # B: middle strips
+    set yb0 [expr {$yn - 3.8}]
+    set yb1 [expr {$yp + 9.0}]
+    rect metal2 [expr {$xc - 0.16}] $yb0 [expr {$xc + 0.16}] $yb1
+    for {set y $yb0} {$y < $yn + 4.9} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
+    for {set y [expr {$yp - 9.5}]} {$y <= $yb1} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
+
+    # ports
+    pin A metal2 [expr {$xc - 0.80}] [expr {$yn}] [expr {$xc - 0.32}] [expr {$yn + 1.0}]
+    pin B metal2 [expr {$xc - 0.16}] [expr {$yn}] [expr {$xc + 0.16}] [expr {$yn + 1.0}]
+    pin EN metal2 [expr {$xc + 0.72}] [expr {$yn + 5.16}] [expr {$xc + 1.04}] [expr {$yn + 5.48}]
+    pin ENB metal2 [expr {$xc + 0.72}] [expr {$yp - 10.345}] [expr {$xc + 1.04}] [expr {$yp - 10.025}]
+    pin VSS metal1 0 0 $W 0.64
+    pin VDD metal1 0 [expr {$H - 0.6}] $W $H
+}
