@@ -83,17 +83,20 @@ proc draw_storc_capbank {} {
     # the switch tile, drawn first (its own cell)
     draw_storc_tg
     new_cell storc_capbank
+    tg_clear
 
     # ---- geometry ----
     set PX 7.0; set PY 5.6              ;# unit pitch
     set UW 5.86; set UH 4.4             ;# a unit's metal3 (bottom plate) from its lower left
     set NC 18; set NR 17                ;# columns and rows with the dummy ring
     set X0 64.0; set Y0 35.0            ;# lower left of the ring's corner unit
-    set Xc [expr {$X0 + ($NC - 1) * $PX / 2.0 + 2.2}]   ;# centre line (capm centres)
+    # centre line: the middle of the array's metal3 (the units' bottom-plate contact sits on their
+    # right, so the capm centres lie 0.73 um left of it)
+    set Xc [expr {$X0 + ($NC - 1) * $PX / 2.0 + 5.86 / 2.0}]
     set TW 2.95; set TH 34.5            ;# storc_tg tile
     set BX0 6.5                         ;# left bank's left edge
-    set BY0 50.0                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
-    set SX0 52.0; set SP 0.8            ;# left strip: metal2 verticals at SX0 + k * SP
+    set BY0 34.5                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
+    set SX0 51.2; set SP 0.68           ;# left strip: metal2 verticals at SX0 + k * SP
     set FX0 7.0; set FP 1.0             ;# left bank's metal4 feeders at FX0 + f * FP
     set CY0 131.0; set CP 0.8           ;# control channel lines (metal3) at CY0 + l * CP
     set NCL 43
@@ -237,9 +240,9 @@ proc draw_storc_capbank {} {
         # mirror for side N
         set mx [list apply {{sg Xc x} { expr {$sg > 0 ? $x : 2.0 * $Xc - $x} }} $sg $Xc]
         # strip nets
-        set snets [list TOP${side}_A TOP${side}_B]
+        # (the top-plate and summing-node lines each between VSS lines)
+        set snets [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 OUT$side VCM]
         foreach set {A B} { foreach b {B1 BC B2 B3} { lappend snets "${b}${side}_${set}" } }
-        lappend snets SUM$side OUT$side VCM
         set k 0
         foreach sn $snets { set sx($sn) [{*}$mx [expr {$SX0 + $k * $SP}]]; incr k }
         # feeders: 20 controls of each set, then VIN, VREFP, VREFN
@@ -249,16 +252,19 @@ proc draw_storc_capbank {} {
         set f 0
         foreach fn $fnets { set fx($fn) [{*}$mx [expr {$FX0 + $f * $FP}]]; incr f }
 
-        # tiles: row A above (upright), row B below (flipped), switch n at tile 15 - n from the outside
+        # tiles: row A above (flipped), row B below (upright), sharing the VDD rail; switch n at
+        # tile 15 - n from the outside, so the top-plate switches sit next to the strip
         array unset trk_y
         array unset pts
         foreach set {A B} {
-            set flip [expr {$set eq "B"}]
-            set ry0 [expr {$BY0 + ($flip ? 0 : $TH)}]
+            set flip [expr {$set eq "A"}]
+            set ry0 [expr {$BY0 + ($flip ? $TH : 0)}]
             # tracks of the row: gate lines in the nfet half, the rest in the pfet half
             set en {}; set rest {}
+            # (top plate and summing node on the tracks nearest the bank's middle... and the strip's foot)
+            foreach t {TOP SUM B1 BC B2 B3 VCM VIN OUT REF1 REF2} { lappend rest [capbank_net $t $side $set] }
             foreach c $ctl { lappend en ${set}_$c; lappend rest ${set}_${c}B }
-            foreach t {TOP B1 BC B2 B3 VCM SUM VIN OUT REF1 REF2} { lappend rest [capbank_net $t $side $set] }
+            if {$flip} { set rest [lreverse $rest] }
             set q 0
             foreach t $en { set ly [expr {2.2 + $q * 0.9}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
             set q 0
@@ -327,7 +333,9 @@ proc draw_storc_capbank {} {
         }
         # strip verticals: from their source below to the highest track
         foreach sn $snets {
+            if {[string match VSS* $sn]} continue
             set ytr [tcl::mathfunc::max {*}$slow($sn)]
+            set ytop_of($sn) $ytr
             if {[string match TOP* $sn]} {
                 set g [expr {[string index $sn end] eq "A" ? "A" : "B"}]$side
                 set ysrc $ytop($g)
@@ -350,35 +358,50 @@ proc draw_storc_capbank {} {
             }
             capbank_v metal2 $sx($sn) $ysrc $ytr 0.4
         }
-        # rails: VDD at the bank's top and bottom, VSS in the middle; the edge verticals
-        set xa [{*}$mx $BX0]; set xb [{*}$mx [expr {$BX0 + 15 * $TW}]]
+        # VSS lines of the strip, from the pin rows' VSS line (3.0) to the top of their neighbours
+        foreach {sn nb} [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 SUM$side] {
+            set yt [expr {$ytop_of($nb) + 0.6}]
+            if {$sn eq "VSS2"} { set yt [expr {max($yt, $ytop_of(TOP${side}_A) + 0.6)}] }
+            if {$sn eq "VSS3"} { set yt [expr {max($yt, $ytop_of(TOP${side}_B) + 0.6)}] }
+            capbank_via2 $sx($sn) 3.0 0.4 0.37
+            capbank_v metal2 $sx($sn) 3.0 $yt 0.4
+        }
+        # rails: VSS at the bank's top and bottom, VDD in the middle; the edge verticals (metal3,
+        # VDD outermost), each rail tied to its own by a via stack
+        set xa [{*}$mx $BX0]
         set xvdd [{*}$mx 1.25]; set xvss [{*}$mx 4.25]
-        set xe [{*}$mx 0.0]
-        foreach yr [list [expr {$BY0 + 0.3}] [expr {$BY0 + 2 * $TH - 0.3}]] {
-            capbank_h metal1 $xvdd $xa $yr 0.6
-            foreach d {-0.6 0 0.6} { capbank_via1 [expr {$xvdd + $d}] $yr; capbank_via2 [expr {$xvdd + $d}] $yr }
+        foreach yr [list [expr {$BY0 + 0.32}] [expr {$BY0 + 2 * $TH - 0.32}]] {
+            capbank_h metal1 $xvss $xa $yr 0.64
+            foreach d {-0.6 0 0.6} { capbank_via1 [expr {$xvss + $d}] $yr; capbank_via2 [expr {$xvss + $d}] $yr }
         }
         set yr [expr {$BY0 + $TH}]
-        capbank_h metal1 $xvss $xa $yr 1.28
-        foreach d {-0.6 0 0.6} { foreach e {-0.3 0.3} { capbank_via1 [expr {$xvss + $d}] [expr {$yr + $e}]; capbank_via2 [expr {$xvss + $d}] [expr {$yr + $e}] } }
-        capbank_v metal3 $xvdd $BY0 [expr {$YVDD + 0.5}] 2.5
-        capbank_v metal3 $xvss 0.7 [expr {$BY0 + $TH + 0.64}] 2.5
-        # ring to VSS, left and right, along the ring's bottom row
-        # (abutting the corner unit's plate over its full height, so no metal3 edge nears its capm)
-        set xring [expr {$side eq "P" ? $X0 : $X0 + ($NC - 1) * $PX + $UW}]
-        capbank_r metal3 $xe $Y0 $xring [expr {$Y0 + $UH}]
-        # shields' tie: a metal3 riser just outside the array up to the ring line
+        # the two rows' n-wells joined under the VDD rail
+        capbank_r nwell $xa [expr {$yr - 0.2}] [{*}$mx [expr {$BX0 + 15 * $TW}]] [expr {$yr + 0.2}]
+        capbank_h metal1 $xvdd $xa $yr 1.2
+        foreach d {-0.6 0 0.6} { foreach e {-0.3 0.3} { capbank_via1 [expr {$xvdd + $d}] [expr {$yr + $e}]; capbank_via2 [expr {$xvdd + $d}] [expr {$yr + $e}] } }
+        capbank_v metal3 $xvdd [expr {$BY0 + $TH - 0.6}] [expr {$YVDD + 0.5}] 2.5
+        capbank_v metal3 $xvss 0.7 [expr {$BY0 + 2 * $TH}] 2.5
+        # ring to VSS: a metal2 line from under the corner unit's plate (clear of its capm) down to
+        # the pin rows' VSS line
+        set xd [expr {$side eq "P" ? $X0 + 5.1 : $X0 + ($NC - 1) * $PX + 5.1}]
+        capbank_via2 $xd [expr {$Y0 + 2.2}] 0.6 0.6
+        capbank_v metal2 $xd 3.0 [expr {$Y0 + 2.2}] 0.6
+        capbank_via2 $xd 3.0 0.6 0.6
+        # shields' tie: a metal3 riser just outside the array, joined to the corner unit's plate
+        # along the plate's full height (no metal3 edge within 1.34 um of its capm)
         set xr [expr {$side eq "P" ? $X0 - 1.0 : $X0 + ($NC - 1) * $PX + $UW + 1.0}]
         set xrr($side) $xr
-        capbank_r metal3 [expr {$xr - 0.4}] [expr {[lindex $shields 0] - 0.3}] [expr {$xr + 0.4}] [expr {$Y0 + 3.9}]
+        capbank_r metal3 [expr {$xr - 0.4}] [expr {[lindex $shields 0] - 0.3}] [expr {$xr + 0.4}] [expr {$Y0 + $UH}]
+        set xp [expr {$side eq "P" ? $X0 : $X0 + ($NC - 1) * $PX + $UW}]
+        capbank_r metal3 $xr $Y0 $xp [expr {$Y0 + $UH}]
         foreach ysh $shields { capbank_via3 $xr $ysh }
-        # pins on the edge
+        # pins on the edge: VDD on its vertical, VSS on the pin rows' VSS lines
         if {$side eq "P"} {
-            pin VDD metal3 0 [expr {$BY0 + 10}] 2.5 [expr {$BY0 + 20}]
-            pin VSS metal3 0 [expr {$Y0 + 0.5}] 5.5 [expr {$Y0 + 3.9}]
+            pin VDD metal3 0 [expr {$BY0 + $TH + 10}] 2.5 [expr {$BY0 + $TH + 20}]
+            pin VSS metal3 0 0.7 5.5 3.3
         } else {
-            pin VDD metal3 [expr {$W - 2.5}] [expr {$BY0 + 10}] $W [expr {$BY0 + 20}]
-            pin VSS metal3 [expr {$W - 5.5}] [expr {$Y0 + 0.5}] $W [expr {$Y0 + 3.9}]
+            pin VDD metal3 [expr {$W - 2.5}] [expr {$BY0 + $TH + 10}] $W [expr {$BY0 + $TH + 20}]
+            pin VSS metal3 [expr {$W - 5.5}] 0.7 $W 3.3
         }
     }
     # shields (metal4) across the array's width between the two risers

@@ -16,8 +16,18 @@ proc tg_via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# empty the edit cell: a cell loaded from an earlier run's .mag keeps its paint and subcells
+proc tg_clear {} {
+    box -2000um -2000um 2000um 2000um
+    select area
+    catch {delete}
+    select clear
+    box 0 0 0 0
+}
+
 proc draw_storc_tg {} {
     new_cell storc_tg
+    tg_clear
     set W 2.95          ;# tile pitch: the pfet generator's n-well width, so wells abut
     set H 34.5
     set xc [expr {$W / 2.0}]
