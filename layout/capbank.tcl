@@ -11,8 +11,8 @@
 # top-plate net); its bottoms go down on metal2 tracks under the plates' right edge.
 # Dummies (the ring and the 12 spares) have both plates on VSS.
 #
-# Below the array, from the top: the top-plate buses (metal4, 1.2 um, each between VSS metal4
-# shields; the column strips reach them on metal5), the 16 bottom-plate buses (metal3), the pin
+# Below the array, from the top: the top-plate buses (metal4, 0.6 um, 0.8 um from a VSS metal4
+# shield on either side; the column strips reach them on metal5), the 16 bottom-plate buses (metal3), the pin
 # rows (VCM, OUTP/OUTN, SUMP/SUMN between VSS lines). Side P's buses run left to a strip of metal2
 # verticals beside the left bank, side N's right.
 # Switch banks: two rows of 15 storc_tg tiles on each side (set A above, set B below, sharing the
@@ -287,8 +287,8 @@ proc draw_storc_capbank {} {
                 select clear
                 set na [capbank_net $ta $side $set]
                 set nb [capbank_net $tb $side $set]
-                # tile pins (local): A spine x 0.915, B spine 1.475, gate stubs 2.355
-                lappend pts($set,$na) [list [expr {$tx0 + 0.915}] A]
+                # tile pins (local): A spine x 0.26, B spine 1.475, gate stubs 2.355
+                lappend pts($set,$na) [list [expr {$tx0 + 0.26}] A]
                 lappend pts($set,$nb) [list [expr {$tx0 + 1.475}] B]
                 lappend pts($set,${set}_$c) [list [expr {$tx0 + 2.355}] EN]
                 lappend pts($set,${set}_${c}B) [list [expr {$tx0 + 2.355}] ENB]
@@ -341,7 +341,7 @@ proc draw_storc_capbank {} {
                 set ysrc $ytop($g)
                 # bus (metal4) to the strip
                 set xs [concat $topx($g) $sx($sn)]
-                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 1.2
+                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 0.6
                 capbank_via3 $sx($sn) $ysrc
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 capbank_box metal3 $sx($sn) $ysrc 0.5 0.5

@@ -4,7 +4,7 @@
 # Each device keeps the kit generator's guard ring (p-tap ring round the nfet, n-tap ring round
 # the pfet), tied to its rail by a row of contacts.
 # Fingers stand vertical (the generator's w is per finger: 10 um and 20 um); the outer strips of
-# both devices are A (metal2 spine on the left, bars at the bottom and the top), the middle strips
+# both devices are A (metal2 spine at the left edge, bars at the bottom and the top), the middle strips
 # B (metal2 spine in the centre). EN and ENB are metal1 bars at the gates with a metal2 pad each
 # on the right.
 
@@ -45,6 +45,8 @@ proc draw_storc_tg {} {
         error "storc_tg: devices not where expected: $bn / $bp"
     }
 
+    # n-well up to the tile's top edge, so that a row flipped above (sharing the VDD rail) joins it
+    rect nwell 0 [expr {$H - 1.0}] $W $H
     # rails and tap ties
     rect metal1 0 0 $W 0.64
     rect viali [expr {$xc - 0.9}] [expr {$yn - 5.87}] [expr {$xc + 0.9}] [expr {$yn - 5.70}]
@@ -60,17 +62,18 @@ proc draw_storc_tg {} {
     rect metal1 [expr {$xc - 0.475}] [expr {$yp - 10.345}] [expr {$xc + 1.21}] [expr {$yp - 10.025}]
     tg_via1 [expr {$xc + 0.88}] [expr {$yp - 10.185}]
 
-    # A: outer strips (nfet at xc -/+ 0.48, pfet at xc -/+ 0.64)
+    # A: outer strips (nfet at xc -/+ 0.48, pfet at xc -/+ 0.64), joined by a bar under the nfet
+    # and one over the pfet to a spine at the tile's left edge, 1 um clear of B's spine (the
+    # switch's open-state coupling A-B on metal2 stays small)
     set ya0 [expr {$yn - 4.84}]
     set ya1 [expr {$yp + 10.02}]
-    rect metal2 [expr {$xc - 0.80}] $ya0 [expr {$xc - 0.32}] $ya1
-    for {set y $ya0} {$y < $yn + 4.8} {set y [expr {$y + 1.0}]} { tg_via1 [expr {$xc - 0.48}] $y }
-    for {set y [expr {$yp - 9.66}]} {$y < $yp + 10.1} {set y [expr {$y + 1.0}]} { tg_via1 [expr {$xc - 0.64}] $y }
+    rect metal2 0.1 [expr {$ya0 - 0.16}] 0.42 [expr {$ya1 + 0.16}]
+    tg_via1 [expr {$xc - 0.48}] $ya0
     tg_via1 [expr {$xc + 0.48}] $ya0
-    rect metal2 [expr {$xc - 0.80}] [expr {$ya0 - 0.16}] [expr {$xc + 0.64}] [expr {$ya0 + 0.16}]
-    tg_via1 [expr {$xc + 0.64}] $ya1
+    rect metal2 0.1 [expr {$ya0 - 0.16}] [expr {$xc + 0.64}] [expr {$ya0 + 0.16}]
     tg_via1 [expr {$xc - 0.64}] $ya1
-    rect metal2 [expr {$xc - 0.80}] [expr {$ya1 - 0.16}] [expr {$xc + 0.80}] [expr {$ya1 + 0.16}]
+    tg_via1 [expr {$xc + 0.64}] $ya1
+    rect metal2 0.1 [expr {$ya1 - 0.16}] [expr {$xc + 0.80}] [expr {$ya1 + 0.16}]
 
     # B: middle strips
     set yb0 [expr {$yn - 3.8}]
@@ -80,7 +83,7 @@ proc draw_storc_tg {} {
     for {set y [expr {$yp - 9.5}]} {$y <= $yb1} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
 
     # ports
-    pin A metal2 [expr {$xc - 0.80}] [expr {$yn}] [expr {$xc - 0.32}] [expr {$yn + 1.0}]
+    pin A metal2 0.1 [expr {$yn}] 0.42 [expr {$yn + 1.0}]
     pin B metal2 [expr {$xc - 0.16}] [expr {$yn}] [expr {$xc + 0.16}] [expr {$yn + 1.0}]
     pin EN metal2 [expr {$xc + 0.72}] [expr {$yn + 5.16}] [expr {$xc + 1.04}] [expr {$yn + 5.48}]
     pin ENB metal2 [expr {$xc + 0.72}] [expr {$yp - 10.345}] [expr {$xc + 1.04}] [expr {$yp - 10.025}]
