@@ -89,7 +89,7 @@ proc draw_storc_capbank {} {
     set PX 7.0; set PY 5.6              ;# unit pitch
     set UW 5.86; set UH 4.4             ;# a unit's metal3 (bottom plate) from its lower left
     set NC 18; set NR 17                ;# columns and rows with the dummy ring
-    set X0 64.0; set Y0 35.0            ;# lower left of the ring's corner unit
+    set X0 64.0; set Y0 31.0            ;# lower left of the ring's corner unit
     # centre line: the middle of the array's metal3 (the units' bottom-plate contact sits on their
     # right, so the capm centres lie 0.73 um left of it)
     set Xc [expr {$X0 + ($NC - 1) * $PX / 2.0 + 5.86 / 2.0}]
@@ -98,7 +98,7 @@ proc draw_storc_capbank {} {
     set BY0 34.5                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
     set SX0 51.2; set SP 0.68           ;# left strip: metal2 verticals at SX0 + k * SP
     set FX0 7.0; set FP 1.0             ;# left bank's metal4 feeders at FX0 + f * FP
-    set CY0 131.0; set CP 0.8           ;# control channel lines (metal3) at CY0 + l * CP
+    set CY0 126.4; set CP 0.7           ;# control channel lines (metal3) at CY0 + l * CP, 1.34 um over the capm
     set NCL 43
     set YVDD [expr {$CY0 + $NCL * $CP + 0.6}]   ;# VDD line across the top
     set YTOP [expr {$YVDD + 1.5}]
@@ -181,7 +181,7 @@ proc draw_storc_capbank {} {
     # top-plate buses (metal4) between VSS shields; y of each
     set tgroups {AP AN BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    set ys 21.8
+    set ys 18.2
     set shields {}
     foreach g $tgroups {
         lappend shields $ys
@@ -193,7 +193,7 @@ proc draw_storc_capbank {} {
     set bnets {}
     foreach s {P N} { foreach set {A B} { foreach b {B1 BC B2 B3} { lappend bnets "${b}${s}_${set}" } } }
     set k 0
-    foreach bn $bnets { set ybus($bn) [expr {6.5 + $k * 0.9}]; incr k }
+    foreach bn $bnets { set ybus($bn) [expr {6.5 + $k * 0.7}]; incr k }
 
     # bottom-plate tracks of a column (local x from the unit's lower left)
     set trk(1) 4.55; set trk(2) 5.10; set trk(C) 5.65; set trk(3) 5.65
