@@ -18,7 +18,7 @@
 # Switch banks: two rows of 15 storc_tg tiles on each side (set A above, set B below, sharing the
 # VSS rail); the rows carry metal3 tracks (gate lines in the nfet half, the rest in the pfet half)
 # and take the gate lines on metal4 feeders from the control channel above the array.
-# Side N is the mirror image of side P (tiles are placed unmirrored at mirrored places).
+# Side N is the mirror image of side P, its tiles mirrored too.
 
 # --- small drawing helpers ---------------------------------------------------------------
 proc capbank_r {layer x0 y0 x1 y1} {
@@ -279,6 +279,7 @@ proc draw_storc_capbank {} {
                 box ${tx0}um ${ry0}um ${tx0}um ${ry0}um
                 getcell storc_tg
                 if {$flip} { upsidedown }
+                if {$side eq "N"} { sideways }
                 set bb [box values]
                 set sc [cif scale out]
                 if {abs([lindex $bb 0] * $sc - $tx0) > 0.001 || abs([lindex $bb 1] * $sc - $ry0) > 0.001} {
@@ -287,17 +288,19 @@ proc draw_storc_capbank {} {
                 select clear
                 set na [capbank_net $ta $side $set]
                 set nb [capbank_net $tb $side $set]
-                # tile pins (local): A spine x 0.26, B spine 1.475, gate stubs 2.355
-                lappend pts($set,$na) [list [expr {$tx0 + 0.26}] A]
+                # tile pins (local, mirrored on side N): A spine x 0.26, B spine 1.475, gate stubs 2.355
+                set xa_t [expr {$side eq "P" ? $tx0 + 0.26 : $tx0 + $TW - 0.26}]
+                set xg_t [expr {$side eq "P" ? $tx0 + 2.355 : $tx0 + $TW - 2.355}]
+                lappend pts($set,$na) [list $xa_t A]
                 lappend pts($set,$nb) [list [expr {$tx0 + 1.475}] B]
-                lappend pts($set,${set}_$c) [list [expr {$tx0 + 2.355}] EN]
-                lappend pts($set,${set}_${c}B) [list [expr {$tx0 + 2.355}] ENB]
+                lappend pts($set,${set}_$c) [list $xg_t EN]
+                lappend pts($set,${set}_${c}B) [list $xg_t ENB]
                 # gate stubs (metal2) from the pads to the tracks
                 set yen [expr {11.52}]; set yenb [expr {13.335}]
                 set ye [expr {$flip ? $ry0 + $TH - $yen : $ry0 + $yen}]
                 set yeb [expr {$flip ? $ry0 + $TH - $yenb : $ry0 + $yenb}]
-                capbank_v metal2 [expr {$tx0 + 2.355}] $ye $trk_y($set,${set}_$c) 0.32
-                capbank_v metal2 [expr {$tx0 + 2.355}] $yeb $trk_y($set,${set}_${c}B) 0.32
+                capbank_v metal2 $xg_t $ye $trk_y($set,${set}_$c) 0.32
+                capbank_v metal2 $xg_t $yeb $trk_y($set,${set}_${c}B) 0.32
             }
             # the row's tracks with their taps
             foreach key [array names pts $set,*] {
