@@ -179,7 +179,9 @@ proc draw_storc_capbank {} {
 
     # ---- buses below the array ----
     # top-plate buses (metal4) between VSS shields; y of each
-    set tgroups {AP AN BP BN}
+    # (set A's side N lowest: its strips cross one more bus and shield, which evens out side P's
+    # outer columns beside the VSS ring)
+    set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
     set ys 18.2
     set shields {}
