@@ -1,23 +1,27 @@
 # storc_capbank: both capacitor sets (A, B) of the residue stage with their 60 switches.
 #
-# Array: 16 x 15 MIM units (sky130_fd_pr__cap_mim_m3_1, 4 x 4 um) in a ring of dummy units, unit
-# pitch 7.0 um across (the capm-to-unrelated-metal3 spacing, 1.34 um, past the generator's
-# bottom-plate contact on the right) and 5.6 um up (the same spacing, 0.2 um short of 1.4).
+# Array: 16 x 15 MIM units (sky130_fd_pr__cap_mim_m3_1, 4 x 4 um) in a ring of dummy units. Unit
+# pitch 7.0 um across: a capm keeps 1.34 um from unrelated metal3 (Magic's capm.11), and the
+# generator's bottom-plate contact makes each unit's metal3 reach 1.66 um past its capm on the
+# right; 5.6 um up (1.4 um from a capm to the next unit's metal3).
 # Each group (set A or B, side P or N) owns four columns, two mirror pairs about the centre line:
 # AP the pairs 0 and 7 (counted from the centre), AN 1 and 6, BP 2 and 5, BN 3 and 4, so every
 # group's x centroid sits on the centre line. In a group's columns C1 (27) and C2 (28) alternate
 # row by row; CC and C3 take the middle row of the group's inner pair; the three spare places
-# (row 14 of three columns) are dummies. A column's top plates are one metal4 strip (its group's
-# top-plate net); its bottoms go down on metal2 tracks under the plates' right edge.
+# (row 14 of three columns) are dummies. The script prints each capacitor's centroid.
+# A column's top plates are one metal4 strip (its group's top-plate net); its bottoms go down on
+# metal2 tracks under the plates' right edge, clear of the capm.
 # Dummies (the ring and the 12 spares) have both plates on VSS.
 #
 # Below the array, from the top: the top-plate buses (metal4, 0.6 um, 0.8 um from a VSS metal4
-# shield on either side; the column strips reach them on metal5), the 16 bottom-plate buses (metal3), the pin
-# rows (VCM, OUTP/OUTN, SUMP/SUMN between VSS lines). Side P's buses run left to a strip of metal2
-# verticals beside the left bank, side N's right.
-# Switch banks: two rows of 15 storc_tg tiles on each side (set A above, set B below, sharing the
-# VSS rail); the rows carry metal3 tracks (gate lines in the nfet half, the rest in the pfet half)
-# and take the gate lines on metal4 feeders from the control channel above the array.
+# shield on either side; the column strips reach them on metal5), the 16 bottom-plate buses
+# (metal3), the pin rows (VCM, OUTP/OUTN, SUMP/SUMN between VSS lines). Side P's buses run left
+# to a strip of metal2 verticals beside the left bank, side N's right; in the strip the top-plate
+# and summing-node lines each run between VSS lines.
+# Switch banks: two rows of 15 storc_tg tiles on each side, beside the array's lower half (set B
+# below, upright; set A above, flipped; the rows share the VDD rail), the top-plate switches
+# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest in the
+# pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
 # Side N is the mirror image of side P, its tiles mirrored too.
 
 # --- small drawing helpers ---------------------------------------------------------------
