@@ -6,15 +6,16 @@
 # The OTA sits so that its inputs lie straight under the bank's summing-node pins: INN under SUMP,
 # INP under SUMN, each joined by one metal3 riser across the channel between them, the shortest
 # summing nodes the floor plan gives. The channel's horizontal tracks (metal2, from the top):
-# VSS, SUMP, VSS, SUMN, VSS, OUTP, OUTN, VCM, CMFB: the summing-node tracks, which reach the hold
-# switches, run between VSS shields. Risers are metal3 from the bank and the OTA, metal4 from the
-# hold switches (their HOLD and HOLDB lines run on metal3 to the left edge). Between the OTA and
-# the CMFB four metal3 verticals bring OUTP, OUTN, VCM and CMFB down to the CMFB's left-edge pins.
+# VSS, SUMP, VSS, SUMN, VSS, OUTP, VSS, OUTN, VSS, VCM, CMFB: the summing-node tracks, which reach the hold
+# switches, run between VSS shields, and a VSS shield runs between the two outputs. Risers are metal3 from the bank and the OTA, metal4 from the
+# hold switches (their HOLD and HOLDB lines run on metal3 to the left edge). The CMFB stands with
+# its top level with the OTA's; between them four metal3 verticals bring OUTP, VCM, OUTN and CMFB
+# down to the CMFB's left-edge pins.
 # Supplies: below everything a VDD bus on metal5 and, under it, a VSS bus on metal4; every
 # block's rails reach them by via stacks (VDD risers stop at the metal5 bus, VSS risers pass under
 # it). The stage's ports: the bank's top-edge pins (inputs, references, the 40 controls), IBIAS
 # and the CMFB's clocks at the bottom edge, HOLD and HOLDB at the left edge, OUTP, OUTN and VCM
-# at the right end of their tracks, VDD and VSS on the buses.
+# at the right end of their tracks (over the gap beside the OTA), VDD and VSS on the buses.
 
 # --- drawing helpers (um) --------------------------------------------------------------------
 proc st_r {layer x0 y0 x1 y1} {
@@ -65,7 +66,7 @@ proc draw_storc_stage {} {
     lassign [st_cellbox storc_tg] - - tw th
 
     # ---- floor plan ----
-    set yc 22.0                                    ;# channel height between the OTA and the bank
+    set yc 27.0                                    ;# channel height between the OTA and the bank
     set yb [expr {$oh + $yc}]                      ;# bank's lower edge
     # the OTA's INN straight under the bank's SUMP
     set sump_c [st_pin storc_capbank 0 $yb SUMP]
@@ -73,8 +74,9 @@ proc draw_storc_stage {} {
     set xo [expr {[st_cx $sump_c] - [st_cx $inn_o]}]
     place storc_capbank xbank 0 $yb
     place storc_ota xota $xo 0
-    set xcm [expr {$xo + $ow + 9.0}]               ;# CMFB: 9 um gap for four verticals
-    place storc_cmfb xcmfb $xcm 0
+    set xcm [expr {$xo + $ow + 12.0}]              ;# CMFB: a 12 um gap for four verticals
+    set ycm [expr {$oh - $ch}]                     ;# tops level: its left-edge pins near the channel
+    place storc_cmfb xcmfb $xcm $ycm
     set xt [expr {$xo - 3 * $tw - 8.0}]            ;# hold switches left of the OTA, tops level
     set yt [expr {$oh - $th}]
     place storc_tg xhp $xt $yt
@@ -87,9 +89,9 @@ proc draw_storc_stage {} {
     set YBOT -12.0
 
     # ---- channel tracks (metal2) ----
-    set names {VSS1 SUMP VSS2 SUMN VSS3 OUTP OUTN VCM CMFB}
+    set names {VSS1 SUMP VSS2 SUMN VSS3 OUTP VSS4 OUTN VSS5 VCM CMFB}
     set ty [expr {$yb - 2.0}]
-    foreach n $names { set trk($n) $ty; set ty [expr {$ty - 1.6}] }
+    foreach n $names { set trk($n) $ty; set ty [expr {$ty - 2.2}] }
     foreach n $names { set xs($n) {} }
 
     # risers from the bank (metal3 down from its bottom-edge pins) and from the OTA (metal3 up)
@@ -143,32 +145,35 @@ proc draw_storc_stage {} {
         pin $net metal3 $XL [expr {$y - 0.25}] [expr {$XL + 1.0}] [expr {$y + 0.25}]
     }
 
-    # the CMFB's left-edge pins from four verticals in the gap (metal3), stubs on metal2
+    # the CMFB's left-edge pins from four verticals in the gap (metal3), stubs on metal2; VCM
+    # between the two outputs, 2.4 um apart
     set xg [expr {$xo + $ow + 2.0}]
-    foreach net {OUTP OUTN VCM CMFB} {
-        set r [st_pin storc_cmfb $xcm 0 $net]
+    foreach net {OUTP VCM OUTN CMFB} {
+        set r [st_pin storc_cmfb $xcm $ycm $net]
         set y [st_cy $r]
         st_v metal3 $xg $y $trk($net) 0.5
         st_via2 $xg $trk($net)
         st_via2 $xg $y
         st_h metal2 $xg [lindex $r 2] $y [expr {[lindex $r 3] - [lindex $r 1]}]
         lappend xs($net) $xg
-        set xg [expr {$xg + 1.6}]
+        set xg [expr {$xg + 2.4}]
     }
 
     # VSS shields: beside the summing-node tracks, from the hold switches to past the OTA inputs
     set xsh0 [expr {$xt - 1.0}]
     set xsh1 [expr {[tcl::mathfunc::max {*}$xs(SUMN)] + 2.0}]
     foreach n {VSS1 VSS2 VSS3} { set xs($n) [list $xsh0 $xsh1] }
-    # the stage's outputs and VCM continue to the right edge
-    foreach n {OUTP OUTN VCM} { lappend xs($n) $XR }
+    # the shields between and under the outputs, from the hold switches to the gap's verticals
+    foreach n {VSS4 VSS5} { set xs($n) [list $xsh0 [expr {$xg - 1.0}]] }
     foreach n $names {
         set x0 [tcl::mathfunc::min {*}$xs($n)]
         set x1 [tcl::mathfunc::max {*}$xs($n)]
         st_h metal2 [expr {$x0 - 0.25}] [expr {$x1 + 0.25}] $trk($n) 0.5
     }
+    # the stage's outputs and VCM: labelled where their tracks meet the gap's verticals
     foreach n {OUTP OUTN VCM} {
-        pin $n metal2 [expr {$XR - 1.0}] [expr {$trk($n) - 0.25}] $XR [expr {$trk($n) + 0.25}]
+        set x1 [tcl::mathfunc::max {*}$xs($n)]
+        pin $n metal2 [expr {$x1 - 1.25}] [expr {$trk($n) - 0.25}] [expr {$x1 - 0.25}] [expr {$trk($n) + 0.25}]
     }
 
     # ---- supplies ----
@@ -180,22 +185,22 @@ proc draw_storc_stage {} {
     pin VSS metal4 $XL [expr {$yvss - 1.3}] [expr {$XL + 2.0}] [expr {$yvss + 1.3}]
     # VSS shields tied at their left end by a metal4 riser to the VSS bus
     set xsv [expr {$xsh0 - 0.6}]
-    foreach n {VSS1 VSS2 VSS3} { st_h metal2 $xsv $xsh0 $trk($n) 0.5; st_via2 $xsv $trk($n); st_via3 $xsv $trk($n) }
+    foreach n {VSS1 VSS2 VSS3 VSS4 VSS5} { st_h metal2 $xsv $xsh0 $trk($n) 0.5; st_via2 $xsv $trk($n); st_via3 $xsv $trk($n) }
     st_v metal4 $xsv $yvss $trk(VSS1) 0.6
     # OTA and CMFB supply pins (metal3 on their lower edges)
-    foreach {cell x} [list storc_ota $xo storc_cmfb $xcm] {
-        set r [st_pin $cell $x 0 VSS]
+    foreach {cell x y} [list storc_ota $xo 0 storc_cmfb $xcm $ycm] {
+        set r [st_pin $cell $x $y VSS]
         st_v metal3 [st_cx $r] $yvss [lindex $r 3] [expr {[lindex $r 2] - [lindex $r 0]}]
         st_via3 [st_cx $r] $yvss
-        set r [st_pin $cell $x 0 VDD]
+        set r [st_pin $cell $x $y VDD]
         st_v metal3 [st_cx $r] $yvdd [lindex $r 3] [expr {[lindex $r 2] - [lindex $r 0]}]
         st_via3 [st_cx $r] $yvdd
         st_via4 [st_cx $r] $yvdd
     }
     # bottom-edge ports: IBIAS and the CMFB's clocks and VCMB, metal3 down to the edge
-    foreach {cell x net} [list storc_ota $xo IBIAS storc_cmfb $xcm VCMB storc_cmfb $xcm PH1 \
-                              storc_cmfb $xcm PH1B storc_cmfb $xcm PH2 storc_cmfb $xcm PH2B] {
-        set r [st_pin $cell $x 0 $net]
+    foreach {cell x y net} [list storc_ota $xo 0 IBIAS storc_cmfb $xcm $ycm VCMB storc_cmfb $xcm $ycm PH1 \
+                              storc_cmfb $xcm $ycm PH1B storc_cmfb $xcm $ycm PH2 storc_cmfb $xcm $ycm PH2B] {
+        set r [st_pin $cell $x $y $net]
         st_r metal3 [lindex $r 0] $YBOT [lindex $r 2] [lindex $r 3]
         pin $net metal3 [lindex $r 0] $YBOT [lindex $r 2] [expr {$YBOT + 1.0}]
     }
