@@ -66,7 +66,10 @@ proc draw_storc_stage {} {
     lassign [st_cellbox storc_tg] - - tw th
 
     # ---- floor plan ----
-    set yc 27.0                                    ;# channel height between the OTA and the bank
+    # channel between the OTA and the bank: the tracks' band (11 tracks, 2.2 um pitch) under the
+    # bank, the hold switches' band (one tile high) over the OTA
+    set tb 26.0                                    ;# tracks' band
+    set yc [expr {$tb + $th + 2.0}]
     set yb [expr {$oh + $yc}]                      ;# bank's lower edge
     # the OTA's INN straight under the bank's SUMP
     set sump_c [st_pin storc_capbank 0 $yb SUMP]
@@ -75,10 +78,11 @@ proc draw_storc_stage {} {
     place storc_capbank xbank 0 $yb
     place storc_ota xota $xo 0
     set xcm [expr {$xo + $ow + 12.0}]              ;# CMFB: a 12 um gap for four verticals
-    set ycm [expr {$oh - $ch}]                     ;# tops level: its left-edge pins near the channel
+    set ycm [expr {$yb - $tb - $ch}]               ;# top level with the switches' band: pins near the tracks
     place storc_cmfb xcmfb $xcm $ycm
-    set xt [expr {$xo - 3 * $tw - 8.0}]            ;# hold switches left of the OTA, tops level
-    set yt [expr {$oh - $th}]
+    # hold switches in the channel, just left of the SUMP riser: short summing-node tracks
+    set xt [expr {[st_cx $sump_c] - 3 * $tw - 2.0}]
+    set yt [expr {$yb - $tb - $th}]
     place storc_tg xhp $xt $yt
     place storc_tg xhn [expr {$xt + $tw}] $yt
     place storc_tg xho [expr {$xt + 2 * $tw}] $yt
@@ -134,15 +138,23 @@ proc draw_storc_stage {} {
         }
         incr i
     }
-    # HOLD, HOLDB: metal3 lines across the three gates to the left edge
-    foreach {p net} {EN HOLD ENB HOLDB} {
+    # HOLD, HOLDB: metal3 lines across the three gates, then a jog to metal5 left of the tiles, on
+    # which they cross the OTA's OUTP riser and the bank's supply risers to the left edge
+    foreach {p net dy} {EN HOLD -2.5 ENB HOLDB 2.7} {
         set y [st_cy [st_pin storc_tg $xt $yt $p]]
         for {set i 0} {$i < 3} {incr i} {
             set r [st_pin storc_tg [expr {$xt + $i * $tw}] $yt $p]
             st_via2 [st_cx $r] $y
         }
-        st_h metal3 $XL [expr {[st_cx [st_pin storc_tg [expr {$xt + 2 * $tw}] $yt $p]] + 0.25}] $y 0.5
-        pin $net metal3 $XL [expr {$y - 0.25}] [expr {$XL + 1.0}] [expr {$y + 0.25}]
+        set xj [expr {$xt - 1.5}]
+        set y5 [expr {$y + $dy}]
+        st_h metal3 [expr {$xj - 0.25}] [expr {[st_cx [st_pin storc_tg [expr {$xt + 2 * $tw}] $yt $p]] + 0.25}] $y 0.5
+        st_v metal3 $xj $y $y5 0.5
+        st_via3 $xj $y5
+        st_h metal4 [expr {$xj - 3.0}] $xj $y5 0.6
+        st_via4 [expr {$xj - 3.0}] $y5
+        st_h metal5 $XL [expr {$xj - 3.0}] $y5 1.6
+        pin $net metal5 $XL [expr {$y5 - 0.8}] [expr {$XL + 2.0}] [expr {$y5 + 0.8}]
     }
 
     # the CMFB's left-edge pins from four verticals in the gap (metal3), stubs on metal2; VCM
@@ -183,8 +195,8 @@ proc draw_storc_stage {} {
     st_h metal4 $XL $XR $yvss 2.6
     pin VDD metal5 $XL [expr {$yvdd - 1.3}] [expr {$XL + 2.0}] [expr {$yvdd + 1.3}]
     pin VSS metal4 $XL [expr {$yvss - 1.3}] [expr {$XL + 2.0}] [expr {$yvss + 1.3}]
-    # VSS shields tied at their left end by a metal4 riser to the VSS bus
-    set xsv [expr {$xsh0 - 0.6}]
+    # VSS shields continued left past the OTA, tied there by a metal4 riser to the VSS bus
+    set xsv [expr {$xo - 8.0}]
     foreach n {VSS1 VSS2 VSS3 VSS4 VSS5} { st_h metal2 $xsv $xsh0 $trk($n) 0.5; st_via2 $xsv $trk($n); st_via3 $xsv $trk($n) }
     st_v metal4 $xsv $yvss $trk(VSS1) 0.6
     # OTA and CMFB supply pins (metal3 on their lower edges)
@@ -204,11 +216,12 @@ proc draw_storc_stage {} {
         st_r metal3 [lindex $r 0] $YBOT [lindex $r 2] [lindex $r 3]
         pin $net metal3 [lindex $r 0] $YBOT [lindex $r 2] [expr {$YBOT + 1.0}]
     }
-    # hold switches' rails: VSS (metal1, bottom) by a metal3 riser, VDD (metal1, top) by metal4
+    # hold switches' rails, continued left on metal1 past the OTA: VSS (bottom) down to its bus by a
+    # metal3 riser, VDD (top) by metal4
     set rv [st_pin storc_tg $xt $yt VSS]
     set rd [st_pin storc_tg $xt $yt VDD]
-    set x1 [expr {$xt - 1.5}]
-    set x2 [expr {$xt - 3.5}]
+    set x1 [expr {$xo - 3.0}]
+    set x2 [expr {$xo - 5.5}]
     st_r metal1 [expr {$x1 - 0.5}] [lindex $rv 1] $xt [lindex $rv 3]
     st_via1 $x1 [st_cy $rv]; st_via2 $x1 [st_cy $rv]
     st_v metal3 $x1 $yvss [st_cy $rv] 0.6
