@@ -33,7 +33,9 @@
 *                 (every amplify taken with the noise of this one, D = 1; the sum is about 1.366)
 *   vn_amp_out_uv, vn_hold_out_uv: the output noise itself
 * Checks that the noise sources are alive (from ngspice's per-generator totals, amplify copy):
-*   ota_pair_uv   the OTA input pair's share of the amplify output noise (devices)
+*   ota_pair_uv   the input pair's share of the output noise of a check copy of storc_ota (schematic, unity
+*                 feedback, its own bias): the stage is simulated from its extraction, whose devices have no
+*                 schematic names, so the copy shows that the kit's MOS noise is alive at this corner
 *   poly_uv       the share of the poly resistor (res_high_po RS in storc_bias; storc_ota has none)
 *   trk_switch_uv the share of set A's VIN switch on C2, side P, in the sampled noise
 * each must be nonzero: noise_dead = 1 if one is zero, and then vn_uv is not printed (the row fails).
@@ -84,6 +86,10 @@ rhop ohp xho.sump 1G noisy=0
 rhon ohn xho.sumn 1G noisy=0
 ecmh cmdch 0 vol='v(vcmbh) + (v(ohp) + v(ohn))/2 - v(vcm)'
 rcmh cmdch xho.cmfb 1G noisy=0
+* ---- check copy of the OTA (schematic) in unity feedback, for ota_pair_uv only
+xbc ibc vcmbc vdd 0 storc_bias
+xoc ocn ocp ocp ocn cmc ibc vdd 0 storc_ota
+ecmc cmc 0 vol='v(vcmbc) + (v(ocp) + v(ocn))/2 - v(vcm)'
 .include "$ROOT/spice/storc_stage.spice"
 .control
 op
@@ -100,10 +106,11 @@ set swtrk = "$&x"
 noise v(oap,oan) vin dec 20 100 100G 10000
 let x = 1e6 * onoise_total
 set vamp = "$&x"
-let x = 1e6 * sqrt(onoise_total.m.xam.xota.xm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xam.xota.xm2.msky130_fd_pr__nfet_01v8^2)
-set vpair = "$&x"
 let x = 1e6 * onoise_total_r.xba.xrs.rbody
 set vpoly = "$&x"
+noise v(ocp,ocn) vin dec 20 100 100G 10000
+let x = 1e6 * sqrt(onoise_total.m.xoc.xm1.msky130_fd_pr__nfet_01v8^2 + onoise_total.m.xoc.xm2.msky130_fd_pr__nfet_01v8^2)
+set vpair = "$&x"
 noise v(ohp,ohn) vin dec 20 100 100G 10000
 let vn_hold_out_uv = 1e6 * onoise_total
 let vn_hold_uv = vn_hold_out_uv * 57 / 56
