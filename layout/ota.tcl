@@ -36,6 +36,16 @@ proc ota_r {layer x0 y0 x1 y1} {
 proc ota_v1 {x y} { ota_r via1 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
 proc ota_v2 {x y} { ota_r via2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
 proc ota_v3 {x y} { ota_r via3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
+# li to met1 on a strip whose met1 the kit did not draw (viadrn/viasrc 0): an mcon with its met1
+# (0.23 wide) under the bar's via1 only, so that the strip carries no met1 beside its neighbours
+proc ota_mc {x y} {
+    ota_r mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    ota_r metal1 [expr {$x-0.115}] [expr {$y-0.2}] [expr {$x+0.115}] [expr {$y+0.2}]
+}
+# li gate pad to met1 (the kit drew no met1 on the pad: viagate 0): an mcon under the via1
+proc ota_pc {x y} {
+    ota_r mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+}
 # met1 to met3 at one point, with a met2 landing pad
 proc ota_v13 {x y} {
     ota_r metal2 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
@@ -45,12 +55,12 @@ proc ota_v13 {x y} {
 
 # Place a kit MOS with its lower-left box corner at (x0, y0). kind nfet|pfet; pads top (botc 0,
 # the sources free to reach the bottom ring) or both. Returns a dict of its geometry.
-proc ota_mos {kind inst x0 y0 w l nf {pads top}} {
+proc ota_mos {kind inst x0 y0 w l nf {pads top} args} {
     global ota_k
     set type [expr {$kind eq "nfet" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
     set botc [expr {$pads eq "both" ? 1 : 0}]
     set bb [device $type $inst [expr {$x0 + 0.265}] [expr {$y0 + 0.265}] \
-                w $w l $l nf $nf botc $botc topc 1 viagb 100 guard 1]
+                w $w l $l nf $nf botc $botc topc 1 viagb 100 guard 1 {*}$args]
     set dx [expr {$x0 - [lindex $bb 0]}]
     set dy [expr {$y0 - [lindex $bb 1]}]
     if {abs($dx) > 0.0001 || abs($dy) > 0.0001} {
@@ -103,7 +113,10 @@ proc ota_to_rail {d strips} {
 proc ota_bar {d y0 y1 xa xb strips} {
     ota_r metal2 $xa $y0 $xb $y1
     set yc [expr {($y0 + $y1) / 2.0}]
-    foreach k $strips { ota_v1 [ota_sx $d $k] $yc }
+    foreach k $strips {
+        if {[dict exists $d bare]} { ota_mc [ota_sx $d $k] $yc }
+        ota_v1 [ota_sx $d $k] $yc
+    }
 }
 # The bar over strips (xa, xb default to the first and last strip listed)
 proc ota_sbar {d yrel strips} {
@@ -280,13 +293,13 @@ proc draw_storc_ota {} {
     set ma1 [ota_mos pfet xma1 [expr {$xc - $wm / 2.0}] $yB 7 4 2]
     set mb4 [ota_mos pfet xmb4 [ota_abut $ma1] $yB 5 0.5 3]
     # MP4 (F2 -> OUTP) and MP3 (F1 -> OUTN): 30 x 10/0.5 each
-    set mp4 [ota_mos pfet xmp4 [expr {[dict get $ma1 x0] + 0.06 - [ota_wid 30 0.5]}] $yB 10 0.5 30]
-    set mp3 [ota_mos pfet xmp3 [ota_abut $mb4] $yB 10 0.5 30]
+    set mp4 [ota_mos pfet xmp4 [expr {[dict get $ma1 x0] + 0.06 - [ota_wid 30 0.5]}] $yB 10 0.5 30 top viasrc +10 viadrn -10]
+    set mp3 [ota_mos pfet xmp3 [ota_abut $mb4] $yB 10 0.5 30 top viasrc +10 viadrn -10]
     ota_bridge_x $mp4 $ma1; ota_bridge_x $ma1 $mb4; ota_bridge_x $mb4 $mp3
     # NMOS cascodes MN4 (S2 -> OUTP) and MN3 (S1 -> OUTN), 10 x 10/1, 1.5 um off the n-wells
     set wn [ota_wid 10 1]
-    set mn4 [ota_mos nfet xmn4 [expr {[dict get $mp4 x0] - 1.5 - $wn}] [expr {$yB + 1.56}] 10 1 10]
-    set mn3 [ota_mos nfet xmn3 [expr {[dict get $mp3 x1] + 1.5}] [expr {$yB + 1.56}] 10 1 10]
+    set mn4 [ota_mos nfet xmn4 [expr {[dict get $mp4 x0] - 1.5 - $wn}] [expr {$yB + 1.56}] 10 1 10 top viasrc +10 viadrn -22]
+    set mn3 [ota_mos nfet xmn3 [expr {[dict get $mp3 x1] + 1.5}] [expr {$yB + 1.56}] 10 1 10 top viasrc +10 viadrn -22]
     ota_bridge_y pfet $yB [dict get $mp4 x0] [dict get $mp3 x1]
     ota_to_rail $ma1 {1}
     lassign [ota_rail_y $mp4] r0 r1
@@ -302,18 +315,18 @@ proc draw_storc_ota {} {
     ota_diode $mb4 2
     # cascodes: even strips OUT, odd strips F
     set evn {}; for {set k 0} {$k <= 30} {incr k 2} { lappend evn $k }
-    set yOUTB [expr {[dict get $mp4 dbot] + 7.0}]
-    set yFB [expr {[dict get $mp4 dbot] + 2.5}]
-    foreach d [list $mp4 $mp3] { ota_sbar $d 2.5 $odd }
+    set yOUTB [expr {[dict get $mp4 dbot] + 9.4}]
+    set yFB [expr {[dict get $mp4 dbot] + 0.3}]
+    foreach d [list $mp4 $mp3] { ota_sbar $d 0.3 $odd }
     # one OUT bar over the NMOS and the PMOS cascode of a side (their drains: even strips)
     ota_bar $mp4 [expr {$yOUTB - 0.3}] [expr {$yOUTB + 0.3}] [expr {[ota_sx $mn4 0] - 0.2}] [expr {[ota_sx $mp4 30] + 0.2}] $evn
     ota_bar $mp3 [expr {$yOUTB - 0.3}] [expr {$yOUTB + 0.3}] [expr {[ota_sx $mp3 0] - 0.2}] [expr {[ota_sx $mn3 10] + 0.2}] $evn
     foreach d [list $mn4 $mn3] {
         foreach k {0 2 4 6 8 10} { ota_v1 [ota_sx $d $k] $yOUTB }
-        ota_sbar $d 2.5 {1 3 5 7 9}
+        ota_sbar $d 0.3 {1 3 5 7 9}
         ota_gbar $d
     }
-    set ySB [expr {[dict get $mn4 dbot] + 2.8}]
+    set ySB [expr {[dict get $mn4 dbot] + 0.6}]
     foreach xs [list $xS2 $xS1] {
         ota_m3 $xs [expr {$yS}] [expr {$ySB + 0.3}]
         ota_v2 $xs [expr {$yS + 0.3}]
@@ -339,7 +352,8 @@ proc draw_storc_ota {} {
 
     # ---------------- row T: tail halves, dummies, input pair (NMOS) ----------------
     set yT [expr {$tVCNB + 0.9}]
-    set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both]
+    set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both viadrn 0 viasrc 0 viagate 0]
+    dict set pr bare 1
     set dl [ota_mos nfet xduml [expr {[dict get $pr x0] + 0.06 - [ota_wid 1 1]}] $yT 8 1 1]
     set tl [ota_mos nfet xtaill [expr {[dict get $dl x0] + 0.06 - [ota_wid 12 1]}] $yT 8 1 12]
     set dr [ota_mos nfet xdumr [ota_abut $pr] $yT 8 1 1]
@@ -397,8 +411,8 @@ proc draw_storc_ota {} {
     set yINN [expr {[dict get $pr dbot] - 0.275}]
     ota_r metal2 [expr {[ota_gx $pr 0] - 0.3}] [expr {$yINP - 0.16}] [expr {[ota_gx $pr 35] + 0.3}] [expr {$yINP + 0.16}]
     ota_r metal2 [expr {[ota_gx $pr 1] - 0.3}] [expr {$yINN - 0.16}] [expr {[ota_gx $pr 34] + 0.3}] [expr {$yINN + 0.16}]
-    foreach f $gA { ota_v1 [ota_gx $pr $f] $yINP }
-    foreach f $gB { ota_v1 [ota_gx $pr $f] $yINN }
+    foreach f $gA { ota_pc [ota_gx $pr $f] $yINP; ota_v1 [ota_gx $pr $f] $yINP }
+    foreach f $gB { ota_pc [ota_gx $pr $f] $yINN; ota_v1 [ota_gx $pr $f] $yINN }
     ota_v2 $xINN $yINN
     ota_v2 $xINP $yINP
     # F1, F2 columns: pair, cascodes' sources, the PMOS source rows
