@@ -10,6 +10,12 @@
 # straps, gate bars, rails; met2: strip bars across the devices and channel tracks between rows;
 # met3: vertical nets and pins; met4: the MIM top plates. Coordinates in um, cell origin at the
 # lower-left corner.
+# Strips of the cascodes (row B) and of the input pair (row T) are li along their width, with met1
+# only where a bar takes them: full-width met1 strips side by side made a bridge around each
+# cascode (OUT to F 31.7 fF, now 12.8 on the OTA's own extraction) and loaded the inputs (39.5 fF
+# each, now 29.3). The li they keep adds an estimated 15 to 25 ohm in series with each cascode
+# and under 10 ohm with each input device (li 12.2 ohm/sq, at most 10 um to a bar); the
+# extraction is capacitive only and does not see it.
 
 # Kit device geometry seen from the box that `device` returns (sky130 gencell, topc 1, guard 1):
 #   width nf * (l + 0.29) + 1.67; strips (source/drain met1, 0.23 wide) at pitch l + 0.29 from
@@ -313,7 +319,8 @@ proc draw_storc_ota {} {
     ota_v1 [ota_sx $mb4 3] $yb
     ota_diode $mb4 0
     ota_diode $mb4 2
-    # cascodes: even strips OUT, odd strips F
+    # cascodes: even strips OUT, odd strips F; the kit's met1 covers 10% of each strip (22% of
+    # the NMOS drains), at the end where its bar runs: the F bars at the bottom, OUT at the top
     set evn {}; for {set k 0} {$k <= 30} {incr k 2} { lappend evn $k }
     set yOUTB [expr {[dict get $mp4 dbot] + 9.4}]
     set yFB [expr {[dict get $mp4 dbot] + 0.3}]
@@ -352,7 +359,8 @@ proc draw_storc_ota {} {
 
     # ---------------- row T: tail halves, dummies, input pair (NMOS) ----------------
     set yT [expr {$tVCNB + 0.9}]
-    set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both viadrn 0 viasrc 0 viagate 0]
+    set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both viadrn 0 viasrc 0 viagate 0 \
+                full_metal 0 viagb 0 viagl 100 viagr 100]
     dict set pr bare 1
     set dl [ota_mos nfet xduml [expr {[dict get $pr x0] + 0.06 - [ota_wid 1 1]}] $yT 8 1 1]
     set tl [ota_mos nfet xtaill [expr {[dict get $dl x0] + 0.06 - [ota_wid 12 1]}] $yT 8 1 12]
@@ -361,7 +369,20 @@ proc draw_storc_ota {} {
     ota_bridge_x $tl $dl; ota_bridge_x $dl $pr; ota_bridge_x $pr $dr; ota_bridge_x $dr $tr
     lassign [ota_rail_y $pr] r0 r1
     set yVSST [expr {($r0 + $r1) / 2.0}]
-    ota_r metal1 [expr {$xVSS - 0.3}] $r0 [expr {[dict get $mn3 x1]}] $r1
+    # the rail leaves the pair's ring (li only, tied at its sides) and passes 0.45 um under the
+    # pair's box, away from the INN bar; it joins the rings at the dummies
+    set xdl [expr {[ota_sx $dl 1] + 0.115}]
+    set xdr [expr {[ota_sx $dr 0] - 0.115}]
+    ota_r metal1 [expr {$xVSS - 0.3}] $r0 $xdl $r1
+    ota_r metal1 $xdr $r0 [expr {[dict get $mn3 x1]}] $r1
+    ota_r metal1 [expr {[ota_sx $dl 0] - 0.115}] [expr {$yT - 0.45}] $xdl $r1
+    ota_r metal1 $xdr [expr {$yT - 0.45}] [expr {[ota_sx $dr 1] + 0.115}] $r1
+    ota_r metal1 [expr {[ota_sx $dl 0] - 0.115}] [expr {$yT - 0.45}] [expr {[ota_sx $dr 1] + 0.115}] [expr {$yT - 0.15}]
+    # the pair's ring sides joined in met1 to the dummies' rings
+    foreach {a b} [list $dl $pr $pr $dr] {
+        ota_r metal1 [expr {[dict get $a x1] - 0.35}] [expr {[dict get $pr y0] + 1.5}] \
+            [expr {[dict get $b x0] + 0.35}] [expr {[dict get $pr y1] - 1.5}]
+    }
     ota_v13 $xVSS $yVSST
     # the NMOS cascodes' rings: their rails to the VSS column and up to the row T rail
     foreach d [list $mn4 $mn3] xr [list [expr {[dict get $mn4 x0] + 0.15}] [expr {[dict get $mn3 x1] - 0.15}]] {
@@ -392,6 +413,7 @@ proc draw_storc_ota {} {
         set f [expr {$k == 0 ? 0 : $k - 1}]
         if {$f in $gA} { lappend sA $k } else { lappend sB $k }
     }
+    # strips and gate pads are li only (viadrn, viasrc, viagate 0): an mcon under each via1
     # bars from the bottom: F2 (next to the INN pads), TAIL (centre), F1 (next to the INP pads),
     # so that each input sees its own drain and the tail alike
     set yF2 [expr {[dict get $pr dbot] + 1.5}]
