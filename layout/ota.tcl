@@ -13,9 +13,10 @@
 # Strips of the cascodes (row B) and of the input pair (row T) are li along their width, with met1
 # only where a bar takes them: full-width met1 strips side by side made a bridge around each
 # cascode (OUT to F 31.7 fF, now 12.8 on the OTA's own extraction) and loaded the inputs (39.5 fF
-# each, now 29.3). The li they keep adds an estimated 15 to 25 ohm in series with each cascode
-# and under 10 ohm with each input device (li 12.2 ohm/sq, at most 10 um to a bar); the
-# extraction is capacitive only and does not see it.
+# each, now 29.3). The li they keep adds, by estimate (li 12.8 ohm/sq, up to 9 um to a bar),
+# about 15 ohm in series with each PMOS cascode's source and 45 ohm with each NMOS cascode's,
+# and no differential resistance at the pair, whose tail strips each serve one finger of M1 and
+# one of M2; the extraction is capacitive only and does not see it.
 
 # Kit device geometry seen from the box that `device` returns (sky130 gencell, topc 1, guard 1):
 #   width nf * (l + 0.29) + 1.67; strips (source/drain met1, 0.23 wide) at pitch l + 0.29 from
