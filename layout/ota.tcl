@@ -364,9 +364,9 @@ proc draw_storc_ota {} {
                 full_metal 0 viagb 0 viagl 100 viagr 100]
     dict set pr bare 1
     set dl [ota_mos nfet xduml [expr {[dict get $pr x0] + 0.06 - [ota_wid 1 1]}] $yT 8 1 1]
-    set tl [ota_mos nfet xtaill [expr {[dict get $dl x0] + 0.06 - [ota_wid 12 1]}] $yT 8 1 12]
+    set tl [ota_mos nfet xtaill [expr {[dict get $dl x0] + 0.06 - [ota_wid 12 1]}] $yT 8.5 1 12]
     set dr [ota_mos nfet xdumr [ota_abut $pr] $yT 8 1 1]
-    set tr [ota_mos nfet xtailr [ota_abut $dr] $yT 8 1 12]
+    set tr [ota_mos nfet xtailr [ota_abut $dr] $yT 8.5 1 12]
     ota_bridge_x $tl $dl; ota_bridge_x $dl $pr; ota_bridge_x $pr $dr; ota_bridge_x $dr $tr
     lassign [ota_rail_y $pr] r0 r1
     set yVSST [expr {($r0 + $r1) / 2.0}]

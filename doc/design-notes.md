@@ -1,7 +1,8 @@
 # STORC design notes
 
 One note for each design failure met: what failed, where it showed, its cause and its fix. Figures
-are schematic (no block is drawn yet) and name the bench that showed them.
+name the bench that showed them and their view: schematic, or extracted (the drawn residue stage,
+storc_stage, capacitance only); the notes before "The residue stage drawn" are all schematic.
 
 ## storc_tg: Ron over 0.6-1.2 V at ss_cold
 - Failed: 1479 ohm at ss_cold with nfet_01v8_lvt 6/0.15 and pfet_01v8_lvt 12/0.35 (tg bench); 745 ohm
@@ -282,3 +283,57 @@ are schematic (no block is drawn yet) and name the bench that showed them.
   dac_errors 0, 1.341 mW. The run without mismatch beside them: 0.817 LSB, W1 22276. Mismatch moves
   the codes by 1-2 and W1 by 0.2-0.4 %; the calibration takes it in. The make target exits 1 because
   the agree row (model) is not built and so not measured; the rows above are its result.
+
+## The residue stage drawn (layout/)
+- Built: `make layout` runs Magic on layout/draw.tcl, which sources one script a block: tg.tcl
+  (storc_tg, a 2.95 x 34.5 um tile), capbank.tcl (both sets, both sides: 228 MIM units of 4 x 4 um
+  in one common-centroid array of 18 x 17 with a ring of dummies and 12 spare dummies, 60 switches in
+  two mirrored banks), ota.tcl (input pair ABBA between dummies, matched pairs mirrored about the
+  centre line, PMOS sources interleaved in pairs of fingers), cmfb.tcl (capacitors in a ring of
+  dummies, switches mirrored), stage.tcl (placement and the wiring between them, the supplies on a
+  metal5 VDD bus over a metal4 VSS bus). Devices are the kit's generated devices (magic::gencell);
+  every wire is drawn by the scripts. DRC (KLayout's deck and Magic's full rules), LVS (netgen) and
+  extraction clean in signoff/storc_stage.toml.
+- Failures met while drawing (each block checked alone by `signoff run --only drc,lvs,pex` on a
+  scratch configuration): overlapping guard rings of neighbouring devices (licon.1-3: rings now
+  0.3 um apart, bridged with tap); 30 um PMOS fingers too far from an n-tap (LU.3: 15 um fingers in
+  four rows); via1 on 0.23 um gate pads (via.5a: 0.32 um via1); open diodes at row ends where the
+  gate bar stopped short (LVS split VBP, VCN, YP); a VSS rail across a row that shorted every PMOS
+  strip of it; MIM spacing to unrelated metal3 (capm.11, 1.34 um: unit pitch 7.0 x 5.6 um); the
+  n-wells of two tile rows 0.12 um apart under their shared rail (nwell.2a: the tile's well runs to
+  its edge); metal3 minimum area at via stacks (met3.6); the bank's mirror axis on the capm centres,
+  not the metal3 (met3.2 on side N only); the stage's vias on the bank's pins inside its metal3
+  rows (met3.2: the vias moved outside the bank). And one of the flow: a second draw in the same
+  build folder loaded the first draw's .mag under the new one (every port shorted to the
+  substrate, 120 switch tiles instead of 60): layout/draw.tcl now removes the old .mag files first.
+- Area: storc_stage 92,652 um2 (272.9 x 339.6 um) against the plan's estimate of 150 x 120 um; the
+  bank alone is 252.9 x 158.6 um (the MIM pitch that capm.11 sets, and the two 15-tile banks beside the
+  array's lower half), the OTA 108 x 106.5 um (its device boxes alone 9,262 um2, of which the L = 3
+  PMOS sources 6,761), the CMFB 38.5 x 49.8 um.
+
+## Settling on the extracted stage (rows settle, stage_settle, x_settle)
+- Failed: with the stage drawn, the settle bench (converter, set B and the comparator as load) gave
+  0.659 mV at ss_cold (limit 0.59; schematic 0.204) and the stage bench 0.592 mV at the crossing
+  x_ff_cold_phi (schematic about 0.16); stage_settle itself held at the four corners (0.159 tt,
+  0.547 ss_cold, 0.491 ss_hot, 0.032 ff_hot mV, extracted). Signoff sim runs, first drawing.
+- Cause: the extraction's loads, far above the schematic's estimates: each summing node 139 fF
+  (estimate 20; 54 fF of it to VSS, 11 fF across each open FB switch's tile, 10.6 to the fold node,
+  9.4 to the tail), each top plate about 230 fF (estimate 15; about 60 fF to each of its own two
+  large bottom plates, 39-51 fF to VSS), each output 306-320 fF (estimate 60). Measured by deleting
+  groups of them from the extracted netlist (stage bench, x_ff_cold_phi, base 0.576 mV): summing
+  nodes 0.447, top plates' couplings 0.443, their VSS caps 0.524, outputs 0.447, every wiring
+  capacitor 0.168 (the schematic's level); deleting the fold nodes' made it worse, 0.626.
+- Attempts:
+  1. Layout, stage level: a VSS shield between the two outputs' tracks, the CMFB raised beside the
+     channel, the outputs labelled where their tracks end (OUTP-OUTN 27.5 -> 15.3 fF): 0.592 ->
+     0.580 mV at x_ff_cold_phi.
+  2. Layout, stage level: the hold switches moved into the channel beside the summing-node risers
+     (summing-node tracks 60 -> 11 um): 139 -> 136 fF, 0.580 -> 0.576 mV. The rest of the load is in
+     the bank and the OTA.
+  3. Circuit: the same extracted netlist with the OTA's tail 6.25 % wider: 0.576 -> 0.348 mV; 12.5 %:
+     0.107 mV (x_ff_cold_phi); the converter's settle bench at ss_cold 0.659 -> 0.137 mV with
+     12.5 %. The residue's settling is largely slewing at these corners, set by the tail. On the
+     schematic OTA (ota and loop benches, four corners and five crossings) a 12.5 % tail left the
+     differential loop margin at 61.0 deg at x_ss_cold_plo (limit 60) and 6.25 % at 62.3 deg; the
+     gain rose (least 69.1 dB at the crossings, was 67.8) as the folded current fell to 110 uA.
+- Fix: tail W 204 (was 192), drawn as 24 segments of 8.5 um; see the OTA's schematic notes.
