@@ -93,16 +93,16 @@ proc draw_storc_capbank {} {
     set PX 7.0; set PY 5.6              ;# unit pitch
     set UW 5.86; set UH 4.4             ;# a unit's metal3 (bottom plate) from its lower left
     set NC 18; set NR 17                ;# columns and rows with the dummy ring
-    set X0 64.0; set Y0 31.0            ;# lower left of the ring's corner unit
+    set X0 68.4; set Y0 36.8            ;# lower left of the ring's corner unit
     # centre line: the middle of the array's metal3 (the units' bottom-plate contact sits on their
     # right, so the capm centres lie 0.73 um left of it)
     set Xc [expr {$X0 + ($NC - 1) * $PX / 2.0 + 5.86 / 2.0}]
     set TW 2.95; set TH 34.5            ;# storc_tg tile
     set BX0 6.5                         ;# left bank's left edge
-    set BY0 34.5                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
-    set SX0 51.2; set SP 0.68           ;# left strip: metal2 verticals at SX0 + k * SP
+    set BY0 40.3                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
+    set SX0 51.2                        ;# left strip: metal2 verticals from SX0 (offsets below)
     set FX0 7.0; set FP 1.0             ;# left bank's metal4 feeders at FX0 + f * FP
-    set CY0 126.4; set CP 0.7           ;# control channel lines (metal3) at CY0 + l * CP, 1.34 um over the capm
+    set CY0 132.2; set CP 0.7           ;# control channel lines (metal3) at CY0 + l * CP, 1.34 um over the capm
     set NCL 43
     set YVDD [expr {$CY0 + $NCL * $CP + 0.6}]   ;# VDD line across the top
     set YTOP [expr {$YVDD + 1.5}]
@@ -187,19 +187,19 @@ proc draw_storc_capbank {} {
     # outer columns beside the VSS ring)
     set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    set ys 18.2
+    set ys 19.2
     set shields {}
     foreach g $tgroups {
         lappend shields $ys
-        set ytop($g) [expr {$ys + 1.4}]
-        set ys [expr {$ys + 2.8}]
+        set ytop($g) [expr {$ys + 2.0}]
+        set ys [expr {$ys + 4.0}]
     }
     lappend shields $ys
     # bottom-plate buses (metal3): side P's eight, then side N's
     set bnets {}
     foreach s {P N} { foreach set {A B} { foreach b {B1 BC B2 B3} { lappend bnets "${b}${s}_${set}" } } }
     set k 0
-    foreach bn $bnets { set ybus($bn) [expr {6.5 + $k * 0.7}]; incr k }
+    foreach bn $bnets { set ybus($bn) [expr {7.6 + $k * 0.7}]; incr k }
 
     # bottom-plate tracks of a column (local x from the unit's lower left)
     set trk(1) 4.55; set trk(2) 5.10; set trk(C) 5.65; set trk(3) 5.65
@@ -249,8 +249,10 @@ proc draw_storc_capbank {} {
         # (the top-plate and summing-node lines each between VSS lines)
         set snets [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 OUT$side VCM]
         foreach set {A B} { foreach b {B1 BC B2 B3} { lappend snets "${b}${side}_${set}" } }
-        set k 0
-        foreach sn $snets { set sx($sn) [{*}$mx [expr {$SX0 + $k * $SP}]]; incr k }
+        # the signal lines 1.2 um apart (0.9 um gaps), the bottom-plate lines at 0.68 um
+        set soff {0 1.2 2.4 3.6 4.8 6.0 7.2 8.4 9.6}
+        for {set k 0} {$k < 8} {incr k} { lappend soff [expr {10.4 + $k * 0.68}] }
+        foreach sn $snets off $soff { set sx($sn) [{*}$mx [expr {$SX0 + $off}]] }
         # feeders: 20 controls of each set, then VIN, VREFP, VREFN
         set fnets {}
         foreach set {A B} { foreach c $ctl { lappend fnets ${set}_$c ${set}_${c}B } }
@@ -350,7 +352,7 @@ proc draw_storc_capbank {} {
                 set ysrc $ytop($g)
                 # bus (metal4) to the strip
                 set xs [concat $topx($g) $sx($sn)]
-                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 0.6
+                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 0.4
                 capbank_via3 $sx($sn) $ysrc
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 capbank_box metal3 $sx($sn) $ysrc 0.5 0.5
@@ -360,20 +362,20 @@ proc draw_storc_capbank {} {
                 capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $ysrc 0.4
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
             } else {
-                # pin rows: SUM at 2.0, OUT at 4.0, VCM at 5.0
-                set ysrc [dict get {SUMP 2.0 SUMN 2.0 OUTP 4.0 OUTN 4.0 VCM 5.0} $sn]
+                # pin rows: SUM at 2.4, OUT at 5.2, VCM at 6.4
+                set ysrc [dict get {SUMP 2.4 SUMN 2.4 OUTP 5.2 OUTN 5.2 VCM 6.4} $sn]
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 lappend rowx($sn) $sx($sn)
             }
-            capbank_v metal2 $sx($sn) $ysrc $ytr 0.4
+            capbank_v metal2 $sx($sn) $ysrc $ytr [expr {[string match B* $sn] ? 0.4 : 0.3}]
         }
-        # VSS lines of the strip, from the pin rows' VSS line (3.0) to the top of their neighbours
+        # VSS lines of the strip, from the pin rows' VSS line (3.8) to the top of their neighbours
         foreach {sn nb} [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 SUM$side] {
             set yt [expr {$ytop_of($nb) + 0.6}]
             if {$sn eq "VSS2"} { set yt [expr {max($yt, $ytop_of(TOP${side}_A) + 0.6)}] }
             if {$sn eq "VSS3"} { set yt [expr {max($yt, $ytop_of(TOP${side}_B) + 0.6)}] }
-            capbank_via2 $sx($sn) 3.0 0.4 0.37
-            capbank_v metal2 $sx($sn) 3.0 $yt 0.4
+            capbank_via2 $sx($sn) 3.8 0.4 0.37
+            capbank_v metal2 $sx($sn) 3.8 $yt 0.3
         }
         # rails: VSS at the bank's top and bottom, VDD in the middle; the edge verticals (metal3,
         # VDD outermost), each rail tied to its own by a via stack
@@ -394,8 +396,8 @@ proc draw_storc_capbank {} {
         # the pin rows' VSS line
         set xd [expr {$side eq "P" ? $X0 + 5.1 : $X0 + ($NC - 1) * $PX + 5.1}]
         capbank_via2 $xd [expr {$Y0 + 2.2}] 0.6 0.6
-        capbank_v metal2 $xd 3.0 [expr {$Y0 + 2.2}] 0.6
-        capbank_via2 $xd 3.0 0.6 0.6
+        capbank_v metal2 $xd 3.8 [expr {$Y0 + 2.2}] 0.6
+        capbank_via2 $xd 3.8 0.6 0.6
         # shields' tie: a metal3 riser just outside the array, joined to the corner unit's plate
         # along the plate's full height (no metal3 edge within 1.34 um of its capm)
         set xr [expr {$side eq "P" ? $X0 - 1.0 : $X0 + ($NC - 1) * $PX + $UW + 1.0}]
@@ -415,17 +417,18 @@ proc draw_storc_capbank {} {
     }
     # shields (metal4) across the array's width between the two risers
     foreach ysh $shields { capbank_h metal4 [expr {$xrr(P) - 0.4}] [expr {$xrr(N) + 0.4}] $ysh 0.6 }
-    # VSS lines of the pin rows (1.0 and 3.0) across, VDD line across the top
-    foreach y {1.0 3.0} { capbank_h metal3 3.0 [expr {$W - 3.0}] $y 0.6 }
+    # VSS lines of the pin rows (1.0 and 3.8) across, VDD line across the top
+    foreach y {1.0 3.8} { capbank_h metal3 3.0 [expr {$W - 3.0}] $y 0.6 }
     capbank_h metal3 0 $W $YVDD 1.0
 
     # ---- pins ----
     # bottom: OUTP, SUMP, VCM, SUMN, OUTN
-    foreach {net x y} [list OUTP [expr {$Xc - 40}] 4.0 SUMP [expr {$Xc - 3}] 2.0 VCM $Xc 5.0 \
-                           SUMN [expr {$Xc + 3}] 2.0 OUTN [expr {$Xc + 40}] 4.0] {
+    # (the pin rows 0.4 um wide: SUM 0.8 um from the VSS lines, OUT 0.8 um from VCM)
+    foreach {net x y} [list OUTP [expr {$Xc - 40}] 5.2 SUMP [expr {$Xc - 3}] 2.4 VCM $Xc 6.4 \
+                           SUMN [expr {$Xc + 3}] 2.4 OUTN [expr {$Xc + 40}] 5.2] {
         lappend rowx($net) $x
         set xs $rowx($net)
-        capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.6
+        capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.4
         capbank_via2 $x $y 0.6 0.6
         pin $net metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
