@@ -210,7 +210,10 @@ proc draw_storc_capbank {} {
         set x [expr {$X0 + ($a + 1) * $PX}]
         # top strip over rows 0..last active
         set rlast [expr {$kind($a,14) eq "D" ? 13 : 14}]
-        capbank_r metal4 [expr {$x + 0.395}] [expr {$Y0 + $PY + 0.395}] [expr {$x + 4.005}] [expr {$Y0 + ($rlast + 1) * $PY + 4.005}]
+        for {set r 0} {$r < $rlast} {incr r} {
+            set yu [expr {$Y0 + ($r + 1) * $PY}]
+            capbank_r metal4 [expr {$x + 1.7}] [expr {$yu + 3.9}] [expr {$x + 2.7}] [expr {$yu + $PY + 0.5}]
+        }
         # down on metal5 from row 0's top plate to the group's bus
         set xm [expr {$x + 2.2}]
         capbank_via4 $xm [expr {$Y0 + $PY + 2.2}]
