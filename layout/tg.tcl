@@ -75,16 +75,18 @@ proc draw_storc_tg {} {
     tg_via1 [expr {$xc + 0.64}] $ya1
     rect metal2 0.1 [expr {$ya1 - 0.16}] [expr {$xc + 0.80}] [expr {$ya1 + 0.16}]
 
-    # B: middle strips
-    set yb0 [expr {$yn - 3.8}]
+    # B: middle strips, joined by a metal2 spine from the nfet's upper end over the pfet (the
+    # bank's tracks tap it anywhere there); over the rest of the nfet's fingers the strip's own
+    # metal1 carries B, and a spine over them would couple to A's strips on both sides
+    set yb0 [expr {$yn + 3.2}]
     set yb1 [expr {$yp + 9.0}]
     rect metal2 [expr {$xc - 0.16}] $yb0 [expr {$xc + 0.16}] $yb1
-    for {set y $yb0} {$y < $yn + 4.9} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
+    for {set y [expr {$yb0 + 0.16}]} {$y < $yn + 4.9} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
     for {set y [expr {$yp - 9.5}]} {$y <= $yb1} {set y [expr {$y + 1.0}]} { tg_via1 $xc $y }
 
     # ports
     pin A metal2 0.1 [expr {$yn}] 0.42 [expr {$yn + 1.0}]
-    pin B metal2 [expr {$xc - 0.16}] [expr {$yn}] [expr {$xc + 0.16}] [expr {$yn + 1.0}]
+    pin B metal2 [expr {$xc - 0.16}] [expr {$yb0}] [expr {$xc + 0.16}] [expr {$yb0 + 1.0}]
     pin EN metal2 [expr {$xc + 0.72}] [expr {$yn + 5.16}] [expr {$xc + 1.04}] [expr {$yn + 5.48}]
     pin ENB metal2 [expr {$xc + 0.72}] [expr {$yp - 10.345}] [expr {$xc + 1.04}] [expr {$yp - 10.025}]
     pin VSS metal1 0 0 $W 0.64
