@@ -365,8 +365,8 @@ proc draw_storc_capbank {} {
                 capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $ysrc 0.4
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
             } else {
-                # pin rows: SUM at 2.4, OUT at 5.2, VCM at 6.4
-                set ysrc [dict get {SUMP 2.4 SUMN 2.4 OUTP 5.2 OUTN 5.2 VCM 6.4} $sn]
+                # pin rows: SUM at 2.0, OUT at 5.2, VCM at 6.4
+                set ysrc [dict get {SUMP 2.0 SUMN 2.0 OUTP 5.2 OUTN 5.2 VCM 6.4} $sn]
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 lappend rowx($sn) $sx($sn)
             }
@@ -420,15 +420,16 @@ proc draw_storc_capbank {} {
     }
     # shields (metal4) across the array's width between the two risers
     foreach ysh $shields { capbank_h metal4 [expr {$xrr(P) - 0.4}] [expr {$xrr(N) + 0.4}] $ysh 0.6 }
-    # VSS lines of the pin rows (1.0 and 3.8) across, VDD line across the top
-    foreach y {1.0 3.8} { capbank_h metal3 3.0 [expr {$W - 3.0}] $y 0.6 }
+    # VSS line of the pin rows (3.8) across, VDD line across the top; no VSS line under the
+    # summing nodes' row (the cell's lower edge is 2 um below it)
+    capbank_h metal3 3.0 [expr {$W - 3.0}] 3.8 0.6
     capbank_h metal3 0 $W $YVDD 1.0
 
     # ---- pins ----
     # bottom: OUTP, SUMP, VCM, SUMN, OUTN
-    # (the pin rows 0.4 um wide: SUM 0.8 um from the VSS lines, OUT 0.8 um from VCM)
-    foreach {net x y} [list OUTP [expr {$Xc - 40}] 5.2 SUMP [expr {$Xc - 3}] 2.4 VCM $Xc 6.4 \
-                           SUMN [expr {$Xc + 3}] 2.4 OUTN [expr {$Xc + 40}] 5.2] {
+    # (the pin rows 0.4 um wide: SUM 1.3 um under the VSS line, OUT 0.8 um from VCM)
+    foreach {net x y} [list OUTP [expr {$Xc - 40}] 5.2 SUMP [expr {$Xc - 3}] 2.0 VCM $Xc 6.4 \
+                           SUMN [expr {$Xc + 3}] 2.0 OUTN [expr {$Xc + 40}] 5.2] {
         lappend rowx($net) $x
         set xs $rowx($net)
         capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.4
