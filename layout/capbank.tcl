@@ -187,14 +187,10 @@ proc draw_storc_capbank {} {
     # outer columns beside the VSS ring)
     set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    set ys 19.2
-    set shields {}
-    foreach g $tgroups {
-        lappend shields $ys
-        set ytop($g) [expr {$ys + 2.0}]
-        set ys [expr {$ys + 4.0}]
-    }
-    lappend shields $ys
+    # (a shield only where a side P bus would face a side N bus; each bus 2.8 um from its one
+    # shield, AP and BP 2.4 um apart, the outer buses 2 um from the bottom-plate buses and the ring)
+    set ytop(AN) 20.4; set ytop(AP) 26.0; set ytop(BP) 28.4; set ytop(BN) 34.0
+    set shields {23.2 31.2}
     # bottom-plate buses (metal3): side P's eight, then side N's
     set bnets {}
     foreach s {P N} { foreach set {A B} { foreach b {B1 BC B2 B3} { lappend bnets "${b}${s}_${set}" } } }
