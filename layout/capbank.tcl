@@ -275,7 +275,7 @@ proc draw_storc_capbank {} {
             set q 0
             foreach t $en { set ly [expr {2.2 + $q * 0.9}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
             set q 0
-            foreach t $rest { set ly [expr {14.0 + $q * 0.9}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
+            foreach t $rest { set ly [expr {14.0 + $q * 0.95}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
             set nsw 0
             foreach sw [capbank_switches] {
                 incr nsw
@@ -330,7 +330,7 @@ proc draw_storc_capbank {} {
                 } else {
                     error "capbank: no feed for $net"
                 }
-                capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] $y 0.4
+                capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] $y 0.3
             }
         }
         # feeders: from the control channel down to the lowest track
