@@ -9,19 +9,24 @@
 # group's x centroid sits on the centre line. In a group's columns C1 (27) and C2 (28) alternate
 # row by row; CC and C3 take the middle row of the group's inner pair; the three spare places
 # (row 14 of three columns) are dummies. The script prints each capacitor's centroid.
-# A column's top plates are one metal4 strip (its group's top-plate net); its bottoms go down on
-# metal2 tracks under the plates' right edge, clear of the capm.
+# A column's top plates are joined by 1 um metal4 bridges across the gaps between units (its
+# group's top-plate net; a full-width strip added about 4.5 fF from each top plate to each of its
+# own bottom plates); its bottoms go down on metal2 tracks under the plates' right edge, clear of
+# the capm. (Joining the plates on metal5 instead coupled neighbouring columns, P to N, 11 fF.)
 # Dummies (the ring and the 12 spares) have both plates on VSS.
 #
-# Below the array, from the top: the top-plate buses (metal4, 0.6 um, 0.8 um from a VSS metal4
-# shield on either side; the column strips reach them on metal5), the 16 bottom-plate buses
-# (metal3), the pin rows (VCM, OUTP/OUTN, SUMP/SUMN between VSS lines). Side P's buses run left
-# to a strip of metal2 verticals beside the left bank, side N's right; in the strip the top-plate
-# and summing-node lines each run between VSS lines.
+# Below the array, from the top: the top-plate buses (metal4, 0.4 um; a VSS metal4 shield only
+# between AN and AP and between BP and BN, where side P faces side N, 2.8 um from each; AP and BP
+# 2.4 um apart; the columns reach them on metal5), the 16 bottom-plate buses (metal3), the pin
+# rows (VCM, OUTP/OUTN 0.8 um apart, a VSS line, then SUMP/SUMN 1.3 um under it with no line
+# below: the cell's edge). Side P's buses run left to a strip of metal2 verticals beside the left
+# bank, side N's right; in the strip the top-plate and summing-node lines (0.3 um) each run
+# between VSS lines 0.9 um away (they were 0.28 um away: the summing node's VSS share in the
+# bank fell from 27.6 to 18.3 fF with the pin rows).
 # Switch banks: two rows of 15 storc_tg tiles on each side, beside the array's lower half (set B
 # below, upright; set A above, flipped; the rows share the VDD rail), the top-plate switches
-# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest in the
-# pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
+# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest 0.3 um
+# wide at 0.95 um in the pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
 # Side N is the mirror image of side P, its tiles mirrored too.
 
 # --- small drawing helpers ---------------------------------------------------------------
