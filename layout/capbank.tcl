@@ -16,8 +16,8 @@
 # Dummies (the ring and the 12 spares) have both plates on VSS.
 #
 # Below the array, from the top: the top-plate buses (metal4, 0.4 um; a VSS metal4 shield only
-# between AN and AP and between BP and BN, where side P faces side N, 2.8 um from each; AP and BP
-# 2.4 um apart; the columns reach them on metal5), the 16 bottom-plate buses (metal3), the pin
+# between AN and AP and between BP and BN, where side P faces side N, 2.5 um from each; AP and BP
+# 4.6 um apart; the columns reach them on metal5), the 16 bottom-plate buses (metal3), the pin
 # rows (VCM, OUTP/OUTN 0.8 um apart, a VSS line, then SUMP/SUMN 1.3 um under it with no line
 # below: the cell's edge). Side P's buses run left to a strip of metal2 verticals beside the left
 # bank, side N's right; in the strip the top-plate and summing-node lines (0.3 um) each run
@@ -192,10 +192,12 @@ proc draw_storc_capbank {} {
     # outer columns beside the VSS ring)
     set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    # (a shield only where a side P bus would face a side N bus; each bus 2.8 um from its one
-    # shield, AP and BP 2.4 um apart, the outer buses 2 um from the bottom-plate buses and the ring)
-    set ytop(AN) 20.4; set ytop(AP) 26.0; set ytop(BP) 28.4; set ytop(BN) 34.0
-    set shields {23.2 31.2}
+    # (a shield only where a side P bus would face a side N bus, each bus 2.5 um from its one
+    # shield; AP and BP, the only same-side pair, 4.6 um apart, so that the side P tops see little
+    # more of each other than the side N tops do; the outer buses 2 um from the bottom-plate buses
+    # and the ring)
+    set ytop(AN) 20.4; set ytop(AP) 25.4; set ytop(BP) 30.0; set ytop(BN) 35.0
+    set shields {22.9 32.5}
     # bottom-plate buses (metal3): side P's eight, then side N's
     set bnets {}
     foreach s {P N} { foreach set {A B} { foreach b {B1 BC B2 B3} { lappend bnets "${b}${s}_${set}" } } }
