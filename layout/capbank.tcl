@@ -9,7 +9,7 @@
 # group's x centroid sits on the centre line. In a group's columns C1 (27) and C2 (28) alternate
 # row by row; CC and C3 take the middle row of the group's inner pair; the three spare places
 # (row 14 of three columns) are dummies. The script prints each capacitor's centroid.
-# A column's top plates are joined by 1 um metal4 bridges across the gaps between units (its
+# A column's top plates are joined by 0.4 um metal4 bridges across the gaps between units (its
 # group's top-plate net; a full-width strip added about 4.5 fF from each top plate to each of its
 # own bottom plates); its bottoms go down on metal2 tracks under the plates' right edge, clear of
 # the capm. (Joining the plates on metal5 instead coupled neighbouring columns, P to N, 11 fF.)
@@ -215,7 +215,7 @@ proc draw_storc_capbank {} {
         set rlast [expr {$kind($a,14) eq "D" ? 13 : 14}]
         for {set r 0} {$r < $rlast} {incr r} {
             set yu [expr {$Y0 + ($r + 1) * $PY}]
-            capbank_r metal4 [expr {$x + 1.7}] [expr {$yu + 3.9}] [expr {$x + 2.7}] [expr {$yu + $PY + 0.5}]
+            capbank_r metal4 [expr {$x + 2.0}] [expr {$yu + 3.9}] [expr {$x + 2.4}] [expr {$yu + $PY + 0.5}]
         }
         # down on metal5 from row 0's top plate to the group's bus
         set xm [expr {$x + 2.2}]
