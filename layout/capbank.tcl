@@ -9,19 +9,24 @@
 # group's x centroid sits on the centre line. In a group's columns C1 (27) and C2 (28) alternate
 # row by row; CC and C3 take the middle row of the group's inner pair; the three spare places
 # (row 14 of three columns) are dummies. The script prints each capacitor's centroid.
-# A column's top plates are one metal4 strip (its group's top-plate net); its bottoms go down on
-# metal2 tracks under the plates' right edge, clear of the capm.
+# A column's top plates are joined by 0.4 um metal4 bridges across the gaps between units (its
+# group's top-plate net; a full-width strip added about 4.5 fF from each top plate to each of its
+# own bottom plates); its bottoms go down on metal2 tracks under the plates' right edge, clear of
+# the capm. (Joining the plates on metal5 instead coupled neighbouring columns, P to N, 11 fF.)
 # Dummies (the ring and the 12 spares) have both plates on VSS.
 #
-# Below the array, from the top: the top-plate buses (metal4, 0.6 um, 0.8 um from a VSS metal4
-# shield on either side; the column strips reach them on metal5), the 16 bottom-plate buses
-# (metal3), the pin rows (VCM, OUTP/OUTN, SUMP/SUMN between VSS lines). Side P's buses run left
-# to a strip of metal2 verticals beside the left bank, side N's right; in the strip the top-plate
-# and summing-node lines each run between VSS lines.
+# Below the array, from the top: the top-plate buses (metal4, 0.4 um; a VSS metal4 shield only
+# between AN and AP and between BP and BN, where side P faces side N, 2.5 um from each; AP and BP
+# 4.6 um apart; the columns reach them on metal5), the 16 bottom-plate buses (metal3), the pin
+# rows (VCM, OUTP/OUTN 0.8 um apart, a VSS line, then SUMP/SUMN 1.3 um under it with no line
+# below: the cell's edge). Side P's buses run left to a strip of metal2 verticals beside the left
+# bank, side N's right; in the strip the top-plate and summing-node lines (0.3 um) each run
+# between VSS lines 0.9 um away (they were 0.28 um away: the summing node's VSS share in the
+# bank fell from 27.6 to 18.3 fF with the pin rows).
 # Switch banks: two rows of 15 storc_tg tiles on each side, beside the array's lower half (set B
 # below, upright; set A above, flipped; the rows share the VDD rail), the top-plate switches
-# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest in the
-# pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
+# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest 0.3 um
+# wide at 0.95 um in the pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
 # Side N is the mirror image of side P, its tiles mirrored too.
 
 # --- small drawing helpers ---------------------------------------------------------------
@@ -93,16 +98,16 @@ proc draw_storc_capbank {} {
     set PX 7.0; set PY 5.6              ;# unit pitch
     set UW 5.86; set UH 4.4             ;# a unit's metal3 (bottom plate) from its lower left
     set NC 18; set NR 17                ;# columns and rows with the dummy ring
-    set X0 64.0; set Y0 31.0            ;# lower left of the ring's corner unit
+    set X0 68.4; set Y0 36.8            ;# lower left of the ring's corner unit
     # centre line: the middle of the array's metal3 (the units' bottom-plate contact sits on their
     # right, so the capm centres lie 0.73 um left of it)
     set Xc [expr {$X0 + ($NC - 1) * $PX / 2.0 + 5.86 / 2.0}]
     set TW 2.95; set TH 34.5            ;# storc_tg tile
     set BX0 6.5                         ;# left bank's left edge
-    set BY0 34.5                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
-    set SX0 51.2; set SP 0.68           ;# left strip: metal2 verticals at SX0 + k * SP
+    set BY0 40.3                        ;# bank bottom (row B from BY0, row A from BY0 + TH)
+    set SX0 51.2                        ;# left strip: metal2 verticals from SX0 (offsets below)
     set FX0 7.0; set FP 1.0             ;# left bank's metal4 feeders at FX0 + f * FP
-    set CY0 126.4; set CP 0.7           ;# control channel lines (metal3) at CY0 + l * CP, 1.34 um over the capm
+    set CY0 132.2; set CP 0.7           ;# control channel lines (metal3) at CY0 + l * CP, 1.34 um over the capm
     set NCL 43
     set YVDD [expr {$CY0 + $NCL * $CP + 0.6}]   ;# VDD line across the top
     set YTOP [expr {$YVDD + 1.5}]
@@ -187,19 +192,17 @@ proc draw_storc_capbank {} {
     # outer columns beside the VSS ring)
     set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    set ys 18.2
-    set shields {}
-    foreach g $tgroups {
-        lappend shields $ys
-        set ytop($g) [expr {$ys + 1.4}]
-        set ys [expr {$ys + 2.8}]
-    }
-    lappend shields $ys
+    # (a shield only where a side P bus would face a side N bus, each bus 2.5 um from its one
+    # shield; AP and BP, the only same-side pair, 4.6 um apart, so that the side P tops see little
+    # more of each other than the side N tops do; the outer buses 2 um from the bottom-plate buses
+    # and the ring)
+    set ytop(AN) 20.4; set ytop(AP) 25.4; set ytop(BP) 30.0; set ytop(BN) 35.0
+    set shields {22.9 32.5}
     # bottom-plate buses (metal3): side P's eight, then side N's
     set bnets {}
     foreach s {P N} { foreach set {A B} { foreach b {B1 BC B2 B3} { lappend bnets "${b}${s}_${set}" } } }
     set k 0
-    foreach bn $bnets { set ybus($bn) [expr {6.5 + $k * 0.7}]; incr k }
+    foreach bn $bnets { set ybus($bn) [expr {7.6 + $k * 0.7}]; incr k }
 
     # bottom-plate tracks of a column (local x from the unit's lower left)
     set trk(1) 4.55; set trk(2) 5.10; set trk(C) 5.65; set trk(3) 5.65
@@ -210,7 +213,10 @@ proc draw_storc_capbank {} {
         set x [expr {$X0 + ($a + 1) * $PX}]
         # top strip over rows 0..last active
         set rlast [expr {$kind($a,14) eq "D" ? 13 : 14}]
-        capbank_r metal4 [expr {$x + 0.395}] [expr {$Y0 + $PY + 0.395}] [expr {$x + 4.005}] [expr {$Y0 + ($rlast + 1) * $PY + 4.005}]
+        for {set r 0} {$r < $rlast} {incr r} {
+            set yu [expr {$Y0 + ($r + 1) * $PY}]
+            capbank_r metal4 [expr {$x + 2.0}] [expr {$yu + 3.9}] [expr {$x + 2.4}] [expr {$yu + $PY + 0.5}]
+        }
         # down on metal5 from row 0's top plate to the group's bus
         set xm [expr {$x + 2.2}]
         capbank_via4 $xm [expr {$Y0 + $PY + 2.2}]
@@ -249,8 +255,10 @@ proc draw_storc_capbank {} {
         # (the top-plate and summing-node lines each between VSS lines)
         set snets [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 OUT$side VCM]
         foreach set {A B} { foreach b {B1 BC B2 B3} { lappend snets "${b}${side}_${set}" } }
-        set k 0
-        foreach sn $snets { set sx($sn) [{*}$mx [expr {$SX0 + $k * $SP}]]; incr k }
+        # the signal lines 1.2 um apart (0.9 um gaps), the bottom-plate lines at 0.68 um
+        set soff {0 1.2 2.4 3.6 4.8 6.0 7.2 8.4 9.6}
+        for {set k 0} {$k < 8} {incr k} { lappend soff [expr {10.4 + $k * 0.68}] }
+        foreach sn $snets off $soff { set sx($sn) [{*}$mx [expr {$SX0 + $off}]] }
         # feeders: 20 controls of each set, then VIN, VREFP, VREFN
         set fnets {}
         foreach set {A B} { foreach c $ctl { lappend fnets ${set}_$c ${set}_${c}B } }
@@ -274,7 +282,7 @@ proc draw_storc_capbank {} {
             set q 0
             foreach t $en { set ly [expr {2.2 + $q * 0.9}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
             set q 0
-            foreach t $rest { set ly [expr {14.0 + $q * 0.9}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
+            foreach t $rest { set ly [expr {14.0 + $q * 0.95}]; set trk_y($set,$t) [expr {$flip ? $ry0 + $TH - $ly : $ry0 + $ly}]; incr q }
             set nsw 0
             foreach sw [capbank_switches] {
                 incr nsw
@@ -329,7 +337,7 @@ proc draw_storc_capbank {} {
                 } else {
                     error "capbank: no feed for $net"
                 }
-                capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] $y 0.4
+                capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] $y 0.3
             }
         }
         # feeders: from the control channel down to the lowest track
@@ -350,7 +358,7 @@ proc draw_storc_capbank {} {
                 set ysrc $ytop($g)
                 # bus (metal4) to the strip
                 set xs [concat $topx($g) $sx($sn)]
-                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 0.6
+                capbank_h metal4 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] $ysrc 0.4
                 capbank_via3 $sx($sn) $ysrc
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 capbank_box metal3 $sx($sn) $ysrc 0.5 0.5
@@ -360,20 +368,20 @@ proc draw_storc_capbank {} {
                 capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $ysrc 0.4
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
             } else {
-                # pin rows: SUM at 2.0, OUT at 4.0, VCM at 5.0
-                set ysrc [dict get {SUMP 2.0 SUMN 2.0 OUTP 4.0 OUTN 4.0 VCM 5.0} $sn]
+                # pin rows: SUM at 2.0, OUT at 5.2, VCM at 6.4
+                set ysrc [dict get {SUMP 2.0 SUMN 2.0 OUTP 5.2 OUTN 5.2 VCM 6.4} $sn]
                 capbank_via2 $sx($sn) $ysrc 0.4 0.37
                 lappend rowx($sn) $sx($sn)
             }
-            capbank_v metal2 $sx($sn) $ysrc $ytr 0.4
+            capbank_v metal2 $sx($sn) $ysrc $ytr [expr {[string match B* $sn] ? 0.4 : 0.3}]
         }
-        # VSS lines of the strip, from the pin rows' VSS line (3.0) to the top of their neighbours
+        # VSS lines of the strip, from the pin rows' VSS line (3.8) to the top of their neighbours
         foreach {sn nb} [list VSS1 TOP${side}_A VSS2 TOP${side}_B VSS3 SUM$side VSS4 SUM$side] {
             set yt [expr {$ytop_of($nb) + 0.6}]
             if {$sn eq "VSS2"} { set yt [expr {max($yt, $ytop_of(TOP${side}_A) + 0.6)}] }
             if {$sn eq "VSS3"} { set yt [expr {max($yt, $ytop_of(TOP${side}_B) + 0.6)}] }
-            capbank_via2 $sx($sn) 3.0 0.4 0.37
-            capbank_v metal2 $sx($sn) 3.0 $yt 0.4
+            capbank_via2 $sx($sn) 3.8 0.4 0.37
+            capbank_v metal2 $sx($sn) 3.8 $yt 0.3
         }
         # rails: VSS at the bank's top and bottom, VDD in the middle; the edge verticals (metal3,
         # VDD outermost), each rail tied to its own by a via stack
@@ -394,8 +402,8 @@ proc draw_storc_capbank {} {
         # the pin rows' VSS line
         set xd [expr {$side eq "P" ? $X0 + 5.1 : $X0 + ($NC - 1) * $PX + 5.1}]
         capbank_via2 $xd [expr {$Y0 + 2.2}] 0.6 0.6
-        capbank_v metal2 $xd 3.0 [expr {$Y0 + 2.2}] 0.6
-        capbank_via2 $xd 3.0 0.6 0.6
+        capbank_v metal2 $xd 3.8 [expr {$Y0 + 2.2}] 0.6
+        capbank_via2 $xd 3.8 0.6 0.6
         # shields' tie: a metal3 riser just outside the array, joined to the corner unit's plate
         # along the plate's full height (no metal3 edge within 1.34 um of its capm)
         set xr [expr {$side eq "P" ? $X0 - 1.0 : $X0 + ($NC - 1) * $PX + $UW + 1.0}]
@@ -415,17 +423,19 @@ proc draw_storc_capbank {} {
     }
     # shields (metal4) across the array's width between the two risers
     foreach ysh $shields { capbank_h metal4 [expr {$xrr(P) - 0.4}] [expr {$xrr(N) + 0.4}] $ysh 0.6 }
-    # VSS lines of the pin rows (1.0 and 3.0) across, VDD line across the top
-    foreach y {1.0 3.0} { capbank_h metal3 3.0 [expr {$W - 3.0}] $y 0.6 }
+    # VSS line of the pin rows (3.8) across, VDD line across the top; no VSS line under the
+    # summing nodes' row (the cell's lower edge is 2 um below it)
+    capbank_h metal3 3.0 [expr {$W - 3.0}] 3.8 0.6
     capbank_h metal3 0 $W $YVDD 1.0
 
     # ---- pins ----
     # bottom: OUTP, SUMP, VCM, SUMN, OUTN
-    foreach {net x y} [list OUTP [expr {$Xc - 40}] 4.0 SUMP [expr {$Xc - 3}] 2.0 VCM $Xc 5.0 \
-                           SUMN [expr {$Xc + 3}] 2.0 OUTN [expr {$Xc + 40}] 4.0] {
+    # (the pin rows 0.4 um wide: SUM 1.3 um under the VSS line, OUT 0.8 um from VCM)
+    foreach {net x y} [list OUTP [expr {$Xc - 40}] 5.2 SUMP [expr {$Xc - 3}] 2.0 VCM $Xc 6.4 \
+                           SUMN [expr {$Xc + 3}] 2.0 OUTN [expr {$Xc + 40}] 5.2] {
         lappend rowx($net) $x
         set xs $rowx($net)
-        capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.6
+        capbank_h metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $y 0.4
         capbank_via2 $x $y 0.6 0.6
         pin $net metal2 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] [expr {$y + 0.3}]
     }
