@@ -336,4 +336,27 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
      schematic OTA (ota and loop benches, four corners and five crossings) a 12.5 % tail left the
      differential loop margin at 61.0 deg at x_ss_cold_plo (limit 60) and 6.25 % at 62.3 deg; the
      gain rose (least 69.1 dB at the crossings, was 67.8) as the folded current fell to 110 uA.
-- Fix: tail W 204 (was 192), drawn as 24 segments of 8.5 um; see the OTA's schematic notes.
+  4. Layout, OTA (layout/ota.tcl): the kit devices' full-length metal1 on the cascodes' strips ran
+     beside each other, a capacitor across each cascode (OUTP-F2 31.7 fF), and the input pair's
+     strips, unused gate pads and guard ring carried metal1 beside the input bars. The cascodes'
+     bars moved to the strips' ends with the kit's metal1 cut to 10-22 % of each strip; the pair's
+     strips and pads in li with an mcon under each via. OTA alone: outputs 75.6 -> 47.3 fF (OUT-F
+     31.7 -> 12.8), inputs 39.5 -> 29.3 fF. Stage: 0.580 -> 0.568 mV at x_ff_cold_phi.
+  5. Layout, bank (layout/capbank.tcl, tg.tcl): signal lines of the side strips 0.28 um from VSS
+     lines on both sides, the top-plate buses between shields 0.8 um away, full-width metal4 strips
+     joining each column's top plates across the gaps between units, the switch tile's B spine over
+     the whole nfet. Spacing instead of shields (a shield kept only where a side P bus faces a side
+     N bus), 0.4 um metal4 bridges between units, the tile's B spine off the nfet, switch-row tracks
+     at 0.95 um pitch: sump 139 -> 124 fF, top plate A-P 233 -> 206 fF, OUTP 307 -> 287 fF; stage
+     0.580 -> 0.536 mV at x_ff_cold_phi; the converter's settle bench at ss_cold 0.600 mV, still
+     over. Tried and dropped: columns joined on metal5 (P-N coupling 11.5 fF), every bus shield
+     removed (P-N top coupling 4.1 -> 6.5 fF). What remains on each open switch tile, A to B
+     9.35 fF, is mostly the device's own strips.
+- Fix: the tail (attempt 3) at 6.25 %: MT W 204 (was 192; 34 unit currents, 340 uA at tt), drawn as
+  24 segments of 8.5 um (were 8), with attempts 1, 2, 4 and 5 in the layout. The folded current falls
+  to 110 uA; ota and loop benches (schematic OTA) at the four corners and five crossings: least gain
+  69.07 dB (x_ss_hot_plo), least differential margin 62.3 deg (x_ss_cold_plo), common-mode margin
+  >= 79.9 deg. The output common mode moved: the loop bench's held error 4.7 mV at tt (was 11.7),
+  the extracted stage's -20 to -25 mV at ss_cold (was +3). A VCMB replica sized for the CMFB
+  devices' new current density (storc_bias MN6 16/1 for 12/1) brought the stage's to -5 to -9 mV
+  but the loop bench's to 16.0 mV at tt: not taken; no row holds the common mode.
