@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout logic adc adc-mismatch test pytest signoff clean help
+.PHONY: all netlist stage-netlist layout logic adc adc-extracted adc-mismatch test pytest signoff clean help
 all: netlist stage-netlist layout logic
 
 help:
@@ -19,6 +19,7 @@ help:
 	@echo "make layout  - the residue stage drawn by Magic from layout/*.tcl, $(BUILD)/layout/storc_stage.gds"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
+	@echo "make adc-extracted - outside CI: the converter and settle benches at their corners on the drawn stage's extraction (sweeps/storc_extracted.toml)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
@@ -67,6 +68,11 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
+
+# Outside CI (the converter bench on the drawn stage's extraction, about 1.5 times as long as on the
+# schematic): the converter and settle benches at their corners on the extracted stage.
+adc-extracted: all
+	signoff sim sweeps/storc_extracted.toml adc settle --out $(BUILD)/signoff/adc_extracted
 
 # Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
 adc-mismatch: all

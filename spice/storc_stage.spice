@@ -26,10 +26,18 @@ xsb SUMP SUMN VINP VINN OUTP OUTN VREFP VREFN VCM
 xhp SUMP VCM HOLD HOLDB VDD VSS storc_tg
 xhn SUMN VCM HOLD HOLDB VDD VSS storc_tg
 xho OUTP OUTN HOLD HOLDB VDD VSS storc_tg
-* estimated wiring (not kit devices; replaced by the extraction once drawn): summing nodes
-* short and shielded, 20 fF each; each output runs to both sets, the CMFB and the comparator, 40 fF
-cwsp SUMP VSS 20f
-cwsn SUMN VSS 20f
-cwop OUTP VSS 40f
-cwon OUTN VSS 40f
+* estimated wiring (not kit devices; the schematic's stand-in for the drawn stage's wiring, which
+* LVS reads without them). Sized from the extraction of layout/ (Magic, capacitance only, the stage's
+* own configuration): summing nodes 111 fF each (5.7 fF of it between them), outputs 248-260 fF
+* (14.2 fF between them; 20 fF more stand in storc_ota), the OTA's CMFB node 106 fF (37 fF of it to
+* the outputs, inside storc_cmfb's own capacitors' fringe; 20 fF more stand in storc_cmfb). The top
+* and bottom plates' wiring (about 100 fF a top plate besides 108 fF to its own bottom plates) and the
+* fold nodes' (215 fF) stay at the leaf cells' smaller estimates.
+cwsp SUMP VSS 105f
+cwsn SUMN VSS 105f
+cwss SUMP SUMN 6f
+cwop OUTP VSS 220f
+cwon OUTN VSS 220f
+cwoo OUTP OUTN 14f
+cwcm CMFB VSS 50f
 .ends storc_stage
