@@ -9,7 +9,7 @@ decisions, as in A. N. Karanicolas, "Digital Self-Calibration Techniques for Hig
 High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 6.
 
 ```
- VINP/VINN ──►┌──────────── storc_stage ───────────────────────────┐
+ VINP/VINN ──►┌──────────── storc_stage (drawn: layout/) ───────────┐
  VREFP/VREFN ►│ storc_capset A ◄─┐   ┌──────────┐  OUTP/OUTN       │──► storc_cmp ──► D
  VCM ────────►│ storc_capset B ◄─┴──►│ storc_ota│──────┬─► capsets  │    StrongARM   │
               │  (storc_tg LVT       │+storc_cmfb      └─► storc_cmp│    + SR latch  ▼
@@ -24,9 +24,11 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic, the whole
-converter on transistors, or the model. No block is drawn yet: nothing here is extracted. "CI" is
-the whole `signoff run` of every configuration in signoff/ on a clean clone (below); "signoff sim"
-is one bench at the corners named.
+converter on transistors, the extracted layout, or the model. The residue stage (storc_stage) is
+drawn (layout/, [doc/storc_stage_layout.png](doc/storc_stage_layout.png)); "extracted" is its
+Magic extraction, capacitance only, with the other blocks as schematics. "CI" is the whole
+`signoff run` of every configuration in signoff/ on a clean clone (below); "signoff sim" is one
+bench at the corners named.
 
 | figure | limit | result | run | view |
 |---|---|---|---|---|
@@ -127,7 +129,8 @@ bench's cost").
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the schematic generator |
+| layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
 | tests/ | pytest tests of the scripts and the logic; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
-| sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
-| doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan) |
+| sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`; storc_extracted.toml: `make adc-extracted`, the converter on the stage's extraction) |
+| doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |
