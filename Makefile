@@ -69,7 +69,7 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
 
-# Outside CI (the converter bench on the drawn stage's extraction, about 1.5 times as long as on the
+# Outside CI (the converter bench on the drawn stage's extraction, about 1.8 times as long as on the
 # schematic): the converter and settle benches at their corners on the extracted stage.
 adc-extracted: all
 	signoff sim sweeps/storc_extracted.toml adc settle --out $(BUILD)/signoff/adc_extracted

@@ -28,3 +28,6 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | storc_ota cascode gates from I*R drops of res_high_po (first cut) | each cascode gate from a diode replica of the cascode on a triode device gated by the same node; folded current 120 uA; 3 MIM units on each output | review L1, L2: headroom and noise at the crossings (design notes) |
 | settling count 64 clocks after reset | 32 clocks (SETTLE_CLOCKS) | the bias and the output common mode settle within 1 mV by 4.3 us at the slowest corner (adc bench); the converter bench is 4 us shorter for CI (review L6) |
 | one `settle` bench at every corner | settle (the two worst steps, with clocks and drivers) at the four corners; `stage` (the stage alone, six steps) at the corners of signoff/storc_stage.toml and at the crossings | the worst steps are known (design notes); CI's time (review L6) |
+| storc_ota tail 32 unit currents (320 uA at tt), folded current 120 uA | tail 34 units (W 204, 340 uA at tt), folded current 110 uA | the drawn stage's extraction settles slew-bound: 0.659 -> 0.289 mV at ss_cold (settle bench, extracted), with the gain and loop margins still met at every corner and crossing (design notes) |
+| storc_stage about 150 x 120 um | 281.7 x 345.4 um (97,274 um2), the bank alone 261.7 x 164.4 um | the MIM units' pitch that capm.11 sets (7.0 x 5.6 um), the two switch banks beside the array, the spacing that cut the summing nodes' and top plates' wiring, the hold switches in the channel beside the summing-node risers |
+| the settle row on the extracted stage in signoff/storc.toml | storc.toml simulates the stage's schematic with its wiring loads sized from the extraction; the drawn stage's own rows (stage_settle, and x_settle, x_noise at the crossings) run on the extraction in CI; the converter on the extraction is `make adc-extracted` | each finger of the extraction is a device (567 MOS for 163): the converter bench costs about 1.8 times as much a corner (60 CPU-minutes at tt against 33), and CI on two cores would pass its limit |
