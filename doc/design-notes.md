@@ -360,3 +360,34 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   the extracted stage's -20 to -25 mV at ss_cold (was +3). A VCMB replica sized for the CMFB
   devices' new current density (storc_bias MN6 16/1 for 12/1) brought the stage's to -5 to -9 mV
   but the loop bench's to 16.0 mV at tt: not taken; no row holds the common mode.
+
+## noise bench: the noise-alive check on the extraction
+- Failed: with the stage extracted (signoff sim noise at tt, ss_cold, ss_hot, ff_hot and two
+  crossings), every run was voided by "vector onoise_total.m.xam.xota.xm1... is not available": the
+  check that the OTA's input pair makes noise named schematic devices, and the extraction's devices
+  are renumbered. Worse, the failed `let` left the previous value in place (ota_pair_uv printed the
+  whole amplify output noise).
+- Fix: the pair's share is read from a check copy of storc_ota (schematic, unity feedback, its own
+  storc_bias) in the same deck, which shows that the kit's MOS noise is alive at the corner; the
+  stage's own figures come from its extraction. Extracted (first drawing, tail 32 units): vn_uv 110.0
+  tt, 93.6 ss_cold, 115.1 ss_hot, 129.6 ff_hot uV; 132.6 x_ss_hot_plo, 130.2 x_ff_hot_lv_plo; the
+  hold 131.0-160.4 uV (lower than the schematic's: more capacitance on the summing nodes and
+  outputs narrows the noise bandwidth more than it lowers the feedback factor).
+
+## The converter on the extraction (outside CI)
+- One run, `signoff sim` of the adc bench at tt on the first drawing (tail 32 units, before the
+  parasitic cuts): err_lsb 0.818 LSB, codes 49, 510, 514, 755, 764, 974, 1023, 596, weight ratios
+  1.931-1.948, dac_errors 0, power 1.433 mW, output common mode -2.1 mV from VCM at PH2E; 3,624 s
+  of CPU (the schematic's run: 1,960 s): every finger of the extraction is a device, 567 MOS for the
+  schematic's 163. Four such corners would take CI on two cores past its limit, so the converter
+  configuration keeps the schematic stage with its wiring loads sized from the extraction, and
+  `make adc-extracted` runs the converter and settle benches on the extraction (see the README for
+  its last run).
+- The ngspice options vntol=1e-5 abstol=1e-10 tried again on the whole converter at tt (schematic,
+  one run, 1,960 s of CPU on a lightly shared machine): codes equal but +2 mV read 514 against 513,
+  weight ratios equal to four digits. Not taken, as before: one code moved.
+
+## Planted layout fault
+- tests/faults/stage_cmfb_open.patch drops the riser of the OTA's CMFB pin in layout/stage.tcl:
+  the OTA's common-mode control gates float, an open net that LVS reports (signoff/storc_stage.toml,
+  faults check: caught in `signoff run signoff/storc_stage.toml`).
