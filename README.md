@@ -79,12 +79,13 @@ printed only, so `signoff run` does not run them), on the present netlists; the 
 at x_ss_cold_plo, x_ff_hot_lv_phi and x_ff_cold_phi is past the plan's 1-2 ns, which only absorbs what
 remains of the period (2.88 ns at ss_cold).
 
-Not built yet (listed in signoff/pending with their reasons): the layout of storc_stage with its
-DRC, LVS, area and extracted settling; the real-number model and its rows (DNL, SNDR, residue box,
-SFDR, INL, model agreement); the controller's self-checking bench and its OpenROAD flow; the planted
-faults in the layout, the logic and one that moves a model row; the datasheet. Unmet aims of the plan,
-also listed there: the stage's offset (0.8-0.9 mV against 0.5 mV) and the hold's noise at the hot
-corners (up to 184 uV against an aim of 150 uV).
+Not built yet (listed in signoff/pending with their reasons): the real-number model and its rows
+(DNL, SNDR, residue box, SFDR, INL, model agreement); the controller's self-checking bench and its
+OpenROAD flow; the planted faults in the logic and one that moves a model row; the datasheet. Not run
+in CI: the converter on the stage's extraction (`make adc-extracted`; CI's converter configuration
+simulates the stage's schematic with wiring loads sized from the extraction). Unmet aims of the
+plan, also listed there: the stage's offset (0.8-0.9 mV against 0.5 mV) and the hold's noise at the
+hot corners.
 
 ## Set-up and the two commands
 
@@ -98,11 +99,14 @@ means that everything that failed is on the pending list (signoff/pending).
     make test    # everything from source, the script tests, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what these use and runs `make test`. The configurations: signoff/storc.toml (the
-locked rows, the converter and its blocks at four corners), signoff/storc_stage.toml (the drawn stage,
-kind analog, its locked limits; layout not drawn yet) and signoff/storc_crossings.toml (the project's
-own rows at the crossings). Each prints its own verdict. `make adc-mismatch` (outside CI) runs the
-converter with fixed-seed mismatch samples. Both `make adc` and `make adc-mismatch` end with exit 1
-while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
+locked rows, the converter and its blocks at four corners, the stage as its schematic with wiring
+loads sized from its extraction), signoff/storc_stage.toml (the drawn stage, kind analog, its locked
+limits: DRC, LVS, extraction, the stage bench on the extraction, the planted layout fault) and
+signoff/storc_crossings.toml (the project's own rows at the crossings, the stage extracted). Each
+prints its own verdict. `make layout` (part of `make all`) draws the stage with Magic. Outside CI,
+`make adc-mismatch` runs the converter with fixed-seed mismatch samples and `make adc-extracted` the
+converter and settle benches on the stage's extraction. `make adc`, `make adc-mismatch` and
+`make adc-extracted` end with exit 1 while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
 not measured; their other rows print met or missed above that.
 
 CI's time, from one timing of the whole CI on clean clones with an empty HOME, two runs side by side on
