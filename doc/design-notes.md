@@ -391,3 +391,17 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - tests/faults/stage_cmfb_open.patch drops the riser of the OTA's CMFB pin in layout/stage.tcl:
   the OTA's common-mode control gates float, an open net that LVS reports (signoff/storc_stage.toml,
   faults check: caught in `signoff run signoff/storc_stage.toml`).
+
+## storc_drv: a force latch upset (row dac_errors)
+- Failed: CI on the present design (tail 34 units, the stage's schematic with wiring loads from its
+  extraction) gave dac_errors 1 of 324 at tt and at ss_cold (0 at ss_hot, ff_hot): "set B in the clock
+  from 10.2502 us: REFP off, REFN on, decision 1" (tt; ss_cold the same at 18.2502 us), clock 1 of a
+  calibration conversion, where the decision is taken on the held zero and the comparator resolved
+  late (D rose 2.4 ns after CLK).
+- Seen in a rerun of the converter bench at tt to 10.45 us with storc_drv's nodes saved (the same
+  netlist, /tmp run folder): B's DAC latch input dsel followed D until PH2 fell, then dropped to
+  FORCE_BIT (0) for the whole PH1: the force-enable latch xlfen (dlxtp_1, D = FORCE_EN, GATE = PH2)
+  went to 1 as PH2 fell at 10.2566 us and back to 0 when PH2 reopened, while FORCE_EN stayed at 0 at
+  every saved timepoint (it went high only in its own windows, 7.063-7.188 and 9.063-9.188 us).
+- Cause: not found yet. The latch's upset falls where PH2 and CMPCK fall together with the comparator
+  regenerating slowly; the drv bench has not shown it. The row stays pending with its figure.
