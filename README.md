@@ -32,21 +32,23 @@ bench at the corners named.
 
 | figure | limit | result | run | view |
 |---|---|---|---|---|
-| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.817 LSB (codes 51, 510, 513, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 595) | CI, adc bench at tt | transistors |
-| the same at every corner (row main_all) | <= 2 LSB | 0.817 tt, 0.826 ss_cold, 0.774 ss_hot, 0.441 ff_hot LSB | CI | transistors |
-| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 0 of 324 amplifies at each of the four corners | CI | transistors |
-| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.352 mW (0.906 ss_cold, 1.268 ss_hot, 1.958 ff_hot) | CI, tt | transistors |
-| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt, ss_cold and ff_hot (W1 = 22276, W8 = 224 at tt, in 1/16 of the last decision); 1.913 to 1.930 at ss_hot | CI | transistors |
-| ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 74.1 tt, 73.4 ss_cold, 71.0 ss_hot, 72.8 ff_hot dB; 67.8 to 73.8 dB at the crossings | CI | schematic |
-| loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 67.9 tt, 66.1 ss_cold, 69.9 ss_hot, 69.1 ff_hot deg (hold the worse); 63.7 to 70.9 deg at the crossings | CI | schematic |
-| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 79.1 tt, 78.0 ss_cold, 78.6 ss_hot, 79.9 ff_hot deg (held state the worst); output CM at PH2E within 6.5 mV of VCM in the adc bench | CI | schematic |
+| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.676 LSB (codes 51, 510, 513, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI, adc bench at tt | transistors, the stage as schematic with its extraction's wiring loads |
+| the same at every corner (row main_all) | <= 2 LSB | 0.676 tt, 0.825 ss_cold, 0.455 ss_hot, 0.471 ff_hot LSB; on the stage's extraction itself at tt (first drawing, tail 32 units, signoff sim): 0.818 LSB | CI | transistors |
+| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 1 of 324 at tt and at ss_cold (a force latch upset in storc_drv, pending), 0 at ss_hot and ff_hot | CI | transistors |
+| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.353 mW (0.908 ss_cold, 1.268 ss_hot, 1.959 ff_hot); 1.433 mW at tt on the extraction (first drawing) | CI, tt | transistors |
+| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt and ff_hot, 1.913 to 1.930 at ss_cold and ss_hot | CI | transistors |
+| ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 75.2 tt, 74.3 ss_cold, 72.3 ss_hot, 73.0 ff_hot dB; 69.1 to 75.0 dB at the crossings | CI | schematic |
+| loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 66.6 tt, 64.6 ss_cold, 68.6 ss_hot, 67.9 ff_hot deg; 62.3 to 69.7 deg at the crossings | CI | schematic |
+| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 80.3 tt, 79.5 ss_cold, 79.9 ss_hot, 80.9 ff_hot deg; the output common mode at PH2E in the adc bench -8.7 tt, -9.3 ss_cold, -18.5 ss_hot, -14.5 ff_hot mV from VCM (was within 6.5 mV before the tail went to 34 units; no row holds it) | CI | schematic |
 | cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI, tt | schematic |
-| noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 118.3 tt, 101.9 ss_cold, 123.8 ss_hot, 139.6 ff_hot uV; 96.3 to 143.9 uV at the crossings | CI | schematic |
-| noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 200.9 tt, 181.1 ss_cold, 215.4 ss_hot, 234.4 ff_hot uV (of it the hold 148.7, 137.9, 161.9, 171.8 uV) | CI | schematic |
-| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle; the extracted run waits for the layout) | <= 0.59 mV | 0.028 tt, 0.204 ss_cold, 0.101 ss_hot, 0.002 ff_hot mV | CI | schematic |
-| stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.033 tt, 0.199 ss_cold, 0.099 ss_hot, 0.003 ff_hot mV; 0.007 to 0.161 mV at the crossings | CI | schematic (the row itself waits for the layout) |
-| bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.81 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
-| offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
+| noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 114.5 tt, 97.6 ss_cold, 119.3 ss_hot, 135.4 ff_hot uV (schematic stage with its extraction's wiring loads); 88.9 to 131.8 uV at the crossings (extracted stage) | CI | schematic; crossings extracted |
+| noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 191.9 tt, 171.1 ss_cold, 204.8 ss_hot, 224.5 ff_hot uV (of it the hold 140.8, 129.2, 152.7, 163.2 uV); at the crossings, extracted, 146.9 to 219.4 uV (the hold 106.9 to 160.0 uV) | CI | schematic; crossings extracted |
+| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.046 tt, 0.253 ss_cold, 0.116 ss_hot, 0.0005 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.289 ss_cold, 0.336 ss_hot mV (signoff sim, final drawing) | CI; signoff sim | schematic; extracted |
+| stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.113 tt, 0.294 ss_cold, 0.273 ss_hot, 0.019 ff_hot mV; 0.024 to 0.325 mV at the crossings | CI | extracted |
+| storc_stage drawn: DRC (KLayout's deck and Magic's full rules), LVS (netgen), extraction (signoff/storc_stage.toml) | clean | 0 errors, LVS matched, extracted; the planted layout fault (the OTA's CMFB pin left open) caught by LVS | CI | layout |
+| storc_stage.area_um2 (goal, no bound) | plan: about 150 x 120 um | 97,274 um2 (281.7 x 345.4 um; the capacitor bank 261.7 x 164.4 um, the OTA 108 x 106.5 um, the CMFB 38.5 x 49.8 um); [doc/storc_stage_layout.png](doc/storc_stage_layout.png) | CI | layout |
+| bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.83 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
+| offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed; run with the tail at 32 units) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
 | the converter with fixed-seed mismatch, two samples at tt (make adc-mismatch, outside CI; project row main_mismatch of sweeps/adc_mismatch.toml) | <= 2 LSB | 0.680 and 0.547 LSB; codes 52, 511, 514, 755, 763, 973, 1023, 596 and 52, 511, 515, 756, 765, 974, 1022, 597; W1 = 22223 and 22181 (22276 without mismatch); weight ratios 1.920-1.948 and 1.928-1.937; dac_errors 0; power 1.292 and 1.341 mW | signoff sim, one run beside the CI timing | transistors |
 | tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
 | clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.2 ns, 0.89-1.44 ns, 3.83-5.96 ns, 1.48-2.21 ns | signoff sim clk | schematic |
@@ -58,17 +60,17 @@ bench at the corners named.
 signoff/storc_crossings.toml runs each block's shortest bench at corners where process, supply,
 temperature and the passives sit at opposite extremes (a constant-gm bias moves its current by about
 40 % between them), held to the specification's limits. All at 1.71 V; passives "plo" low, "phi"
-high. CI, schematic:
+high. CI; the blocks as schematics, the stage's rows (x_settle, x_noise) on its extraction:
 
 | row (limit) | x_ss_cold_plo (ss, -40 C) | x_ss_hot_plo (ss, 85 C) | x_ff_hot_lv_plo (ff, 85 C) | x_ff_hot_lv_phi (ff, 85 C) | x_ff_cold_phi (ff, -40 C) |
 |---|---|---|---|---|---|
-| x_ota_gain: ota gain, dB (>= 66) | 73.3 | 67.85 | 68.88 | 72.05 | 73.83 |
-| x_noise: stage noise, uV (<= 150) | 119.2 | 143.9 | 140.8 | 121.4 | 96.29 |
-| x_loop_dm: phase margin, deg (>= 60) | 63.72 | 67.79 | 68.70 | 70.90 | 67.59 |
-| x_loop_cm: CM phase margin, deg (>= 45) | 78.69 | 79.57 | 80.23 | 79.16 | 79.12 |
+| x_ota_gain: ota gain, dB (>= 66) | 74.19 | 69.07 | 70.49 | 72.90 | 74.98 |
+| x_noise: stage noise, uV (<= 150), extracted stage | 107.4 | 131.8 | 129.3 | 112.4 | 88.86 |
+| x_loop_dm: phase margin, deg (>= 60) | 62.34 | 66.68 | 67.51 | 69.67 | 66.14 |
+| x_loop_cm: CM phase margin, deg (>= 45) | 80.07 | 80.82 | 81.37 | 80.35 | 80.35 |
 | x_cmp_offset: sigma of 30 samples, mV (<= 5) | 2.91 | (samples at the first corner only) | | | |
-| x_startup: start-up, us (<= 5) | 1.003 | 0.880 | 0.847 | 1.000 | 1.005 |
-| x_settle: the stage alone, mV (<= 0.59) | 0.0331 | 0.0157 | 0.0069 | 0.0709 | 0.1609 |
+| x_startup: start-up, us (<= 5) | 1.005 | 0.880 | 0.851 | 1.000 | 1.005 |
+| x_settle: the stage alone, mV (<= 0.59), extracted stage | 0.1316 | 0.0426 | 0.0235 | 0.253 | 0.325 |
 | tg: Ron max over 0.6-1.2 V, ohm (printed; plan <= 400) | 365 | 282 | 186 | 186 | 174 |
 | clk: track / kick / decide / gap, ns (printed) | 58.8 / 1.29 / 4.89 / 2.13 | 59.5 / 1.27 / 4.52 / 1.87 | 60.2 / 0.89 / 3.83 / 1.48 | 59.7 / 1.40 / 5.95 / 2.09 | 59.5 / 1.44 / 5.96 / 2.21 |
 
