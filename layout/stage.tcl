@@ -1,21 +1,23 @@
 # storc_stage: the residue stage drawn as one core (spice/storc_stage.spice): the capacitor bank
 # (both sets, both sides, their 60 switches; layout/capbank.tcl) on top, the OTA (layout/ota.tcl)
-# under its centre, the CMFB (layout/cmfb.tcl) to the OTA's right and the three hold switches
-# (storc_tg, layout/tg.tcl) to its left.
+# under its centre, the CMFB (layout/cmfb.tcl) to the OTA's right, and the three hold switches
+# (storc_tg, layout/tg.tcl) in the channel between the OTA and the bank.
 #
 # The OTA sits so that its inputs lie straight under the bank's summing-node pins: INN under SUMP,
-# INP under SUMN, each joined by one metal3 riser across the channel between them, the shortest
-# summing nodes the floor plan gives. The channel's horizontal tracks (metal2, from the top):
-# VSS, SUMP, VSS, SUMN, VSS, OUTP, VSS, OUTN, VSS, VCM, CMFB: the summing-node tracks, which reach the hold
-# switches, run between VSS shields, and a VSS shield runs between the two outputs. Risers are metal3 from the bank and the OTA, metal4 from the
-# hold switches (their HOLD and HOLDB lines run on metal3 to the left edge). The CMFB stands with
-# its top level with the OTA's; between them four metal3 verticals bring OUTP, VCM, OUTN and CMFB
-# down to the CMFB's left-edge pins.
+# INP under SUMN, each joined by one metal3 riser across the channel. The channel has two bands:
+# under the bank the tracks (metal2, from the top: VSS, SUMP, VSS, SUMN, VSS, OUTP, VSS, OUTN, VSS,
+# VCM, CMFB; VSS shields beside the summing-node tracks and between the outputs), over the OTA the
+# hold switches, just left of the SUMP riser, so that the summing-node tracks are short. Risers are
+# metal3 from the bank and the OTA, metal4 from the hold switches; HOLD and HOLDB run on metal3
+# across the switches' gates and on metal5 to the left edge. The CMFB's top is level with the
+# switches' band; between it and the OTA four metal3 verticals bring OUTP, VCM, OUTN and CMFB
+# down to its left-edge pins.
 # Supplies: below everything a VDD bus on metal5 and, under it, a VSS bus on metal4; every
 # block's rails reach them by via stacks (VDD risers stop at the metal5 bus, VSS risers pass under
-# it). The stage's ports: the bank's top-edge pins (inputs, references, the 40 controls), IBIAS
-# and the CMFB's clocks at the bottom edge, HOLD and HOLDB at the left edge, OUTP, OUTN and VCM
-# at the right end of their tracks (over the gap beside the OTA), VDD and VSS on the buses.
+# it); the shields and the hold switches' rails are carried left past the OTA to their risers. The
+# stage's ports: the bank's top-edge pins (inputs, references, the 40 controls), IBIAS and the
+# CMFB's clocks and VCMB at the bottom edge, HOLD and HOLDB at the left edge, OUTP, OUTN and VCM at
+# the right end of their tracks (over the gap beside the OTA), VDD and VSS on the buses.
 
 # --- drawing helpers (um) --------------------------------------------------------------------
 proc st_r {layer x0 y0 x1 y1} {
