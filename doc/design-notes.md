@@ -405,3 +405,24 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   every saved timepoint (it went high only in its own windows, 7.063-7.188 and 9.063-9.188 us).
 - Cause: not found yet. The latch's upset falls where PH2 and CMPCK fall together with the comparator
   regenerating slowly; the drv bench has not shown it. The row stays pending with its figure.
+
+## The converter on the extraction fails (final drawing; outside CI)
+- Failed: `make adc-extracted` (sweeps/storc_extracted.toml; the final drawing, tail 34 units; the
+  adc bench at four corners, two at a time on two cores beside the CI timings). At tt calibration
+  broke: one DAC error, set A took REFP in the forced-0 clock of W6's measurement (14.875 us), so W6
+  came out 0 (clamped) and the span and every weight above it went wrong (W1 9395 for about 22,300);
+  at ss_cold the weights were right (W1 22560) and dac_errors 0, but +0.30 V read 596 (err_lsb 165)
+  while +0.29 V read 755. The output common mode at PH2E sat 21.5 and 22.0 mV under VCM (the
+  schematic with the extraction's wiring loads: 8.7 and 9.3 mV); the first drawing with the tail at
+  32 units converted right at tt (0.818 LSB, -2.1 mV).
+- What is known: every failure seen sits where the decision or the forced bit enters a DAC latch:
+  the force-enable latch upset of the note before (schematic stage, tt and ss_cold), a forced bit
+  lost at tt here, and a code at ss_cold that a single wrong decision of about W3 would explain.
+  The comparator's decision on a near-zero input arrives 2-3 ns after CLK rises (CMPCK itself rises
+  2.1 ns after CLK), the lower output common mode slows it, and the force latches close as PH2 falls
+  5.5 ns after CLK rises, in that same stretch. Not yet separated: whether a tighter simulator
+  tolerance removes the latch upsets (a run at reltol 1e-4 without bypass was started and had not
+  finished), and how the logic's sample of D stands against the DAC latch's.
+- Next: the force and DAC latches' timing against the comparator's slowest decision, and the output
+  common mode (storc_bias's VCMB replica for the CMFB devices' new current density, tried once and
+  not taken; design notes above), before the converter's rows move onto the extraction.
