@@ -412,7 +412,8 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   broke: one DAC error, set A took REFP in the forced-0 clock of W6's measurement (14.875 us), so W6
   came out 0 (clamped) and the span and every weight above it went wrong (W1 9395 for about 22,300);
   at ss_cold the weights were right (W1 22560) and dac_errors 0, but +0.30 V read 596 (err_lsb 165)
-  while +0.29 V read 755. The output common mode at PH2E sat 21.5 and 22.0 mV under VCM (the
+  while +0.29 V read 755. ss_hot and ff_hot converted right: 0.601 and 0.779 LSB, dac_errors 0,
+  power 1.342 and 2.044 mW (1.433 mW at tt). The output common mode at PH2E sat 21.5 and 22.0 mV under VCM (the
   schematic with the extraction's wiring loads: 8.7 and 9.3 mV); the first drawing with the tail at
   32 units converted right at tt (0.818 LSB, -2.1 mV).
 - What is known: every failure seen sits where the decision or the forced bit enters a DAC latch:
