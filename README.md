@@ -111,20 +111,19 @@ converter and settle benches on the stage's extraction. `make adc`, `make adc-mi
 `make adc-extracted` end with exit 1 while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
 not measured; their other rows print met or missed above that.
 
-CI's time, from one timing of the whole CI on clean clones with an empty HOME, two runs side by side on
-this 8-core machine: `taskset -c 2-7 bash .ci/run` (six cores) took 50.7 minutes (3,044 s), exit 0,
-and `taskset -c 0,1 bash .ci/run` (two cores) took 98.2 minutes (5,892 s), exit 0, sharing the machine
-first with the six-core run and then with `make adc-mismatch` (three converter runs on the other six
-cores). Verdicts of both: storc SIGNOFF OPEN (everything that failed is pending: the model's,
-controller's and flow's rows), storc_crossings SIGNOFF PASS, storc_stage SIGNOFF OPEN (no layout). In the six-core run each of the four converter
-benches (56.4 us of about 1,000 kit MOS devices with the logic in d_cosim) took about 45 CPU-minutes
-and set the time: the converter bench costs about 38-42 CPU-minutes a corner whenever eight
-simulations share the machine (design notes), the crossings and the stage configurations finished
-beside it within 10 minutes. No run alone on all eight cores was timed. CI aims at 30 minutes on 8
-cores and under 100 on 2: the two-core run came under 100 minutes only just, on a shared machine, and
-the 30 minutes on 8 cores is neither shown nor likely with a converter bench of 38-45 CPU-minutes; the
-row ci-time of signoff/pending holds it with the levers measured so far (design notes, "The converter
-bench's cost").
+CI's time, timed on clean clones with an empty HOME on this 8-core machine, with the drawn stage:
+`taskset -c 0,1 bash .ci/run` (two cores) took 105.1 minutes (6,306 s) on commit 04fbc33, beside a
+four-core run and `make adc-extracted` on the other cores; it ended with storc SIGNOFF FAIL on the
+row dac_errors, which was then put on the pending list (the simulations are the same as the final
+commit's). `taskset -c 2-5 bash .ci/run` (four cores) on commit edce745 took 62.2 minutes (3,734 s),
+exit 0: storc SIGNOFF OPEN (everything that failed is pending: dac_errors and the model's,
+controller's and flow's rows), storc_crossings SIGNOFF PASS, storc_stage SIGNOFF PASS. The four
+converter benches (56.4 us of about 1,000 kit MOS with the logic in d_cosim) cost 38-45 CPU-minutes a
+corner and set the time; the stage's extraction, DRC and LVS, its four stage benches and the planted
+layout fault, and the crossings' extracted stage benches add about 30 CPU-minutes. No run on all
+eight cores was timed. CI aims at 30 minutes on 8 cores and under 100 on 2: neither is met (row
+ci-time of signoff/pending, with the levers measured, design notes "The converter bench's cost");
+the two-core run is within CI's limit of 120 minutes.
 
 ## Layout of the tree
 
