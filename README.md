@@ -43,7 +43,7 @@ bench at the corners named.
 | cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI, tt | schematic |
 | noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 114.5 tt, 97.6 ss_cold, 119.3 ss_hot, 135.4 ff_hot uV (schematic stage with its extraction's wiring loads); 88.9 to 131.8 uV at the crossings (extracted stage) | CI | schematic; crossings extracted |
 | noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 191.9 tt, 171.1 ss_cold, 204.8 ss_hot, 224.5 ff_hot uV (of it the hold 140.8, 129.2, 152.7, 163.2 uV); at the crossings, extracted, 146.9 to 219.4 uV (the hold 106.9 to 160.0 uV) | CI | schematic; crossings extracted |
-| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.046 tt, 0.253 ss_cold, 0.116 ss_hot, 0.0005 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.289 ss_cold, 0.336 ss_hot mV (signoff sim, final drawing) | CI; signoff sim | schematic; extracted |
+| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.046 tt, 0.253 ss_cold, 0.116 ss_hot, 0.0005 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.110 tt, 0.289 ss_cold, 0.336 ss_hot, 0.017 ff_hot mV (`make adc-extracted`, final drawing) | CI; make adc-extracted | schematic; extracted |
 | stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.113 tt, 0.294 ss_cold, 0.273 ss_hot, 0.019 ff_hot mV; 0.024 to 0.325 mV at the crossings | CI | extracted |
 | storc_stage drawn: DRC (KLayout's deck and Magic's full rules), LVS (netgen), extraction (signoff/storc_stage.toml) | clean | 0 errors, LVS matched, extracted; the planted layout fault (the OTA's CMFB pin left open) caught by LVS | CI | layout |
 | storc_stage.area_um2 (goal, no bound) | plan: about 150 x 120 um | 97,274 um2 (281.7 x 345.4 um; the capacitor bank 261.7 x 164.4 um, the OTA 108 x 106.5 um, the CMFB 38.5 x 49.8 um); [doc/storc_stage_layout.png](doc/storc_stage_layout.png) | CI | layout |
