@@ -34,7 +34,7 @@ bench at the corners named.
 |---|---|---|---|---|
 | adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.676 LSB (codes 51, 510, 513, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI, adc bench at tt | transistors, the stage as schematic with its extraction's wiring loads |
 | the same at every corner (row main_all) | <= 2 LSB | 0.676 tt, 0.825 ss_cold, 0.455 ss_hot, 0.471 ff_hot LSB; on the stage's extraction itself (`make adc-extracted`): the first drawing (tail 32 units) 0.818 LSB at tt; the final drawing FAILS: calibration broken at tt (a forced bit lost, W6 = 0), one wrong code at ss_cold (165 LSB); ss_hot 0.601, ff_hot 0.779 LSB; pending (design notes) | CI | transistors |
-| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 1 of 324 at tt and at ss_cold (a force latch upset in storc_drv, pending), 0 at ss_hot and ff_hot | CI | transistors |
+| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 1 of 324 at tt and at ss_cold (a force latch upset in storc_drv that a rerun at reltol 1e-4 without bypass does not show: the bench's loose options; pending), 0 at ss_hot and ff_hot | CI | transistors |
 | adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.353 mW (0.908 ss_cold, 1.268 ss_hot, 1.959 ff_hot); 1.433 mW at tt on the extraction (first drawing) | CI, tt | transistors |
 | calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt and ff_hot, 1.913 to 1.930 at ss_cold and ss_hot | CI | transistors |
 | ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 75.2 tt, 74.3 ss_cold, 72.3 ss_hot, 73.0 ff_hot dB; 69.1 to 75.0 dB at the crossings | CI | schematic |

@@ -403,8 +403,13 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   FORCE_BIT (0) for the whole PH1: the force-enable latch xlfen (dlxtp_1, D = FORCE_EN, GATE = PH2)
   went to 1 as PH2 fell at 10.2566 us and back to 0 when PH2 reopened, while FORCE_EN stayed at 0 at
   every saved timepoint (it went high only in its own windows, 7.063-7.188 and 9.063-9.188 us).
-- Cause: not found yet. The latch's upset falls where PH2 and CMPCK fall together with the comparator
-  regenerating slowly; the drv bench has not shown it. The row stays pending with its figure.
+- Cause, as far as run: the simulator. The same rerun to 10.45 us with reltol=1e-4 and bypass=0
+  (for the bench's bypass=1 xtrtol=7; 3.3 times the CPU) shows fen_l high only in FORCE_EN's own
+  windows, B's DAC latch taking the decision, and dac_errors 0 of the 29 amplifies to 10.45 us: the
+  upset is an artefact of the converter bench's loose tolerance on the kit latch, as the drv bench
+  once showed at the default reltol (note above). Not yet measured: which option (bypass=0 alone?)
+  removes it at what cost, and whether codes and weights then equal the tight run's. The row stays
+  pending with its figure until the converter bench runs with such an option.
 
 ## The converter on the extraction fails (final drawing; outside CI)
 - Failed: `make adc-extracted` (sweeps/storc_extracted.toml; the final drawing, tail 34 units; the
@@ -421,9 +426,9 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   lost at tt here, and a code at ss_cold that a single wrong decision of about W3 would explain.
   The comparator's decision on a near-zero input arrives 2-3 ns after CLK rises (CMPCK itself rises
   2.1 ns after CLK), the lower output common mode slows it, and the force latches close as PH2 falls
-  5.5 ns after CLK rises, in that same stretch. Not yet separated: whether a tighter simulator
-  tolerance removes the latch upsets (a run at reltol 1e-4 without bypass was started and had not
-  finished), and how the logic's sample of D stands against the DAC latch's.
+  5.5 ns after CLK rises, in that same stretch. On the schematic stage a tighter tolerance removed
+  the latch upset (note before); the extracted runs were not repeated at that tolerance, and how the
+  logic's sample of D stands against the DAC latch's is not yet checked.
 - Next: the force and DAC latches' timing against the comparator's slowest decision, and the output
   common mode (storc_bias's VCMB replica for the CMFB devices' new current density, tried once and
   not taken; design notes above), before the converter's rows move onto the extraction.
