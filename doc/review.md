@@ -13,7 +13,7 @@ are in doc/design_review.rst.
 | R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches (track_ns, kick_ns, decide_ns, gap_ns); per-set DAC latch in storc_drv; adc bench | edge order met at tt, ss_cold, ff_hot and at the five crossings (signoff sim clk); figures in the README |
 | R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm (20/40 um LVT pair) | met: 365 ohm at ss_cold, 365 at x_ss_cold_plo, at most 282 elsewhere (signoff sim tg) |
 | R3 | logic outputs change on the edge that ends the phase they gate | storc_logic changes ph2 roles on the rising and ph1 roles on the falling CLK edge (Icarus logic bench); storc_drv latches each in the phase before; drv bench: stray pulses, overlaps and non-overlap margin at the switch gates | drv bench (signoff sim at ss_cold, tt, ff_hot): no stray pulse, no overlap of a forbidden pair; figures in the README |
-| R4 | settling budgeted at typical with too small a load | settle bench (stage with clocks, drivers and comparator; the two worst steps of six) and stage bench (the stage alone, six steps) | met on the schematic at every corner and crossing (CI); the extracted run waits for the layout |
+| R4 | settling budgeted at typical with too small a load | settle bench (stage with clocks, drivers and comparator; the two worst steps of six) and stage bench (the stage alone, six steps) | met on the schematic at every corner and crossing (CI); on the drawn stage's extraction: stage_settle 0.019-0.294 mV at the four corners and x_settle 0.024-0.325 mV at the crossings (CI), settle 0.017-0.336 mV at the four corners (`make adc-extracted`), after the OTA's tail went to 34 units (design notes) |
 | R5 | stage offsets use up the box margin | offset bench (benches/offset.sp), 30 fixed-seed samples at tt; MIM arrays draw the mismatch of their whole area (mult) | run: input-referred sigma 0.88 mV (set A), 0.79 mV (set B), above the plan's 0.5 mV (the OTA alone 0.56 mV); the plan's fallback, offset storage in PH1, not built; the box row waits for the model |
 | R6 | calibration starts before bias and CMFB settle | adc bench from a 0 V supply ramp with the settling count (32 clocks, from the settling measured at four corners, design notes); bias bench start_us | adc bench (transistors, CI): weight ratios 1.913-1.948, err_lsb <= 0.826 LSB at four corners; output CM at PH2E within 6.5 mV of VCM |
 | R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; Icarus logic bench over G = 1.92-1.935 and +-15 mV | adc bench and logic bench met; dnl row waits for the model |
@@ -22,7 +22,7 @@ are in doc/design_review.rst.
 | R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | under 0.001 mV at the four corners (adc bench, transistors, CI) |
 | L1 | OTA gain collapses at the crossings (60.3-60.4 dB) | ota bench at the four corners (row ota_gain) and at the five crossings (row x_ota_gain of signoff/storc_crossings.toml); headroom_min_mv printed | met: cascode gates from wide-swing replicas on triode devices (design notes); least 67.8 dB at x_ss_hot_plo, headroom >= 57 mV everywhere (signoff sim) |
 | L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the four corners (row noise) and the five crossings (row x_noise) | met: least margin 143.9 uV at x_ss_hot_plo (signoff sim) |
-| L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench prints dac_hold_ns (each DAC latch shut before its input may move); adc bench counts every amplify whose reference switch disagrees with the decision or forced bit (dac_errors, project row at 0) | dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot (signoff sim drv); dac_errors 0 of 324 at the four corners (CI) and in two mismatch samples; seen once at 2 with the earlier OTA at ff_hot, cause not found (design notes) |
+| L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench prints dac_hold_ns (each DAC latch shut before its input may move); adc bench counts every amplify whose reference switch disagrees with the decision or forced bit (dac_errors, project row at 0) | dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot (signoff sim drv); dac_errors 0 of 324 at the four corners (CI before the layout) and in two mismatch samples; seen once at 2 with the earlier OTA at ff_hot; with the present design 1 of 324 at tt and ss_cold (CI), a force latch upset that a rerun at reltol 1e-4 without bypass does not show: the bench's loose options on the kit latch, as L3 warned; pending until the bench runs with an option that removes it (design notes) |
 | L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv (A's sample, the hold, the later amplifies) for the model's SNDR | printed: 200.9 uV tt, 234.4 ff_hot, 247.0 x_ss_hot_plo; the hold's aim (<= 150 uV) met at tt only; the sndr row waits for the model |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us from the ramp's start to IBOTA within 2 % of its operating point (from .op with the live state), whole run if never; planted fault tests/faults/bias_no_startup.patch | met: 0.82-1.01 us at the nine corners; the fault reads 20 us (the whole run) at the four corners (signoff sim; CI's faults check) |
 | L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones, two runs side by side: `taskset -c 2-7` and `taskset -c 0,1` (README); levers measured (design notes: settling count 32, storc_drv without set B's unused roles, settle bench on its two worst steps with a 1 ns step cap; vntol/abstol refused, codes moved) | not met: 50.7 minutes on six cores, 98.2 minutes on two, both exit 0; the converter bench (38-45 CPU-minutes a corner on a shared machine) sets it; pending row ci-time |
