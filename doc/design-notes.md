@@ -407,8 +407,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   (for the bench's bypass=1 xtrtol=7; 3.3 times the CPU) shows fen_l high only in FORCE_EN's own
   windows, B's DAC latch taking the decision, and dac_errors 0 of the 29 amplifies to 10.45 us: the
   upset is an artefact of the converter bench's loose tolerance on the kit latch, as the drv bench
-  once showed at the default reltol (note above). Not yet measured: which option (bypass=0 alone?)
-  removes it at what cost, and whether codes and weights then equal the tight run's. The row stays
+  once showed at the default reltol (note above). bypass=0 alone (xtrtol=7 kept), the same window:
+  no upset, dac_errors 0 of 29, 533 s of CPU against about 330-360 s for the bench's options (that run
+  timed by its wall clock on a shared machine, not alike), 9,361 timepoints against 9,355. Not yet
+  measured: the whole bench with bypass=0 at four corners, its cost in CI, and its codes and weights
+  against a tight run's. The row stays
   pending with its figure until the converter bench runs with such an option.
 
 ## The converter on the extraction fails (final drawing; outside CI)
