@@ -8,12 +8,14 @@
 * error at PH2E; the logic prints the calibrated weights (cal_w1 .. cal_w12, in 1/16 of the last
 * decision) when calibration ends.
 *
-* Timing (storc_logic): RST_N rises at 1.78 us; clock 0 of the first conversion is the third
-* rising CLK edge after it (2.125 us); 32 settling clocks, 16 calibration conversions, the
-* division; CAL_BUSY falls at about 38.4 us. The conversion that starts at 40.125 + 2i us holds
-* the input sampled at its start (PH2E of the clock before) and its DOUT is latched with DRDY at
-* 42.25 + 2i us. Input i is applied from 39.125 + 2i us (clock 8 of the conversion before, when
-* no set tracks the input) for 2 us.
+* Timing (storc_logic, rtl/storc_seq.sv): RST_N rises at 1.78 us; clock 0 of the first conversion
+* is the third rising CLK edge after it (2.125 us); 32 settling clocks; from 6.125 us the 16
+* calibration conversions, 214 clocks (26.75 us: those measuring k >= 3 skip clocks 1 .. k-2),
+* then the division; CAL_BUSY falls at 36.125 us. The conversion that starts at 34.875 + 2i us
+* holds the input sampled at its start (PH2E of the clock before) and its DOUT is latched with
+* DRDY at 37.0 + 2i us. Input i is applied from 33.875 + 2i us (clock 8 of the conversion before,
+* when no set tracks the input) for 2 us. The eighth DRDY rises at 51.0 us; the run ends 0.15 us
+* later.
 .param tclk=125n
 * supply: 0 to vdd in 1 us, through 0.2 ohm (the pad, bond wire and package)
 vdds vdds 0 pwl(0 0 1u {vdd})
@@ -28,7 +30,7 @@ rcm vcms vcm 50
 * input: differential DC levels about 0.9 V, from a 100 ohm driver per side.
 * in mV: -550, -2 and +2 (either side of the first decision), +290 and +300 (either side of the
 * second decision's transition at r/(G h) = 295 mV), +550, +650 (over range), then +100
-.param t0=39.125u
+.param t0=33.875u
 .func vd(t) {(t<t0+2u) ? -0.550 : (t<t0+4u) ? -0.002 : (t<t0+6u) ? 0.002 : (t<t0+8u) ? 0.290 :
 + (t<t0+10u) ? 0.300 : (t<t0+12u) ? 0.550 : (t<t0+14u) ? 0.650 : 0.100}
 bvip vips 0 v = {min(time/1u, 1)*0.9 + vd(time)/2}
@@ -87,7 +89,7 @@ r17 l_force_bit force_bit 500
 * bridges); xtrtol=7 keeps the plain analog default, as in every other bench: 2.4 times fewer
 * timepoints (design notes)
 .options method=trap klu bypass=1 xtrtol=7
-.tran 10n 56.4u uic
+.tran 10n 51.15u uic
 .control
 save vdd vdds vinp vinn vrefp vrefn vrps vrns xadc.outp xadc.outn xadc.ph2e drdy cal_busy
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 i(vdds)
@@ -123,10 +125,11 @@ while k <= 8
   echo "CONV $&k $&t_dr $&v_in $&b9 $&b8 $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0"
   let k = k + 1
 end
-* output common mode and reference error at PH2E (the sampling edge), in a normal conversion
+* output common mode and reference error at PH2E (the sampling edge), in a normal conversion:
+* the first PH2E fall after 40.85 us, in clock 15 of input 2's conversion, where A samples input 3
 let vocm_w = (v(xadc.outp) + v(xadc.outn))/2
 let vref_w = v(vrefp) - v(vrefn) - (v(vrps) - v(vrns))
-meas tran t_e when v(xadc.ph2e)=$&h fall=1 td=46.1u
+meas tran t_e when v(xadc.ph2e)=$&h fall=1 td=40.85u
 meas tran vocm find vocm_w at=$&t_e
 meas tran vref_e find vref_w at=$&t_e
 let vocm_err_mv = (vocm - 0.9)*1e3

@@ -11,7 +11,11 @@
 // Issue side: cal_run/cal_k/cal_f/cal_last describe the next calibration conversion; cal_issue
 // advances them. Result side: the finished conversion's Y and its (k, f, last) arrive in clock 0
 // of the following conversion and are taken on the rising edge that ends it. W(k) is written on
-// that edge, before the conversion measuring k-1 adds D(k)W(k) (clock k+1 >= 3).
+// that edge, before the conversion measuring k-1 adds D(k)W(k) (on the edge ending its clock k,
+// at least two edges later: storc_seq runs clocks 0, k-2 .. 15 of it for k-1 >= 3).
+// Calibration takes 16 * 2^AVG conversions of 214/16 clocks on average (storc_seq skips the
+// discarded clocks 1 .. k-2 of each conversion measuring k >= 3): 214 * 2^AVG clocks, 26.75 us at
+// AVG = 0 (5.25 us less than 16 whole clocks a conversion), then the division (MW + 2 clocks).
 module storc_cal #(
   parameter int F  = 10,             // fraction bits of Y and W
   parameter int YW = 17 + F,         // Y width: 17 integer bits hold the sum of W(1..15) for G < 2

@@ -9,8 +9,20 @@
 //
 // Conversion types: IDLE (settling: both sets reset, OTA held), NORM (twelve decisions; clocks
 // 12-15 track VIN for the next conversion), CAL (measures weight k with D(k) forced to f, zero
-// input injected in clock k-1, fifteen decisions). The next conversion is chosen on the rising
-// edge of clock 14, so the ph1 roles of its clock 0 (falling edge of clock 15) are known.
+// input injected in clock k-1, decisions k+1 .. 15 kept). The next conversion is chosen on the
+// rising edge of clock 14, so the ph1 roles of its clock 0 (falling edge of clock 15) are known.
+//
+// A calibration conversion with k >= 3 runs clock 0 and then clocks k-1 .. 15: the counter jumps
+// from 0 to k-1. Clocks 1 .. k-2 would only amplify a residue that nothing uses (the set that
+// tracks in clock k-1 is reset in that clock's ph1 and samples zero; D(k) is forced in clock k;
+// storc_recon adds only D(k+1 .. 15)); clock 0 stays, since the conversion before completes its Y
+// there (storc_cal's take, storc_recon's reset of Y and DOUT). Every role, force and zero-injection
+// decode is keyed on the clock number, so clocks k-1 .. 15 keep their roles. In clock k-1 the
+// other set amplifies the clock-0 sample (A's hold, or B's copy of it: A holds zero after a
+// calibration or idle conversion, the VIN sample after a normal one) with the decision taken on
+// it, so that residue stays in range; it is discarded. Calibration is shorter by
+// sum_{k=3..8} (k-2) = 21 clocks for each forced value, 42 clocks a pass: 42 * 2^AVG clocks in
+// all, 5.25 us at AVG = 0 (214 * 2^AVG clocks of calibration conversions instead of 256 * 2^AVG).
 module storc_seq #(
   // Whole conversions: rounded up to a multiple of 16. 32 clocks (4 us): in the adc bench, from a
   // 0 V supply ramp of 1 us, the bias node settles within 1 mV by 0.94 us after the ramp and the
@@ -60,7 +72,9 @@ module storc_seq #(
   logic [1:0] c_typ;
   logic [3:0] c_k;
   logic       c_f;
-  assign c_n   = n + 4'd1;
+  logic       skip;        // clock 0 of a calibration conversion with k >= 3: next is k-1
+  assign skip  = (n == 4'd0) && (typ == T_CAL) && (k >= 4'd3);
+  assign c_n   = skip ? (k - 4'd1) : (n + 4'd1);
   assign c_typ = (n == 4'd15) ? nx_typ : typ;
   assign c_k   = (n == 4'd15) ? nx_k   : k;
   assign c_f   = (n == 4'd15) ? nx_f   : f;
@@ -106,10 +120,12 @@ module storc_seq #(
       T_CAL: begin
         if (c_n == 4'd0) begin
           d_b_rst = 1'b1;
-          d_a_hold = 1'b1;                   // A was reset: it holds zero
+          d_a_hold = 1'b1;                   // A holds zero (reset in clock 15 of a calibration
+                                             // or idle conversion) or, after a normal one, its
+                                             // VIN sample: amplified in clock k-1 and discarded
           if (c_k == 4'd1) d_b_trkzero = 1'b1;
           else             d_b_trkout  = 1'b1;
-        end else if (c_n <= 4'd14) begin
+        end else if (c_n <= 4'd14) begin      // k-1 (k >= 3), or 1 (k <= 2), .. 14
           if (c_odd) begin
             d_a_rst = 1'b1; d_b_amp = 1'b1;
             d_a_trkzero = zero_next; d_a_trkout = !zero_next;
