@@ -1,6 +1,8 @@
 """The logic bench (tests/logic/storc_logic_tb.sv) compiled with Icarus and run: it must close on
-'N passed, 0 failed' with at least EXPECTED_CHECKS checks. A wrong file list and an inverted
-comparator must fail. A missing tool, a crash or a time-out fails; nothing is skipped."""
+'N passed, 0 failed' with at least EXPECTED_CHECKS checks. A wrong file list, an inverted
+comparator and the planted sequencer fault (tests/logic/seq_jump_to_k.patch, applied to a copy of
+rtl/) must fail. A missing tool, a patch that does not apply, a crash or a time-out fails; nothing
+is skipped."""
 import re
 import shutil
 import subprocess
@@ -12,7 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / f for f in
        ("storc_logic_top.v", "storc_seq.sv", "storc_cal.sv", "storc_recon.sv", "storc_logic.sv")]
 BENCH = ROOT / "tests" / "logic" / "storc_logic_tb.sv"
-EXPECTED_CHECKS = 251          # 8 runs; counted in the bench as written
+EXPECTED_CHECKS = 444          # 8 runs (24 schedule checks each); counted in the bench as written
+JUMP_TO_K = ROOT / "tests" / "logic" / "seq_jump_to_k.patch"
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.M)
 
 
@@ -58,6 +61,30 @@ def test_inverted_comparator_fails(tmp_path):
     ok, passed, failed, log = run_bench(RTL + [BENCH], tmp_path, plusargs=["+d_invert"])
     assert not ok
     assert failed > 0, log
+
+
+def test_planted_jump_to_k_fails(tmp_path):
+    # deliberate test bug, applied to a copy: the calibration conversion's jump lands on clock k
+    text = JUMP_TO_K.read_text()
+    assert text.startswith("Deliberate test bug:"), text[:80]
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "--forward", "--batch", "-i", str(JUMP_TO_K)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (copy / "rtl" / "storc_seq.sv").read_text() != (ROOT / "rtl" / "storc_seq.sv").read_text()
+    files = [copy / "rtl" / f.name for f in RTL] + [BENCH]
+    run_dir = tmp_path / "run"
+    run_dir.mkdir()
+    ok, passed, failed, log = run_bench(files, run_dir)
+    assert not ok
+    assert failed > 0, log
+    # the schedule checks themselves read it, at k = 3 .. 8
+    for k in range(3, 9):
+        assert f"k={k}: 1+1 conversions (expect 1 each), 2 not running clocks 0, {k - 1}..15" in log, log
+        assert f"k={k}: 2 conversions without the zero sample in clock k-1 only" in log, log
 
 
 def test_closing_line_is_required():

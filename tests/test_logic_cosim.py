@@ -1,8 +1,11 @@
 """The logic library in ngspice: `make logic` (Verilator through vlnggen), then
 tests/cases/logic_cosim.sp with ngspice -b from the repository root, one thread. Checks CAL_BUSY
-and the OTA hold through the settling count, DOUT = 512 before calibration ends, and the roles of
-clock 0 of the first calibration conversion on the rising CLK edge 32 clocks after the first clock
-0 (the reset synchroniser takes two clocks: clock 0 of the first conversion starts at 625 ns)."""
+and the OTA hold through the settling count, DOUT = 512 before calibration ends, the roles of
+clock 0 of the first calibration conversion (k = 8, D(8) forced 0) on the rising CLK edge 32 clocks
+after the first clock 0 (the reset synchroniser takes two clocks: clock 0 of the first conversion
+starts at 625 ns), the roles of the two clocks after it (storc_seq jumps from clock 0 to clock 7:
+B amplifies and A, reset, tracks zero; then clock 8: D(8) forced 0 while A amplifies), and the
+length of the conversions that follow: ten clocks for k = 8 (0, 7..15), eleven for k = 7."""
 import os
 import re
 import shutil
@@ -15,7 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "logic_cosim.sp"
 LIB = ROOT / "build" / "logic" / "storc_logic.so"
 KEYS = ("cb_1u", "cb_3u", "cb_8u", "cb_12u", "oh_3u", "arst_3u", "brst_3u", "d9_3u", "d8_3u",
-        "t_hold", "t_arst_fall", "btrk_0", "bamp_0", "bamp_1", "atrk_1")
+        "t_hold", "t_arst_fall", "btrk_0", "bamp_0", "bamp_1", "atrk_1", "azero_1", "arst_1",
+        "force_1", "force_2", "fbit_2", "aamp_2", "azero_2", "t_hold2", "t_hold3", "t_hold5")
 RESULT = re.compile(r"^RESULT (\S+) (\S+)\s*$", re.M)
 
 
@@ -67,7 +71,24 @@ def test_clock0_roles(results):
     # A stops resetting on the falling edge before (clock 0's ph1: A keeps its sample)
     assert 4562.5e-9 < results["t_arst_fall"] < 4564.5e-9, results["t_arst_fall"]
     assert is_high(results["btrk_0"]) and is_low(results["bamp_0"])
-    assert is_high(results["bamp_1"]) and is_high(results["atrk_1"])
+
+
+def test_jump_to_clock_k_minus_1(results):
+    # clock 7 after clock 0: B amplifies the discarded residue; A, reset in ph1, tracks zero
+    assert is_high(results["bamp_1"]) and is_high(results["azero_1"]), results
+    assert is_high(results["arst_1"]) and is_low(results["atrk_1"]), results
+    assert is_low(results["force_1"]), results
+    # clock 8: D(8) forced to 0 in ph1, A amplifies its zero sample
+    assert is_high(results["force_2"]) and is_low(results["fbit_2"]), results
+    assert is_high(results["aamp_2"]) and is_low(results["azero_2"]), results
+
+
+def test_calibration_conversion_lengths(results):
+    # k = 8 runs clocks 0, 7..15 (10 clocks of 125 ns), twice (D forced 0, then 1); then k = 7
+    # runs 0, 6..15 (11 clocks), twice. Each hold is the same rising-edge delay after the first.
+    t0 = results["t_hold"]
+    for key, clocks in (("t_hold2", 10), ("t_hold3", 20), ("t_hold5", 42)):
+        assert abs(results[key] - t0 - clocks * 125e-9) < 0.5e-9, (key, results[key] - t0)
 
 
 def test_missing_result_fails():

@@ -3,7 +3,10 @@
 * CAL low, AVG = 0, D a fixed square wave. 25 us = 200 clocks: the settling count (32 clocks) and
 * the start of calibration. Run from the repository root (the library path is relative to it).
 * Prints RESULT lines: CAL_BUSY and OTA hold during settling, the first A hold (clock 0 of the
-* first calibration conversion) with B's role then, the falling edge that gave B its reset.
+* first calibration conversion, k = 8, D(8) forced 0) with B's role then, the falling edge that gave
+* B its reset; the roles of the two clocks after it (clock 7: B amplifies, A reset and tracking
+* zero; clock 8: D(8) forced 0, A amplifies); the second, third and fifth A holds (clock 0 of the
+* conversions that follow: k = 8 runs clocks 0, 7..15, ten clocks; k = 7 eleven).
 * d_cosim takes and gives vectors most significant bit first: din[6] .. din[0], dout[28] .. dout[0].
 
 vclk clk 0 pulse(0 1.8 125n 0.1n 0.1n 62.4n 125n)
@@ -66,12 +69,23 @@ meas tran d9_3u find v(dout9) at=3u
 meas tran d8_3u find v(dout8) at=3u
 meas tran t_hold when v(a_hold)=0.9 rise=1
 meas tran t_arst_fall when v(a_rst)=0.9 fall=1
+meas tran t_hold2 when v(a_hold)=0.9 rise=2
+meas tran t_hold3 when v(a_hold)=0.9 rise=3
+meas tran t_hold5 when v(a_hold)=0.9 rise=5
 let t1 = t_hold + 30n
 let t2 = t_hold + 155n
+let t3 = t_hold + 280n
 meas tran btrk_0 find v(b_trkout) at=$&t1
 meas tran bamp_0 find v(b_amp) at=$&t1
 meas tran bamp_1 find v(b_amp) at=$&t2
 meas tran atrk_1 find v(a_trkout) at=$&t2
+meas tran azero_1 find v(a_trkzero) at=$&t2
+meas tran arst_1 find v(a_rst) at=$&t2
+meas tran force_1 find v(force_en) at=$&t2
+meas tran force_2 find v(force_en) at=$&t3
+meas tran fbit_2 find v(force_bit) at=$&t3
+meas tran aamp_2 find v(a_amp) at=$&t3
+meas tran azero_2 find v(a_trkzero) at=$&t3
 echo RESULT cb_1u $&cb_1u
 echo RESULT cb_3u $&cb_3u
 echo RESULT cb_8u $&cb_8u
@@ -87,5 +101,15 @@ echo RESULT btrk_0 $&btrk_0
 echo RESULT bamp_0 $&bamp_0
 echo RESULT bamp_1 $&bamp_1
 echo RESULT atrk_1 $&atrk_1
+echo RESULT azero_1 $&azero_1
+echo RESULT arst_1 $&arst_1
+echo RESULT force_1 $&force_1
+echo RESULT force_2 $&force_2
+echo RESULT fbit_2 $&fbit_2
+echo RESULT aamp_2 $&aamp_2
+echo RESULT azero_2 $&azero_2
+echo RESULT t_hold2 $&t_hold2
+echo RESULT t_hold3 $&t_hold3
+echo RESULT t_hold5 $&t_hold5
 .endc
 .end

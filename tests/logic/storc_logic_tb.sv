@@ -9,8 +9,16 @@
 // Runs: G = 1.93, 1.92, 1.935, each with comparator offset +15 mV and -15 mV (AVG = 0); G = 1.93
 // with AVG = 3 (noise-free, so its weights equal the AVG = 0 ones: checks the division by N);
 // then a recalibration through the cal pin after G changes to 1.92. Each run checks the settling
-// count, the weights (W(k) within 2 % of G*W(k+1)), 12 DC inputs within 1 LSB of the line through
-// the end codes, 0 V at 512, the end-code span, an over-range input and the one after it, DRDY.
+// count, the clock on which CAL_BUSY falls, the weights (W(k) within 2 % of G*W(k+1)), 12 DC inputs
+// within 1 LSB of the line through the end codes, 0 V at 512, the end-code span, an over-range
+// input and the one after it, DRDY.
+// Each run also checks the schedule of the calibration conversions, for each k = 1..8 (both
+// parities of clock k-1): N conversions with D(k) forced 0 and N forced 1; each runs clock 0 and
+// then clocks k-1 .. 15 (k >= 3) or 1 .. 15 (k <= 2), read from storc_seq's clock counter, so
+// 18-k or 16 clocks from one A hold (clock 0) to the next; FORCE_EN is high in the ph1 of clock k
+// only (FORCE_BIT = the forced value), the clock after the one after clock 0 for k >= 3; and a
+// zero-tracking role is high in clock k-1 only, on the set that amplifies in clock k (A for even
+// k, B for odd k), that set reset in the same clock's ph1.
 // All the time: no X/Z after reset, ph2 roles change only on rising edges and ph1 roles only on
 // falling edges, no role conflicts, DOUT = 512 and no DRDY while CAL_BUSY.
 // +d_invert inverts the comparator: the bench must then fail.
@@ -22,6 +30,13 @@
 module storc_logic_tb;
   localparam int YW = 27, F = 10;
   localparam int SETTLE = 32;                      // storc_seq's settling count (clocks)
+  // Clocks of the 16 calibration conversions of one pass (k = 8..1, D(k) forced 0 and 1): 16 each,
+  // less clocks 1 .. k-2 of those with k >= 3, which storc_seq skips: 256 - 2*(1+2+..+6) = 214.
+  localparam int CAL_CLOCKS = 16 * 16 - 2 * 21;
+  // From the rising edge after RST_N rises to CAL_BUSY falling, besides the settling count and the
+  // calibration conversions: the reset synchroniser and the first clock 0 (3 clocks), the clock 0
+  // where the last Y is taken, and the division of M (MW = 24 steps and 2 clocks to start it).
+  localparam int CAL_EXTRA = 3 + 1 + 24 + 1;
   localparam logic [28:0] PH1_MASK = 29'h18183;    // a_rst a_trkin1 b_rst b_trkin1 force_en/bit
   localparam logic [28:0] PH2_MASK = 29'h07E7C;    // a/b trkin trkout trkzero hold amp, ota_hold2
   localparam logic [28:0] RESET_Q  = (29'd512 << 19) | (29'd1 << 18) | (29'd1 << 14)
@@ -127,6 +142,88 @@ module storc_logic_tb;
     if (armed && cal_busy && (code != 10'd512 || drdy)) busy_err++;
   end
 
+  // Schedule monitor of the calibration conversions. Clock 0 of a normal or calibration
+  // conversion is the clock where A holds; the conversion's type, k and forced value are read from
+  // storc_seq (typ, k, f) there, its clock counter every clock. Tallies by k, cleared by
+  // check_schedule.
+  int  sc_conv [0:1][1:8];                        // conversions seen, by forced value and k
+  int  sc_clk_err [1:8], sc_force_err [1:8], sc_zero_err [1:8];
+  int  sc_cut = 0;                                // calibration conversions cut by a reset
+  string sc_seen [1:8];                           // the counter's clocks, first conversion of each k
+  bit  sc_open = 1'b0;
+  int  sc_k, sc_f, sc_pos, sc_bad_n, sc_nforce, sc_force_pos, sc_bad_force;
+  int  sc_nzero, sc_zero_pos, sc_zero_set, sc_zero_rst;
+  string sc_ns;
+
+  task automatic sc_close();
+    int pf;
+    pf = (sc_k >= 3) ? 2 : sc_k;                  // position of clock k in the conversion
+    sc_conv[sc_f][sc_k]++;
+    if (sc_pos + 1 != ((sc_k >= 3) ? 18 - sc_k : 16) || sc_bad_n != 0) sc_clk_err[sc_k]++;
+    if (sc_nforce != 1 || sc_force_pos != pf || sc_bad_force != 0) sc_force_err[sc_k]++;
+    if (sc_nzero != 1 || sc_zero_pos != pf - 1 || sc_zero_set != (sc_k % 2 == 0 ? 0 : 1) ||
+        !sc_zero_rst) sc_zero_err[sc_k]++;
+    if (sc_seen[sc_k] == "") sc_seen[sc_k] = sc_ns;
+    sc_open = 1'b0;
+  endtask
+
+  always @(posedge clk) begin
+    int want_n;
+    #1;                                           // the counter and the ph2 roles of this clock
+    if (armed && !rst_n) begin
+      if (sc_open) sc_cut++;
+      sc_open = 1'b0;
+    end else if (armed) begin
+      if (a_hold === 1'b1) begin
+        if (sc_open) sc_close();
+        if (dut.u_logic.u_seq.typ == 2'd2) begin
+          sc_open = 1'b1;
+          sc_k = int'(dut.u_logic.u_seq.k); sc_f = int'(dut.u_logic.u_seq.f);
+          if (sc_k < 1 || sc_k > 8) begin sc_cut++; sc_open = 1'b0; end
+          sc_pos = 0; sc_bad_n = 0; sc_nforce = 0; sc_force_pos = -1; sc_bad_force = 0;
+          sc_nzero = 0; sc_zero_pos = -1; sc_zero_set = -1; sc_zero_rst = 0; sc_ns = "";
+        end
+      end else if (sc_open) sc_pos++;
+      if (sc_open) begin
+        want_n = (sc_pos == 0) ? 0 : (sc_k >= 3) ? sc_k - 2 + sc_pos : sc_pos;
+        if (int'(dut.u_logic.u_seq.n) != want_n) sc_bad_n++;
+        sc_ns = {sc_ns, $sformatf(" %0d", dut.u_logic.u_seq.n)};
+        if (a_trkzero || b_trkzero) begin            // ph2 role: the zero sample of this clock
+          sc_nzero++; sc_zero_pos = sc_pos;
+          sc_zero_set = (a_trkzero && b_trkzero) ? 2 : a_trkzero ? 0 : 1;
+        end
+      end
+    end
+    #58.5;                                        // late ph1: this clock's ph1 roles
+    if (sc_open) begin
+      if (force_en) begin
+        sc_nforce++; sc_force_pos = sc_pos;
+        if (int'(force_bit) != sc_f) sc_bad_force++;
+      end
+      if (sc_zero_pos == sc_pos)
+        sc_zero_rst = (sc_zero_set == 0) ? a_rst : (sc_zero_set == 1) ? b_rst : 0;
+    end
+  end
+
+  task automatic check_schedule(input string tag, input int n_avg);
+    string runs;
+    for (int kk = 1; kk <= 8; kk++) begin
+      if (kk >= 3) runs = $sformatf(" 0, %0d..15", kk - 1);
+      else         runs = " 0..15";
+      check(sc_conv[0][kk] == n_avg && sc_conv[1][kk] == n_avg && sc_clk_err[kk] == 0,
+            $sformatf("%s: k=%0d: %0d+%0d conversions (expect %0d each), %0d not running clocks%s",
+                      tag, kk, sc_conv[0][kk], sc_conv[1][kk], n_avg, sc_clk_err[kk], runs));
+      check(sc_conv[0][kk] > 0 && sc_force_err[kk] == 0,
+            $sformatf("%s: k=%0d: %0d conversions not forcing D(k) = f in clock k only (clock %0d of those run)",
+                      tag, kk, sc_force_err[kk], (kk >= 3) ? 3 : kk + 1));
+      check(sc_conv[0][kk] > 0 && sc_zero_err[kk] == 0,
+            $sformatf("%s: k=%0d: %0d conversions without the zero sample in clock k-1 only (set %s)",
+                      tag, kk, sc_zero_err[kk], (kk % 2 == 0) ? "A" : "B"));
+      sc_conv[0][kk] = 0; sc_conv[1][kk] = 0;
+      sc_clk_err[kk] = 0; sc_force_err[kk] = 0; sc_zero_err[kk] = 0;
+    end
+  endtask
+
   real w_now [1:9];
   real w_ref [1:8];
   int  c_ref_mid;
@@ -154,10 +251,19 @@ module storc_logic_tb;
             $sformatf("%s: first hold %0d clocks after reset release (expect %0d-%0d)", tag, first_hold,
                       SETTLE + 1, SETTLE + 4));
     end
-    // 16*N calibration conversions, plus settling (SETTLE/16) or the request (<= 2), plus the division.
-    check(busy_fall >= 16 * (16 * n_avg + (after_reset ? SETTLE / 16 : 0) + 1) &&
-          busy_fall <= 16 * (16 * n_avg + (after_reset ? SETTLE / 16 : 2) + 4),
-          $sformatf("%s: CAL_BUSY fell after %0d clocks", tag, busy_fall));
+    // After a reset: the settling count, CAL_CLOCKS*N, and CAL_EXTRA, to the clock. After the cal
+    // pin: CAL_CLOCKS*N and the division, and 0-18 clocks more (the pin's synchroniser and the wait
+    // for clock 13 of the conversion under way) instead of the reset's synchroniser and settling.
+    if (after_reset)
+      check(busy_fall == SETTLE + CAL_CLOCKS * n_avg + CAL_EXTRA,
+            $sformatf("%s: CAL_BUSY fell after %0d clocks (expect %0d)", tag, busy_fall,
+                      SETTLE + CAL_CLOCKS * n_avg + CAL_EXTRA));
+    else
+      check(busy_fall >= CAL_CLOCKS * n_avg + CAL_EXTRA - 3 &&
+            busy_fall <= CAL_CLOCKS * n_avg + CAL_EXTRA - 3 + 18,
+            $sformatf("%s: CAL_BUSY fell after %0d clocks (expect %0d-%0d)", tag, busy_fall,
+                      CAL_CLOCKS * n_avg + CAL_EXTRA - 3, CAL_CLOCKS * n_avg + CAL_EXTRA + 15));
+    check_schedule(tag, n_avg);
   endtask
 
   task automatic convert(input real v, output int c);
@@ -265,6 +371,8 @@ module storc_logic_tb;
     check(edge_err == 0, $sformatf("outputs changing on the wrong CLK edge: %0d", edge_err));
     check(x_err == 0, $sformatf("X/Z on the outputs after reset: %0d", x_err));
     check(busy_err == 0, $sformatf("DOUT != 512 or DRDY while CAL_BUSY: %0d", busy_err));
+    check(sc_cut == 0, $sformatf("calibration conversions cut by a reset or of k outside 1..8: %0d", sc_cut));
+    for (int kk = 1; kk <= 8; kk++) $display("k=%0d: clocks%s", kk, sc_seen[kk]);
     $display("%0d passed, %0d failed", n_pass, n_fail);
     $finish;
   end
