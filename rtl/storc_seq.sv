@@ -17,10 +17,11 @@
 // tracks in clock k-1 is reset in that clock's ph1 and samples zero; D(k) is forced in clock k;
 // storc_recon adds only D(k+1 .. 15)); clock 0 stays, since the conversion before completes its Y
 // there (storc_cal's take, storc_recon's reset of Y and DOUT). Every role, force and zero-injection
-// decode is keyed on the clock number, so clocks k-1 .. 15 keep their roles. In clock k-1 the
-// other set amplifies the clock-0 sample (A's hold, or B's copy of it: A holds zero after a
-// calibration or idle conversion, the VIN sample after a normal one) with the decision taken on
-// it, so that residue stays in range; it is discarded. Calibration is shorter by
+// decode is keyed on the clock number, so clocks k-1 .. 15 keep their roles. For k >= 2 the set
+// that does not track zero in clock k-1 amplifies there the clock-0 sample (A's hold, or B's copy
+// of it: A holds zero after a calibration or idle conversion, the VIN sample after a normal one)
+// with the decision taken on it, so that residue stays in range; it is discarded (for k = 1, B
+// samples zero in clock 0 itself). Calibration is shorter by
 // sum_{k=3..8} (k-2) = 21 clocks for each forced value, 42 clocks a pass: 42 * 2^AVG clocks in
 // all, 5.25 us at AVG = 0 (214 * 2^AVG clocks of calibration conversions instead of 256 * 2^AVG).
 module storc_seq #(
@@ -122,7 +123,8 @@ module storc_seq #(
           d_b_rst = 1'b1;
           d_a_hold = 1'b1;                   // A holds zero (reset in clock 15 of a calibration
                                              // or idle conversion) or, after a normal one, its
-                                             // VIN sample: amplified in clock k-1 and discarded
+                                             // VIN sample: for k >= 2 amplified in clock k-1
+                                             // and discarded
           if (c_k == 4'd1) d_b_trkzero = 1'b1;
           else             d_b_trkout  = 1'b1;
         end else if (c_n <= 4'd14) begin      // k-1 (k >= 3), or 1 (k <= 2), .. 14
