@@ -14,7 +14,7 @@ LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 all: netlist stage-netlist layout logic
 
 help:
-	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice"
+	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice, and spice/storc_drv.spice beside them"
 	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
 	@echo "make layout  - the residue stage drawn by Magic from layout/*.tcl, $(BUILD)/layout/storc_stage.gds"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
@@ -23,7 +23,12 @@ help:
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) $(BUILD)/netlist/storc_drv.spice
+
+# storc_drv is hand-written SPICE (its own gates of kit transistors): copied to where [library] reads it.
+$(BUILD)/netlist/storc_drv.spice: spice/storc_drv.spice
+	@mkdir -p $(BUILD)/netlist
+	cp $< $@
 
 # One xschem run a cell; the top cell becomes a .subckt (top_is_subckt). HOME may be empty in CI:
 # xschem wants a ~/.xschem folder, so it gets one of its own under build/.

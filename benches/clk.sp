@@ -16,7 +16,7 @@ vhi hi 0 {vdd}
 rone one hi 1k
 rzero zero 0 1k
 xclk clk ph1 ph1b ph2 ph2b ph2e cmpck vdd 0 storc_clkgen
-xdrv ph1 ph2 ph2e one zero zero zero
+xdrv ph1 ph1b ph2 ph2b ph2e one zero zero zero
 + one zero zero one zero zero zero
 + one zero zero zero zero zero one
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb

@@ -87,7 +87,7 @@ vb_amp s_b_amp 0 pwl(0 {vdd} 187.95n {vdd} 188.15n 0 312.95n 0 313.15n {vdd} 437
 vota_hold2 s_ota_hold2 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0 1563.05n 0 1563.25n {vdd} 1688.05n {vdd} 1688.25n 0)
 vforce_en s_force_en 0 pwl(0 0 1125.65n 0 1125.85n {vdd} 1250.65n {vdd} 1250.85n 0 2000.65n 0 2000.85n {vdd} 2125.65n {vdd} 2125.85n 0)
 vforce_bit s_force_bit 0 pwl(0 0 1125.35n 0 1125.55n {vdd} 1250.35n {vdd} 1250.55n 0)
-* the logic's output drivers: 500 ohm into the kit latches of storc_drv
+* the logic's output drivers: 500 ohm into the role latches of storc_drv
 ra_rst s_a_rst a_rst 500
 ra_trkin1 s_a_trkin1 a_trkin1 500
 ra_trkin s_a_trkin a_trkin 500
@@ -107,7 +107,7 @@ rforce_en s_force_en force_en 500
 rforce_bit s_force_bit force_bit 500
 
 xclk clk ph1 ph1b ph2 ph2b ph2e cmpck vdd 0 storc_clkgen
-xdrv ph1 ph2 ph2e d ota_hold2 force_en force_bit
+xdrv ph1 ph1b ph2 ph2b ph2e d ota_hold2 force_en force_bit
 + a_rst a_trkin1 a_trkin a_trkout a_trkzero a_hold a_amp
 + b_rst b_trkin1 b_trkin b_trkout b_trkzero b_hold b_amp
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb

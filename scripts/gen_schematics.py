@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Writes the xschem schematics of STORC's regular cells from the tables below.
 
-storc_capset (one capacitor set with its 30 switches), storc_drv (phase latches, DAC latches
-and switch drivers of kit cells) and storc_clkgen (non-overlapping phases of kit cells) are
-rows of near-identical instances; they are kept here as tables, one row a device with the
+storc_capset (one capacitor set with its 30 switches) and storc_clkgen (non-overlapping phases
+of kit cells) are rows of near-identical instances; they are kept here as tables, one row a device with the
 reason for its size, and written out as xschem schematics whose every pin carries a net label.
 The written files say that they are generated; edit the tables, then run
 
-    python3 scripts/gen_schematics.py            # rewrite xschem/storc_{capset,drv,clkgen}.sch
+    python3 scripts/gen_schematics.py            # rewrite xschem/storc_{capset,clkgen}.sch
     python3 scripts/gen_schematics.py --check    # exit 1 if a committed file differs
 """
 import argparse
@@ -151,100 +150,6 @@ def capset():
     return s
 
 
-# ---------------------------------------------------------------- storc_drv
-def drv():
-    s = Sheet("storc_drv", "storc_drv: phase latches, per-set DAC latches and switch drivers, sky130_fd_sc_hd cells "
-                           "at transistor level. " + GENERATED)
-    inputs = ["PH1", "PH2", "PH2E", "D", "OTA_HOLD2", "FORCE_EN", "FORCE_BIT"]
-    roles = ["RST", "TRKIN1", "TRKIN", "TRKOUT", "TRKZERO", "HOLD", "AMP"]
-    for x in "AB":
-        inputs += [f"{x}_{r}" for r in roles]
-    for net in inputs:
-        s.port("ipin", net)
-    for x in "AB":
-        for o in CONTROLS:
-            s.port("opin", f"{x}_{o}")
-            s.port("opin", f"{x}_{o}B")
-    s.port("opin", "HOLD")
-    s.port("opin", "HOLDB")
-    s.port("iopin", "VDD")
-    s.port("iopin", "VSS")
-    s.lines.append("T {Edge rule (plan; review R3): the logic changes ph2 roles on the rising CLK edge and ph1 roles on the\n"
-                   "falling edge. Each role waits in a latch transparent in the phase before the one it gates (ph2 roles:\n"
-                   "GATE = PH1; ph1 roles: GATE = PH2), so the non-overlap gap is the hold time whatever the logic delay.\n"
-                   "The decision D reaches each set through that set's DAC latch, transparent only in the PH1 before its\n"
-                   "amplify (GATE = PH1 and AMP); FORCE_EN selects FORCE_BIT in front of it (calibration). A DAC latch\n"
-                   "shuts as PH1 falls; the force latches reopen only as PH2 rises, after storc_clkgen's non-overlap\n"
-                   "delay, and then pass through the latch and the mux: each DAC latch has shut >= 1 ns before its input\n"
-                   "can move, at every corner (review L3; the drv bench prints it as dac_hold_ns).\n"
-                   "Set B never tracks VIN or holds (storc_seq: A alone samples the input): B_TRKIN1, B_TRKIN and B_HOLD\n"
-                   "are left unconnected and B_VIN is tied off, so no latch or gate switches every clock for nothing.\n"
-                   "Each switch pair: EN from a _2 gate (two TGs, about 70 fF of NMOS gate), ENB from an inv_2\n"
-                   "(two PMOS gates, about 280 fF; inv_4 for FB, four TGs). Kit cells take VDD and VSS by attribute.\n"
-                   "Cells are the smallest that keep the switch edges near 1 ns: each finger is a device that the\n"
-                   "converter's transient must evaluate at every step.} -100 -1500 0 0 0.2 0.2 {}")
-    # Shared: OTA held in every PH1 and, by the logic, in PH2 of clocks 12-15.
-    s.cell(0, 0, "dlxtp_1", "xlhold", {"D": "OTA_HOLD2", "GATE": "PH1", "Q": "hold2_l"}, "ph2 role latch, open in PH1")
-    s.cell(1, 0, "dlxtp_1", "xlfen", {"D": "FORCE_EN", "GATE": "PH2", "Q": "fen_l"}, "ph1 role latch, open in PH2")
-    s.cell(2, 0, "dlxtp_1", "xlfbit", {"D": "FORCE_BIT", "GATE": "PH2", "Q": "fbit_l"}, "ph1 role latch, open in PH2")
-    s.cell(3, 0, "mux2_1", "xfmux", {"A0": "D", "A1": "fbit_l", "S": "fen_l", "X": "dsel"},
-           "forced decision in front of both DAC latches")
-    s.cell(4, 0, "a21o_2", "xghold", {"A1": "PH2", "A2": "hold2_l", "B1": "PH1", "X": "HOLD"},
-           "OTA held: PH1, or PH2 with hold2; _2 for 3 TGs")
-    s.cell(5, 0, "inv_4", "xihold", {"A": "HOLD", "Y": "HOLDB"}, "PMOS gates of the 3 hold TGs")
-    for k, x in enumerate("AB"):
-        r0 = 2 + 10 * k
-        own = SET_ROLES[x]
-        l = {r: f"{x.lower()}_{r.lower()}_l" for r in own}
-        for i, r in enumerate(own):
-            gate = "PH2" if r in ("RST", "TRKIN1") else "PH1"
-            s.cell(i, r0, "dlxtp_1", f"xl{x}{r.lower()}", {"D": f"{x}_{r}", "GATE": gate, "Q": l[r]},
-                   f"{'ph1' if gate == 'PH2' else 'ph2'} role latch, open in {gate}")
-        n = x.lower()
-        s.cell(0, r0 + 1, "and2_1", f"xdg{x}", {"A": "PH1", "B": l["AMP"], "X": f"{n}_dgate"},
-               "DAC latch open only in the PH1 before this set amplifies")
-        s.cell(1, r0 + 1, "dlxbp_1", f"xdl{x}", {"D": "dsel", "GATE": f"{n}_dgate", "Q": f"{n}_dq", "Q_N": f"{n}_dqb"},
-               "DAC latch: holds the decision through the amplify")
-        if x == "A":
-            s.cell(2, r0 + 1, "or3_1", f"xtrk{x}", {"A": l["TRKIN"], "B": l["TRKOUT"], "C": l["TRKZERO"], "X": f"{n}_trki"},
-                   "any track role")
-            s.cell(3, r0 + 1, "or2_1", f"xfb{x}", {"A": l["HOLD"], "B": l["AMP"], "X": f"{n}_fbi"}, "hold or amplify")
-            s.cell(4, r0 + 1, "or2_1", f"xr1{x}", {"A": l["RST"], "B": l["TRKIN1"], "X": f"{n}_r1i"}, "reset or ph1 track")
-            fbi, r1i = f"{n}_fbi", f"{n}_r1i"
-        else:
-            s.cell(2, r0 + 1, "or2_1", f"xtrk{x}", {"A": l["TRKOUT"], "B": l["TRKZERO"], "X": f"{n}_trki"},
-                   "any track role (B never tracks VIN)")
-            fbi, r1i = l["AMP"], l["RST"]      # B never holds nor tracks in PH1
-        s.cell(5, r0 + 1, "or2_1", f"xza{x}", {"A": l["TRKZERO"], "B": l["AMP"], "X": f"{n}_zai"}, "zero or amplify")
-        drives = [
-            ("TOPVCM", "a22o_2", {"A1": "PH1", "A2": r1i, "B1": "PH2E", "B2": f"{n}_trki"},
-             "PH1 and (reset or track), or PH2E and track: the top opens first"),
-            ("FB", "and2_2", {"A": "PH2", "B": fbi}, "PH2 and (hold or amplify): tops to the summing node, C3 to OUT"),
-            ("VIN", "a22o_2", {"A1": "PH1", "A2": l["TRKIN1"], "B1": "PH2", "B2": l["TRKIN"]}, "bottoms on VIN")
-            if x == "A" else ("VIN", "conb_1", None, "tied off: B never tracks VIN"),
-            ("OUT1", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": l["HOLD"]}, "C1 to OUT: track residue, hold")
-            if x == "A" else ("OUT1", "and2_2", {"A": "PH2", "B": l["TRKOUT"]}, "C1 to OUT: track residue"),
-            ("OUT2", "a22o_2", {"A1": "PH2", "A2": l["TRKOUT"], "B1": "PH2", "B2": fbi}, "C2 to OUT: track, hold, amplify"),
-            ("BVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": l["TRKZERO"]}, "C1, C2 bottoms to VCM"),
-            ("CMVCM", "a22o_2", {"A1": "PH1", "A2": l["RST"], "B1": "PH2", "B2": f"{n}_zai"}, "CM unit to VCM"),
-            ("B3VCM", "a22o_2", {"A1": "PH1", "A2": r1i, "B1": "PH2", "B2": f"{n}_trki"}, "C3 shorted to VCM"),
-            ("REFP", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dq"}, "amplify, D = 1: C1 to VREFP (side P)"),
-            ("REFN", "and3_2", {"A": "PH2", "B": l["AMP"], "C": f"{n}_dqb"}, "amplify, D = 0: C1 to VREFN (side P)"),
-        ]
-        for i, (name, kind, pins, why) in enumerate(drives):
-            en = f"{x}_{name}"
-            if kind == "conb_1":
-                s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xt{x}{name.lower()}", {"LO": en, "HI": en + "B"}, why)
-            else:
-                s.cell(i % 5, r0 + 3 + 2 * (i // 5) * 2, kind, f"xg{x}{name.lower()}", {**pins, "X": en}, why)
-                s.cell(i % 5, r0 + 4 + 2 * (i // 5) * 2, "inv_4" if name == "FB" else "inv_2", f"xi{x}{name.lower()}",
-                       {"A": en, "Y": en + "B"}, "ENB for the PMOS gates" + (" of four TGs" if name == "FB" else ""))
-            for j, net in enumerate((en, en + "B")):
-                s.place(5 + j, r0 + 3 + i, "devices/capa.sym", f"CW{x}{name.lower()}{'nb'[j]}", {"p": net, "m": "VSS"},
-                        {"value": "15f"}, "estimated wire to both sides of the set, 15 fF")
-    return s
-
-
 def rc_delay(s, col, row, name, first, last, length, cap, why):
     """inv_1, an RC of res_high_po_0p35 (about 1.09 kohm an um at tt) and cap_mim_m3_1, inv_1: one
     slow ramp and two edges, where a chain of delay cells gave the converter's transient some 140
@@ -256,13 +161,6 @@ def rc_delay(s, col, row, name, first, last, length, cap, why):
     s.place(col + 2, row, "sky130_fd_pr/cap_mim_m3_1.sym", f"C{name}", {"c0": f"{name}_rc", "c1": "VSS"},
             {"W": cap, "L": cap, "MF": 1, "spiceprefix": "X"}, f"{cap} x {cap} um")
     s.cell(col + 3, row, "inv_1", f"x{name}b", {"A": f"{name}_rc", "Y": last}, "")
-
-
-# Roles of each set that storc_seq drives. Set B never tracks VIN or holds (A alone samples the
-# input: architecture, Conversion), so B has no latch for TRKIN1, TRKIN or HOLD: those inputs stay
-# unconnected and B_VIN is tied off.
-SET_ROLES = {"A": ["RST", "TRKIN1", "TRKIN", "TRKOUT", "TRKZERO", "HOLD", "AMP"],
-             "B": ["RST", "TRKOUT", "TRKZERO", "AMP"]}
 
 
 # ---------------------------------------------------------------- storc_clkgen
@@ -307,7 +205,7 @@ def clkgen():
     return s
 
 
-CELLS = {"storc_capset": capset, "storc_drv": drv, "storc_clkgen": clkgen}
+CELLS = {"storc_capset": capset, "storc_clkgen": clkgen}
 
 
 def main():

@@ -11,7 +11,7 @@
 + B_RST B_TRKIN1 B_TRKIN B_TRKOUT B_TRKZERO B_HOLD B_AMP
 + OTA_HOLD2 FORCE_EN FORCE_BIT VDD VSS
 xclk CLK PH1 PH1B PH2 PH2B PH2E CMPCK VDD VSS storc_clkgen
-xdrv PH1 PH2 PH2E D OTA_HOLD2 FORCE_EN FORCE_BIT
+xdrv PH1 PH1B PH2 PH2B PH2E D OTA_HOLD2 FORCE_EN FORCE_BIT
 + A_RST A_TRKIN1 A_TRKIN A_TRKOUT A_TRKZERO A_HOLD A_AMP
 + B_RST B_TRKIN1 B_TRKIN B_TRKOUT B_TRKZERO B_HOLD B_AMP
 + A_TOPVCM A_TOPVCMB A_FB A_FBB A_VIN A_VINB A_OUT1 A_OUT1B A_OUT2 A_OUT2B A_BVCM A_BVCMB
