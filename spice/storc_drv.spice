@@ -19,10 +19,15 @@
 * about 35 fF each) from one inverter on ENB; 15 fF of estimated wire on each. Loads, both sides of a
 * set: 2 switches (TOPVCM OUT2 CMVCM B3VCM REFP REFN), ENB about 300 fF and EN about 85 fF; 4
 * switches (FB OUT1 BVCM, and HOLD's 3), ENB about 580 fF, EN 155 fF; 6 switches (VIN), 860 and 225 fF.
-* Widths for edges near 1 ns into those loads, with nfet about 2.5 kohm um and pfet about 6 kohm um
-* of switching resistance at tt: a two-high stack of 2/4 um on 300 fF, 3/6 um on 580 fF, 4/8 um on
-* 860 fF. A transistor whose gate is a latched role only conducts while the role is static (roles
-* move in the other phase), so in a series pull-up chain it only holds the node: 1 um.
+* Widths for edges near 1 ns into those loads (nfet about 2.5 kohm um, pfet about 6 kohm um of
+* switching resistance at tt): ENB falls (switch on) through a two-high NMOS stack of the phase and
+* a role, 2 um on 2 switches (3 um in REFP's and REFN's three-high stack), 3 um on 4, 4 um on 6. It
+* rises (switch off) through the phase PMOS, alone (3 um on 2 switches, 6-8 um on 4) or two high
+* where two phases share the gate (6 um on 2, 8 um on 4, 10 um on 6). TOPVCM's 3 um NMOS and 8 um
+* PMOS keep the sample edge early (kick, clk bench); FB's 8 um keeps its turn-off ahead of the OTA
+* hold (the drv bench's least gap). A transistor whose gate is a latched role only conducts while
+* the role is static (roles move in the other phase), so in a series pull-up chain it only holds
+* the node: 1 um.
 *
 * Junctions: one diffusion of 0.29 um a side (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), as the
 * project's xschem cells.
@@ -157,10 +162,11 @@ xlhold OTA_HOLD2 PH1 PH1B hold2_l hold2_lb VDD VSS drv_lat
 * the force (ph1 roles, open in PH2)
 xlfen FORCE_EN PH2 PH2B fen_l fen_lb VDD VSS drv_lat
 xlfbit FORCE_BIT PH2 PH2B fbit_l fbit_lb VDD VSS drv_lat
-* force mux in front of both DAC latches: dsel = fen ? fbit : D; D from the comparator moves it, all
-* PMOS at full width; its load is two pass gates (about 10 fF)
-xfmux fen_l fbit_l fen_lb D dselb VDD VSS drv_aoi22 wn=1 wp=2 wr=2
-xfmuxi dselb dsel VDD VSS drv_inv wn=0.5 wp=1
+* force mux in front of both DAC latches: dsel = fen ? fbit : D. The smallest devices: its load is two
+* pass gates (about 10 fF), D settles early in the PH1 that the DAC latch is open, and a slower dsel
+* after PH2 rises is more hold for the DAC latch that shut as PH1 fell
+xfmux fen_l fbit_l fen_lb D dselb VDD VSS drv_aoi22 wn=0.42 wp=0.42 wr=0.42
+xfmuxi dselb dsel VDD VSS drv_inv wn=0.42 wp=0.42
 * HOLD = PH1 or (PH2 and hold2): the 3 OTA-hold switches of storc_stage, HOLDB 3 PMOS (about 420 fF)
 xghold PH2 hold2_l PH1 HOLDB VDD VSS drv_aoi21 wn=3 wp=6 wr=1
 xihold HOLDB HOLD VDD VSS drv_inv wn=1.5 wp=3
@@ -175,16 +181,17 @@ xlAtrkout A_TRKOUT PH1 PH1B a_trkout_l a_trkout_lb VDD VSS drv_lat
 xlAtrkzero A_TRKZERO PH1 PH1B a_trkzero_l a_trkzero_lb VDD VSS drv_lat
 xlAhold A_HOLD PH1 PH1B a_hold_l a_hold_lb VDD VSS drv_lat
 xlAamp A_AMP PH1 PH1B a_amp_l a_amp_lb VDD VSS drv_lat
-* DAC latch, open only in the PH1 before this set amplifies; its gate drives one latch (small)
-xdgA PH1 a_amp_l a_dgateb VDD VSS drv_nand2 wn=0.5 wp=0.5 wr=0.42
-xdgAi a_dgateb a_dgate VDD VSS drv_inv wn=0.5 wp=1
+* DAC latch, open only in the PH1 before this set amplifies; its gate drives one latch: small, but the
+* PMOS on PH1 and the inverter's NMOS at 1 um shut it early as PH1 falls (dac_hold_ns)
+xdgA PH1 a_amp_l a_dgateb VDD VSS drv_nand2 wn=0.5 wp=1 wr=0.42
+xdgAi a_dgateb a_dgate VDD VSS drv_inv wn=1 wp=1
 xdlA dsel a_dgate a_dgateb a_dq a_dqb VDD VSS drv_lat
 * TOPVCM: PH1 and (reset or ph1 track), or PH2E and any ph2 track: the top opens first (2 switches)
 xgAtopvcm PH1 a_rst_l a_trkin1_l PH2E a_trkin_l a_trkout_l a_trkzero_l A_TOPVCMB VDD VSS drv_aoi33 wn=3 wp=8 wr=1
 xiAtopvcm A_TOPVCMB A_TOPVCM VDD VSS drv_inv wn=1 wp=2
-* FB: PH2 and (hold or amplify): tops to the summing node, C3 to OUT (4 switches)
-xgAfb PH2 a_hold_l a_amp_l A_FBB VDD VSS drv_oai21 wn=3 wp=6 wr=1
-xiAfb A_FBB A_FB VDD VSS drv_inv wn=1.5 wp=3
+* FB: PH2 and (hold or amplify): tops to the summing node, C3 to OUT (4 switches; off well before HOLD)
+xgAfb PH2 a_hold_l a_amp_l A_FBB VDD VSS drv_oai21 wn=3 wp=8 wr=1
+xiAfb A_FBB A_FB VDD VSS drv_inv wn=2 wp=3
 * VIN: PH1 and ph1 track, or PH2 and track: C1, CM unit and C2 bottoms on VIN (6 switches)
 xgAvin PH1 a_trkin1_l PH2 a_trkin_l A_VINB VDD VSS drv_aoi22 wn=4 wp=10 wr=1
 xiAvin A_VINB A_VIN VDD VSS drv_inv wn=2 wp=4
@@ -214,15 +221,15 @@ xlBrst B_RST PH2 PH2B b_rst_l b_rst_lb VDD VSS drv_lat
 xlBtrkout B_TRKOUT PH1 PH1B b_trkout_l b_trkout_lb VDD VSS drv_lat
 xlBtrkzero B_TRKZERO PH1 PH1B b_trkzero_l b_trkzero_lb VDD VSS drv_lat
 xlBamp B_AMP PH1 PH1B b_amp_l b_amp_lb VDD VSS drv_lat
-xdgB PH1 b_amp_l b_dgateb VDD VSS drv_nand2 wn=0.5 wp=0.5 wr=0.42
-xdgBi b_dgateb b_dgate VDD VSS drv_inv wn=0.5 wp=1
+xdgB PH1 b_amp_l b_dgateb VDD VSS drv_nand2 wn=0.5 wp=1 wr=0.42
+xdgBi b_dgateb b_dgate VDD VSS drv_inv wn=1 wp=1
 xdlB dsel b_dgate b_dgateb b_dq b_dqb VDD VSS drv_lat
 * TOPVCM: PH2E and (track OUT or zero), or PH1 and reset (2 switches)
 xgBtopvcm PH2E b_trkout_l b_trkzero_l PH1 b_rst_l B_TOPVCMB VDD VSS drv_aoi32 wn=3 wp=8 wr=1
 xiBtopvcm B_TOPVCMB B_TOPVCM VDD VSS drv_inv wn=1 wp=2
 * FB: PH2 and amplify (4 switches)
-xgBfb PH2 b_amp_l B_FBB VDD VSS drv_nand2 wn=3 wp=6 wr=1
-xiBfb B_FBB B_FB VDD VSS drv_inv wn=1.5 wp=3
+xgBfb PH2 b_amp_l B_FBB VDD VSS drv_nand2 wn=3 wp=8 wr=1
+xiBfb B_FBB B_FB VDD VSS drv_inv wn=2 wp=3
 * VIN tied off: EN to VSS, ENB to VDD (6 switches stay open)
 XMTBvin B_VIN VDD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTBvinb B_VINB VSS VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
