@@ -64,7 +64,7 @@ about [q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16]
 aobs [q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28]
 + [drdy cal_busy dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9] bout
 .model bout dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
-* the logic's output drivers: 500 ohm into the kit latches of storc_drv
+* the logic's output drivers: 500 ohm into the role latches of storc_drv
 r1 l_a_rst a_rst 500
 r2 l_a_trkin1 a_trkin1 500
 r3 l_a_trkin a_trkin 500

@@ -93,7 +93,7 @@ rb_trkout hi b_trkout 1k
 rlo lo lo_r 1k
 * clocks and switch drivers
 xclk clk ph1 ph1b ph2 ph2b ph2e cmpck vdd 0 storc_clkgen
-xdrv ph1 ph2 ph2e d hold2 fen fbit
+xdrv ph1 ph1b ph2 ph2b ph2e d hold2 fen fbit
 + lo_r a_trkin1 a_trkin lo_r lo_r a_hold a_amp
 + b_rst lo_r lo_r b_trkout lo_r lo_r lo_r
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb

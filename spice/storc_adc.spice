@@ -3,7 +3,7 @@
 * CLK; storc_drv latches the logic's roles (R3 edge rule) and the decision into the switch
 * drives; storc_stage is the residue stage; storc_cmp decides on its output; storc_bias feeds the
 * OTA and the CMFB's VCMB. The logic (storc_logic, SystemVerilog) is outside this netlist: its
-* outputs land on the kit latches of storc_drv, and D goes back to it.
+* outputs land on the role latches of storc_drv, and D goes back to it.
 * VREFP, VREFN and VCM come from outside through a source impedance and are decoupled here on
 * MIM (review R10: each amplify draws up to 0.6 pC from a reference line).
 .subckt storc_adc VINP VINN VREFP VREFN VCM CLK D
