@@ -51,8 +51,8 @@ bench at the corners named.
 | offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed; run with the tail at 32 units) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
 | the converter with fixed-seed mismatch, two samples at tt (make adc-mismatch, outside CI; project row main_mismatch of sweeps/adc_mismatch.toml) | <= 2 LSB | 0.680 and 0.547 LSB; codes 52, 511, 514, 755, 763, 973, 1023, 596 and 52, 511, 515, 756, 765, 974, 1022, 597; W1 = 22223 and 22181 (22276 without mismatch); weight ratios 1.920-1.948 and 1.928-1.937; dac_errors 0; power 1.292 and 1.341 mW | signoff sim, one run beside the CI timing | transistors |
 | tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
-| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.94 / 58.18 / 60.50 ns; 1.20 / 2.03 / 0.90 ns; 5.01 / 7.17 / 3.75 ns; 1.84 / 2.88 / 1.34 ns; at the crossings 58.8-60.2 ns, 0.89-1.44 ns, 3.83-5.96 ns, 1.48-2.21 ns | signoff sim clk | schematic |
-| drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at ss_cold, tt, ff_hot; least non-overlap 1.29 ns (ff_hot); dac_hold_ns 2.41 tt, 4.15 ss_cold, 1.83 ff_hot | signoff sim drv at three corners | schematic |
+| clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.70 / 57.82 / 60.34 ns; 1.03 / 1.79 / 0.73 ns; 5.14 / 7.36 / 3.90 ns; 1.91 / 3.12 / 1.44 ns; at the crossings 58.5-60.0 ns, 0.70-1.29 ns, 4.09-6.17 ns, 1.49-2.36 ns | signoff sim clk, with storc_drv of the project's own gates | schematic |
+| drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at tt, ss_cold, ss_hot, ff_hot; least non-overlap 1.72 / 2.78 / 2.36 / 1.28 ns; dac_hold_ns 2.06 / 3.63 / 2.94 / 1.54 | signoff sim drv at four corners, storc_drv of the project's own gates (spice/storc_drv.spice) | schematic |
 | model rows: DNL, SNDR, residue box, SFDR, INL, model agreement | | not built | | model |
 
 ### At the crossings
@@ -72,14 +72,15 @@ high. CI; the blocks as schematics, the stage's rows (x_settle, x_noise) on its 
 | x_startup: start-up, us (<= 5) | 1.005 | 0.880 | 0.851 | 1.000 | 1.005 |
 | x_settle: the stage alone, mV (<= 0.59), extracted stage | 0.1316 | 0.0426 | 0.0235 | 0.253 | 0.325 |
 | tg: Ron max over 0.6-1.2 V, ohm (printed; plan <= 400) | 365 | 282 | 186 | 186 | 174 |
-| clk: track / kick / decide / gap, ns (printed) | 58.8 / 1.29 / 4.89 / 2.13 | 59.5 / 1.27 / 4.52 / 1.87 | 60.2 / 0.89 / 3.83 / 1.48 | 59.7 / 1.40 / 5.95 / 2.09 | 59.5 / 1.44 / 5.96 / 2.21 |
+| clk: track / kick / decide / gap, ns (printed) | 58.5 / 1.18 / 4.98 / 2.36 | 59.2 / 1.06 / 4.66 / 2.00 | 60.0 / 0.70 / 4.09 / 1.49 | 59.5 / 1.18 / 6.16 / 2.12 | 59.3 / 1.29 / 6.17 / 2.28 |
 
 Before the OTA's cascode gates came from wide-swing replicas, the first cut missed two of these rows
 there: 60.27 dB (x_ota_gain) and 152.3 uV (x_noise) at x_ss_hot_plo (review L1, L2; design notes). The
 tg and clk figures are from `signoff sim` of those benches at the five crossings (their rows are
-printed only, so `signoff run` does not run them), on the present netlists; the clk gap of 2.1-2.2 ns
-at x_ss_cold_plo, x_ff_hot_lv_phi and x_ff_cold_phi is past the plan's 1-2 ns, which only absorbs what
-remains of the period (2.88 ns at ss_cold).
+printed only, so `signoff run` does not run them), on the present netlists (the clk bench with
+storc_drv of the project's own gates); the clk gap of 2.1-2.4 ns at x_ss_cold_plo, x_ff_hot_lv_phi and
+x_ff_cold_phi is past the plan's 1-2 ns, which only absorbs what remains of the period (3.12 ns at
+ss_cold).
 
 Not built yet (listed in signoff/pending with their reasons): the real-number model and its rows
 (DNL, SNDR, residue box, SFDR, INL, model agreement); the controller's self-checking bench and its
@@ -129,8 +130,8 @@ the two-core run is within CI's limit of 120 minutes.
 
 | folder | what |
 |---|---|
-| xschem/ | leaf cells, one xschem schematic each (storc_capset, storc_drv, storc_clkgen are written by scripts/gen_schematics.py from its tables) |
-| spice/ | the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
+| xschem/ | leaf cells, one xschem schematic each (storc_capset and storc_clkgen are written by scripts/gen_schematics.py from its tables) |
+| spice/ | storc_drv.spice (the switch drivers: role and DAC latches and gates of the project's own, hand-written, 348 MOS) and the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the schematic generator |

@@ -224,7 +224,8 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   current within 2 % 0.82-1.01 us from the ramp's start at every corner and crossing.
 - Fix: SETTLE_CLOCKS = 32 (was 64; rtl/storc_seq.sv, with its reason). Calibration starts at
   6.125 us, 1.8 us (about three time constants) after the slowest 1 mV point; the count still covers
-  that settling when RST_N rises as the ramp ends. The converter bench is 56.4 us long (was 60.4).
+  that settling when RST_N rises as the ramp ends. The converter bench was 56.4 us long (was 60.4;
+  51.15 us since storc_seq skips the discarded calibration clocks).
   Measured with the OTA before its wide-swing bias (previous note); the converter runs of the CI that
   follows are the check with the present OTA.
 
@@ -246,10 +247,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   - An RC delay in front of the force latches (for the DAC latches' hold): 4,795 against 4,624
     timepoints, and not needed (the hold is >= 1.8 ns without it). Dropped.
 - Whole runs with the machine shared (three to eight simulations at once): 38.4-40.9 CPU-minutes a corner (four at once with other
-  work); the aim of 15 CPU-minutes a corner is not met. What remains: the drivers are still most of
-  the kit MOS, their role latches being the R3 rule; and a calibration conversion of W(k) spends
-  clocks 0 to k-2 on a residue it discards, 56 clocks (7 us) over the 16 conversions, which a change
-  of the sequencer would save (not made).
+  work); the aim of 15 CPU-minutes a corner is not met. What remained then: the drivers were still
+  most of the kit MOS, their role latches being the R3 rule; and a calibration conversion of W(k)
+  spent clocks 1 to k-2 on a residue it discards, 42 clocks (5.25 us) over the 16 conversions. Both
+  are taken since: storc_drv of the project's own gates (note "storc_drv: hand-written gates") and
+  storc_seq's skip (note "storc_seq: calibration conversions skip their discarded clocks").
 
 ## storc_drv: the DAC latches' hold (review L3)
 - Failed (review L3): the drv bench at the default reltol flipped a shut DAC latch when the force latch
@@ -409,10 +411,88 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   upset is an artefact of the converter bench's loose tolerance on the kit latch, as the drv bench
   once showed at the default reltol (note above). bypass=0 alone (xtrtol=7 kept), the same window:
   no upset, dac_errors 0 of 29, 533 s of CPU against about 330-360 s for the bench's options (that run
-  timed by its wall clock on a shared machine, not alike), 9,361 timepoints against 9,355. Not yet
-  measured: the whole bench with bypass=0 at four corners, its cost in CI, and its codes and weights
-  against a tight run's. The row stays
-  pending with its figure until the converter bench runs with such an option.
+  timed by its wall clock on a shared machine, not alike), 9,361 timepoints against 9,355.
+- Options tried against it (the kit-cell storc_drv, schematic stage with its wiring loads, one run
+  each on one core of a shared machine): on the 10.45 us window at tt, method=gear for trap (bypass=1,
+  xtrtol=7 kept) showed no upset, dac_errors 0 of 29, at 632 s of CPU. The whole converter bench with
+  bypass=0 (trap, xtrtol=7) at tt: dac_errors 0 of 324, err_lsb 0.825, codes 51, 510, 514, 755, 763,
+  972, 1023, 596, W1..W8 22266, 11540, 5982, 3100, 1606, 832, 432, 224 (CI's W1 22274), power 1.351 mW;
+  at ss_cold the same option broke calibration: set B lost a forced 1 at 20.75 and 36.25 us
+  (dac_errors 2), W1 and W5 came out 0 and the post stopped on a weight that is not positive, after
+  52 minutes on one core. A looser or tighter option moves the kit latches' upsets from one corner to
+  another and costs 1.5-1.8 times the CPU: no option was taken.
+- Fix: storc_drv of the project's own gates (next note): no kit latch is left in it. With it (and
+  storc_seq's skip) the converter bench at the bench's options gave dac_errors 0 at all four corners
+  (runs in the next notes and the README); the row dac_errors is met.
+
+## storc_drv: hand-written gates (the converter bench's cost; row dac_errors)
+- Failed: the converter bench set CI's time, about 33 CPU-minutes a corner at tt on a quiet machine.
+  ngspice's rusage on its first 4 us at tt put 74 % of the CPU in device load (88 of 118 s; 3,583
+  timepoints, 863 of them rejected). Of the 983 flattened MOS, storc_drv held 668: each finger of each
+  sky130_fd_sc_hd cell is its own BSIM4 instance. Its kit force-enable latch also flipped at the
+  bench's options (note before).
+- Cause: the kit cells bring a clock inverter inside every latch, two-stage outputs (a22o, and2: a
+  gate and an inverter) and a further inverter for each ENB.
+- Fix: spice/storc_drv.spice, the project's own gates of nfet_01v8 and pfet_01v8 (L = 0.15), one
+  instance a transistor function: 348 MOS. Static latches: a transmission gate, an inverter and a
+  keeper on only while the latch is shut, on storc_clkgen's shared PH1/PH1B and PH2/PH2B (two new
+  ports). The R3 rule holds: ph2 roles open in PH1, ph1 roles in PH2, each DAC latch open in PH1 with
+  its set's AMP. Each ENB from one complex gate (AOI/OAI/NAND) of the phase and role terms, each EN
+  from one inverter; widths for the loads of 2, 4 and 6 switches; PMOS on role inputs 1 um, since a
+  role only conducts while it is static. xschem/storc_drv.sch and its generator tables are gone.
+- Measured, signoff sim, schematic:
+  - drv bench: 0 stray pulses and 0 overlap at tt, ss_cold, ss_hot and ff_hot; least gap 1.72 /
+    2.78 / 2.36 / 1.28 ns (the kit-cell storc_drv: 1.69 ns at tt, 1.29 ns at ff_hot); dac_hold_ns 2.06
+    / 3.63 / 2.94 / 1.54 (kit cells: 2.41 tt, 4.15 ss_cold, 1.83 ff_hot). The hold is mostly
+    storc_clkgen's delay from PH1 falling to PH2 rising; the kit latch added its own delay on top.
+  - clk bench, tt / ff_hot: track 59.70 / 60.34 ns, kick 1.03 / 0.73 ns (kit cells 1.20 / 0.90),
+    decide 5.14 / 3.90 ns, gap 1.91 / 1.44 ns.
+  - First 6 us of the adc bench at tt, old and new run at once on two cores: 166.3 against 111.9
+    CPU-seconds (analysis 164.6 against 107.5 s; matrix load 121.1 against 78.8 s), 4,561 against
+    4,554 accepted timepoints, 5,336 against 3,696 equations: -33 %.
+  - Whole converter before storc_seq's skip (one run a corner, five to seven simulations at once):
+    err_lsb 1.175 / 0.452 / 0.682 / 0.635 LSB at tt / ss_cold / ss_hot / ff_hot, dac_errors 0 of 324
+    at each, power 1.360 / 0.914 / 1.276 / 1.978 mW, W1 22349 / 22234 / 22300 / 22393; codes at tt 50,
+    511, 514, 755, 764, 973, 1023, 596 (the kit-cell storc_drv in CI: 51, 510, 513, 755, 763, 973,
+    1023, 596, W1 22274, 0.676 LSB); 23-26 minutes a corner.
+  - The tt figure 1.175 LSB sits at -2 mV, with the end codes one lower and the middle ones one
+    higher: a one-code shift of a noise-free run, while W1 moved by +0.34 % (the switches' edges, and
+    so their charge injection, changed). Under the 2 LSB limit; not run down further.
+- Attempts on the way (drv bench at tt): the first sizing (TOPVCM PMOS 4 um, FB PMOS 3 um) gave kick
+  0.88 ns in the clk bench and least gap 1.41 ns; TOPVCM at 3/8 um and the turn-off PMOS at 6 um gave
+  1.03 and 1.69 ns; FB's PMOS at 8 um raised the ff_hot gap from 1.24 to 1.28 ns; the smallest force
+  mux with an earlier DAC gate moved dac_hold at ff_hot only from 1.52 to 1.54 ns.
+
+## storc_seq: calibration conversions skip their discarded clocks (row ci-time)
+- Failed (cost, row ci-time): a calibration conversion measuring W(k) ran all 16 clocks, but its
+  clocks 1 .. k-2 amplify a residue that nothing uses: the set that amplifies D(k) is reset in
+  clock k-1's ph1 and samples zero there, D(k) is forced in clock k, and storc_recon adds only
+  D(k+1 .. 15). With the converter bench setting CI's time, 42 of the 256 calibration clocks were
+  spent for nothing (5.25 us of the bench's 56.4 us).
+- Cause: storc_seq's clock counter only counted up.
+- Fix: a calibration conversion with k >= 3 goes from clock 0 straight to clock k-1
+  (rtl/storc_seq.sv); clock 0 stays, since the conversion before completes its Y there (storc_cal's
+  take, storc_recon's reset of Y and DOUT). The role, force and zero-injection decodes are keyed on
+  the clock number and are unchanged. For both parities of clock k-1 the other set amplifies the
+  clock-0 sample with the decision taken on it (a residue in range, discarded). Calibration takes
+  214 * 2^AVG clocks instead of 256 * 2^AVG: 26.75 us at AVG = 0, 5.25 us less, and 42 * 2^AVG
+  clocks less at any AVG (a product gain: CAL_BUSY falls earlier). The converter bench follows:
+  CAL_BUSY falls at 36.125 us, inputs from 33.875 us, the run ends at 51.15 us (was 56.4).
+- Checked: the logic bench (Icarus) checks, for each k = 1..8, the clocks run (0, then k-1 .. 15),
+  the force in clock k only and the zero sample in clock k-1 only on the right set with its ph1
+  reset, and CAL_BUSY's fall to the clock (444 checks, all pass, weights and codes unchanged); a
+  planted jump to clock k (tests/logic/seq_jump_to_k.patch, on a copy) fails it (170 failures).
+  The cosim test checks clocks 7 and 8 of the first calibration conversion and the conversion
+  lengths through Verilator.
+- Measured (signoff sim adc at tt, schematic, the kit-cell storc_drv, one run each on one core of a
+  shared machine): codes 51, 510, 513, 755, 763, 973, 1023, 596 as before, err_lsb 0.677 (0.676
+  before), dac_errors 0 of 282 amplifies (1 of 324 before: the force latch upset of clock 1 at
+  10.25 us, a clock the new schedule does not run), power 1.353 mW (1.353), W1..W8 22252, 11526,
+  5976, 3096, 1606, 832, 432, 224 (22274, 11538, 5982, 3100, 1606, 832, 432, 224): W4 is 4 units
+  (0.09 LSB) lower and W1..W3 follow it with their ratios unchanged, W1 22 units (0.49 LSB of the
+  span) lower; each weight's share of full scale is within 0.034 LSB. Output common mode at PH2E
+  -8.1 mV (-8.7). CPU 33.3 minutes against 40.2 for main's bench rerun on the same core (-17 %; the
+  simulated time is 9.3 % shorter; other load differed between the runs).
 
 ## The converter on the extraction fails (final drawing; outside CI)
 - Failed: `make adc-extracted` (sweeps/storc_extracted.toml; the final drawing, tail 34 units; the
