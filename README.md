@@ -32,18 +32,18 @@ bench at the corners named.
 
 | figure | limit | result | run | view |
 |---|---|---|---|---|
-| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.676 LSB (codes 51, 510, 513, 755, 763, 973 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI, adc bench at tt | transistors, the stage as schematic with its extraction's wiring loads |
-| the same at every corner (row main_all) | <= 2 LSB | 0.676 tt, 0.825 ss_cold, 0.455 ss_hot, 0.471 ff_hot LSB; on the stage's extraction itself (`make adc-extracted`): the first drawing (tail 32 units) 0.818 LSB at tt; the final drawing FAILS: calibration broken at tt (a forced bit lost, W6 = 0), one wrong code at ss_cold (165 LSB); ss_hot 0.601, ff_hot 0.779 LSB; pending (design notes) | CI | transistors |
-| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 1 of 324 at tt and at ss_cold (a force latch upset in storc_drv that a rerun at reltol 1e-4 without bypass does not show: the bench's loose options; pending), 0 at ss_hot and ff_hot | CI | transistors |
-| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.353 mW (0.908 ss_cold, 1.268 ss_hot, 1.959 ff_hot); 1.433 mW at tt on the extraction (first drawing) | CI, tt | transistors |
-| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.926 to 1.948 at tt and ff_hot, 1.913 to 1.930 at ss_cold and ss_hot | CI | transistors |
+| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.678 LSB (codes 50, 511, 514, 755, 764, 974 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI (commit 04f9d61), adc bench at tt | transistors, the stage as schematic with its extraction's wiring loads |
+| the same at every corner (row main_all) | <= 2 LSB | 0.678 tt, 0.839 ss_cold, 0.677 ss_hot, 0.684 ff_hot LSB; on the stage's extraction itself (adc bench of sweeps/storc_extracted.toml, signoff sim, before storc_seq's skip): 0.829 tt, 0.456 ss_cold, 0.410 ss_hot, 0.787 ff_hot LSB, dac_errors 0 (not in CI: about 45 CPU-minutes a corner; pending row converter-extracted) | CI | transistors; extracted stage where named |
+| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 0 of 282 at tt, ss_hot and ff_hot; 1 of 282 at ss_cold (set B took REFN with D = 1 in clock 11 of the last conversion, 50.25 us; the code came out right; the force-enable latch's storage node flipped in one 1.3 ns time step across PH2's fall: a numerical flip at the bench's options, design notes; pending); the kit-cell storc_drv's force latch upset (1 of 324 at tt and ss_cold) is gone | CI | transistors |
+| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.360 mW (0.912 ss_cold, 1.276 ss_hot, 1.977 ff_hot); 1.443 mW at tt on the extraction (signoff sim, before storc_seq's skip) | CI, tt | transistors |
+| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.928 to 1.948 at tt, ss_hot and ff_hot, 1.926 to 1.937 at ss_cold; W1 22343 tt, 22122 ss_cold, 22332 ss_hot, 22419 ff_hot | CI | transistors |
 | ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 75.2 tt, 74.3 ss_cold, 72.3 ss_hot, 73.0 ff_hot dB; 69.1 to 75.0 dB at the crossings | CI | schematic |
 | loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 66.6 tt, 64.6 ss_cold, 68.6 ss_hot, 67.9 ff_hot deg; 62.3 to 69.7 deg at the crossings | CI | schematic |
-| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 80.3 tt, 79.5 ss_cold, 79.9 ss_hot, 80.9 ff_hot deg; the output common mode at PH2E in the adc bench -8.7 tt, -9.3 ss_cold, -18.5 ss_hot, -14.5 ff_hot mV from VCM (was within 6.5 mV before the tail went to 34 units; no row holds it) | CI | schematic |
+| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 80.3 tt, 79.5 ss_cold, 79.9 ss_hot, 80.9 ff_hot deg; the output common mode at PH2E in the adc bench -8.0 tt, -8.6 ss_cold, -16.4 ss_hot, -10.1 ff_hot mV from VCM, and -21.3, -22.1, -25.6, -26.6 mV on the extraction against the plan's 20 mV (was within 6.5 mV before the tail went to 34 units; no row holds it; pending row output-cm) | CI | schematic |
 | cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI, tt | schematic |
 | noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 114.5 tt, 97.6 ss_cold, 119.3 ss_hot, 135.4 ff_hot uV (schematic stage with its extraction's wiring loads); 88.9 to 131.8 uV at the crossings (extracted stage) | CI | schematic; crossings extracted |
 | noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 191.9 tt, 171.1 ss_cold, 204.8 ss_hot, 224.5 ff_hot uV (of it the hold 140.8, 129.2, 152.7, 163.2 uV); at the crossings, extracted, 146.9 to 219.4 uV (the hold 106.9 to 160.0 uV) | CI | schematic; crossings extracted |
-| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.046 tt, 0.253 ss_cold, 0.116 ss_hot, 0.0005 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.110 tt, 0.289 ss_cold, 0.336 ss_hot, 0.017 ff_hot mV (`make adc-extracted`, final drawing) | CI; make adc-extracted | schematic; extracted |
+| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.053 tt, 0.261 ss_cold, 0.124 ss_hot, 0.0016 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.081 tt, 0.197 ss_cold, 0.275 ss_hot, 0.004 ff_hot mV (signoff sim settle of sweeps/storc_extracted.toml, final drawing, storc_drv of the project's own gates) | CI; make adc-extracted | schematic; extracted |
 | stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.113 tt, 0.294 ss_cold, 0.273 ss_hot, 0.019 ff_hot mV; 0.024 to 0.325 mV at the crossings | CI | extracted |
 | storc_stage drawn: DRC (KLayout's deck and Magic's full rules), LVS (netgen), extraction (signoff/storc_stage.toml) | clean | 0 errors, LVS matched, extracted; the planted layout fault (the OTA's CMFB pin left open) caught by LVS | CI | layout |
 | storc_stage.area_um2 (goal, no bound) | plan: about 150 x 120 um | 97,274 um2 (281.7 x 345.4 um; the capacitor bank 261.7 x 164.4 um, the OTA 108 x 106.5 um, the CMFB 38.5 x 49.8 um); [doc/storc_stage_layout.png](doc/storc_stage_layout.png) | CI | layout |
@@ -86,9 +86,10 @@ Not built yet (listed in signoff/pending with their reasons): the real-number mo
 (DNL, SNDR, residue box, SFDR, INL, model agreement); the controller's self-checking bench and its
 OpenROAD flow; the planted faults in the logic and one that moves a model row; the datasheet. Not run
 in CI: the converter on the stage's extraction (`make adc-extracted`; CI's converter configuration
-simulates the stage's schematic with wiring loads sized from the extraction). Unmet aims of the
-plan, also listed there: the stage's offset (0.8-0.9 mV against 0.5 mV) and the hold's noise at the
-hot corners.
+simulates the stage's schematic with wiring loads sized from the extraction). Unmet: the project
+row dac_errors at ss_cold (one numerical latch flip; design notes). Unmet aims of the plan, also
+listed there: the stage's offset (0.8-0.9 mV against 0.5 mV), the hold's noise at the hot corners,
+and the output common mode on the extraction (21-27 mV under VCM against 20 mV).
 
 ## Set-up and the two commands
 
@@ -112,19 +113,16 @@ converter and settle benches on the stage's extraction. `make adc`, `make adc-mi
 `make adc-extracted` end with exit 1 while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
 not measured; their other rows print met or missed above that.
 
-CI's time, timed on clean clones with an empty HOME on this 8-core machine, with the drawn stage:
-`taskset -c 0,1 bash .ci/run` (two cores) took 105.1 minutes (6,306 s) on commit 04fbc33, beside a
-four-core run and `make adc-extracted` on the other cores; it ended with storc SIGNOFF FAIL on the
-row dac_errors, which was then put on the pending list (the simulations are the same as the final
-commit's). `taskset -c 2-5 bash .ci/run` (four cores) on commit edce745 took 62.2 minutes (3,734 s),
-exit 0: storc SIGNOFF OPEN (everything that failed is pending: dac_errors and the model's,
-controller's and flow's rows), storc_crossings SIGNOFF PASS, storc_stage SIGNOFF PASS. The four
-converter benches (56.4 us of about 1,000 kit MOS with the logic in d_cosim) cost 38-45 CPU-minutes a
-corner and set the time; the stage's extraction, DRC and LVS, its four stage benches and the planted
-layout fault, and the crossings' extracted stage benches add about 30 CPU-minutes. No run on all
-eight cores was timed. CI aims at 30 minutes on 8 cores and under 100 on 2: neither is met (row
-ci-time of signoff/pending, with the levers measured, design notes "The converter bench's cost");
-the two-core run is within CI's limit of 120 minutes.
+CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit 04f9d61 (storc_drv
+of the project's own gates, storc_seq's skip of the discarded calibration clocks): `bash .ci/run` on
+all eight cores took 24.4 minutes (1,462 s), exit 0; `taskset -c 0,1 bash .ci/run` on two cores, run after it, took
+73.2 minutes (4,392 s), exit 0, with three single-core simulations beside it on other cores. Both ended with storc SIGNOFF OPEN (everything that failed is pending: dac_errors at
+ss_cold and the model's, controller's and flow's rows), storc_crossings SIGNOFF PASS and storc_stage
+SIGNOFF PASS. The four converter benches (51.15 us of about 660 MOS with the logic in d_cosim, about
+23 CPU-minutes a corner) set the time; the stage's extraction, DRC and LVS, its four stage benches and
+the planted layout fault, and the crossings' extracted stage benches add about 30 CPU-minutes. The
+earlier design (kit-cell storc_drv, 16-clock calibration conversions) took 105.1 minutes on two cores
+and 62.2 on four (design notes, "The converter bench's cost").
 
 ## Layout of the tree
 

@@ -18,7 +18,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | plan | as built | reason |
 |---|---|---|
 | storc_capset ports TOPP TOPN and BOTP/BOTN controls | ports SUMP SUMN (the OTA's summing nodes); the top-plate switches are inside the set; ten control pairs (EN, ENB) named by function: TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM REFP REFN | one cell holds everything that the set switches; the stage joins two sets to one pair of summing nodes |
-| each leaf cell hand-drawn in xschem | storc_capset, storc_drv and storc_clkgen are written by scripts/gen_schematics.py from tables of instances, each with its reason | rows of near-identical instances (30 switches, about 70 kit cells); the tables keep each device's reason beside it and a check refuses an inner net spelt like a port |
+| each leaf cell hand-drawn in xschem | storc_capset and storc_clkgen are written by scripts/gen_schematics.py from tables of instances, each with its reason | rows of near-identical instances (30 switches, about 70 kit cells); the tables keep each device's reason beside it and a check refuses an inner net spelt like a port |
 | CMPCK and PH2 delays from any delay element | RC delays of res_high_po_0p35 and cap_mim_m3_1 between kit inverters | a chain of kit delay cells made the converter's transient too slow for CI (design notes) |
 | logic: one input vector, one output vector | storc_logic_top: din[6:0] = {d, avg[2:0], cal, rst_n, clk}; dout[28:0] = {dout[9:0], cal_busy, drdy, force_bit, force_en, ota_hold2, set B's seven roles, set A's seven roles (rst, trkin1, trkin, trkout, trkzero, hold, amp)} | the roles are decoded into switches in storc_drv, so the logic stays free of the switch network |
 | logic: reset and CAL straight in | a two-flop synchroniser on RST_N (asynchronous assert) and on CAL | both come from outside the converter's clock |
@@ -31,3 +31,6 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | storc_ota tail 32 unit currents (320 uA at tt), folded current 120 uA | tail 34 units (W 204, 340 uA at tt), folded current 110 uA | the drawn stage's extraction settles slew-bound: 0.659 -> 0.289 mV at ss_cold (settle bench, extracted), with the gain and loop margins still met at every corner and crossing (design notes) |
 | storc_stage about 150 x 120 um | 281.7 x 345.4 um (97,274 um2), the bank alone 261.7 x 164.4 um | the MIM units' pitch that capm.11 sets (7.0 x 5.6 um), the two switch banks beside the array, the spacing that cut the summing nodes' and top plates' wiring, the hold switches in the channel beside the summing-node risers |
 | the settle row on the extracted stage in signoff/storc.toml | storc.toml simulates the stage's schematic with its wiring loads sized from the extraction; the drawn stage's own rows (stage_settle, and x_settle, x_noise at the crossings) run on the extraction in CI; the converter on the extraction is `make adc-extracted` | each finger of the extraction is a device (567 MOS for 163): the converter bench costs about 1.8 times as much a corner (60 CPU-minutes at tt against 33), and CI on two cores would pass its limit |
+| storc_drv of kit cells at transistor level (xschem) | spice/storc_drv.spice, hand-written: the project's own static latches (transmission gate, inverter, keeper on while shut) on storc_clkgen's shared PH1/PH1B and PH2/PH2B, and one complex gate and one inverter per switch pair, one device a transistor function (348 MOS for 668) | every finger of a kit cell was its own device in the converter's transient (a third of its CPU), and a kit latch in it flipped at the converter bench's options (row dac_errors; design notes) |
+| calibration conversions of 16 clocks | a calibration conversion measuring W(k), k >= 3, runs clock 0 and then clocks k-1 .. 15 (storc_seq) | clocks 1 .. k-2 only amplify a residue that nothing uses; calibration is 42 * 2^AVG clocks shorter (5.25 us at AVG = 0), and so is the converter bench |
+| every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |

@@ -252,6 +252,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   spent clocks 1 to k-2 on a residue it discards, 42 clocks (5.25 us) over the 16 conversions. Both
   are taken since: storc_drv of the project's own gates (note "storc_drv: hand-written gates") and
   storc_seq's skip (note "storc_seq: calibration conversions skip their discarded clocks").
+- Met with both: CI on clean clones with an empty HOME, commit 04f9d61, 24.4 minutes on all eight
+  cores (1,462 s) and then 73.2 minutes on two (taskset -c 0,1; 4,392 s, three single-core
+  simulations beside it on other cores), both exit 0 (README). The aims, at most 30 and under 100
+  minutes, are met; the earlier 105.1 minutes on two cores and 62.2 on four were the kit-cell
+  drivers with 16-clock calibration conversions.
 
 ## storc_drv: the DAC latches' hold (review L3)
 - Failed (review L3): the drv bench at the default reltol flipped a shut DAC latch when the force latch
@@ -463,6 +468,36 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   1.03 and 1.69 ns; FB's PMOS at 8 um raised the ff_hot gap from 1.24 to 1.28 ns; the smallest force
   mux with an earlier DAC gate moved dac_hold at ff_hot only from 1.52 to 1.54 ns.
 
+## storc_drv: a latch flips in one time step across PH2's edge (row dac_errors, ss_cold)
+- Failed: CI (commit 04f9d61) gave dac_errors 1 of 282 at ss_cold, 0 at tt, ss_hot and ff_hot: set B
+  took REFN with D = 1 in clock 11 of the last conversion (50.25 us); D rose 3 ns into the clock and
+  stayed high; the code came out right (+100 mV, 596), the error being worth about W11.
+- Seen in a rerun of the same run folder to 50.40 us with storc_drv's nodes saved (identical netlist
+  and options; the error reproduced at the same clock; 1,303 s of CPU): at 8.64 ns into the clock PH2
+  was high and fen_l, the force-enable latch's storage node, at 0 with FORCE_EN at 0; the next accepted
+  timepoint came 1.3 ns later, at 9.95 ns, with PH2 already down to 0.22 V, and there fen_l stood at
+  1.33 V and fen_lb at 0.03 V; the keeper held that state through PH1, so dsel took FORCE_BIT (0)
+  instead of D and B's DAC latch opened on 0 at 12.7 ns. fen_l fell back to 0 only when PH2 rose
+  again and the latch passed FORCE_EN.
+- Cause: numerical. One accepted step of 1.3 ns spans the whole fall of PH2 at the latch; with its
+  transmission gate shutting and its keeper turning on within that step, the implicit step has two
+  solutions, the latch's two states, and the solver landed on the wrong one. The step control judges
+  truncation error against each capacitor's own charge and current, so a storage node of a few fF
+  that swings 1.3 V in one step is not held back. The kit latch of the earlier storc_drv flipped the
+  same way (tt and ss_cold); our own latch does so less often (one clock in 282 at one corner). No
+  circuit cause: FORCE_EN never moved, and the latch's hold (the drv bench's dac_hold_ns, 3.63 ns at
+  ss_cold at reltol 1e-4) is the non-overlap.
+- Attempts on this failure, all recorded above: the kit-cell storc_drv's options, bypass=0 (moved
+  the upsets to ss_cold) and method=gear (1.8 times the CPU, no upset on a 10.45 us window); storc_drv
+  of the project's own gates (the tt and ss_cold upsets of the kit latch gone, this one new). On the
+  same 50.40 us window at ss_cold (one run each on one core, beside the two-core CI timing): xtrtol=3
+  for 7, no upset, dac_errors 0 of 281, 2,000 s of CPU (1.53 times); chgtol=1e-16 added, no upset, 0
+  of 281, 3,106 s (2.38 times). Either would take the converter bench past what CI's time allows
+  (next note: 73.2 minutes on two cores with the bench's options), and neither was judged on codes
+  and weights at the four corners. The row stays pending with its figure; what remains to try: a
+  step cap only where the clock edges fall (breakpoints at the PH1/PH2 edges, which the clock
+  source's own breakpoints do not give, being a few ns later), judged on this window first.
+
 ## storc_seq: calibration conversions skip their discarded clocks (row ci-time)
 - Failed (cost, row ci-time): a calibration conversion measuring W(k) ran all 16 clocks, but its
   clocks 1 .. k-2 amplify a residue that nothing uses: the set that amplifies D(k) is reset in
@@ -515,3 +550,15 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Next: the force and DAC latches' timing against the comparator's slowest decision, and the output
   common mode (storc_bias's VCMB replica for the CMFB devices' new current density, tried once and
   not taken; design notes above), before the converter's rows move onto the extraction.
+- Fix, as run: with storc_drv of the project's own gates (no kit latch left; note "storc_drv:
+  hand-written gates"), the same adc bench of sweeps/storc_extracted.toml (signoff sim, one run a
+  corner, four at once beside three or four other simulations, before storc_seq's skip) converted
+  right at the four corners: err_lsb 0.829 tt, 0.456 ss_cold, 0.410 ss_hot, 0.787 ff_hot LSB,
+  dac_errors 0 of 324 at each, codes at tt 51, 510, 514, 755, 764, 974, 1023, 596, W1 22579 / 22453
+  / 22474 / 22762 (tt / ss_cold / ss_hot / ff_hot), power 1.443 / 0.989 / 1.349 / 2.068 mW, about 45 CPU-minutes
+  a corner. The settle bench on the extraction with it: 0.081 tt, 0.197 ss_cold, 0.275 ss_hot, 0.004
+  ff_hot mV. The failures of the kit-cell drivers' runs (the forced bit lost at tt, the wrong code at
+  ss_cold) were not run down to their node: they sat where a kit latch takes the decision or the
+  forced bit, and they are gone with those latches.
+- Still open: the output common mode at PH2E on the extraction, 21.3 mV (tt) to 26.6 mV (ff_hot)
+  under VCM, against the plan's 20 mV (pending row output-cm).
