@@ -115,7 +115,7 @@ not measured; their other rows print met or missed above that.
 
 CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit 04f9d61 (storc_drv
 of the project's own gates, storc_seq's skip of the discarded calibration clocks): `bash .ci/run` on
-all eight cores took 24.4 minutes (1,462 s), exit 0; `taskset -c 0,1 bash .ci/run` on two cores, run after it, took
+all eight cores took 24.4 minutes (1,462 s), exit 0, and a second run on commit bf122b1 (docs only since) 30.8 minutes (1,846 s), exit 0, the same verdicts; `taskset -c 0,1 bash .ci/run` on two cores, run after it, took
 73.2 minutes (4,392 s), exit 0, with three single-core simulations beside it on other cores. Both ended with storc SIGNOFF OPEN (everything that failed is pending: dac_errors at
 ss_cold and the model's, controller's and flow's rows), storc_crossings SIGNOFF PASS and storc_stage
 SIGNOFF PASS. The four converter benches (51.15 us of about 660 MOS with the logic in d_cosim, about

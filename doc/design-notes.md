@@ -254,8 +254,9 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   storc_seq's skip (note "storc_seq: calibration conversions skip their discarded clocks").
 - Met with both: CI on clean clones with an empty HOME, commit 04f9d61, 24.4 minutes on all eight
   cores (1,462 s) and then 73.2 minutes on two (taskset -c 0,1; 4,392 s, three single-core
-  simulations beside it on other cores), both exit 0 (README). The aims, at most 30 and under 100
-  minutes, are met; the earlier 105.1 minutes on two cores and 62.2 on four were the kit-cell
+  simulations beside it on other cores), both exit 0 (README). A second eight-core run on commit
+  bf122b1 (docs only since) took 30.8 minutes (1,846 s), exit 0: the eight-core aim of at most 30
+  minutes is met once and missed once by 0.8 minutes (pending row ci-time); under 100 on two is met; the earlier 105.1 minutes on two cores and 62.2 on four were the kit-cell
   drivers with 16-clock calibration conversions.
 
 ## storc_drv: the DAC latches' hold (review L3)
