@@ -10,14 +10,15 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout logic adc adc-extracted adc-mismatch test pytest signoff clean help
-all: netlist stage-netlist layout logic
+.PHONY: all netlist stage-netlist layout logic model adc adc-extracted adc-mismatch test pytest signoff clean help
+all: netlist stage-netlist layout logic model
 
 help:
 	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice, and spice/storc_drv.spice beside them"
 	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
 	@echo "make layout  - the residue stage drawn by Magic from layout/*.tcl, $(BUILD)/layout/storc_stage.gds"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
+	@echo "make model    - the real-number stage model around the logic: $(MODEL_BIN) (Verilator) and $(MODEL_VVP) (Icarus)"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
 	@echo "make adc-extracted - outside CI: the converter and settle benches at their corners on the drawn stage's extraction (sweeps/storc_extracted.toml)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
@@ -70,6 +71,28 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 	cd $(BUILD)/logic && ngspice -b $(NGSPICE_SHARE)/scripts/vlnggen $(addprefix $(abspath .)/,rtl/storc_logic_top.v $(RTL)) > vlnggen.log 2>&1
 	@test -f $(BUILD)/logic/storc_logic_top.so || { echo "vlnggen wrote no library (see $(BUILD)/logic/vlnggen.log)"; exit 1; }
 	cp $(BUILD)/logic/storc_logic_top.so $@
+
+# The stage and comparator models with the unchanged logic. Verilator runs cycle-based (no
+# --timing) from a C++ clock; Icarus takes the same files with a clock module of its own.
+# BLKSEQ is waived: the model's clocked blocks are ordered steps on real numbers, so their
+# assignments are blocking on purpose. The logic itself lints clean with -Wall.
+MODEL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_model_tb.sv
+MODEL_BIN := $(BUILD)/model/storc_model
+MODEL_VVP := $(BUILD)/model/storc_model.vvp
+model: $(MODEL_BIN) $(MODEL_VVP)
+
+$(MODEL_BIN): $(MODEL_SV) model/storc_model_main.cpp $(RTL) rtl/storc_logic_top.v
+	@mkdir -p $(BUILD)/model
+	verilator --cc --exe --build -j 2 -Wall -Wno-BLKSEQ -O3 -CFLAGS -O2 --top-module storc_model_tb \
+	  -Mdir $(BUILD)/model/obj -o $(abspath $@) $(MODEL_SV) rtl/storc_logic_top.v $(RTL) \
+	  $(abspath model/storc_model_main.cpp) > $(BUILD)/model/verilator.log 2>&1 \
+	  || { tail -30 $(BUILD)/model/verilator.log; exit 1; }
+
+$(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.v
+	@mkdir -p $(BUILD)/model
+	iverilog -g2012 -s storc_model_clock -o $@ $(MODEL_SV) model/storc_model_clock.sv \
+	  rtl/storc_logic_top.v $(RTL) > $(BUILD)/model/iverilog.log 2>&1 \
+	  || { cat $(BUILD)/model/iverilog.log; exit 1; }
 
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
