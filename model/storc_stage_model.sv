@@ -131,6 +131,8 @@ module storc_stage_model import storc_rng::*; #(
 
   // END OF PH1
   // Resets, VIN in ph1, the DAC latch of the amplifying set; then the output this ph2 settles to.
+  // The output is computed here, at the start of ph2, so that the tracking set and the comparator
+  // (its own block on the rising edge) read one settled value whichever of them runs first.
   always @(negedge clk) begin
     real n_track, n_out;
     if (configured && !ready) derive();
