@@ -155,6 +155,7 @@ def test_box_full_reference_leaves(built, tmp_path, cmp_off):
 @pytest.mark.parametrize("params, message", [
     (CASES / "model_missing_key.params", "hold_c missing"),
     (CASES / "model_unknown_key.params", "unknown key beta_hold"),
+    (CASES / "model_garbled_value.params", "expected 'key value', read 'beta 0.5V"),
     (CASES / "no_such.params", "cannot be read"),
 ])
 def test_bad_params_fail(built, tmp_path, sim, params, message):
