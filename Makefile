@@ -10,16 +10,16 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout logic adc adc-extracted adc-mismatch test pytest signoff clean help
-all: netlist stage-netlist layout logic
+.PHONY: all netlist stage-netlist layout stage-extracted logic adc adc-mismatch test pytest signoff clean help
+all: netlist stage-netlist layout stage-extracted logic
 
 help:
 	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice, and spice/storc_drv.spice beside them"
 	@echo "make stage-netlist - the residue stage with its leaf cells in one file, $(BUILD)/netlist/storc_stage_full.spice"
 	@echo "make layout  - the residue stage drawn by Magic from layout/*.tcl, $(BUILD)/layout/storc_stage.gds"
+	@echo "make stage-extracted - the drawn stage's extraction, fingers and MIM units merged, $(BUILD)/extracted/storc_stage_merged.spice"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
-	@echo "make adc-extracted - outside CI: the converter and settle benches at their corners on the drawn stage's extraction (sweeps/storc_extracted.toml)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
@@ -62,6 +62,19 @@ $(BUILD)/layout/storc_stage.gds: $(wildcard layout/*.tcl)
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@ (see $(BUILD)/layout/magic.log)"; exit 1; }
 
+# The drawn stage as the benches simulate it (`extracted` of storc_stage in signoff/*.toml): signoff's
+# own extraction (flat, each finger and MIM unit its own device; the key cleared, or signoff writes the
+# given netlist back), then parallel fingers and units merged, parallel C summed and shorted dummies
+# dropped by scripts/merge_extraction.py.
+stage-extracted: $(BUILD)/extracted/storc_stage_merged.spice
+$(BUILD)/extracted/storc_stage_merged.spice: $(BUILD)/layout/storc_stage.gds $(BUILD)/netlist/storc_stage_lvs.spice scripts/merge_extraction.py
+	@mkdir -p $(BUILD)/extracted
+	signoff extract -D stage_extracted= signoff/storc_stage.toml storc_stage --out $(BUILD)/signoff/extract_storc_stage \
+	  --to $(BUILD)/extracted/magic > $(BUILD)/extracted/extract.log 2>&1 || { tail -20 $(BUILD)/extracted/extract.log; exit 1; }
+	@head -1 $(BUILD)/extracted/magic/storc_stage.spice | grep -q 'extracted by Magic' \
+	  || { echo "signoff extract wrote no extraction of Magic's (see $(BUILD)/extracted/extract.log)"; exit 1; }
+	python3 scripts/merge_extraction.py $(BUILD)/extracted/magic/storc_stage.spice $@
+
 logic: $(LOGIC_LIB)
 
 # vlnggen names its library after the first .v argument: the top wrapper is rtl/storc_logic_top.v.
@@ -73,11 +86,6 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
-
-# Outside CI (the converter bench on the drawn stage's extraction, about 1.8 times as long as on the
-# schematic): the converter and settle benches at their corners on the extracted stage.
-adc-extracted: all
-	signoff sim sweeps/storc_extracted.toml adc settle --out $(BUILD)/signoff/adc_extracted
 
 # Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
 adc-mismatch: all
