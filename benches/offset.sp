@@ -1,172 +1,391 @@
-* offset: the stage's input-referred offset and each capacitor set's gain G and reference step r (schematic)
-* The converter's analog part (spice/storc_adc.spice: storc_clkgen, storc_drv, storc_stage, storc_cmp,
-* storc_bias, on-chip decoupling) in one transient of seven clocks of 125 ns. Roles, forced decisions
-* and the input come from the bench as logic levels through 1 kohm, 2 ns after the CLK edge of the edge
-* rule (review R3): ph2 roles at the rising edge, ph1 roles (RST, TRKIN1, FORCE_BIT) at the falling
-* edge before the PH1 they gate. FORCE_EN is high: each amplify takes the forced bit, as in the
-* calibration. Each set samples VIN (bottom-plate: its tops open first, at PH2E) and amplifies it in
-* the next clock while the other set samples; the two sets take turns as in a conversion:
-*   clock  amplifies  D  its sample     measured output (ideal)
-*   1      A          1  0              mA1 = -rA + oA             (-0.559 V)
-*   2      B          1  0              mB1 = -rB + oB
-*   3      A          0  0              mA0 = +rA + oA             (+0.559 V)
-*   4      B          0  0              mB0 = +rB + oB
-*   5      A          1  v1 = 0.3 V     mAv = GA v1 - rA + oA      (+0.020 V)
-*   6      B          1  v1             mBv = GB v1 - rB + oB
-* Clock 0 has A sample 0 V. Each output is read at the CLK source's rising edge that ends the amplify
-* (PH2E, which opens the other set's tops, falls later through storc_clkgen), after 60 ns of amplify.
-* From these, for each set X:  oX = (mX1 + mX0)/2, the output offset (the OTA's input offset, about
-* twice at the output, and the charge that opening switches leave on the floating top plates: the
-* sampling set's TOPVCM at PH2E, the OTA hold switches at the end of PH1), rX = (mX0 - mX1)/2,
-* GX = (mXv - mX1)/v1; the input-referred offset is oX / GX.
-* Printed: a_offset_mv, b_offset_mv (input-referred, signed); offset_mv, the larger magnitude of the
-* two (the stage offset for the box row's model); a_g, b_g; a_r_mv, b_r_mv; g_diff_pct = 100 (GA-GB)/GB,
-* r_diff_pct = 100 (rA-rB)/rB (the two sets' spread). Mismatch: each kit device draws its own sample
-* when signoff runs samples (OTA input pair XM1/XM2 separate instances; every switch of storc_tg; each
-* MIM array with mult = its unit count); a run without samples gives the systematic part.
-* Every measurement starts from a sentinel and each output must lie within 30 mV of its ideal (else an
-* operation was not applied): meas_failed counts what failed, and then no figure is printed.
-* Sources: VREFP, VREFN, VCM through 50 ohm (decoupled on chip inside storc_adc), VINP, VINN through
-* 100 ohm, CLK with 0.3 ns edges through 100 ohm.
-* Tolerance: reltol 1e-4 (as the drv bench), steps up to 1 ns, gear. At the default reltol, one of 30
-* mismatch samples at tt (seed 15) had set B amplify clock 2 as with D = 0 (+0.557 V against -0.559 V;
-* the output check caught it). That forced 1 turns to 0 at the force latch when PH2 opens it, just
-* after B's DAC latch shut: the case of the drv bench's numerical latch flip. The same sample held the
-* bit at reltol 1e-4 (324 s) and at the default reltol with steps up to 0.1 ns (362 s), the two within
-* 1 uV of offset. At tt without mismatch the default reltol took 162 s against 298 s, outputs within
-* 6 uV of each other.
-.param tclk=125n tedge=0.3n tlog=2n tr=0.5n v1=0.3
+* offset: each capacitor set's offset, gain G and reference step r, set A's hold, and the settling of each amplify (storc_stage)
+* The residue stage alone, driven as the stage bench drives it: each switch control from the bench
+* through 300 ohm with 0.5 ns edges, in the order and with the gaps of storc_clkgen and storc_drv
+* (the PH2E-driven tops open 5 ns before the other PH2 switches; 2 ns of non-overlap before PH1,
+* 1.5 ns after it);
+* storc_bias feeds it and storc_cmp in reset loads the outputs. The sets take turns as in a
+* conversion, and set B samples only through TRKOUT or TRKZERO, as the converter does. Each control
+* is the OR of its phase windows over ten clocks of 125 ns (tables below, built into PWLs by .control):
+*   clock  A (PH1/PH2)    B (PH1/PH2)    read at PH2E (ideal)
+*   0      reset/zero     reset/-        -                         (OTA held in PH2)
+*   1      -/amp D=1      reset/zero     a_z1 = -rA + oA          (-0.559 V)
+*   2      reset/zero     -/amp D=1      b_z1 = -rB + oB          (-0.559 V)
+*   3      -/amp D=0      reset/zero     a_z0 = +rA + oA          (+0.559 V)
+*   4      reset/in vh    -/amp D=0      b_z0 = +rB + oB          (+0.559 V)
+*   5      -/hold         reset/out      a_hv = h vh + hc         (-0.521 V)
+*   6      reset/in 0     -/amp D=0      b_v = GB a_hv + rB + oB  (-0.447 V)
+*   7      -/hold         reset/-        a_hz = hc                (0)
+*   8      reset/in va    -/-            -                         (OTA held in PH2)
+*   9      -/amp D=1      -/-            a_v = GA va - rA + oA    (+0.446 V)
+* zero is TRKZERO (bottoms on VCM), in VIN is TRKIN, out is TRKOUT; va = +0.52 V, vh = -0.53 V
+* differential, VIN moved in the PH1 where A resets. Clock 0's PH1 starts from the operating point
+* and is cut to 12.5 ns. Each output is read at the PH2E edge that ends its PH2 (the sample the next
+* set takes) and 55 ns after PH2 rises at the CMFB's pin.
+* Printed for X in {a, b}: X_c1_mv, X_c0_mv (zero-input amplify, D = 1 and 0), X_out_offset_mv =
+* (c1 + c0)/2, X_r_mv = (c0 - c1)/2, X_g = (X_v - c of the same D)/(its input: va for A, A's hold
+* output a_hv for B), X_offset_mv = out offset / G (input-referred); offset_mv (the larger magnitude),
+* g_diff_pct = 100 (GA - GB)/GB, r_diff_pct = 100 (rA - rB)/rB; h = (a_hv - hc)/vh, hold_c_mv = hc;
+* for each amplify and the hold of vh, S in {a_z1 a_z0 a_v b_z1 b_z0 b_v a_hv}: S_fin_mv (at PH2E)
+* and S_e55_uv, the signed settling error (value 55 ns into PH2 - S_fin); beta, the amplify's
+* feedback factor on the drawn stage (AC run after the transient, at the end of the deck).
+* zero_only = 1 (a .param line after this one, e.g. appended after the deck) runs clocks 0-4 only,
+* the four zero-input amplifies, for mismatch samples: c1, c0, out offset, r, settling, and
+* X_offset_mv with the nominal G = 56/29 in place of the sample's (G moves by the capacitor ratio,
+* well under 1 %).
+* Every measurement starts from a sentinel and each output must lie within 30 mV of its ideal (else
+* an operation was not applied): meas_failed counts what failed, and then no figure is printed.
+* reltol 1e-4 with gear, as the stage bench (zero_only: the default reltol, see below).
+.param tclk=125n toff=-50n te=0.5n rdrv=300 va=0.52 vh=-0.53
+.param zero_only=0
+.csparam zero_only={zero_only}
+.csparam va={va}
+.csparam vh={vh}
 .options reltol=1e-4 method=gear
 vdd vdd 0 {vdd}
+* references and common mode: 50 ohm outside, MIM decoupling on chip as in storc_adc
 vrps vrps 0 1.2
 rrp vrps vrefp 50
 vrns vrns 0 0.6
 rrn vrns vrefn 50
 vcms vcms 0 0.9
 rcm vcms vcm 50
-* input: 0 V differential, v1 from the PH1 of clock 4 (A samples it in clock 4, B in clock 5)
-vips vips 0 pwl(0 0.9 {4*tclk+tlog} 0.9 {4*tclk+tlog+tr} {0.9+v1/2})
+xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
+xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
+* input through 100 ohm a side: 0 V, vh from clock 4's PH1, 0 from clock 6's, va from clock 8's
+vips vips 0 pwl(0 0.9 470n 0.9 470.5n {0.9+vh/2} 720n {0.9+vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9+va/2})
 rip vips vinp 100
-vins vins 0 pwl(0 0.9 {4*tclk+tlog} 0.9 {4*tclk+tlog+tr} {0.9-v1/2})
+vins vins 0 pwl(0 0.9 470n 0.9 470.5n {0.9-vh/2} 720n {0.9-vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9-va/2})
 rin vins vinn 100
-* CLK: high (PH1) from t = 0, 0.3 ns edges, 125 ns period, eight rising edges
-vclk clks 0 pulse({vdd} 0 {0.5*tclk} {tedge} {tedge} {0.5*tclk-tedge} {tclk})
-rclk clks clk 100
-vhi hi 0 {vdd}
-vlo lo 0 0
-* ph2 roles, value for the PH2 of clock k, changing at k*tclk + tlog:
-*   A_TRKIN 1 0 1 0 1 0 0   A_AMP 0 1 0 1 0 1 0   B_TRKIN 1 1 0 1 0 1 0   B_AMP 0 0 1 0 1 0 1
-va_trkin a_trkin_s 0 pwl(0 {vdd} {1*tclk+tlog} {vdd} {1*tclk+tlog+tr} 0 {2*tclk+tlog} 0 {2*tclk+tlog+tr} {vdd}
-+ {3*tclk+tlog} {vdd} {3*tclk+tlog+tr} 0 {4*tclk+tlog} 0 {4*tclk+tlog+tr} {vdd} {5*tclk+tlog} {vdd} {5*tclk+tlog+tr} 0)
-va_amp a_amp_s 0 pwl(0 0 {1*tclk+tlog} 0 {1*tclk+tlog+tr} {vdd} {2*tclk+tlog} {vdd} {2*tclk+tlog+tr} 0
-+ {3*tclk+tlog} 0 {3*tclk+tlog+tr} {vdd} {4*tclk+tlog} {vdd} {4*tclk+tlog+tr} 0
-+ {5*tclk+tlog} 0 {5*tclk+tlog+tr} {vdd} {6*tclk+tlog} {vdd} {6*tclk+tlog+tr} 0)
-vb_trkin b_trkin_s 0 pwl(0 {vdd} {2*tclk+tlog} {vdd} {2*tclk+tlog+tr} 0 {3*tclk+tlog} 0 {3*tclk+tlog+tr} {vdd}
-+ {4*tclk+tlog} {vdd} {4*tclk+tlog+tr} 0 {5*tclk+tlog} 0 {5*tclk+tlog+tr} {vdd} {6*tclk+tlog} {vdd} {6*tclk+tlog+tr} 0)
-vb_amp b_amp_s 0 pwl(0 0 {2*tclk+tlog} 0 {2*tclk+tlog+tr} {vdd} {3*tclk+tlog} {vdd} {3*tclk+tlog+tr} 0
-+ {4*tclk+tlog} 0 {4*tclk+tlog+tr} {vdd} {5*tclk+tlog} {vdd} {5*tclk+tlog+tr} 0 {6*tclk+tlog} 0 {6*tclk+tlog+tr} {vdd})
-* ph1 roles, value for the PH1 of clock k, changing at the falling edge before it, (k-0.5)*tclk + tlog:
-*   A_TRKIN1 1 0 ...   A_RST 0 0 1 0 1 0 1   B_RST 1 1 0 1 0 1 0
-*   FORCE_BIT (the bit of clock k's amplify) - 1 1 0 0 1 1
-va_trkin1 a_trkin1_s 0 pwl(0 {vdd} {0.5*tclk+tlog} {vdd} {0.5*tclk+tlog+tr} 0)
-va_rst a_rst_s 0 pwl(0 0 {1.5*tclk+tlog} 0 {1.5*tclk+tlog+tr} {vdd} {2.5*tclk+tlog} {vdd} {2.5*tclk+tlog+tr} 0
-+ {3.5*tclk+tlog} 0 {3.5*tclk+tlog+tr} {vdd} {4.5*tclk+tlog} {vdd} {4.5*tclk+tlog+tr} 0 {5.5*tclk+tlog} 0 {5.5*tclk+tlog+tr} {vdd})
-vb_rst b_rst_s 0 pwl(0 {vdd} {1.5*tclk+tlog} {vdd} {1.5*tclk+tlog+tr} 0 {2.5*tclk+tlog} 0 {2.5*tclk+tlog+tr} {vdd}
-+ {3.5*tclk+tlog} {vdd} {3.5*tclk+tlog+tr} 0 {4.5*tclk+tlog} 0 {4.5*tclk+tlog+tr} {vdd} {5.5*tclk+tlog} {vdd} {5.5*tclk+tlog+tr} 0)
-vfbit fbit_s 0 pwl(0 {vdd} {2.5*tclk+tlog} {vdd} {2.5*tclk+tlog+tr} 0 {4.5*tclk+tlog} 0 {4.5*tclk+tlog+tr} {vdd})
-ra_trkin a_trkin_s a_trkin 1k
-ra_amp a_amp_s a_amp 1k
-rb_trkin b_trkin_s b_trkin 1k
-rb_amp b_amp_s b_amp 1k
-ra_trkin1 a_trkin1_s a_trkin1 1k
-ra_rst a_rst_s a_rst 1k
-rb_rst b_rst_s b_rst 1k
-rfbit fbit_s fbit 1k
-rfen hi fen 1k
-rlo lo lo_r 1k
+* ---- controls: EN (w_NAME) and ENB (w_NAMEb) sources, their PWLs set by .control from the tables
+* one source pair a pin pair: sources vw_NAME (EN) and vw_NAMEb (ENB), each through 300 ohm
+vw_ph1 w_ph1 0 pwl(0 0 1u 0)
+vw_ph1b w_ph1b 0 pwl(0 0 1u 0)
+vw_ph2 w_ph2 0 pwl(0 0 1u 0)
+vw_ph2b w_ph2b 0 pwl(0 0 1u 0)
+vw_hold w_hold 0 pwl(0 0 1u 0)
+vw_holdb w_holdb 0 pwl(0 0 1u 0)
+vw_a_topvcm w_a_topvcm 0 pwl(0 0 1u 0)
+vw_a_topvcmb w_a_topvcmb 0 pwl(0 0 1u 0)
+vw_a_fb w_a_fb 0 pwl(0 0 1u 0)
+vw_a_fbb w_a_fbb 0 pwl(0 0 1u 0)
+vw_a_vin w_a_vin 0 pwl(0 0 1u 0)
+vw_a_vinb w_a_vinb 0 pwl(0 0 1u 0)
+vw_a_out1 w_a_out1 0 pwl(0 0 1u 0)
+vw_a_out1b w_a_out1b 0 pwl(0 0 1u 0)
+vw_a_out2 w_a_out2 0 pwl(0 0 1u 0)
+vw_a_out2b w_a_out2b 0 pwl(0 0 1u 0)
+vw_a_bvcm w_a_bvcm 0 pwl(0 0 1u 0)
+vw_a_bvcmb w_a_bvcmb 0 pwl(0 0 1u 0)
+vw_a_cmvcm w_a_cmvcm 0 pwl(0 0 1u 0)
+vw_a_cmvcmb w_a_cmvcmb 0 pwl(0 0 1u 0)
+vw_a_b3vcm w_a_b3vcm 0 pwl(0 0 1u 0)
+vw_a_b3vcmb w_a_b3vcmb 0 pwl(0 0 1u 0)
+vw_a_refp w_a_refp 0 pwl(0 0 1u 0)
+vw_a_refpb w_a_refpb 0 pwl(0 0 1u 0)
+vw_a_refn w_a_refn 0 pwl(0 0 1u 0)
+vw_a_refnb w_a_refnb 0 pwl(0 0 1u 0)
+vw_b_topvcm w_b_topvcm 0 pwl(0 0 1u 0)
+vw_b_topvcmb w_b_topvcmb 0 pwl(0 0 1u 0)
+vw_b_fb w_b_fb 0 pwl(0 0 1u 0)
+vw_b_fbb w_b_fbb 0 pwl(0 0 1u 0)
+vw_b_vin w_b_vin 0 pwl(0 0 1u 0)
+vw_b_vinb w_b_vinb 0 pwl(0 0 1u 0)
+vw_b_out1 w_b_out1 0 pwl(0 0 1u 0)
+vw_b_out1b w_b_out1b 0 pwl(0 0 1u 0)
+vw_b_out2 w_b_out2 0 pwl(0 0 1u 0)
+vw_b_out2b w_b_out2b 0 pwl(0 0 1u 0)
+vw_b_bvcm w_b_bvcm 0 pwl(0 0 1u 0)
+vw_b_bvcmb w_b_bvcmb 0 pwl(0 0 1u 0)
+vw_b_cmvcm w_b_cmvcm 0 pwl(0 0 1u 0)
+vw_b_cmvcmb w_b_cmvcmb 0 pwl(0 0 1u 0)
+vw_b_b3vcm w_b_b3vcm 0 pwl(0 0 1u 0)
+vw_b_b3vcmb w_b_b3vcmb 0 pwl(0 0 1u 0)
+vw_b_refp w_b_refp 0 pwl(0 0 1u 0)
+vw_b_refpb w_b_refpb 0 pwl(0 0 1u 0)
+vw_b_refn w_b_refn 0 pwl(0 0 1u 0)
+vw_b_refnb w_b_refnb 0 pwl(0 0 1u 0)
+rph1 w_ph1 ph1 {rdrv}
+rph1b w_ph1b ph1b {rdrv}
+rph2 w_ph2 ph2 {rdrv}
+rph2b w_ph2b ph2b {rdrv}
+rhold w_hold hold {rdrv}
+rholdb w_holdb holdb {rdrv}
+ra1 w_a_topvcm a_topvcm {rdrv}
+ra1b w_a_topvcmb a_topvcmb {rdrv}
+ra2 w_a_fb a_fb {rdrv}
+ra2b w_a_fbb a_fbb {rdrv}
+ra3 w_a_vin a_vin {rdrv}
+ra3b w_a_vinb a_vinb {rdrv}
+ra4 w_a_out1 a_out1 {rdrv}
+ra4b w_a_out1b a_out1b {rdrv}
+ra5 w_a_out2 a_out2 {rdrv}
+ra5b w_a_out2b a_out2b {rdrv}
+ra6 w_a_bvcm a_bvcm {rdrv}
+ra6b w_a_bvcmb a_bvcmb {rdrv}
+ra7 w_a_cmvcm a_cmvcm {rdrv}
+ra7b w_a_cmvcmb a_cmvcmb {rdrv}
+ra8 w_a_b3vcm a_b3vcm {rdrv}
+ra8b w_a_b3vcmb a_b3vcmb {rdrv}
+ra9 w_a_refp a_refp {rdrv}
+ra9b w_a_refpb a_refpb {rdrv}
+ra10 w_a_refn a_refn {rdrv}
+ra10b w_a_refnb a_refnb {rdrv}
+rb1 w_b_topvcm b_topvcm {rdrv}
+rb1b w_b_topvcmb b_topvcmb {rdrv}
+rb2 w_b_fb b_fb {rdrv}
+rb2b w_b_fbb b_fbb {rdrv}
+rb3 w_b_vin b_vin {rdrv}
+rb3b w_b_vinb b_vinb {rdrv}
+rb4 w_b_out1 b_out1 {rdrv}
+rb4b w_b_out1b b_out1b {rdrv}
+rb5 w_b_out2 b_out2 {rdrv}
+rb5b w_b_out2b b_out2b {rdrv}
+rb6 w_b_bvcm b_bvcm {rdrv}
+rb6b w_b_bvcmb b_bvcmb {rdrv}
+rb7 w_b_cmvcm b_cmvcm {rdrv}
+rb7b w_b_cmvcmb b_cmvcmb {rdrv}
+rb8 w_b_b3vcm b_b3vcm {rdrv}
+rb8b w_b_b3vcmb b_b3vcmb {rdrv}
+rb9 w_b_refp b_refp {rdrv}
+rb9b w_b_refpb b_refpb {rdrv}
+rb10 w_b_refn b_refn {rdrv}
+rb10b w_b_refnb b_refnb {rdrv}
+* ---- the stage, its bias, and the comparator's input as its load
+xst vinp vinn vrefp vrefn vcm outp outn ibias vcmb ph1 ph1b ph2 ph2b
++ a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb
++ a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
++ b_topvcm b_topvcmb b_fb b_fbb b_vin b_vinb b_out1 b_out1b b_out2 b_out2b b_bvcm b_bvcmb
++ b_cmvcm b_cmvcmb b_b3vcm b_b3vcmb b_refp b_refpb b_refn b_refnb
++ hold holdb vdd 0 storc_stage
 .include "$ROOT/spice/storc_stage.spice"
-.include "$ROOT/spice/storc_adc.spice"
-* pins: VINP VINN VREFP VREFN VCM CLK D, A_ and B_ roles (RST TRKIN1 TRKIN TRKOUT TRKZERO HOLD AMP),
-* OTA_HOLD2 FORCE_EN FORCE_BIT VDD VSS
-xadc vinp vinn vrefp vrefn vcm clk d
-+ a_rst a_trkin1 a_trkin lo_r lo_r lo_r a_amp
-+ b_rst lo_r b_trkin lo_r lo_r lo_r b_amp
-+ lo_r fen fbit vdd 0 storc_adc
-* D: 10 fF of route to the logic (FORCE_EN takes the forced bit in its place); the comparator's
-* latch starts from a defined state
+.include "$ROOT/build/netlist/storc_bias.spice"
+.include "$ROOT/build/netlist/storc_cmp.spice"
+xbias ibias vcmb vdd 0 storc_bias
+vcmpck cmpck 0 0
+xcmp outp outn cmpck d db vdd 0 storc_cmp
 cld d 0 10f
-.ic v(d)=0 v(xadc.db)={vdd}
-* Operating point of the switched-capacitor CMFB (its node has no DC path), as in the settle bench:
-* V(CMFB) = V(VCMB) + output CM - V(VCM) through 1 Gohm (10 pA per 10 mV over the 0.9 us run).
-ecmdc cmdc 0 vol='v(xadc.vcmb) + (v(xadc.outp) + v(xadc.outn))/2 - v(vcm)'
-rcmdc cmdc xadc.xstage.cmfb 1G
+cldb db 0 10f
+* Operating point of the switched-capacitor CMFB (its node has no DC path), as in the stage bench:
+* V(CMFB) = V(VCMB) + output CM - V(VCM) through 1 Gohm; microvolts of common mode over the run.
+ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
+rcmdc cmdc xst.cmfb 1G
+* beta (after the transient): DC paths for the summing nodes, 1e15 ohm in the transient (femtoamps)
+* and 1 Gohm for the AC run (their effect ends below 1 kHz); the AC current into the outputs
+rbsp outp xst.sump 1e15
+rbsn outn xst.sumn 1e15
+ibeta outn outp dc 0 ac 1u
 .control
-save v(xadc.outp) v(xadc.outn) v(vdd)
-tran 1n 880n
-let vd = v(xadc.outp) - v(xadc.outn)
-let nfail = 0
-* clock k's amplify (k = 1..6) is read at (k+1)*tclk; ideal outputs of the table in the header:
-* -r0, -r0, +r0, +r0, G0 v1 - r0, G0 v1 - r0 with G0 = 56/29, r0 = 27/29 x 0.6 V, v1 = 0.3 V
-let r0 = 27/29 * 0.6
-let g0 = 56/29
-let v1 = 0.3
-let m = vector(6)
-let j = 0
-while j < 6
-  let ck = j + 1
-  let tread = (ck + 1) * 125n
-  let mi = -r0
-  if j > 1
-    let mi = r0
-  end
-  if j > 3
-    let mi = g0 * v1 - r0
-  end
-  let vout_read = 1e9
-  meas tran vout_read find vd at=tread
-  if vout_read > 1e8
-    let nfail = nfail + 1
-    echo "offset: output of clock $&ck not read"
-  else
-    if abs(vout_read - mi) > 0.03
-      let nfail = nfail + 1
-      echo "offset: output of clock $&ck ($&vout_read V) off its ideal by more than 30 mV"
+save v(outp) v(outn) v(ph2) v(vdd) v(xst.sump) v(xst.sumn)
+* per clock 0-9, the phases in which a control is on: 1 PH1, 2 PH2, 4 PH2E (PH2 up to the PH2E edge)
+* set A: reset = TOPVCM BVCM CMVCM B3VCM in PH1; zero = TOPVCM (PH2E) BVCM CMVCM B3VCM; in = TOPVCM
+* (PH2E) VIN B3VCM; amp = FB OUT2 CMVCM REFP or REFN; hold = FB OUT1 OUT2; out = TOPVCM (PH2E) OUT1
+* OUT2 B3VCM
+compose c_a_topvcm values 5 0 5 0 5 0 5 0 5 0
+compose c_a_fb     values 0 2 0 2 0 2 0 2 0 2
+compose c_a_vin    values 0 0 0 0 2 0 2 0 2 0
+compose c_a_out1   values 0 0 0 0 0 2 0 2 0 0
+compose c_a_out2   values 0 2 0 2 0 2 0 2 0 2
+compose c_a_bvcm   values 3 0 3 0 1 0 1 0 1 0
+compose c_a_cmvcm  values 3 2 3 2 1 0 1 0 1 2
+compose c_a_b3vcm  values 3 0 3 0 3 0 3 0 3 0
+compose c_a_refp   values 0 2 0 0 0 0 0 0 0 2
+compose c_a_refn   values 0 0 0 2 0 0 0 0 0 0
+compose c_b_topvcm values 1 5 0 5 0 5 0 1 0 0
+compose c_b_fb     values 0 0 2 0 2 0 2 0 0 0
+compose c_b_vin    values 0 0 0 0 0 0 0 0 0 0
+compose c_b_out1   values 0 0 0 0 0 2 0 0 0 0
+compose c_b_out2   values 0 0 2 0 2 2 2 0 0 0
+compose c_b_bvcm   values 1 3 0 3 0 1 0 1 0 0
+compose c_b_cmvcm  values 1 3 2 3 2 1 2 1 0 0
+compose c_b_b3vcm  values 1 3 0 3 0 3 0 1 0 0
+compose c_b_refp   values 0 0 2 0 0 0 0 0 0 0
+compose c_b_refn   values 0 0 0 0 2 0 2 0 0 0
+* the OTA held in every PH1 and in PH2 of clocks 0 and 8; the CMFB's phases every clock
+compose c_hold     values 3 1 1 1 1 1 1 1 3 1
+compose c_ph1      values 1 1 1 1 1 1 1 1 1 1
+compose c_ph2      values 2 2 2 2 2 2 2 2 2 2
+let vsup = @vdd[dc]
+let tclk = 125n
+let toff = -50n
+* edges of clock k from its base k tclk + toff: PH1 7-62.5 ns, PH2 64-130 ns, PH2E falls at 125 ns
+compose tgrid values 7n 7.5n 62.5n 63n 64n 64.5n 125n 125.5n 130n 130.5n
+let ncl = 10
+foreach ctl ph1 ph2 hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
+  let code = c_{$ctl}
+  let pw = vector(20 * ncl)
+  let pwb = vector(20 * ncl)
+  let k = 0
+  while k < ncl
+    let c = code[k]
+    let f1 = c - 2 * floor(c / 2)
+    let f2 = floor(c / 2) - 2 * floor(c / 4)
+    let f2e = floor(c / 4)
+    let f2a = f2 + f2e - f2 * f2e
+    compose lv values 0 $&f1 $&f1 0 0 $&f2a $&f2a $&f2 $&f2 0
+    let j = 0
+    while j < 10
+      let tp = k * tclk + toff + tgrid[j]
+      let lvl = lv[j]
+      * clock 0 starts at t = 0 in its PH1: its first two points move to 0 and 1 ps
+      if (k = 0) & (j < 2)
+        let tp = j * 1p
+        let lvl = f1
+      end
+      let pw[20 * k + 2 * j] = tp
+      let pw[20 * k + 2 * j + 1] = vsup * lvl
+      let pwb[20 * k + 2 * j] = tp
+      let pwb[20 * k + 2 * j + 1] = vsup * (1 - lvl)
+      let j = j + 1
     end
+    let k = k + 1
   end
-  let m[j] = vout_read
-  let j = j + 1
+  alter @vw_{$ctl}[pwl] = pw
+  alter @vw_{$ctl}b[pwl] = pwb
+end
+* operations read (clock, name, ideal in V, D of an amplify: 1, 0; hold: -1)
+let g0 = 56/29
+let r0 = 27/29 * 0.6
+let h0 = 56/57
+let nop = 8
+if zero_only > 0.5
+  let nop = 4
+end
+compose op_clock values 1 2 3 4 5 6 7 9
+let ideal = vector(8)
+let ideal[0] = -r0
+let ideal[1] = -r0
+let ideal[2] = r0
+let ideal[3] = r0
+let ideal[4] = h0 * vh
+let ideal[5] = g0 * h0 * vh + r0
+let ideal[6] = 0
+let ideal[7] = g0 * va - r0
+let tstop = (op_clock[nop - 1] * tclk + toff + 125.5n)
+* zero_only at the default reltol: 18 s of CPU against 32 s at tt on the extraction, out offsets
+* within 2.6 uV of the reltol 1e-4 run (no latch in this deck)
+if zero_only > 0.5
+  option reltol=1e-3
+end
+tran 1n $&tstop
+let vhalf = v(vdd)[0] / 2
+let vd = v(outp) - v(outn)
+let nfail = 0
+let fin = vector(8)
+let r55 = vector(8)
+let i = 0
+foreach st a_z1 b_z1 a_z0 b_z0 a_hv b_v a_hz a_v
+  if i < nop
+    let kc = op_clock[i]
+    let tb = kc * tclk + toff
+    let tfin = tb + 125n
+    let tsearch = tb + 63n
+    let t2 = -1
+    meas tran t2 when v(ph2)=vhalf rise=1 td=$&tsearch
+    let t55 = t2 + 55n
+    let vfin = 1e9
+    let v55 = 1e9
+    meas tran vfin find vd at=$&tfin
+    if t2 > 0
+      meas tran v55 find vd at=$&t55
+    end
+    if (vfin > 1e8) | (v55 > 1e8)
+      let nfail = nfail + 1
+      echo "offset: $st (clock $&kc) not read"
+    else
+      if abs(vfin - ideal[i]) > 0.03
+        let nfail = nfail + 1
+        echo "offset: $st (clock $&kc, $&vfin V) off its ideal by more than 30 mV"
+      end
+    end
+    let fin[i] = vfin
+    let r55[i] = v55
+  end
+  let i = i + 1
 end
 echo "meas_failed = $&nfail"
 if nfail = 0
-  let oa = (m[0] + m[2]) / 2
-  let ob = (m[1] + m[3]) / 2
-  let ra = (m[2] - m[0]) / 2
-  let rb = (m[3] - m[1]) / 2
-  let ga = (m[4] - m[0]) / v1
-  let gb = (m[5] - m[1]) / v1
-  let a_offset_mv = 1e3 * oa / ga
-  let b_offset_mv = 1e3 * ob / gb
+  let a_c1_mv = 1e3 * fin[0]
+  let b_c1_mv = 1e3 * fin[1]
+  let a_c0_mv = 1e3 * fin[2]
+  let b_c0_mv = 1e3 * fin[3]
+  let a_out_offset_mv = (a_c1_mv + a_c0_mv) / 2
+  let b_out_offset_mv = (b_c1_mv + b_c0_mv) / 2
+  let a_r_mv = (a_c0_mv - a_c1_mv) / 2
+  let b_r_mv = (b_c0_mv - b_c1_mv) / 2
+  let ga = g0
+  let gb = g0
+  if zero_only < 0.5
+    * B's input is A's hold output as B sampled it (read at the same PH2E edge)
+    let ga = (fin[7] - fin[0]) / va
+    let gb = (fin[5] - fin[3]) / fin[4]
+    let h = (fin[4] - fin[6]) / vh
+    let hold_c_mv = 1e3 * fin[6]
+  end
+  let a_offset_mv = a_out_offset_mv / ga
+  let b_offset_mv = b_out_offset_mv / gb
   let offset_mv = abs(a_offset_mv)
   if abs(b_offset_mv) > offset_mv
     let offset_mv = abs(b_offset_mv)
   end
-  let a_out_offset_mv = 1e3 * oa
-  let b_out_offset_mv = 1e3 * ob
-  let a_r_mv = 1e3 * ra
-  let b_r_mv = 1e3 * rb
-  let g_diff_pct = 100 * (ga - gb) / gb
-  let r_diff_pct = 100 * (ra - rb) / rb
+  let r_diff_pct = 100 * (a_r_mv - b_r_mv) / b_r_mv
+  echo "a_c1_mv = $&a_c1_mv"
+  echo "a_c0_mv = $&a_c0_mv"
+  echo "b_c1_mv = $&b_c1_mv"
+  echo "b_c0_mv = $&b_c0_mv"
+  echo "a_out_offset_mv = $&a_out_offset_mv"
+  echo "b_out_offset_mv = $&b_out_offset_mv"
+  echo "a_r_mv = $&a_r_mv"
+  echo "b_r_mv = $&b_r_mv"
   echo "a_offset_mv = $&a_offset_mv"
   echo "b_offset_mv = $&b_offset_mv"
   echo "offset_mv = $&offset_mv"
-  echo "a_out_offset_mv = $&a_out_offset_mv"
-  echo "b_out_offset_mv = $&b_out_offset_mv"
-  echo "a_g = $&ga"
-  echo "b_g = $&gb"
-  echo "a_r_mv = $&a_r_mv"
-  echo "b_r_mv = $&b_r_mv"
-  echo "g_diff_pct = $&g_diff_pct"
   echo "r_diff_pct = $&r_diff_pct"
+  if zero_only < 0.5
+    let g_diff_pct = 100 * (ga - gb) / gb
+    echo "a_g = $&ga"
+    echo "b_g = $&gb"
+    echo "g_diff_pct = $&g_diff_pct"
+    echo "h = $&h"
+    echo "hold_c_mv = $&hold_c_mv"
+  end
+end
+if nfail = 0
+  let i = 0
+  foreach st a_z1 b_z1 a_z0 b_z0 a_hv b_v a_hz a_v
+    if (i < nop) & (abs(i - 6) > 0.5)
+      let fin_mv = 1e3 * fin[i]
+      let e55_uv = 1e6 * (r55[i] - fin[i])
+      echo "{$st}_fin_mv = $&fin_mv"
+      echo "{$st}_e55_uv = $&e55_uv"
+    end
+    let i = i + 1
+  end
+end
+* beta, A's amplify feedback factor with the parasitics of the drawn stage: switches held by DC levels
+* as in clock 1's PH2 (A amplifies, D = 1; B tracks OUT; CMFB in PH2; OTA hold off), an AC current
+* into the outputs at 1 MHz, beta = V(SUMP, SUMN) / V(OUTP, OUTN), the capacitive divider
+* (C2 + C3)/(C1 + C2 + C3 + Cp) from the output to the OTA's input
+if (nfail = 0) & (zero_only < 0.5)
+  compose lvl_amp values 0 1 0 0 1 0 0 1 0 1 0 1 0 1 0 0 1 1 0 0 1 0 0
+  let k = 0
+  foreach ctl ph1 ph2 hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
+    let l = vsup * lvl_amp[k]
+    let lb = vsup - l
+    alter @vw_{$ctl}[pwl] = [ 0 $&l 1 $&l ]
+    alter @vw_{$ctl}b[pwl] = [ 0 $&lb 1 $&lb ]
+    let k = k + 1
+  end
+  alter rbsp = 1G
+  alter rbsn = 1G
+  ac lin 1 1Meg 1Meg
+  let bv = (v(xst.sump) - v(xst.sumn)) / (v(outp) - v(outn))
+  let beta = real(bv)
+  if (beta > 0.2) & (beta < 0.8)
+    echo "beta = $&beta"
+  else
+    echo "offset: beta not measured ($&beta)"
+  end
 end
 .endc
 .end

@@ -7,6 +7,7 @@
 * which a bench source puts on CMFB through 1 Gohm (no current flows at DC). gm_ms: a second OTA copy with its outputs
 * held at VCM by sources; gm per side = d(I(OUTP) - I(OUTN))/d(VID) at VID = 0. power_mw: the OTA's own supply
 * (its IBIAS current comes from storc_bias and is counted there).
+* gain_vod_K_db: the gain at 13 differential outputs over the same swing (below), for the model.
 * headroom_min_mv: the least Vds - Vdsat (BSIM4 vdsat, magnitudes) over the same +-0.3 V a side steps, of the output
 * branches' sources (MP1, MP2), PMOS cascodes (MP3, MP4), NMOS cascodes (MN3, MN4), fixed sinks (MN5, MN6) and CMFB sinks
 * (MN7, MN8); hr_src_mv, hr_pcas_mv, hr_ncas_mv, hr_sink_mv, hr_cmfb_mv: the least of each pair. Printed, no row.
@@ -58,6 +59,17 @@ else
 end
 meas dc amid find adb at=0
 echo "gain_mid_db = $&amid"
+* gain table for the model: gain_vod_K_db is A at the differential output vod = -0.6 + 0.1 K V, K = 0..12
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let vodk = -0.6 + 0.1 * $k
+  let gk = 1e9
+  meas dc gk find adb when vod=$&vodk
+  if gk > 1e8
+    echo "ota: no gain at vod = $&vodk V"
+  else
+    echo "gain_vod_{$k}_db = $&gk"
+  end
+end
 echo "gm_ms = $&gm_ms"
 echo "power_mw = $&power_mw"
 let h_xmp1 = vecmin(1e3 * (abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
