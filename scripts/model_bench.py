@@ -34,7 +34,6 @@ OFFSET_SAMPLES = 30
 SIGMA_CORNER = "tt"
 
 # Design values the block simulations do not give
-BETA = 29 / 60.5                      # amplify feedback factor, 29U over 57U + the summing node's 111 fF
 OUT_CLIP = 1.2                        # V differential: 0.6 V a side, where the cascodes run out
 MIM_UNIT_SIGMA = 0.028 / 4            # 2.8 % / sqrt(4 um x 4 um)
 OTA_VOD = [round(-0.6 + 0.1 * i, 1) for i in range(13)]
@@ -113,15 +112,16 @@ def sample_header(header, seed, work):
 
 
 # ---- model parameters from the block figures
-STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv"]
+STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv", "beta"]
 
 
 def settle_table(fig):
-    """(final output, signed error at 55 ns) of each amplify step of the offset deck, in V."""
+    """(final output, signed error at 55 ns) of each amplify step of the offset deck, in V; its
+    hold steps (a_h...) settle with the larger feedback factor and are left out."""
     rows = []
     for key, value in fig.items():
         match = re.match(r"^([ab]_\w+)_e55_uv$", key)
-        if match:
+        if match and not match.group(1).startswith("a_h"):
             final = fig.get(f"{match.group(1)}_fin_mv")
             if final is None:
                 raise Bad(f"offset deck: {key} without {match.group(1)}_fin_mv")
@@ -138,7 +138,7 @@ def parameters(stage, ota, cmp, noise=None, cmp_noise=None):
         "a_c1": stage["a_c1_mv"] * 1e-3, "a_c0": stage["a_c0_mv"] * 1e-3,
         "b_c1": stage["b_c1_mv"] * 1e-3, "b_c0": stage["b_c0_mv"] * 1e-3,
         "h": stage["h"], "hold_c": stage["hold_c_mv"] * 1e-3,
-        "beta": BETA, "out_clip": OUT_CLIP, "mim_unit_sigma": MIM_UNIT_SIGMA,
+        "beta": stage["beta"], "out_clip": OUT_CLIP, "mim_unit_sigma": MIM_UNIT_SIGMA,
         # the comparator bench gives the input where D turns to 1: D = (v + cmp_off) > 0
         "cmp_off": -cmp["offset_mv"] * 1e-3,
         "vn_track": 0.0, "vn_hold_out": 0.0, "vn_amp_out": 0.0, "cmp_vn": 0.0,
@@ -213,8 +213,8 @@ def offset_sigma(work, header, netlist):
     """Sigma of each set's output offset over fixed-seed mismatch samples of the zero-input deck."""
     offsets = {"a": [], "b": []}
     for seed in range(1, OFFSET_SAMPLES + 1):
-        fig = run_spice(f"offset_sample{seed}", "benches/offset_zero.sp", work,
-                        sample_header(header, seed, work), netlist,
+        fig = run_spice(f"offset_sample{seed}", "benches/offset.sp", work,
+                        sample_header(header, seed, work), netlist, {"zero_only": 1},
                         need=["a_out_offset_mv", "b_out_offset_mv"])
         offsets["a"].append(fig["a_out_offset_mv"] * 1e-3)
         offsets["b"].append(fig["b_out_offset_mv"] * 1e-3)

@@ -39,7 +39,8 @@ def test_figures_of():
 
 def stage_figures():
     return {"a_g": 1.93, "b_g": 1.92, "a_c1_mv": -558.0, "a_c0_mv": 559.0, "b_c1_mv": -557.0,
-            "b_c0_mv": 558.5, "h": 0.981, "hold_c_mv": 0.2,
+            "b_c0_mv": 558.5, "h": 0.981, "hold_c_mv": 0.2, "beta": 0.47,
+            "a_hv_e55_uv": 90.0, "a_hv_fin_mv": -520.0,
             "a_z1_e55_uv": -30.0, "a_z1_fin_mv": -558.0, "b_p_e55_uv": 12.0, "b_p_fin_mv": 300.0,
             "a_z0_e55_uv": 25.0, "a_z0_fin_mv": 559.0}
 
@@ -50,13 +51,13 @@ def test_parameters_units_and_signs():
                            {"vn_track_uv": 80.0, "vn_hold_out_uv": 140.0, "vn_amp_out_uv": 250.0},
                            {"cmp_vn_uv": 300.0})
     assert params["a_c1"] == pytest.approx(-0.558) and params["b_c0"] == pytest.approx(0.5585)
-    assert params["hold_c"] == pytest.approx(2e-4)
+    assert params["hold_c"] == pytest.approx(2e-4) and params["beta"] == 0.47
     # D turns to 1 at +4 mV: the comparator sees v - 4 mV
     assert params["cmp_off"] == pytest.approx(-0.004)
     assert params["vn_amp_out"] == pytest.approx(250e-6) and params["cmp_vn"] == pytest.approx(300e-6)
     assert params["ota_vout_0"] == -0.6 and params["ota_vout_12"] == 0.6
     assert params["ota_gain_db_12"] == 82.0
-    # settling table ascending in the final output, errors in V
+    # settling table of the amplifies (the hold's step left out), ascending, in V
     assert params["settle_n"] == 3
     assert [params[f"settle_vout_{i}"] for i in range(3)] == pytest.approx([-0.558, 0.3, 0.559])
     assert params["settle_err_0"] == pytest.approx(-30e-6) and params["settle_err_2"] == pytest.approx(25e-6)
