@@ -563,3 +563,35 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   forced bit, and they are gone with those latches.
 - Still open: the output common mode at PH2E on the extraction, 21.3 mV (tt) to 26.6 mV (ff_hot)
   under VCM, against the plan's 20 mV (pending row output-cm).
+
+## storc_stage: the benches on its merged extraction (storc.toml)
+- Failed: Magic's own `ext2spice merge conservative` (signoff's flat.gds and extract.tcl with that
+  line added) writes each MOS's fingers as one device with M=N but keeps one finger's ad/as/pd/ps,
+  leaves the 348 MIM units apart and writes no `mult`, so a mismatch run would draw one finger's
+  sigma. A rough merge that kept one finger's areas moved the settle figure by 20 % (0.154 against
+  0.128 mV unmerged). Not used.
+- Cause: end fingers and inner ones differ in their junctions, and alternate fingers swap drain and
+  source; with m = N ngspice multiplies the one finger's areas.
+- Fix: scripts/merge_extraction.py (`make stage-extracted`, part of `make all`) merges signoff's own
+  extraction: MOS of one model, W, L, gate, bulk and unordered drain/source pair into m = mult = N,
+  with per-finger ad/as/pd/ps that sum to the fingers' totals on each terminal's net; MIM units of
+  one top and one bottom net into m = N, mf = mult = N (the combined models that signoff simulates
+  read `mult`, the libs.ref model `mf`); parallel C summed; devices with every terminal on one net
+  dropped. 567 MOS to 166, 348 MIM units to 22, 96 shorted dummies dropped, 2,302 C kept. storc.toml,
+  storc_stage.toml and storc_crossings.toml give it as storc_stage's `extracted`: `signoff run
+  signoff/storc_stage.toml --only drawn` passes lvs (188 devices and 57 ports match) and pex (8,383
+  fF, all of Magic's). With the key set, `signoff extract` writes the given netlist back, so the
+  target clears it (-D stage_extracted=). storc.toml's settle, adc, noise and offset benches now
+  simulate the drawn stage (cells.spice: "storc_stage, extracted by the project", 188 devices; the
+  deck's own include of spice/storc_stage.spice dropped); sweeps/storc_extracted.toml and `make
+  adc-extracted` are gone.
+- Measured (signoff sim ... --corner tt, merged against unmerged, one run each, one core each beside
+  other runs; CPU of the ngspice run):
+  - settle: err_mv 0.1279 against 0.1279 (amp_z0 0.1279 / 0.1279, amp_z1 0.0807 / 0.0808 mV);
+    97 s against 154 s.
+  - noise: vn_uv 108.27, vn_conv_uv 176.93, vn_hold_uv 127.5 uV in both; 9 s against 39 s.
+  - adc: err_lsb 0.596 against 0.830, codes 50 (51), 510, 514, 755, 764, 974, 1023, 596, W1..W8
+    22577, 11676, 6040, 3122 (3124), 1616, 836, 432, 224 (the rest equal), dac_errors 0 of 282 in
+    both, power 1.442 mW in both, vocm_err_mv -22.36 against -21.90; 1,130 s against 1,766 s
+    (-36 %). The whole of the err_lsb difference is the endpoint code at -549.95 mV, which sits on
+    the 50/51 transition; the merged netlist differs from the unmerged only in how ngspice steps it.
