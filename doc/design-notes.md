@@ -594,4 +594,6 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
     22577, 11676, 6040, 3122 (3124), 1616, 836, 432, 224 (the rest equal), dac_errors 0 of 282 in
     both, power 1.442 mW in both, vocm_err_mv -22.36 against -21.90; 1,130 s against 1,766 s
     (-36 %). The whole of the err_lsb difference is the endpoint code at -549.95 mV, which sits on
-    the 50/51 transition; the merged netlist differs from the unmerged only in how ngspice steps it.
+    the 50/51 transition. The merge keeps each net's junction area and perimeter, each device's W and
+    each MIM pair's area and all C (checked on the netlists), and the dummies it drops have every
+    terminal on one net, so the code and W4 differ by ngspice's time steps.
