@@ -31,7 +31,7 @@ BOX_N = 4801                          # 0.25 mV steps over +-0.6 V
 CAL_AVG = 5
 CMP_BOX = 0.020
 OFFSET_SAMPLES = 30
-SIGMA_CORNER = "tt"
+NOMINAL_G = 56 / 29
 
 # Design values the block simulations do not give
 OUT_CLIP = 1.2                        # V differential: 0.6 V a side, where the cascodes run out
@@ -222,7 +222,7 @@ def offset_sigma(work, header, netlist):
 
 
 def bench_model(args):
-    header, netlist, work, corner = environment()
+    header, netlist, work, _ = environment()
     stage, ota, cmp = stage_figures(work, header, netlist)
     noise = run_spice("noise", "benches/noise.sp", work, header, netlist,
                       need=["vn_track_uv", "vn_hold_out_uv", "vn_amp_out_uv", "vn_conv_uv"])
@@ -250,25 +250,41 @@ def bench_model(args):
     print(f"sndr_db = {sndr:.2f}")
     print(f"sfdr_db = {sfdr:.2f}")
 
-    def box(tag, **plus):
-        found, _ = run_model(params_file, "box", work, tag, avg=0, noise=0, seed=3,
-                             box_lo=-0.6, box_hi=0.6, box_n=BOX_N, **plus)
-        if "residue_v" not in found:
-            raise Bad(f"model {tag}: no residue_v")
-        return found["residue_v"]
-
-    worst = max(box("box_pos", cmp_off=CMP_BOX), box("box_neg", cmp_off=-CMP_BOX))
+    worst = max(box(params_file, work, "box_pos", cmp_off=CMP_BOX),
+                box(params_file, work, "box_neg", cmp_off=-CMP_BOX))
     print(f"residue_v = {worst:.5f}")
-    if corner == SIGMA_CORNER:
-        sigma = offset_sigma(work, header, netlist)
-        for x in "ab":
-            print(f"{x}_out_offset_sigma_mv = {sigma[x][1] * 1e3:.4f}")
-            print(f"{x}_out_offset_mean_mv = {sigma[x][0] * 1e3:.4f}")
-        three = 3 * max(sigma["a"][1], sigma["b"][1])
-        for side, offset in (("pos", three), ("neg", -three)):
-            residue = max(box(f"box_3sigma_{side}_cmp{sign}", cmp_off=sign * CMP_BOX, stage_off=f"{offset:.6g}")
-                          for sign in (1, -1))
-            print(f"residue_3sigma_{side}_v = {residue:.5f}")
+    return 0
+
+
+def box(params_file, work, tag, **plus):
+    """The largest |residue| over the input sweep, noise off."""
+    found, _ = run_model(params_file, "box", work, tag, avg=0, noise=0, seed=3,
+                         box_lo=-0.6, box_hi=0.6, box_n=BOX_N, **plus)
+    if "residue_v" not in found:
+        raise Bad(f"model {tag}: no residue_v")
+    return found["residue_v"]
+
+
+def bench_offset(args):
+    """The stage's random offset from fixed-seed samples, and the residue box with it at +-3 sigma."""
+    header, netlist, work, _ = environment()
+    stage, ota, cmp = stage_figures(work, header, netlist)
+    params_file = work / "model.params"
+    write_params(params_file, parameters(stage, ota, cmp))
+    sigma = offset_sigma(work, header, netlist)
+    for x in "ab":
+        print(f"{x}_out_offset_mean_mv = {sigma[x][0] * 1e3:.4f}")
+        print(f"{x}_out_offset_sigma_mv = {sigma[x][1] * 1e3:.4f}")
+    worst = max(sigma["a"][1], sigma["b"][1])
+    print(f"offset_sigma_mv = {worst / NOMINAL_G * 1e3:.4f}")
+    three = 3 * worst
+    residues = []
+    for side, offset in (("pos", three), ("neg", -three)):
+        residue = max(box(params_file, work, f"box_3sigma_{side}_cmp{sign:+d}", cmp_off=sign * CMP_BOX,
+                          stage_off=f"{offset:.6g}") for sign in (1, -1))
+        print(f"residue_3sigma_{side}_v = {residue:.5f}")
+        residues.append(residue)
+    print(f"residue_3sigma_v = {max(residues):.5f}")
     return 0
 
 
@@ -305,11 +321,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="what", required=True)
     sub.add_parser("model", help="block simulations, then DNL, INL, SNDR, SFDR and the residue box")
+    sub.add_parser("offset", help="the stage's random offset and the residue box with it at +-3 sigma")
     agree = sub.add_parser("agree", help="the model's codes of the converter bench's inputs")
     agree.add_argument("log", nargs="?", help="the converter bench's log (default: $SIGNOFF_DIR/run.log)")
     args = ap.parse_args(argv)
     try:
-        return bench_model(args) if args.what == "model" else bench_agree(args)
+        return {"model": bench_model, "offset": bench_offset, "agree": bench_agree}[args.what](args)
     except (Bad, adc_codes.Bad, model_metrics.Bad, OSError, ValueError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
