@@ -36,6 +36,7 @@ NOMINAL_G = 56 / 29
 # Design values the block simulations do not give
 OUT_CLIP = 1.2                        # V differential: 0.6 V a side, where the cascodes run out
 MIM_UNIT_SIGMA = 0.028 / 4            # 2.8 % / sqrt(4 um x 4 um)
+FLAT_GAIN_DB = 76.0
 OTA_VOD = [round(-0.6 + 0.1 * i, 1) for i in range(13)]
 
 
@@ -143,7 +144,8 @@ def parameters(stage, ota, cmp, noise=None, cmp_noise=None):
         "cmp_off": -cmp["offset_mv"] * 1e-3,
         "vn_track": 0.0, "vn_hold_out": 0.0, "vn_amp_out": 0.0, "cmp_vn": 0.0,
     }
-    gains = [ota[f"gain_vod_{i}_db"] for i in range(len(OTA_VOD))]
+    # no OTA table: a flat gain, so no droop beyond what G and the constants carry at their levels
+    gains = [ota[f"gain_vod_{i}_db"] for i in range(len(OTA_VOD))] if ota else [FLAT_GAIN_DB] * len(OTA_VOD)
     params["ota_n"] = len(OTA_VOD)
     for i, (vod, gain) in enumerate(zip(OTA_VOD, gains)):
         params[f"ota_vout_{i}"] = vod
@@ -201,10 +203,12 @@ def environment():
         raise Bad(f"{missing.args[0]} is not set: run through signoff") from None
 
 
-def stage_figures(work, header, netlist):
+def stage_figures(work, header, netlist, with_ota=True):
     stage = run_spice("offset", "benches/offset.sp", work, header, netlist, need=STAGE_NEED)
-    ota = run_spice("ota", "benches/ota.sp", work, header, netlist,
-                    need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))])
+    ota = None
+    if with_ota:
+        ota = run_spice("ota", "benches/ota.sp", work, header, netlist,
+                        need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))])
     cmp = run_spice("cmp", "benches/cmp.sp", work, header, netlist, need=["offset_mv"])
     return stage, ota, cmp
 
@@ -290,7 +294,10 @@ def bench_offset(args):
 
 def bench_agree(args):
     """After the converter bench: the model at the same corner converts the inputs that the
-    transistors converted, noise off and AVG = 0 as in the transistor run."""
+    transistors converted, noise off and AVG = 0 as in the transistor run. The converter's netlist
+    holds no OTA of its own (the drawn stage is flat), so the OTA's gain table is left out: G and the
+    residue constants carry the finite gain at the levels where the offset deck reads them, and the
+    droop between those levels is under 0.1 mV (model bench's table)."""
     header, netlist, work, _ = environment()
     log = Path(args.log) if args.log else work / "run.log"
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
@@ -299,7 +306,7 @@ def bench_agree(args):
         raise Bad(f"{log}: no CONV rows")
     model_work = work / "model"
     model_work.mkdir(exist_ok=True)
-    stage, ota, cmp = stage_figures(model_work, header, netlist)
+    stage, ota, cmp = stage_figures(model_work, header, netlist, with_ota=False)
     params_file = model_work / "model.params"
     write_params(params_file, parameters(stage, ota, cmp))
     inputs = model_work / "inputs.txt"
