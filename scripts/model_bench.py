@@ -242,7 +242,9 @@ def bench_model(args):
     found, codes = run_model(params_file, "ramp", work, "ramp", avg=CAL_AVG, noise=1, seed=1,
                              ramp_lo=RAMP_LO, ramp_hi=RAMP_HI, ramp_n=RAMP_N)
     weights_ok(found, "ramp")
-    dnl, inl, hits = model_metrics.histogram_linearity(model_metrics.read_codes(codes)[1])
+    numbers, dnl, inl, hits = model_metrics.histogram_linearity(model_metrics.read_codes(codes)[1])
+    print(f"code_low = {numbers[0] - 1}")
+    print(f"code_high = {numbers[-1] + 1}")
     print(f"hits_per_code = {hits:.1f}")
     print(f"dnl_lsb = {np.abs(dnl).max():.4f}")
     print(f"inl_lsb = {np.abs(inl).max():.4f}")

@@ -38,19 +38,22 @@ def read_codes(path):
 
 
 def histogram_linearity(codes, min_hits=16):
-    """DNL and INL (LSB) of codes 1 .. 1022 from a uniform ramp that overdrives both ends.
-    INL is the running sum of DNL through the end points. Returns (dnl, inl, hits per code)."""
+    """DNL and INL (LSB) from a uniform ramp that overdrives both ends. The lowest and highest
+    codes reached are the open end bins and are left out; they must be within one code of the
+    ends (0 may be out of reach of a converter whose negative end saturates at code 1). INL is the
+    running sum of DNL through the end points. Returns (code numbers, dnl, inl, hits per code)."""
     hist = np.bincount(codes, minlength=CODES).astype(float)
-    if hist[0] == 0 or hist[-1] == 0:
-        raise Bad("the ramp does not reach both end codes: it must overdrive the converter")
-    inner = hist[1:-1]
+    low, high = int(codes.min()), int(codes.max())
+    if low > 1 or high < CODES - 2:
+        raise Bad(f"the ramp reaches codes {low}..{high} only: it must overdrive the converter")
+    inner = hist[low + 1:high]
     mean = inner.mean()
     if mean < min_hits:
         raise Bad(f"{mean:.1f} hits a code, fewer than {min_hits}")
     dnl = inner / mean - 1.0
     inl = np.concatenate(([0.0], np.cumsum(dnl)))[:-1]
     inl = inl - np.linspace(inl[0], inl[-1], inl.size)
-    return dnl, inl, mean
+    return np.arange(low + 1, high), dnl, inl, mean
 
 
 def spectrum(codes, cycles):
@@ -84,7 +87,8 @@ def main(argv=None):
     try:
         _, codes = read_codes(args.codes)
         if args.what == "ramp":
-            dnl, inl, hits = histogram_linearity(codes, args.min_hits)
+            numbers, dnl, inl, hits = histogram_linearity(codes, args.min_hits)
+            print(f"codes_judged = {numbers[0]}..{numbers[-1]}")
             print(f"hits_per_code = {hits:.1f}")
             print(f"missing_codes = {int(np.sum(dnl <= -1.0))}")
             print(f"dnl_lsb = {np.abs(dnl).max():.4f}")

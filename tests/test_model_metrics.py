@@ -36,7 +36,8 @@ def write(tmp_path, vin, codes, name="codes.txt"):
 
 # ---- ramp histogram
 def test_ideal_ramp_is_linear():
-    dnl, inl, hits = mm.histogram_linearity(quantize(ramp()))
+    numbers, dnl, inl, hits = mm.histogram_linearity(quantize(ramp()))
+    assert numbers[0] == 1 and numbers[-1] == 1022
     assert hits == pytest.approx(64, rel=0.02)
     assert np.abs(dnl).max() < 0.05
     assert np.abs(inl).max() < 0.05
@@ -47,7 +48,7 @@ def test_wide_and_narrow_code(wide_first):
     # code 300 1.5 LSB wide and 301 0.5 LSB, or the other way round
     edges = ideal_edges()
     edges[300] += (0.5 if wide_first else -0.5) * LSB
-    dnl, inl, _ = mm.histogram_linearity(quantize(ramp(), edges))
+    _, dnl, inl, _ = mm.histogram_linearity(quantize(ramp(), edges))
     wide, narrow = (300, 301) if wide_first else (301, 300)
     assert dnl[wide - 1] == pytest.approx(0.5, abs=0.05)
     assert dnl[narrow - 1] == pytest.approx(-0.5, abs=0.05)
@@ -58,7 +59,7 @@ def test_wide_and_narrow_code(wide_first):
 def test_missing_code():
     edges = ideal_edges()
     edges[400] = edges[399]
-    dnl, _, _ = mm.histogram_linearity(quantize(ramp(), edges))
+    _, dnl, _, _ = mm.histogram_linearity(quantize(ramp(), edges))
     assert dnl[399] == pytest.approx(-1.0)
     assert dnl[400] == pytest.approx(1.0, abs=0.05)
 
@@ -68,7 +69,7 @@ def test_bowed_transfer_inl():
     edges = ideal_edges()
     x = edges / 0.6
     edges = edges + 2 * LSB * (1 - x ** 2)
-    dnl, inl, _ = mm.histogram_linearity(quantize(ramp(), edges))
+    _, dnl, inl, _ = mm.histogram_linearity(quantize(ramp(), edges))
     assert np.abs(inl).max() == pytest.approx(2.0, abs=0.1)
     assert np.abs(dnl).max() < 0.1
 
@@ -76,6 +77,16 @@ def test_bowed_transfer_inl():
 def test_ramp_must_overdrive():
     with pytest.raises(mm.Bad):
         mm.histogram_linearity(quantize(np.linspace(-0.5, 0.61, 80000)))
+    with pytest.raises(mm.Bad):
+        mm.histogram_linearity(quantize(np.linspace(-0.61, 0.5, 80000)))
+
+
+def test_end_code_out_of_reach():
+    # the negative end saturates at code 1: code 1 is the open end bin, codes 2..1022 are judged
+    codes = np.maximum(quantize(ramp()), 1)
+    numbers, dnl, _, _ = mm.histogram_linearity(codes)
+    assert numbers[0] == 2 and numbers[-1] == 1022
+    assert np.abs(dnl).max() < 0.05
 
 
 def test_too_few_hits():
