@@ -30,7 +30,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | one `settle` bench at every corner | settle (the two worst steps, with clocks and drivers) at the four corners; `stage` (the stage alone, six steps) at the corners of signoff/storc_stage.toml and at the crossings | the worst steps are known (design notes); CI's time (review L6) |
 | storc_ota tail 32 unit currents (320 uA at tt), folded current 120 uA | tail 34 units (W 204, 340 uA at tt), folded current 110 uA | the drawn stage's extraction settles slew-bound: 0.659 -> 0.289 mV at ss_cold (settle bench, extracted), with the gain and loop margins still met at every corner and crossing (design notes) |
 | storc_stage about 150 x 120 um | 281.7 x 345.4 um (97,274 um2), the bank alone 261.7 x 164.4 um | the MIM units' pitch that capm.11 sets (7.0 x 5.6 um), the two switch banks beside the array, the spacing that cut the summing nodes' and top plates' wiring, the hold switches in the channel beside the summing-node risers |
-| the settle row on the extracted stage in signoff/storc.toml | storc.toml simulates the stage's schematic with its wiring loads sized from the extraction; the drawn stage's own rows (stage_settle, and x_settle, x_noise at the crossings) run on the extraction in CI; the converter on the extraction is `make adc-extracted` | each finger of the extraction is a device (567 MOS for 163): the converter bench costs about 1.8 times as much a corner (60 CPU-minutes at tt against 33), and CI on two cores would pass its limit |
+| the drawn stage in the converter's configuration, with its extraction as Magic writes it | signoff/storc.toml, storc_stage.toml and storc_crossings.toml simulate the project's own merge of Magic's extraction (scripts/merge_extraction.py): parallel fingers and MIM units as one device each, m = mult = N, their junctions summed, every capacitance kept | the converter bench on the unmerged extraction took 1,766 s of CPU at tt against 1,130 s merged, with the same codes but one that sits on a transition (design notes) |
 | storc_drv of kit cells at transistor level (xschem) | spice/storc_drv.spice, hand-written: the project's own static latches (transmission gate, inverter, keeper on while shut) on storc_clkgen's shared PH1/PH1B and PH2/PH2B, and one complex gate and one inverter per switch pair, one device a transistor function (348 MOS for 668) | every finger of a kit cell was its own device in the converter's transient (a third of its CPU), and a kit latch in it flipped at the converter bench's options (row dac_errors; design notes) |
 | calibration conversions of 16 clocks | a calibration conversion measuring W(k), k >= 3, runs clock 0 and then clocks k-1 .. 15 (storc_seq) | clocks 1 .. k-2 only amplify a residue that nothing uses; calibration is 42 * 2^AVG clocks shorter (5.25 us at AVG = 0), and so is the converter bench |
 | every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |

@@ -597,3 +597,67 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
     the 50/51 transition. The merge keeps each net's junction area and perimeter, each device's W and
     each MIM pair's area and all C (checked on the netlists), and the dummies it drops have every
     terminal on one net, so the code and W4 differ by ngspice's time steps.
+
+## offset bench: set B never sampled VIN (review D2)
+- Failed: with storc_drv of the project's own gates, B_VIN is tied off and B_TRKIN left open, so in
+  clock 6 of the old deck set B amplified a sample it never took: -558.2 mV where +20 mV is ideal,
+  meas_failed = 1 and no figure. No row ran the deck, so CI did not see it.
+- Fix: benches/offset.sp rewritten on the stage alone (the extraction), driven as the stage bench
+  drives it; B samples only through TRKZERO or TRKOUT of an A hold, as in a conversion. Ten clocks:
+  both sets' zero-input amplifies with D = 1 and D = 0, A's hold of -0.53 V and of zero, B's amplify
+  of A's hold, A's amplify of +0.52 V. `zero_only = 1` runs the first five clocks, for mismatch
+  samples. The model benches run it at every corner, so CI runs it.
+- Run (signoff sim offset --corner tt, extraction): a_g 1.93309, b_g 1.92999, c1 / c0 -559.357 /
+  +559.109 mV (A) and -559.346 / +558.155 mV (B), output offsets -0.124 (A) and -0.596 mV (B), h
+  0.98457, hold offset 0.536 mV; 50 s of CPU, the zero_only form 16-18 s.
+- Found on the way: the amplify's feedback factor on the drawn stage is 0.312 at tt (0.330 at
+  ss_hot), not the plan's 0.48. The OTA's input pair (W 144, L 1) puts about 0.8 pF on each summing
+  node. The settle rows are met with it; the model takes the measured beta.
+
+## The model and its bench
+- model/ holds the stage and the comparator in real numbers (Verilator; Icarus for the tests) around
+  the unchanged logic. scripts/model_bench.py runs the block simulations at signoff's corner through
+  $SIGNOFF_HEADER and $SIGNOFF_NETLIST (offset, ota, noise, cmp, cmp_noise), writes model.params and
+  runs the model: a ramp of 262,144 conversions over +-0.61 V after a calibration with AVG 5 and
+  noise (about 256 hits a code), a 4096-point coherent sine of 819 cycles at -1 dBFS, and the residue
+  box over 4,801 inputs across +-0.6 V at +20 and -20 mV of comparator offset, noise off. About 50 s
+  of CPU a corner, almost all of it ngspice.
+- G and the residue constants are read at PH2E, where the next set samples, so they carry the
+  settling and the finite gain at their levels. The residue left at 55 ns is the offset deck's signed
+  difference between the output 55 ns into PH2 and at PH2E (a few uV on the extraction); the model
+  adds it.
+- Scatter of the DNL figure (model at tt with the bench's parameters, five noise seeds): 0.375 to
+  0.390 LSB; noise off 0.320 LSB. The count's own scatter is far below the 0.5 LSB limit.
+- At ss_cold the converter's negative end saturates at code 1: a ramp never reaches code 0. The
+  histogram takes the lowest and highest codes reached as its open end bins (scripts/model_metrics.py,
+  tested).
+- Run (signoff sim model at each corner, extracted stage, this commit's netlists): dnl 0.380 tt,
+  0.397 ss_cold, 0.379 ss_hot, 0.425 ff_hot LSB; inl 0.309, 0.255, 0.307, 0.291 LSB; sndr 59.42,
+  59.48, 59.23, 58.96 dB; sfdr 82.18, 82.45, 83.51, 80.14 dB; residue_v 0.59865, 0.59853, 0.59838,
+  0.59859 V.
+
+## The residue box with the stage's random offset (review D1)
+- Failed: the stage's output offset, sampled 30 times at tt on the extraction (model_offset bench),
+  has sigma 1.62 mV (A) and 1.67 mV (B), means -0.23 and -0.65 mV; 0.865 mV input-referred against
+  the plan's 0.5. With +-3 sigma (5.0 mV) added to both sets' output, the model's residue leaves the
+  box at +-20 mV of comparator offset and runs away over the later clocks: residue_3sigma_v 1.77 V.
+  The box at the systematic offset alone keeps 1.35 mV of margin at tt.
+- Cause: the box at radix 1.93 allows 21.4 mV of comparator offset in all; the stage's offset
+  reaches the output about twice (the tops sample VCM), and the systematic output offset of the
+  drawn stage (-0.12 mV A, -0.60 mV B at tt, offset deck) comes on top.
+- Fix: not built. The plan's fallback (the OTA stores its offset in PH1) and the balanced column
+  order of D1 are later work; stretch rows stage_offset and box_3sigma print both figures at tt.
+
+## The model's own circuit fault
+- A half-width MIN in storc_cmp (tests/faults/cmp_input_halved.patch) gives a systematic comparator
+  offset of 44.3 mV at tt, while the spread of its samples stays 3.6 mV, so row cmp_offset is met.
+  The model bench on that copy (signoff sim model --corner tt): dnl 20.3 LSB, sndr 45.1 dB, sfdr
+  60.1 dB; the box row, held at +-20 mV by definition, stays at 0.5985 V. It is the fault of
+  signoff/storc.toml that fails row dnl.
+
+## cap_mim_m3_1 takes its mismatch by mult
+- Found while merging the extraction: the kit's combined models, which signoff simulates, divide
+  cap_mim_m3_1's mismatch by sqrt(wc lc mult); `mf` is read only by the libs.ref model. The team's
+  tool notes say mf. The merged extraction writes mult = mf = m = N. Schematic instances written
+  MF=N m=N (storc_capset, storc_cmfb, the OTA's CX1/CX2, the decoupling in storc_adc) would draw one
+  unit's sigma in a mismatch run; every mismatch run of the stage now simulates the extraction.
