@@ -294,6 +294,20 @@ def bench_offset(args):
     return 0
 
 
+def deck_header(header, work):
+    """A deck's post finds no header file beside its run (signoff writes the corner's header into
+    run.sp): take the lines of run.sp before its cells."""
+    if header.is_file():
+        return header
+    lines = (work / "run.sp").read_text().splitlines()
+    cut = [i for i, line in enumerate(lines) if line.strip() == ".include cells.spice"]
+    if not cut or cut[0] < 2:
+        raise Bad(f"{work / 'run.sp'}: no corner header before '.include cells.spice'")
+    path = work / "model_header.spice"
+    path.write_text("\n".join(lines[:cut[0]]) + "\n")
+    return path
+
+
 def bench_agree(args):
     """After the converter bench: the model at the same corner converts the inputs that the
     transistors converted, noise off and AVG = 0 as in the transistor run. The converter's netlist
@@ -301,6 +315,7 @@ def bench_agree(args):
     residue constants carry the finite gain at the levels where the offset deck reads them, and the
     droop between those levels is under 0.1 mV (model bench's table)."""
     header, netlist, work, _ = environment()
+    header = deck_header(header, work)
     log = Path(args.log) if args.log else work / "run.log"
     vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
     rows = adc_codes.read_rows(log.read_text(), vdd)

@@ -97,3 +97,14 @@ def test_environment_must_come_from_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert mb.main(["model"]) == 1
+
+
+def test_deck_header_from_run_sp(tmp_path):
+    (tmp_path / "run.sp").write_text("* run at tt\n.param MC_MM_SWITCH=0\n.temp 27\n.include cells.spice\nv1 a 0 1\n")
+    path = mb.deck_header(tmp_path / "header.spice", tmp_path)
+    assert path.read_text() == "* run at tt\n.param MC_MM_SWITCH=0\n.temp 27\n"
+    (tmp_path / "header.spice").write_text("* given\n")
+    assert mb.deck_header(tmp_path / "header.spice", tmp_path) == tmp_path / "header.spice"
+    (tmp_path / "run.sp").write_text("* run at tt\nv1 a 0 1\n")
+    with pytest.raises(mb.Bad):
+        mb.deck_header(tmp_path / "absent.spice", tmp_path)
