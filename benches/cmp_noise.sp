@@ -5,7 +5,7 @@
 * integrated over a time T_int, which acts on the input noise as a filter of noise bandwidth
 * 1/(2 T_int). Two copies of the cell:
 *   xdt  transient: CK rises (100 ps edge through 50 ohm, as the cmp bench) with the inputs at VCM
-*        +-0.5 mV; T_int runs from CK at vdd/2 until the outputs' common mode has fallen by |Vtp| of
+*        +-0.5 mV; T_int runs from CK at vdd/2 until the lower of OP and ON has fallen by |Vtp| of
 *        the PMOS pair (its vth at the noise copy's operating point), where the PMOS pair begins to
 *        regenerate.
 *   xdn  .noise: CK held high, XP XN OP ON held at VDD through 1 H (open in the band, noiseless), the
@@ -53,12 +53,13 @@ tran 5p 6n
 let vthp = $vtpv
 let vsup = $vsupv
 let vh = vsup / 2
-let vcmo = (v(xdt.op) + v(xdt.on)) / 2
+* the lower output: with a large offset one side regenerates before the common mode gets there
+let vlow = (v(xdt.op) + v(xdt.on) - abs(v(xdt.op) - v(xdt.on))) / 2
 let vend = vsup - vthp
 let tck = -1
 let tend = -1
 meas tran tck when v(ck)=vh rise=1
-meas tran tend when vcmo=vend fall=1
+meas tran tend when vlow=vend fall=1
 if (tck < 0) | (tend < 0)
   let ok = 0
   echo "cmp_noise: integration time not measured"

@@ -654,6 +654,23 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   The model bench on that copy (signoff sim model --corner tt): dnl 20.3 LSB, sndr 45.1 dB, sfdr
   60.1 dB; the box row, held at +-20 mV by definition, stays at 0.5985 V. It is the fault of
   signoff/storc.toml that fails row dnl.
+- Failed first (CI on a clean clone): at ss_cold the faulty copy's cmp_noise deck printed no
+  figure, so the model bench gave dnl no value there, which is no catch. The deck ended the
+  integration when the outputs' common mode had fallen by |Vtp|; with 44 mV of offset one side
+  regenerates first and the common mode stops near half the supply. Fix: the integration ends when
+  the lower of OP and ON has fallen by |Vtp|, where the other side's PMOS turns on (balanced, the
+  two definitions nearly agree: T_int 343 against 350 ps at tt; 780 against 1,314 ps at ss_cold,
+  where the 0.25 mV input already parts the outputs). With it the fault reads dnl 20.3 tt, 21.2
+  ss_cold, 23.2 ss_hot, 16.6 ff_hot LSB (signoff run --only faults).
+
+## Planted layout fault with the merged extraction
+- Failed (CI on a clean clone): the fault's build `make layout stage-extracted` stops at the
+  extraction, since `signoff extract` runs the LVS match and refuses the open CMFB net ("the layout
+  does not match the schematic"); signoff counts a failed build as no catch. Built without the
+  extraction, the copy would keep the clean stage's merged netlist, which matches.
+- Fix: the fault is a command fault of signoff/storc_stage.toml: `make layout stage-extracted`
+  must fail with that message, so no netlist is ever written from a layout that does not match
+  (signoff run --only faults: caught, 28 s).
 
 ## cap_mim_m3_1 takes its mismatch by mult
 - Found while merging the extraction: the kit's combined models, which signoff simulates, divide
