@@ -27,7 +27,8 @@
 * g_diff_pct = 100 (GA - GB)/GB, r_diff_pct = 100 (rA - rB)/rB; h = (a_hv - hc)/vh, hold_c_mv = hc;
 * for each amplify and the hold of vh, S in {a_z1 a_z0 a_v b_z1 b_z0 b_v a_hv}: S_fin_mv (at PH2E)
 * and S_e55_uv, the signed settling error (value 55 ns into PH2 - S_fin); beta, the amplify's
-* feedback factor on the drawn stage (AC run after the transient, at the end of the deck).
+* feedback factor on the drawn stage (AC run after the transient, at the end of the deck); ocm_mv,
+* the output common mode against VCM at the reads (their mean), where the model's OTA table is taken.
 * zero_only = 1 (a .param line after this one, e.g. appended after the deck) runs clocks 0-4 only,
 * the four zero-input amplifies, for mismatch samples: c1, c0, out offset, r, settling, and
 * X_offset_mv with the nominal G = 56/29 in place of the sample's (G moves by the capacitor ratio,
@@ -176,7 +177,7 @@ rbsp outp xst.sump 1e15
 rbsn outn xst.sumn 1e15
 ibeta outn outp dc 0 ac 1u
 .control
-save v(outp) v(outn) v(ph2) v(vdd) v(xst.sump) v(xst.sumn)
+save v(outp) v(outn) v(vcm) v(ph2) v(vdd) v(xst.sump) v(xst.sumn)
 * per clock 0-9, the phases in which a control is on: 1 PH1, 2 PH2, 4 PH2E (PH2 up to the PH2E edge)
 * set A: reset = TOPVCM BVCM CMVCM B3VCM in PH1; zero = TOPVCM (PH2E) BVCM CMVCM B3VCM; in = TOPVCM
 * (PH2E) VIN B3VCM; amp = FB OUT2 CMVCM REFP or REFN; hold = FB OUT1 OUT2; out = TOPVCM (PH2E) OUT1
@@ -273,6 +274,10 @@ let vd = v(outp) - v(outn)
 let nfail = 0
 let fin = vector(8)
 let r55 = vector(8)
+* output common mode at each read, against VCM
+let vcm_w = (v(outp) + v(outn)) / 2 - v(vcm)
+let ocm_sum = 0
+let ocm_n = 0
 let i = 0
 foreach st a_z1 b_z1 a_z0 b_z0 a_hv b_v a_hz a_v
   if i < nop
@@ -286,6 +291,12 @@ foreach st a_z1 b_z1 a_z0 b_z0 a_hv b_v a_hz a_v
     let vfin = 1e9
     let v55 = 1e9
     meas tran vfin find vd at=$&tfin
+    let vcx = 1e9
+    meas tran vcx find vcm_w at=$&tfin
+    if vcx < 1e8
+      let ocm_sum = ocm_sum + vcx
+      let ocm_n = ocm_n + 1
+    end
     if t2 > 0
       meas tran v55 find vd at=$&t55
     end
@@ -303,8 +314,14 @@ foreach st a_z1 b_z1 a_z0 b_z0 a_hv b_v a_hz a_v
   end
   let i = i + 1
 end
+if ocm_n < nop
+  let nfail = nfail + 1
+  echo "offset: the output common mode was not read at every step"
+end
 echo "meas_failed = $&nfail"
 if nfail = 0
+  let ocm_mv = 1e3 * ocm_sum / ocm_n
+  echo "ocm_mv = $&ocm_mv"
   let a_c1_mv = 1e3 * fin[0]
   let b_c1_mv = 1e3 * fin[1]
   let a_c0_mv = 1e3 * fin[2]

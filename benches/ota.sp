@@ -25,7 +25,13 @@ einn inn 0 vol='v(vcm) - v(d)/2'
 xb ibias vcmb vdd 0 storc_bias
 xo inp inn outp outn cmfb ibias vddo 0 storc_ota
 xc outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
+* ocm_set = 1 centres the sweep on the output common mode VCM + ocm_target (the model bench gives
+* the stage's own, from the offset deck): an operating point finds this bench's own common mode and
+* ocm_shift moves it by the difference
+.param ocm_shift=0 ocm_set=0 ocm_target=0
+.csparam ocm_set={ocm_set}
+.csparam ocm_target={ocm_target}
+ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm) - ocm_shift'
 rcmdc cmdc cmfb 1G
 * the next stage on each output (no effect at DC; kept so the deck is the OTA as used)
 xl1 outp vcm sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=56 m=56
@@ -36,6 +42,13 @@ xo2 inp inn op2 on2 vcmb2 ibias2 vdd 0 storc_ota
 vop2 op2 0 0.9
 von2 on2 0 0.9
 .control
+if ocm_set > 0.5
+  op
+  let ocm_own = (v(outp) + v(outn)) / 2 - v(vcm)
+  let shift = ocm_target - ocm_own
+  alterparam ocm_shift = $&shift
+  reset
+end
 save all @m.xo.xmp1.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp1.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp2.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp2.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp3.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp3.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmp4.msky130_fd_pr__pfet_01v8[vds] @m.xo.xmp4.msky130_fd_pr__pfet_01v8[vdsat] @m.xo.xmn3.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn3.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn4.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn4.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn5.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn5.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn6.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn6.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn7.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn7.msky130_fd_pr__nfet_01v8[vdsat] @m.xo.xmn8.msky130_fd_pr__nfet_01v8[vds] @m.xo.xmn8.msky130_fd_pr__nfet_01v8[vdsat]
 dc vid -4m 4m 8u
 let vod = v(outp) - v(outn)
@@ -59,6 +72,10 @@ else
 end
 meas dc amid find adb at=0
 echo "gain_mid_db = $&amid"
+let ocm_w = (v(outp) + v(outn)) / 2 - v(vcm)
+meas dc ocm_v find ocm_w at=0
+let ocm_mv = 1e3 * ocm_v
+echo "ocm_mv = $&ocm_mv"
 * gain table for the model: gain_vod_K_db is A at the differential output vod = -0.6 + 0.1 K V, K = 0..12
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
   let vodk = -0.6 + 0.1 * $k

@@ -113,7 +113,7 @@ def sample_header(header, seed, work):
 
 
 # ---- model parameters from the block figures
-STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv", "beta"]
+STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv", "beta", "ocm_mv"]
 
 
 def settle_table(fig):
@@ -207,8 +207,13 @@ def stage_figures(work, header, netlist, with_ota=True):
     stage = run_spice("offset", "benches/offset.sp", work, header, netlist, need=STAGE_NEED)
     ota = None
     if with_ota:
+        # the OTA's table about the stage's own output common mode
+        target = stage["ocm_mv"] * 1e-3
         ota = run_spice("ota", "benches/ota.sp", work, header, netlist,
-                        need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))])
+                        {"ocm_set": 1, "ocm_target": f"{target:.6g}"},
+                        need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))] + ["ocm_mv"])
+        if abs(ota["ocm_mv"] - stage["ocm_mv"]) > 1.0:
+            raise Bad(f"ota: output common mode {ota['ocm_mv']:.2f} mV, not the stage's {stage['ocm_mv']:.2f} mV")
     cmp = run_spice("cmp", "benches/cmp.sp", work, header, netlist, need=["offset_mv"])
     return stage, ota, cmp
 
@@ -238,6 +243,7 @@ def bench_model(args):
                 "vn_amp_out", "cmp_vn"):
         print(f"param_{key} = {params[key]:.6g}")
     print(f"stage_vn_conv_uv = {noise['vn_conv_uv']:.2f}")
+    print(f"stage_ocm_mv = {stage['ocm_mv']:.2f}")
 
     found, codes = run_model(params_file, "ramp", work, "ramp", avg=CAL_AVG, noise=1, seed=1,
                              ramp_lo=RAMP_LO, ramp_hi=RAMP_HI, ramp_n=RAMP_N)

@@ -25,35 +25,45 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 
 Each figure names the run that made it and whether it comes from the schematic, the whole
 converter on transistors, the extracted layout, or the model. The residue stage (storc_stage) is
-drawn (layout/, [doc/storc_stage_layout.png](doc/storc_stage_layout.png)); "extracted" is its
-Magic extraction, capacitance only, with the other blocks as schematics. "CI" is the whole
-`signoff run` of every configuration in signoff/ on a clean clone (below); "signoff sim" is one
-bench at the corners named.
+drawn (layout/, [doc/storc_stage_layout.png](doc/storc_stage_layout.png)); "extracted" is the
+project's merge of its Magic extraction (capacitance only, parallel fingers and MIM units as one
+device each), with the other blocks as schematics. "CI" is the whole `signoff run` of every
+configuration in signoff/ on a clean clone (below); "signoff sim" is one bench at the corners named.
+The model's figures come from block simulations of the extracted stage and the comparator made in
+the same run, at the same corner (scripts/model_bench.py).
 
 | figure | limit | result | run | view |
 |---|---|---|---|---|
-| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.678 LSB (codes 50, 511, 514, 755, 764, 974 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI (commit 04f9d61), adc bench at tt | transistors, the stage as schematic with its extraction's wiring loads |
-| the same at every corner (row main_all) | <= 2 LSB | 0.678 tt, 0.839 ss_cold, 0.677 ss_hot, 0.684 ff_hot LSB; on the stage's extraction itself (adc bench of sweeps/storc_extracted.toml, signoff sim, before storc_seq's skip): 0.829 tt, 0.456 ss_cold, 0.410 ss_hot, 0.787 ff_hot LSB, dac_errors 0 (not in CI: about 45 CPU-minutes a corner; pending row converter-extracted) | CI | transistors; extracted stage where named |
-| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3) | 0 | 0 of 282 at tt, ss_hot and ff_hot; 1 of 282 at ss_cold (set B took REFN with D = 1 in clock 11 of the last conversion, 50.25 us; the code came out right; the force-enable latch's storage node flipped in one 1.3 ns time step across PH2's fall: a numerical flip at the bench's options, design notes; pending); the kit-cell storc_drv's force latch upset (1 of 324 at tt and ss_cold) is gone | CI | transistors |
-| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.360 mW (0.912 ss_cold, 1.276 ss_hot, 1.977 ff_hot); 1.443 mW at tt on the extraction (signoff sim, before storc_seq's skip) | CI, tt | transistors |
-| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.928 to 1.948 at tt, ss_hot and ff_hot, 1.926 to 1.937 at ss_cold; W1 22343 tt, 22122 ss_cold, 22332 ss_hot, 22419 ff_hot | CI | transistors |
+| adc.err_lsb: largest \|code - endpoint line\| of the DC inputs after self-calibration (row main_typ) | <= 2 LSB | 0.594 LSB (codes 50, 510, 514, 755, 764, 974 for -0.55, -0.002, +0.002, +0.29, +0.30, +0.55 V; +0.65 V reads 1023, then +0.10 V reads 596) | CI, adc bench at tt | transistors, the stage extracted |
+| the same at every corner (row main_all) | <= 2 LSB | 0.594 tt, 0.457 ss_cold, 0.410 ss_hot, 0.686 ff_hot LSB | CI | transistors, the stage extracted |
+| adc.dac_errors: amplifies whose reference switch disagrees with the decision or the forced bit (project row dac_errors, review L3, D6) | 0 | 0 of 282 at every corner (on the schematic stage with wiring loads, the earlier configuration, one numerical latch flip at ss_cold; design notes) | CI | transistors |
+| adc.power_mw, VDD over five whole conversions (row power) | <= 2.5 mW | 1.442 mW (0.988 ss_cold, 1.349 ss_hot, 2.066 ff_hot) | CI, tt | transistors |
+| calibrated weights W(k)/W(k+1), k = 1..8 | near G = 1.93 | 1.929 to 1.948 at tt, ss_hot and ff_hot, 1.930 to 1.937 at ss_cold; W1 22581 tt, 22329 ss_cold, 22544 ss_hot, 22678 ff_hot | CI | transistors |
+| adc.model_diff_lsb: largest \|model code - transistor code\| of the converter bench's inputs, the model from that run's block simulations, noise off, AVG 0 (row agree) | <= 2 LSB | 1 tt, 1 ss_cold, 0 ss_hot, 1 ff_hot LSB | CI | model against transistors |
+| model.dnl_lsb: ramp histogram after a calibration with AVG 5 and noise, 262,144 conversions, about 256 hits a code (row dnl) | <= 0.5 LSB | 0.380 tt, 0.397 ss_cold, 0.379 ss_hot, 0.425 ff_hot LSB; five noise seeds at tt 0.375-0.390 (design notes) | CI | model |
+| model.inl_lsb, the same ramp (row inl, stretch) | <= 0.5 LSB | 0.309 tt, 0.255 ss_cold, 0.307 ss_hot, 0.295 ff_hot LSB | CI | model |
+| model.sndr_db: 4096-point coherent FFT, 819 cycles (99.976 kHz), -1 dBFS, 500 kS/s, noise from .noise, an estimate (row sndr) | >= 56 dB | 59.42 tt, 59.48 ss_cold, 59.23 ss_hot, 58.96 ff_hot dB | CI | model |
+| model.sfdr_db, the same record (row sfdr, stretch) | >= 70 dB | 82.18 tt, 82.45 ss_cold, 83.51 ss_hot, 79.81 ff_hot dB | CI | model |
+| model.residue_v: largest \|residue\| of every clock over 4,801 inputs across +-0.6 V, comparator offset +20 and -20 mV, the stage's systematic offset (row box) | <= 0.6 V | 0.59864 tt, 0.59853 ss_cold, 0.59838 ss_hot, 0.59861 ff_hot V | CI | model |
+| the same with the stage's output offset at +3 and -3 sigma of 30 fixed-seed samples (stretch row box_3sigma, review D1) | <= 0.6 V | 1.766 V: the residue leaves the box and runs away over the later clocks (pending) | CI, model_offset bench at tt | model |
+| model_offset.offset_sigma_mv: the stage's input-referred offset, 30 fixed-seed samples of the offset deck's zero-input amplifies (stretch row stage_offset, review R5) | plan: <= 0.5 mV | 0.865 mV (set B; output sigma 1.67 mV, set A 1.62 mV; means -0.65 and -0.23 mV) | CI, tt | extracted |
+| offset deck: each set's G and residue constants, read at PH2E (a block simulation of the model benches, review D2) | ideal 1.931, -+559 mV | G 1.9331 (A), 1.9300 (B); c1 / c0 -559.36 / +559.10 mV (A), -559.34 / +558.17 mV (B); h 0.9846; amplify feedback factor 0.312 (plan 0.48; design notes); output common mode -9.2 mV tt, -14.7 ss_cold, -11.9 ss_hot, -4.5 ff_hot mV, where the model's OTA table is taken | CI, model bench | extracted |
 | ota.gain_db, lowest over +-0.3 V a side (row ota_gain; x_ota_gain at the crossings) | >= 66 dB | 75.2 tt, 74.3 ss_cold, 72.3 ss_hot, 73.0 ff_hot dB; 69.1 to 75.0 dB at the crossings | CI | schematic |
 | loop.pm_deg, worse of hold and amplify (row loop_dm) | >= 60 deg | 66.6 tt, 64.6 ss_cold, 68.6 ss_hot, 67.9 ff_hot deg; 62.3 to 69.7 deg at the crossings | CI | schematic |
-| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 80.3 tt, 79.5 ss_cold, 79.9 ss_hot, 80.9 ff_hot deg; the output common mode at PH2E in the adc bench -8.0 tt, -8.6 ss_cold, -16.4 ss_hot, -10.1 ff_hot mV from VCM, and -21.3, -22.1, -25.6, -26.6 mV on the extraction against the plan's 20 mV (was within 6.5 mV before the tail went to 34 units; no row holds it; pending row output-cm) | CI | schematic |
+| loop.cm_pm_deg, worst of hold, amplify and held (rows loop_cm, loop_cm_held) | >= 45 deg | 80.3 tt, 79.5 ss_cold, 79.9 ss_hot, 80.9 ff_hot deg; the output common mode at PH2E in the adc bench -21.9 tt, -21.6 ss_cold, -25.4 ss_hot, -25.7 ff_hot mV from VCM, against the plan's 20 mV (pending row output-cm) | CI | schematic; the common mode on the extracted stage |
 | cmp.offset_mv, sigma of 30 fixed-seed samples (row cmp_offset) | <= 5 mV | 2.86 mV | CI, tt | schematic |
-| noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 114.5 tt, 97.6 ss_cold, 119.3 ss_hot, 135.4 ff_hot uV (schematic stage with its extraction's wiring loads); 88.9 to 131.8 uV at the crossings (extracted stage) | CI | schematic; crossings extracted |
-| noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed, for the model's SNDR; review L4) | | 191.9 tt, 171.1 ss_cold, 204.8 ss_hot, 224.5 ff_hot uV (of it the hold 140.8, 129.2, 152.7, 163.2 uV); at the crossings, extracted, 146.9 to 219.4 uV (the hold 106.9 to 160.0 uV) | CI | schematic; crossings extracted |
-| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.053 tt, 0.261 ss_cold, 0.124 ss_hot, 0.0016 ff_hot mV (CI: the stage's schematic with its extraction's wiring loads); on the extraction itself 0.081 tt, 0.197 ss_cold, 0.275 ss_hot, 0.004 ff_hot mV (signoff sim settle of sweeps/storc_extracted.toml, final drawing, storc_drv of the project's own gates) | CI; make adc-extracted | schematic; extracted |
+| noise.vn_uv, one sample and one amplify, estimate from .noise (row noise) | <= 150 uV | 108.3 tt, 92.6 ss_cold, 114.1 ss_hot, 128.7 ff_hot uV; 88.9 to 131.8 uV at the crossings | CI | extracted |
+| noise.vn_conv_uv, the converter's cascade: A's sample, the hold, the later amplifies (printed; the model's SNDR takes its parts) | | 176.9 tt, 159.2 ss_cold, 192.5 ss_hot, 209.7 ff_hot uV (of it the hold 127.5, 118.8, 142.0, 150.7 uV); 146.9 to 219.4 uV at the crossings (the hold 106.9 to 160.0 uV) | CI | extracted |
+| settle.err_mv at 55 ns, the two worst steps, stage with clocks, drivers and comparator (row settle) | <= 0.59 mV | 0.128 tt, 0.317 ss_cold, 0.330 ss_hot, 0.021 ff_hot mV | CI | extracted |
 | stage.err_mv, the residue stage alone, 55 ns into amplify, six steps, comparator input as load (row stage_settle of signoff/storc_stage.toml; x_settle at the crossings) | <= 0.59 mV | 0.113 tt, 0.294 ss_cold, 0.273 ss_hot, 0.019 ff_hot mV; 0.024 to 0.325 mV at the crossings | CI | extracted |
-| storc_stage drawn: DRC (KLayout's deck and Magic's full rules), LVS (netgen), extraction (signoff/storc_stage.toml) | clean | 0 errors, LVS matched, extracted; the planted layout fault (the OTA's CMFB pin left open) caught by LVS | CI | layout |
+| storc_stage drawn: DRC (KLayout's deck and Magic's full rules), LVS (netgen), extraction (signoff/storc_stage.toml) | clean | 0 errors, LVS matched (the merged netlist: 188 devices and 57 ports), extracted; the planted layout fault (the OTA's CMFB pin left open) refused by the extraction's LVS match | CI | layout |
 | storc_stage.area_um2 (goal, no bound) | plan: about 150 x 120 um | 97,274 um2 (281.7 x 345.4 um; the capacitor bank 261.7 x 164.4 um, the OTA 108 x 106.5 um, the CMFB 38.5 x 49.8 um); [doc/storc_stage_layout.png](doc/storc_stage_layout.png) | CI | layout |
 | bias.start_us: from the start of a 0 V supply ramp (0 to VDD in 1 us) to IBOTA within 2 % of its operating point, the whole run if never (row startup) | <= 5 us | 1.00 tt, 1.01 ss_cold, 1.00 ss_hot, 0.83 ff_hot us; 0.85 to 1.01 us at the crossings; a planted fault without the start-up device reads 20 us, the whole run (CI's faults check) | CI | schematic |
-| offset bench: the stage's input-referred offset, 30 fixed-seed samples (review R5; printed; run with the tail at 32 units) | plan: sigma <= 0.5 mV | sigma 0.88 mV (set A), 0.79 mV (set B), means -0.07 and -0.10 mV; the two sets' G differ by 0.015 % and r by 0.032 % (sigma) | signoff sim offset --samples 30 at tt (design notes) | schematic |
-| the converter with fixed-seed mismatch, two samples at tt (make adc-mismatch, outside CI; project row main_mismatch of sweeps/adc_mismatch.toml) | <= 2 LSB | 0.680 and 0.547 LSB; codes 52, 511, 514, 755, 763, 973, 1023, 596 and 52, 511, 515, 756, 765, 974, 1022, 597; W1 = 22223 and 22181 (22276 without mismatch); weight ratios 1.920-1.948 and 1.928-1.937; dac_errors 0; power 1.292 and 1.341 mW | signoff sim, one run beside the CI timing | transistors |
+| planted circuit faults (CI's faults check) | caught | the OTA's triode device at 10 times its width fails ota_gain; the bias without its start-up device fails startup; storc_cmp's MIN at half width (44 mV of systematic offset, which the cmp_offset row of sample spread does not see) fails the model's dnl (16.6 to 23.2 LSB) | CI | schematic; model |
+| the converter with fixed-seed mismatch, two samples at tt (make adc-mismatch, outside CI, on the earlier schematic stage with wiring loads; project row main_mismatch of sweeps/adc_mismatch.toml) | <= 2 LSB | 0.680 and 0.547 LSB; codes 52, 511, 514, 755, 763, 973, 1023, 596 and 52, 511, 515, 756, 765, 974, 1022, 597; W1 = 22223 and 22181 (22276 without mismatch); weight ratios 1.920-1.948 and 1.928-1.937; dac_errors 0; power 1.292 and 1.341 mW | signoff sim, one run beside the CI timing | transistors |
 | tg: Ron over 0.6-1.2 V (printed) | <= 400 ohm (plan) | 198 tt, 365 ss_cold, 282 ss_hot, 144 ff_hot ohm; 365 at x_ss_cold_plo, at most 282 at the other crossings | signoff sim tg at each corner | schematic |
 | clk: edge order at the switches, tt / ss_cold / ff_hot (printed) | PH2E >= 57 ns after PH2 rises; CMPCK >= 0.5 ns after PH2E; PH2 >= 3 ns after CMPCK; 1-2 ns to PH1 | 59.70 / 57.82 / 60.34 ns; 1.03 / 1.79 / 0.73 ns; 5.14 / 7.36 / 3.90 ns; 1.91 / 3.12 / 1.44 ns; at the crossings 58.5-60.0 ns, 0.70-1.29 ns, 4.09-6.17 ns, 1.49-2.36 ns | signoff sim clk, with storc_drv of the project's own gates | schematic |
 | drv: stray switch pulses, overlaps of exclusive switches, DAC latches' hold (printed) | none; hold >= 1 ns | 0 pulses, 0 ns overlap at tt, ss_cold, ss_hot, ff_hot; least non-overlap 1.72 / 2.78 / 2.36 / 1.28 ns; dac_hold_ns 2.06 / 3.63 / 2.94 / 1.54 | signoff sim drv at four corners, storc_drv of the project's own gates (spice/storc_drv.spice) | schematic |
-| model rows: DNL, SNDR, residue box, SFDR, INL, model agreement | | not built | | model |
 
 ### At the crossings
 
@@ -82,14 +92,10 @@ storc_drv of the project's own gates); the clk gap of 2.1-2.4 ns at x_ss_cold_pl
 x_ff_cold_phi is past the plan's 1-2 ns, which only absorbs what remains of the period (3.12 ns at
 ss_cold).
 
-Not built yet (listed in signoff/pending with their reasons): the real-number model and its rows
-(DNL, SNDR, residue box, SFDR, INL, model agreement); the controller's self-checking bench and its
-OpenROAD flow; the planted faults in the logic and one that moves a model row; the datasheet. Not run
-in CI: the converter on the stage's extraction (`make adc-extracted`; CI's converter configuration
-simulates the stage's schematic with wiring loads sized from the extraction). Unmet: the project
-row dac_errors at ss_cold (one numerical latch flip; design notes). Unmet aims of the plan, also
-listed there: the stage's offset (0.8-0.9 mV against 0.5 mV), the hold's noise at the hot corners,
-and the output common mode on the extraction (21-27 mV under VCM against 20 mV).
+Not built yet (listed in signoff/pending with their reasons): the controller's self-checking bench
+and its OpenROAD flow, the planted logic fault, the datasheet. Unmet aims of the plan, also listed
+there: the stage's offset (0.865 mV against 0.5 mV, and with it the box at +-3 sigma), the hold's
+noise at the hot corners, and the output common mode (about 22 mV under VCM against 20 mV).
 
 ## Set-up and the two commands
 
@@ -103,15 +109,13 @@ means that everything that failed is on the pending list (signoff/pending).
     make test    # everything from source, the script tests, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what these use and runs `make test`. The configurations: signoff/storc.toml (the
-locked rows, the converter and its blocks at four corners, the stage as its schematic with wiring
-loads sized from its extraction), signoff/storc_stage.toml (the drawn stage, kind analog, its locked
+locked rows: the converter, its blocks and the model at four corners, the stage as the project's
+merge of its Magic extraction), signoff/storc_stage.toml (the drawn stage, kind analog, its locked
 limits: DRC, LVS, extraction, the stage bench on the extraction, the planted layout fault) and
 signoff/storc_crossings.toml (the project's own rows at the crossings, the stage extracted). Each
-prints its own verdict. `make layout` (part of `make all`) draws the stage with Magic. Outside CI,
-`make adc-mismatch` runs the converter with fixed-seed mismatch samples and `make adc-extracted` the
-converter and settle benches on the stage's extraction. `make adc`, `make adc-mismatch` and
-`make adc-extracted` end with exit 1 while the row agree stands pending: `signoff sim` reports that row, which the model is to measure, as
-not measured; their other rows print met or missed above that.
+prints its own verdict. `make all` draws the stage with Magic (`make layout`), extracts and merges it
+(`make stage-extracted`) and builds the model (`make model`, Verilator). Outside CI, `make
+adc-mismatch` runs the converter with fixed-seed mismatch samples.
 
 CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit 04f9d61 (storc_drv
 of the project's own gates, storc_seq's skip of the discarded calibration clocks): `bash .ci/run` on
@@ -131,10 +135,11 @@ and 62.2 on four (design notes, "The converter bench's cost").
 | xschem/ | leaf cells, one xschem schematic each (storc_capset and storc_clkgen are written by scripts/gen_schematics.py from its tables) |
 | spice/ | storc_drv.spice (the switch drivers: role and DAC latches and gates of the project's own, hand-written, 348 MOS) and the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
+| model/ | the real-number model of the stage and the comparator (SystemVerilog), its harness around the logic and the Verilator main |
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
-| scripts/ | measurements (Python), the schematic generator |
+| scripts/ | measurements (Python), the model bench (model_bench.py: block simulations, then the model), the extraction's merge, the schematic generator |
 | layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
 | tests/ | pytest tests of the scripts and the logic; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
-| sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`; storc_extracted.toml: `make adc-extracted`, the converter on the stage's extraction) |
+| sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
 | doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |

@@ -631,10 +631,16 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - At ss_cold the converter's negative end saturates at code 1: a ramp never reaches code 0. The
   histogram takes the lowest and highest codes reached as its open end bins (scripts/model_metrics.py,
   tested).
-- Run (signoff sim model at each corner, extracted stage, this commit's netlists): dnl 0.380 tt,
-  0.397 ss_cold, 0.379 ss_hot, 0.425 ff_hot LSB; inl 0.309, 0.255, 0.307, 0.291 LSB; sndr 59.42,
-  59.48, 59.23, 58.96 dB; sfdr 82.18, 82.45, 83.51, 80.14 dB; residue_v 0.59865, 0.59853, 0.59838,
-  0.59859 V.
+- The OTA's gain table is taken about the stage's own output common mode: the offset deck prints
+  it (ocm_mv: -9.2 tt, -14.7 ss_cold, -11.9 ss_hot, -4.5 ff_hot mV against VCM) and the ota deck,
+  with ocm_set, finds its own common mode at an operating point and moves it there. The converter
+  bench reads -21.9 mV at tt, where its drivers and clocks add to the stage's; the table about
+  -21.9 mV differs by at most 0.04 dB from the one about -9.2 mV at tt (ota deck run both ways).
+- Run (signoff sim model at each corner, extracted stage): dnl 0.380 tt, 0.397 ss_cold, 0.379
+  ss_hot, 0.425 ff_hot LSB; inl 0.309, 0.255, 0.307, 0.295 LSB; sndr 59.42, 59.48, 59.23, 58.96 dB;
+  sfdr 82.18, 82.45, 83.51, 79.81 dB; residue_v 0.59864, 0.59853, 0.59838, 0.59861 V. Before the
+  table was centred on the stage's common mode (CI of commit a62eae9) ff_hot read inl 0.291 LSB,
+  sfdr 80.14 dB and residue_v 0.59859 V, the others within 0.00001 V.
 
 ## The residue box with the stage's random offset (review D1)
 - Failed: the stage's output offset, sampled 30 times at tt on the extraction (model_offset bench),
