@@ -99,7 +99,7 @@ noise at the hot corners, and the output common mode (about 22 mV under VCM agai
 
 ## Set-up and the two commands
 
-The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Verilator, Icarus
+The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Verilator with g++, Icarus
 Verilog), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and pytest
 (`python3 -m pip install -r requirements.txt`), and `signoff`, the project's sign-off command
 (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
@@ -117,16 +117,20 @@ prints its own verdict. `make all` draws the stage with Magic (`make layout`), e
 (`make stage-extracted`) and builds the model (`make model`, Verilator). Outside CI, `make
 adc-mismatch` runs the converter with fixed-seed mismatch samples.
 
-CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit 04f9d61 (storc_drv
-of the project's own gates, storc_seq's skip of the discarded calibration clocks): `bash .ci/run` on
-all eight cores took 24.4 minutes (1,462 s), exit 0, and a second run on commit bf122b1 (docs only since) 30.8 minutes (1,846 s), exit 0, the same verdicts; `taskset -c 0,1 bash .ci/run` on two cores, run after it, took
-73.2 minutes (4,392 s), exit 0, with three single-core simulations beside it on other cores. Both ended with storc SIGNOFF OPEN (everything that failed is pending: dac_errors at
-ss_cold and the model's, controller's and flow's rows), storc_crossings SIGNOFF PASS and storc_stage
-SIGNOFF PASS. The four converter benches (51.15 us of about 660 MOS with the logic in d_cosim, about
-23 CPU-minutes a corner) set the time; the stage's extraction, DRC and LVS, its four stage benches and
-the planted layout fault, and the crossings' extracted stage benches add about 30 CPU-minutes. The
-earlier design (kit-cell storc_drv, 16-clock calibration conversions) took 105.1 minutes on two cores
-and 62.2 on four (design notes, "The converter bench's cost").
+CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit a62eae9 (the
+converter and the model on the stage's merged extraction): `bash .ci/run` on all eight cores took
+20.6 minutes (1,234 s), exit 0; `taskset -c 0,1 bash .ci/run` on two cores, run after it,
+took 31.0 minutes (1,857 s), exit 0, with a six-core CI run beside it on cores 2-7 for its first 13
+minutes. Both ended
+with storc SIGNOFF OPEN (what failed is pending: the controller's and the flow's rows, not built),
+storc_crossings SIGNOFF PASS and storc_stage SIGNOFF PASS. The four converter benches (51.15 us of
+the converter with the stage's merged extraction and the logic in d_cosim, 16 to 20 CPU-minutes a
+corner) set the time; the model benches add about a minute a corner, and five at tt with the
+stage's 30 offset samples. The commit after it (58d8028) centres the model's OTA table on the
+stage's own output common mode, at the cost of one operating point; its clean-clone CI (`taskset -c
+2-7`, on six cores beside the two-core run) took 12.7 minutes (764 s), exit 0, with the same
+verdicts and the figures of the results table. Why it ran faster than the eight-core run (storc's
+rows 624 s against 1,046 s) was not run down.
 
 ## Layout of the tree
 

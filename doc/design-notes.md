@@ -684,3 +684,15 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   tool notes say mf. The merged extraction writes mult = mf = m = N. Schematic instances written
   MF=N m=N (storc_capset, storc_cmfb, the OTA's CX1/CX2, the decoupling in storc_adc) would draw one
   unit's sigma in a mismatch run; every mismatch run of the stage now simulates the extraction.
+
+## CI's time with the drawn stage and the model
+- Run: clean clones with an empty HOME, commit a62eae9 (the converter, settle, noise and model
+  benches on the stage's merged extraction): `bash .ci/run` on eight cores 20.6 minutes (1,234 s);
+  `taskset -c 0,1 bash .ci/run` 31.0 minutes (1,857 s); commit 58d8028 on cores 2-7 beside the
+  two-core run 12.7 minutes (764 s). All exit 0, storc OPEN on the controller's and the flow's rows
+  only, storc_crossings and storc_stage PASS. Both aims are met (30 and 100 minutes); row ci-time
+  leaves the pending list.
+- The earlier configuration (schematic stage with wiring loads) took 24.4 and 30.8 minutes on eight
+  cores and 73.2 on two. The merged extraction's converter bench took 1,130 s of CPU at tt against
+  1,766 s unmerged (design notes above); storc's rows took 1,665 s on two cores. The spread between
+  the eight-core and the six-core runs (storc's rows 1,046 s against 624 s) was not run down.

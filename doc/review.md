@@ -25,7 +25,7 @@ are in doc/design_review.rst.
 | L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench prints dac_hold_ns (each DAC latch shut before its input may move); adc bench counts every amplify whose reference switch disagrees with the decision or forced bit (dac_errors, project row at 0) | dac_hold_ns 2.06 tt, 3.63 ss_cold, 2.94 ss_hot, 1.54 ff_hot (signoff sim drv, storc_drv of the project's own gates); dac_errors 0 of 282 at tt, ss_hot and ff_hot and 1 of 282 at ss_cold (CI, commit 04f9d61): the kit-cell drivers' force latch upset (1 of 324 at tt and ss_cold) is gone with their kit latches; bypass=0 moved the kit latches' upsets and gear cost 1.8 times the CPU (design notes); the ss_cold error is pending, being run down |
 | L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv (A's sample, the hold, the later amplifies) for the model's SNDR | printed: 200.9 uV tt, 234.4 ff_hot, 247.0 x_ss_hot_plo; the hold's aim (<= 150 uV) met at tt only; the sndr row waits for the model |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us from the ramp's start to IBOTA within 2 % of its operating point (from .op with the live state), whole run if never; planted fault tests/faults/bias_no_startup.patch | met: 0.82-1.01 us at the nine corners; the fault reads 20 us (the whole run) at the four corners (signoff sim; CI's faults check) |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones, one run on all eight cores and then one with `taskset -c 0,1` (README); levers measured (design notes: settling count 32, set B's unused roles, settle bench on its two worst steps, storc_drv of the project's own gates, storc_seq's skip of the discarded calibration clocks; vntol/abstol, bypass=0 and gear refused) | two cores met: 73.2 minutes; eight cores 24.4 minutes (commit 04f9d61) and 30.8 (bf122b1), all exit 0: the 30-minute aim missed once by 0.8 minutes (pending row ci-time) |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones, one run on all eight cores and then one with `taskset -c 0,1` (README); levers measured (design notes: settling count 32, set B's unused roles, settle bench on its two worst steps, storc_drv of the project's own gates, storc_seq's skip of the discarded calibration clocks, the stage's merged extraction; vntol/abstol, bypass=0 and gear refused) | met: 20.6 minutes on eight cores and 31.0 on two (commit a62eae9, exit 0 both) |
 | D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | offset deck on the extraction (systematic output offset), model_offset bench (box with the stage's +-3 sigma offset) | open: output offsets -0.12 mV (A) and -0.60 mV (B) at tt; box at +-20 mV met with 1.35 mV of margin, with +-3 sigma it fails (1.77 V, stretch row box_3sigma); the balanced column order is later work |
 | D2 | the offset bench no longer ran | benches/offset.sp on the stage alone, B sampling through TRKZERO and TRKOUT; run by the model benches at every corner | done: meas_failed 0 at the four corners (signoff sim model) |
 | D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction (scripts/merge_extraction.py) | done: settle, adc (main_typ, main_all, power, agree) and the model benches simulate the merged extraction; settle 0.1279 mV merged and unmerged, converter codes equal but one on a transition (signoff sim at tt, design notes) |
