@@ -129,8 +129,9 @@ corner) set the time; the model benches add about a minute a corner, and five at
 stage's 30 offset samples. The commit after it (58d8028) centres the model's OTA table on the
 stage's own output common mode, at the cost of one operating point; its clean-clone CI (`taskset -c
 2-7`, on six cores beside the two-core run) took 12.7 minutes (764 s), exit 0, with the same
-verdicts and the figures of the results table. Why it ran faster than the eight-core run (storc's
-rows 624 s against 1,046 s) was not run down.
+verdicts and the figures of the results table. A last clean-clone CI on all eight cores, commit
+d350807 (docs since 58d8028), took 12.8 minutes (765 s), exit 0, the same verdicts. Why the first
+eight-core run took longer (storc's rows 1,046 s against 633 s) was not run down.
 
 ## Layout of the tree
 
@@ -143,7 +144,7 @@ rows 624 s against 1,046 s) was not run down.
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the model bench (model_bench.py: block simulations, then the model), the extraction's merge, the schematic generator |
 | layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
-| tests/ | pytest tests of the scripts and the logic; tests/faults/ planted faults; tests/cases/ inputs written here |
+| tests/ | pytest tests of the scripts, the logic and the model; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
 | sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
 | doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |

@@ -695,4 +695,6 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - The earlier configuration (schematic stage with wiring loads) took 24.4 and 30.8 minutes on eight
   cores and 73.2 on two. The merged extraction's converter bench took 1,130 s of CPU at tt against
   1,766 s unmerged (design notes above); storc's rows took 1,665 s on two cores. The spread between
-  the eight-core and the six-core runs (storc's rows 1,046 s against 624 s) was not run down.
+  the eight-core and the six-core runs (storc's rows 1,046 s against 624 s) was not run down; a
+  last eight-core run of commit d350807 (docs since 58d8028) took 12.8 minutes (765 s, storc's
+  rows 633 s), exit 0.
