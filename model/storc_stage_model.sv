@@ -44,27 +44,32 @@ module storc_stage_model import storc_rng::*; #(
   // TABLES
   // Linear between points, held at the ends, x ascending (checked by the harness). Module arrays
   // are indexed directly: Icarus does not pass unpacked arrays to functions.
-  function automatic real gain_db_at(input real y);
-    if (y <= ota_vout[0]) return ota_gain_db[0];
-    for (int i = 1; i < ota_n; i++)
-      if (y <= ota_vout[i])
-        return ota_gain_db[i-1] + (ota_gain_db[i] - ota_gain_db[i-1])
-               * (y - ota_vout[i-1]) / (ota_vout[i] - ota_vout[i-1]);
-    return ota_gain_db[ota_n-1];
+  localparam bit OTA_TABLE = 1'b0, SETTLE_TABLE = 1'b1;
+
+  function automatic real x_of(input bit which, input int i);
+    if (i < 0 || i >= TABLE_MAX) $fatal(1, "table index %0d", i);
+    return which ? settle_vout[i] : ota_vout[i];
   endfunction
 
-  function automatic real settle_err_at(input real y);
-    if (y <= settle_vout[0]) return settle_err[0];
-    for (int i = 1; i < settle_n; i++)
-      if (y <= settle_vout[i])
-        return settle_err[i-1] + (settle_err[i] - settle_err[i-1])
-               * (y - settle_vout[i-1]) / (settle_vout[i] - settle_vout[i-1]);
-    return settle_err[settle_n-1];
+  function automatic real y_of(input bit which, input int i);
+    if (i < 0 || i >= TABLE_MAX) $fatal(1, "table index %0d", i);
+    return which ? settle_err[i] : ota_gain_db[i];
+  endfunction
+
+  function automatic real lookup(input bit which, input real x);
+    int n;
+    n = which ? settle_n : ota_n;
+    if (x <= x_of(which, 0)) return y_of(which, 0);
+    for (int i = 1; i < n; i++)
+      if (x <= x_of(which, i))
+        return y_of(which, i-1) + (y_of(which, i) - y_of(which, i-1))
+               * (x - x_of(which, i-1)) / (x_of(which, i) - x_of(which, i-1));
+    return y_of(which, n-1);
   endfunction
 
   // gain error 1/(beta A) at output y
   function automatic real gain_error(input real y);
-    return 1.0 / (beta * (10.0 ** (gain_db_at(y) / 20.0)));
+    return 1.0 / (beta * (10.0 ** (lookup(OTA_TABLE, y) / 20.0)));
   endfunction
 
   function automatic real clip(input real y);
@@ -120,13 +125,21 @@ module storc_stage_model import storc_rng::*; #(
     real y;
     y = g * v + c;
     y = y - y * (gain_error(y) - gain_error(0.0));              // droop over the swing
-    return y + settle_err_at(y);                                  // left at 55 ns
+    return y + lookup(SETTLE_TABLE, y);                                  // left at 55 ns
   endfunction
 
   function automatic real hold(input real v);
     real y;
     y = h * v + hold_c;
-    return y + settle_err_at(y);
+    return y + lookup(SETTLE_TABLE, y);
+  endfunction
+
+  // VIN as a set samples it, with A's sampling noise
+  function automatic real track_vin();
+    real n;
+    n = 0.0;
+    if (noise_on) begin n = normal(state); state = advance(state); end
+    return vin + vn_track * n;
   endfunction
 
   // END OF PH1
@@ -134,15 +147,14 @@ module storc_stage_model import storc_rng::*; #(
   // The output is computed here, at the start of ph2, so that the tracking set and the comparator
   // (its own block on the rising edge) read one settled value whichever of them runs first.
   always @(negedge clk) begin
-    real n_track, n_out;
+    real v_track, n_out;
     if (configured && !ready) derive();
     if (a_rst) cap_a = 0.0;
     if (b_rst) cap_b = 0.0;
     if (a_trkin1 || b_trkin1) begin
-      n_track = 0.0;
-      if (noise_on) begin n_track = normal(state); state = advance(state); end
-      if (a_trkin1) cap_a = vin + vn_track * n_track;
-      if (b_trkin1) cap_b = vin + vn_track * n_track;
+      v_track = track_vin();
+      if (a_trkin1) cap_a = v_track;
+      if (b_trkin1) cap_b = v_track;
     end
     if (a_amp) dac_a = force_en ? force_bit : d;
     if (b_amp) dac_b = force_en ? force_bit : d;
@@ -160,16 +172,15 @@ module storc_stage_model import storc_rng::*; #(
 
   // END OF PH2
   always @(posedge clk) begin
-    real n_track;
+    real v_track;
     if (a_trkout) cap_a = out;
     if (b_trkout) cap_b = out;
     if (a_trkzero) cap_a = 0.0;
     if (b_trkzero) cap_b = 0.0;
     if (a_trkin || b_trkin) begin
-      n_track = 0.0;
-      if (noise_on) begin n_track = normal(state); state = advance(state); end
-      if (a_trkin) cap_a = vin + vn_track * n_track;
-      if (b_trkin) cap_b = vin + vn_track * n_track;
+      v_track = track_vin();
+      if (a_trkin) cap_a = v_track;
+      if (b_trkin) cap_b = v_track;
     end
   end
 endmodule

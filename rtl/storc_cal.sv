@@ -1,21 +1,4 @@
 // STORC calibration: the weights W(1..15), the zero code Y0 and the scale M.
-//
-// Weights are in units of 1/16 of the last decision (W12 = 16) with F fraction bits. Decisions
-// 9-15 keep nominal weights 16*1.93^(12-k). For k = 8 down to 1 (Karanicolas, PhD thesis, MIT,
-// 1994, sections 4.4.3 and 4.7): N = 2^AVG conversions with D(k) forced 0, their back-end codes
-// Y(k+1) = sum_{j>k} D(j)W(j) summed into S0; N with D(k) forced 1 summed into S1;
-// W(k) = (S0 - S1)/N. Comparator offset moves S0 and S1 alike and drops out of the difference
-// (thesis section 4.5). Y0 = S0/N of k = 1 is the code of a zero input. The span is the sum of
-// W(1..12); M = 2^(10+S)/span by one restoring division, one quotient bit a clock.
-//
-// Issue side: cal_run/cal_k/cal_f/cal_last describe the next calibration conversion; cal_issue
-// advances them. Result side: the finished conversion's Y and its (k, f, last) arrive in clock 0
-// of the following conversion and are taken on the rising edge that ends it. W(k) is written on
-// that edge, before the conversion measuring k-1 adds D(k)W(k) (on the edge ending its clock k,
-// at least two edges later: storc_seq runs clocks 0, k-2 .. 15 of it for k-1 >= 3).
-// Calibration takes 16 * 2^AVG conversions of 214/16 clocks on average (storc_seq skips the
-// discarded clocks 1 .. k-2 of each conversion measuring k >= 3): 214 * 2^AVG clocks, 26.75 us at
-// AVG = 0 (5.25 us less than 16 whole clocks a conversion), then the division (MW + 2 clocks).
 module storc_cal #(
   parameter int F  = 10,             // fraction bits of Y and W
   parameter int YW = 17 + F,         // Y width: 17 integer bits hold the sum of W(1..15) for G < 2

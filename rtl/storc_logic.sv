@@ -1,7 +1,4 @@
-// STORC logic: sequencer, calibration and reconstruction. Pins as in the architecture: CLK 8 MHz
-// (high = ph1), RST_N, CAL, AVG[2:0] and the comparator decision D (1 = residue positive) in;
-// set roles, OTA hold, force, DOUT[9:0], DRDY and CAL_BUSY out. Every output is a register with
-// an asynchronous active-low reset, so it is defined as soon as RST_N is low.
+// STORC logic: sequencer, calibration and reconstruction, every output a register reset by RST_N.
 module storc_logic #(
   parameter int SETTLE_CLOCKS = 32,     // storc_seq: the bias and the output common mode settle first
   parameter int F  = 10,

@@ -1,12 +1,7 @@
-// STORC logic for ngspice's d_cosim through Verilator (vlnggen): one input vector and one output
-// vector, since vlnggen reorders ports.
-//   din:  [0] clk  [1] rst_n  [2] cal  [5:3] avg[2:0]  [6] d (comparator, 1 = residue positive)
-//   dout: [0] a_rst [1] a_trkin1 (ph1 roles)  [2] a_trkin [3] a_trkout [4] a_trkzero [5] a_hold
-//         [6] a_amp (ph2 roles); [7..13] the same seven for set B; [14] ota_hold2; [15] force_en
-//         [16] force_bit (ph1); [17] drdy; [18] cal_busy; [28:19] dout[9:0]
+// STORC logic for ngspice's d_cosim, one input and one output vector since vlnggen reorders ports.
 module storc_logic_top (
-  input  [6:0]  din,
-  output [28:0] dout
+  input  [6:0]  din,    // {d, avg[2:0], cal, rst_n, clk}
+  output [28:0] dout    // {dout[9:0], cal_busy, drdy, force_bit, force_en, ota_hold2, B roles, A roles}
 );
   storc_logic u_logic (
     .clk(din[0]), .rst_n(din[1]), .cal(din[2]), .avg(din[5:3]), .d(din[6]),

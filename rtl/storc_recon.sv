@@ -1,14 +1,4 @@
 // STORC reconstruction: Y = sum D(k)W(k), DOUT and DRDY.
-//
-// D(n) is sampled on the falling edge of clock n (it was decided just after the rising edge that
-// began clock n) and added on the rising edge that ends clock n. A normal conversion adds D(1..12);
-// a calibration conversion measuring k adds D(k+1..15). Y is complete in clock 0 of the next
-// conversion; DOUT = clamp(512 + round((Y + Yt - Y0)*M / 2^S)) is registered at the end of that
-// clock with DRDY high for the following clock: one word per 16 clocks, one conversion of latency.
-// Yt is half the range of the whole tail after D12 that a normal conversion leaves undecided,
-// 16 (1/1.93 + 1/1.93^2 + ...) = 17.2 units, rounded to 17 (W13-W15, which calibration conversions
-// add and so Y0 includes, are 14.8 units of it): it centres the truncated code.
-// DOUT holds 512 from reset and from each calibration start until M is ready.
 module storc_recon #(
   parameter int F  = 10,
   parameter int YW = 17 + F,

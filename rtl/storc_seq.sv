@@ -1,29 +1,4 @@
-// STORC sequencer: clock counter, conversion type, set roles, OTA hold, force, zero injection,
-// settling count after reset.
-//
-// A conversion is clocks n = 0..15 of 125 ns; CLK high is ph1, CLK low is ph2. Roles that gate ph2
-// are registered on the rising edge that starts clock n; roles that gate ph1 are registered on the
-// falling edge of clock n-1 (storc_drv latches each in the phase before the one it gates, so the
-// non-overlap gap is the hold time). Both registers take the same decode of (clock, conversion) for
-// the clock about to come, c_n = n + 1.
-//
-// Conversion types: IDLE (settling: both sets reset, OTA held), NORM (twelve decisions; clocks
-// 12-15 track VIN for the next conversion), CAL (measures weight k with D(k) forced to f, zero
-// input injected in clock k-1, decisions k+1 .. 15 kept). The next conversion is chosen on the
-// rising edge of clock 14, so the ph1 roles of its clock 0 (falling edge of clock 15) are known.
-//
-// A calibration conversion with k >= 3 runs clock 0 and then clocks k-1 .. 15: the counter jumps
-// from 0 to k-1. Clocks 1 .. k-2 would only amplify a residue that nothing uses (the set that
-// tracks in clock k-1 is reset in that clock's ph1 and samples zero; D(k) is forced in clock k;
-// storc_recon adds only D(k+1 .. 15)); clock 0 stays, since the conversion before completes its Y
-// there (storc_cal's take, storc_recon's reset of Y and DOUT). Every role, force and zero-injection
-// decode is keyed on the clock number, so clocks k-1 .. 15 keep their roles. For k >= 2 the set
-// that does not track zero in clock k-1 amplifies there the clock-0 sample (A's hold, or B's copy
-// of it: A holds zero after a calibration or idle conversion, the VIN sample after a normal one)
-// with the decision taken on it, so that residue stays in range; it is discarded (for k = 1, B
-// samples zero in clock 0 itself). Calibration is shorter by
-// sum_{k=3..8} (k-2) = 21 clocks for each forced value, 42 clocks a pass: 42 * 2^AVG clocks in
-// all, 5.25 us at AVG = 0 (214 * 2^AVG clocks of calibration conversions instead of 256 * 2^AVG).
+// STORC sequencer: clock counter, set roles, OTA hold, force, zero injection and the settling count.
 module storc_seq #(
   // Whole conversions: rounded up to a multiple of 16. 32 clocks (4 us): in the adc bench, from a
   // 0 V supply ramp of 1 us, the bias node settles within 1 mV by 0.94 us after the ramp and the

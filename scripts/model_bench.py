@@ -194,11 +194,11 @@ def weights_ok(found, tag):
         raise Bad(f"model {tag}: no calibrated weight W{missing[0]}")
 
 
-# ---- the two commands
+# ---- the commands
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", ""))
+                Path(os.environ["SIGNOFF_DIR"]))
     except KeyError as missing:
         raise Bad(f"{missing.args[0]} is not set: run through signoff") from None
 
@@ -231,7 +231,7 @@ def offset_sigma(work, header, netlist):
 
 
 def bench_model(args):
-    header, netlist, work, _ = environment()
+    header, netlist, work = environment()
     stage, ota, cmp = stage_figures(work, header, netlist)
     noise = run_spice("noise", "benches/noise.sp", work, header, netlist,
                       need=["vn_track_uv", "vn_hold_out_uv", "vn_amp_out_uv", "vn_conv_uv"])
@@ -279,7 +279,7 @@ def box(params_file, work, tag, **plus):
 
 def bench_offset(args):
     """The stage's random offset from fixed-seed samples, and the residue box with it at +-3 sigma."""
-    header, netlist, work, _ = environment()
+    header, netlist, work = environment()
     stage, ota, cmp = stage_figures(work, header, netlist)
     params_file = work / "model.params"
     write_params(params_file, parameters(stage, ota, cmp))
@@ -320,10 +320,12 @@ def bench_agree(args):
     holds no OTA of its own (the drawn stage is flat), so the OTA's gain table is left out: G and the
     residue constants carry the finite gain at the levels where the offset deck reads them, and the
     droop between those levels is under 0.1 mV (model bench's table)."""
-    header, netlist, work, _ = environment()
+    header, netlist, work = environment()
     header = deck_header(header, work)
     log = Path(args.log) if args.log else work / "run.log"
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else 1.8
+    if "SIGNOFF_VDD" not in os.environ:
+        raise Bad("SIGNOFF_VDD is not set: run through signoff")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     rows = adc_codes.read_rows(log.read_text(), vdd)
     if not rows:
         raise Bad(f"{log}: no CONV rows")

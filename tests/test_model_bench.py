@@ -108,3 +108,12 @@ def test_deck_header_from_run_sp(tmp_path):
     (tmp_path / "run.sp").write_text("* run at tt\nv1 a 0 1\n")
     with pytest.raises(mb.Bad):
         mb.deck_header(tmp_path / "absent.spice", tmp_path)
+
+
+def test_agree_needs_the_supply(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n")
+    assert mb.main(["agree"]) == 1

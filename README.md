@@ -147,4 +147,4 @@ eight-core run took longer (storc's rows 1,046 s against 633 s) was not run down
 | tests/ | pytest tests of the scripts, the logic and the model; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
 | sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
-| doc/ | review table (review.md), design notes, change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |
+| doc/ | review table (review.md), design notes, the logic's schedule and arithmetic (logic.md), change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |
