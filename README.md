@@ -129,8 +129,10 @@ corner) set the time; the model benches add about a minute a corner, and five at
 stage's 30 offset samples. The commit after it (58d8028) centres the model's OTA table on the
 stage's own output common mode, at the cost of one operating point; its clean-clone CI (`taskset -c
 2-7`, on six cores beside the two-core run) took 12.7 minutes (764 s), exit 0, with the same
-verdicts and the figures of the results table. A last clean-clone CI on all eight cores, commit
-d350807 (docs since 58d8028), took 12.8 minutes (765 s), exit 0, the same verdicts. Why the first
+verdicts and the figures of the results table. Clean-clone CI on all eight cores of commit
+d350807 (docs since 58d8028) took 12.8 minutes (765 s), and of commit a18235d (comments moved out of
+the RTL into doc/logic.md, the model's table lookup shared, bit for bit the same codes) 12.0
+minutes (717 s), both exit 0 with the same verdicts. Why the first
 eight-core run took longer (storc's rows 1,046 s against 633 s) was not run down.
 
 ## Layout of the tree

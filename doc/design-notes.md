@@ -697,4 +697,4 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   1,766 s unmerged (design notes above); storc's rows took 1,665 s on two cores. The spread between
   the eight-core and the six-core runs (storc's rows 1,046 s against 624 s) was not run down; a
   last eight-core run of commit d350807 (docs since 58d8028) took 12.8 minutes (765 s, storc's
-  rows 633 s), exit 0.
+  rows 633 s), exit 0; commit a18235d 12.0 minutes (717 s), exit 0.
