@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout stage-extracted logic model adc adc-mismatch test pytest signoff clean help
+.PHONY: all netlist stage-netlist layout stage-extracted logic model adc adc-mismatch printed datasheet datasheet-build test pytest signoff clean help
 all: netlist stage-netlist layout stage-extracted logic model
 
 help:
@@ -21,6 +21,8 @@ help:
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make model    - the real-number stage model around the logic: $(MODEL_BIN) (Verilator) and $(MODEL_VVP) (Icarus)"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
+	@echo "make printed  - outside CI: tg, clk and drv at the four corners, tg and clk at the crossings (printed figures, no row)"
+	@echo "make datasheet - doc/plots and the tables of doc/datasheet.md and README.md from the last make signoff (build/signoff)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
@@ -110,6 +112,14 @@ $(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
 
+# Outside CI: the benches with printed figures and no row (signoff run leaves them out).
+PRINTED_JOBS ?= 2
+printed: all
+	signoff sim signoff/storc.toml tg clk drv --corner tt,ss_cold,ss_hot,ff_hot -j $(PRINTED_JOBS) \
+	  --out $(BUILD)/signoff/printed
+	signoff sim signoff/storc_crossings.toml tg clk -j $(PRINTED_JOBS) \
+	  --corner x_ss_cold_plo,x_ss_hot_plo,x_ff_hot_lv_plo,x_ff_hot_lv_phi,x_ff_cold_phi --out $(BUILD)/signoff/printed_crossings
+
 # Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
 adc-mismatch: all
 	signoff sim sweeps/adc_mismatch.toml adc --corner tt --out $(BUILD)/signoff/adc_mismatch
@@ -133,7 +143,22 @@ signoff: all
 	    r=$$(cat $(BUILD)/logs/$$n.rc 2>/dev/null || echo missing); [ "$$r" = 0 ] || { echo "signoff run $$c: exit $$r"; rc=1; }; done; \
 	  exit $$rc
 
+# The datasheet's table and plots from the last make signoff (build/signoff): CI writes them under
+# build/datasheet; `make datasheet` rewrites the committed ones in doc/.
+datasheet-build:
+	@mkdir -p $(BUILD)/datasheet
+	cp doc/datasheet.md README.md $(BUILD)/datasheet/
+	python3 scripts/datasheet.py table $(BUILD)/datasheet/datasheet.md
+	python3 scripts/datasheet.py readme $(BUILD)/datasheet/README.md
+	python3 scripts/datasheet.py plots $(BUILD)/datasheet/plots
+
+datasheet:
+	python3 scripts/datasheet.py table doc/datasheet.md
+	python3 scripts/datasheet.py readme README.md
+	python3 scripts/datasheet.py plots doc/plots
+
 test: all pytest signoff
+	$(MAKE) --no-print-directory datasheet-build
 
 clean:
 	rm -rf $(BUILD)

@@ -192,6 +192,8 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
   tran 1n 340n
   let vhalf = v(vdd)[0] / 2
   let vd = v(outp) - v(outn)
+  * for the datasheet's settling plot
+  wrdata settle_{$st}.txt vd
   let vc = (v(outp) + v(outn)) / 2 - v(vcm)
   let bad = 0
   let t2 = -1
@@ -225,6 +227,8 @@ foreach st amp_z1 amp_z0 amp_p amp_n hold_p hold_n
       echo "{$st}_fin_mv = $&fin_mv"
       echo "{$st}_ideal_mv = $&ideal_mv"
       echo "{$st}_cm_mv = $&cm_mv"
+      let t2_ns = 1e9 * t2
+      echo "{$st}_t2_ns = $&t2_ns"
       if err > errmax
         let errmax = err
       end

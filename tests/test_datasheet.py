@@ -1,0 +1,125 @@
+"""scripts/datasheet.py on runs with known answers (tests/cases/datasheet_runs)."""
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import datasheet as ds  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+RUNS = CASES / "datasheet_runs"
+SPEC = CASES / "datasheet_spec.toml"
+STAGE = RUNS / "storc_stage" / "spec" / "stage" / "tt"
+
+
+def sheet(tmp_path):
+    path = tmp_path / "sheet.md"
+    path.write_text(f"# sheet\n{ds.BEGIN}\nold table\n{ds.END}\nafter\n")
+    return path
+
+
+# ---- spectrum
+@pytest.mark.parametrize("amplitude, expected", [(512.0, 0.0), (256.0, -6.02)])
+def test_sine_level_in_dbfs(amplitude, expected):
+    n, cycles = 4096, 819
+    codes = 512 + amplitude * np.sin(2 * np.pi * cycles * np.arange(n) / n)
+    freq, dbfs = ds.spectrum_dbfs(codes)
+    assert int(np.argmax(dbfs)) == cycles
+    assert dbfs[cycles] == pytest.approx(expected, abs=0.01)
+    assert freq[cycles] == pytest.approx(99.976e3, rel=1e-4)
+
+
+# ---- settling
+def test_worst_step_and_its_time_origin():
+    step, t_ns, err = ds.settling_error(STAGE)
+    assert step == "b_step"
+    assert t_ns[0] == pytest.approx(0.0)
+    # tau 8 ns from 560 mV: 0.579 mV at 55 ns after PH2
+    at55 = err[np.argmin(np.abs(t_ns - 55.0))]
+    assert at55 == pytest.approx(560 * np.exp(-55 / 8), rel=0.02)
+
+
+def test_worst_step_in_the_other_order(tmp_path):
+    copy = tmp_path / "tt"
+    shutil.copytree(STAGE, copy)
+    log = (copy / "run.log").read_text()
+    log = log.replace("a_step_err_mv = 0.010021", "a_step_err_mv = 9").replace(
+        "b_step_err_mv = 0.578647", "b_step_err_mv = 0.01")
+    (copy / "run.log").write_text(log)
+    step, _, err = ds.settling_error(copy)
+    assert step == "a_step"
+    assert err[0] == pytest.approx(600.0)
+
+
+def test_settling_without_a_wave_fails(tmp_path):
+    copy = tmp_path / "tt"
+    shutil.copytree(STAGE, copy)
+    (copy / "settle_b_step.txt").unlink()
+    with pytest.raises(ds.Bad):
+        ds.settling_error(copy)
+
+
+def test_garbled_wave_fails(tmp_path):
+    copy = tmp_path / "tt"
+    shutil.copytree(STAGE, copy)
+    (copy / "settle_b_step.txt").write_text(" 0.0 1.0\n 1e-9 nan-ish\n")
+    with pytest.raises(ds.Bad):
+        ds.settling_error(copy)
+
+
+# ---- table
+def test_table_rows(tmp_path):
+    path = sheet(tmp_path)
+    ds.write_table(path, ds.sheet_lines(ds.collect(RUNS, [SPEC])))
+    text = path.read_text()
+    assert "old table" not in text and text.endswith(f"{ds.END}\nafter\n")
+    lines = {line.split(" | ")[0][2:]: line for line in text.splitlines() if line.startswith("| ")}
+    # min 72.5 (ss_cold), tt 75, max 75 of the corners; 69.5 to 71 at the crossings
+    assert "| at least 66 | 72.5 | 75 | 75 | 69.5 to 71 | dB | schematic | met |" in lines["ota_gain"]
+    assert "| at most 5 | 2.5 | 2.5 | 2.5 |  | mV | schematic | met |" in lines["cmp_offset"]
+    assert lines["ctrl_bench"].endswith("| not measured |")
+
+
+def test_readme_rows(tmp_path):
+    path = sheet(tmp_path)
+    ds.write_table(path, ds.readme_lines(ds.collect(RUNS, [SPEC])))
+    lines = {line.split(" | ")[0][2:]: line for line in path.read_text().splitlines()
+             if line.startswith("| ")}
+    assert "| at least 66 | 72.5 (ss_cold) | 69.5 (x_a) | dB | schematic | ota | met |" in lines["ota_gain"]
+    assert "| at most 5 | 2.5 (tt, sigma of 30 samples) |  | mV |" in lines["cmp_offset"]
+
+
+def test_row_without_a_parameter_fails():
+    with pytest.raises(ds.Bad, match="nokit_row"):
+        ds.collect(RUNS, [CASES / "datasheet_unknown_row.toml"])
+
+
+def test_missing_values_fail(tmp_path):
+    copy = tmp_path / "runs"
+    shutil.copytree(RUNS, copy)
+    (copy / "storc_crossings" / "spec" / "values.csv").unlink()
+    with pytest.raises(ds.Bad, match="missing"):
+        ds.collect(copy, [SPEC])
+
+
+def test_garbled_values_fail(tmp_path):
+    copy = tmp_path / "runs"
+    shutil.copytree(RUNS, copy)
+    (copy / "storc" / "spec" / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,high,dB,x\n")
+    with pytest.raises(ds.Bad, match="not a number"):
+        ds.collect(copy, [SPEC])
+
+
+def test_sheet_without_markers_fails(tmp_path):
+    path = tmp_path / "sheet.md"
+    path.write_text("# sheet\nno markers\n")
+    with pytest.raises(ds.Bad, match="marker"):
+        ds.write_table(path, ["| a |"])
+
+
+def test_plots_without_runs_fail(tmp_path):
+    assert ds.main(["--runs", str(tmp_path / "none"), "plots", str(tmp_path / "out")]) == 1

@@ -7,11 +7,11 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 ## From the thesis
 | thesis | STORC | reason |
 |---|---|---|
-| 15-bit pipeline of 1-bit stages (chapter 6) | one stage reused every clock: a cyclic converter, two capacitor sets alternating | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
-| 2.4 um BiCMOS, bipolar amplifiers | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode holds >= 66 dB over +-0.3 V per side without a second stage once its cascode gates come from wide-swing replicas: least 67.8 dB over the four corners and five crossings (ota bench, schematic, signoff sim; the first cut, with I*R cascode biases, fell to 60.3 dB at a crossing, review L1) |
-| larger swing and reference | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | headroom of cascodes at 1.71 V |
-| C1 = C2, DAC step G*Vref/2 | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the comparator-offset tolerance of 21.4 mV that the box row needs (plan, P1) |
-| capacitor sizes for its resolution | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C | 10 bits and the noise budget of the plan |
+| 15-bit pipeline of 1-bit stages behind a sample-and-hold (sections 3.1, 6.1.1) | one stage reused every clock: a cyclic converter, two capacitor sets alternating; set A's hold into set B in clock 0 is the sample-and-hold | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
+| 2.4 um BiCMOS, bipolar amplifiers (chapter 6) | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode holds >= 66 dB over +-0.3 V per side without a second stage once its cascode gates come from wide-swing replicas: least 69.1 dB over the four corners and five crossings (ota bench, schematic, CI; the first cut, with I*R cascode biases, fell to 60.3 dB at a crossing, review L1) |
+| larger swing and reference (section 6.1) | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | the cascodes' headroom at 1.71 V |
+| C1 = C2, DAC step G*Vref/2 (sections 6.3, 4.7) | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the comparator-offset tolerance of 21.4 mV that the box row needs (plan, P1) |
+| capacitors sized for 15 bits (section 6.4.3) | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C: 72 uV for A's sample | 10 bits: the stage's 150 uV row and the cascade's 180 uV budget in the SNDR row (plan, Noise); larger sets cost the OTA settling current |
 | comparator offset handled by redundancy (section 4.5) | the same, plus three extra decisions in calibration conversions and averaging over 2^AVG | plan, R7 and R8 |
 
 ## From the plan
@@ -31,6 +31,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | storc_ota tail 32 unit currents (320 uA at tt), folded current 120 uA | tail 34 units (W 204, 340 uA at tt), folded current 110 uA | the drawn stage's extraction settles slew-bound: 0.659 -> 0.289 mV at ss_cold (settle bench, extracted), with the gain and loop margins still met at every corner and crossing (design notes) |
 | storc_stage about 150 x 120 um | 281.7 x 345.4 um (97,274 um2), the bank alone 261.7 x 164.4 um | the MIM units' pitch that capm.11 sets (7.0 x 5.6 um), the two switch banks beside the array, the spacing that cut the summing nodes' and top plates' wiring, the hold switches in the channel beside the summing-node risers |
 | the drawn stage in the converter's configuration, with its extraction as Magic writes it | signoff/storc.toml, storc_stage.toml and storc_crossings.toml simulate the project's own merge of Magic's extraction (scripts/merge_extraction.py): parallel fingers and MIM units as one device each, m = mult = N, their junctions summed, every capacitance kept | the converter bench on the unmerged extraction took 1,766 s of CPU at tt against 1,130 s merged, with the same codes but one that sits on a transition (design notes) |
+| beta about 0.48 and CL about 2.8 pF in amplify (plan, Settling) | beta 0.312 on the drawn stage's extraction (offset deck, tt): the summing nodes carry the OTA's input pair, the top-plate switches' junctions and the wiring across the bank | the drawn stage's loads; the settling at 55 ns is kept by the OTA's tail at 34 units: 0.330 mV at ss_hot against 0.59 (settle bench, extracted, CI) |
 | storc_drv of kit cells at transistor level (xschem) | spice/storc_drv.spice, hand-written: the project's own static latches (transmission gate, inverter, keeper on while shut) on storc_clkgen's shared PH1/PH1B and PH2/PH2B, and one complex gate and one inverter per switch pair, one device a transistor function (348 MOS for 668) | every finger of a kit cell was its own device in the converter's transient (a third of its CPU), and a kit latch in it flipped at the converter bench's options (row dac_errors; design notes) |
 | calibration conversions of 16 clocks | a calibration conversion measuring W(k), k >= 3, runs clock 0 and then clocks k-1 .. 15 (storc_seq) | clocks 1 .. k-2 only amplify a residue that nothing uses; calibration is 42 * 2^AVG clocks shorter (5.25 us at AVG = 0), and so is the converter bench |
 | every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |
