@@ -13,7 +13,7 @@ import datasheet as ds  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 RUNS = CASES / "datasheet_runs"
 SPEC = CASES / "datasheet_spec.toml"
-STAGE = RUNS / "storc_stage" / "spec" / "stage" / "tt"
+STAGE_LOG = RUNS / "storc_stage" / "spec" / "stage" / "tt" / "run.log"
 
 
 def sheet(tmp_path):
@@ -34,8 +34,21 @@ def test_sine_level_in_dbfs(amplitude, expected):
 
 
 # ---- settling
-def test_worst_step_and_its_time_origin():
-    step, t_ns, err = ds.settling_error(STAGE)
+def stage_run(tmp_path):
+    """run.log of two steps with PH2 at 100 ns: a_step to +600 mV (tau 5 ns), b_step to -560 mV
+    (tau 8 ns), and their waves as ngspice's wrdata writes them."""
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    shutil.copy(STAGE_LOG, folder / "run.log")
+    t = np.arange(0, 300e-9, 1e-9)
+    for step, fin, tau in (("a_step", 600.0, 5e-9), ("b_step", -560.0, 8e-9)):
+        v = np.where(t < 100e-9, 0.0, fin * (1 - np.exp(-(t - 100e-9) / tau))) * 1e-3
+        (folder / f"settle_{step}.txt").write_text("".join(f" {a:.10e}  {b:.10e} \n" for a, b in zip(t, v)))
+    return folder
+
+
+def test_worst_step_and_its_time_origin(tmp_path):
+    step, t_ns, err = ds.settling_error(stage_run(tmp_path))
     assert step == "b_step"
     assert t_ns[0] == pytest.approx(0.0)
     # tau 8 ns from 560 mV: 0.579 mV at 55 ns after PH2
@@ -44,8 +57,7 @@ def test_worst_step_and_its_time_origin():
 
 
 def test_worst_step_in_the_other_order(tmp_path):
-    copy = tmp_path / "tt"
-    shutil.copytree(STAGE, copy)
+    copy = stage_run(tmp_path)
     log = (copy / "run.log").read_text()
     log = log.replace("a_step_err_mv = 0.010021", "a_step_err_mv = 9").replace(
         "b_step_err_mv = 0.578647", "b_step_err_mv = 0.01")
@@ -56,16 +68,14 @@ def test_worst_step_in_the_other_order(tmp_path):
 
 
 def test_settling_without_a_wave_fails(tmp_path):
-    copy = tmp_path / "tt"
-    shutil.copytree(STAGE, copy)
+    copy = stage_run(tmp_path)
     (copy / "settle_b_step.txt").unlink()
     with pytest.raises(ds.Bad):
         ds.settling_error(copy)
 
 
 def test_garbled_wave_fails(tmp_path):
-    copy = tmp_path / "tt"
-    shutil.copytree(STAGE, copy)
+    copy = stage_run(tmp_path)
     (copy / "settle_b_step.txt").write_text(" 0.0 1.0\n 1e-9 nan-ish\n")
     with pytest.raises(ds.Bad):
         ds.settling_error(copy)
