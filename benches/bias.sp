@@ -1,22 +1,11 @@
-* bias: start-up of storc_bias from a 0 V supply ramp (schematic), with the OTA and CMFB as its loads
-* VDD ramps from 0 V at t = 0 to {vdd} at 1 us, through 10 ohm; the run lasts 20 us.
-* Operating point (ibias_ua): the OTA bias current IBOTA (into the OTA's IBIAS) at the DC operating
-* point of the same circuit at the final supply (vsup's dc value), with the live state of the core
-* forced by .nodeset on VPB, VBN and the start-up node X (the live values at tt). It is taken from
-* that operating point, never from the transient, so a core that stays dead cannot define its own
-* reference. The operating point counts as live only above 2 uA (a tenth of the design current;
-* a dead core carries under 1 nA at the corners run); below that start_us is the whole run.
-* start_us: from the start of the supply ramp (t = 0) to the time from which IBOTA stays within 2 %
-* of ibias_ua to the end of the run; the whole run (20 us) when it never gets there.
-* t90_us: when VDD reaches 90 % of its final value (for the converter's settling count).
-* ifin_ua: IBOTA at the end of the run. bias_power_mw: storc_bias's own supply current at the end
-* of the run times the supply, IBOTA included. The CMFB clocks are held in the refresh state (PH2 on).
+* bias: start-up of storc_bias from a 0 V supply ramp, OTA and CMFB as loads
 vsup sup 0 dc {vdd} pwl(0 0 1u {vdd})
 rsup sup vdd 10
 vsb vdd vddb 0
 vib ibota ibx 0
 vcms vcms 0 0.9
 rcm vcms vcm 50
+* CMFB held in refresh (PH2)
 vph1 ph1 0 0
 vph1b ph1b vdd 0
 vph2 ph2 vdd 0
@@ -24,10 +13,10 @@ vph2b ph2b 0 0
 xb ibota vcmb vddb 0 storc_bias
 xo vcm vcm outp outn cmfb ibx vdd 0 storc_ota
 xc outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-* live state of the core (its operating point at tt): the mirror gate VPB 1.27 V below VDD, VBN
-* 0.63 V, X near 0 V (start-up released)
+* live core at tt, start-up released
 .nodeset v(xb.vpb)={vdd-1.27} v(xb.vbn)=0.63 v(xb.x)=0
 .control
+* IBOTA from the forced op, never the transient: a dead core must not set its own reference
 op
 let iop = abs(i(vib))
 set iopv = $&iop
@@ -56,6 +45,7 @@ if outside[k] = 0
     let k = k - 1
   end
 end
+* live above a tenth of the design current
 if iop < 2e-6
   echo "operating point not live: IBOTA $&iop A at the final supply"
   let tin = tend

@@ -1,21 +1,18 @@
-* clk: edge order at the switches (printed, not locked). storc_clkgen drives storc_drv, which
-* drives two capacitor sets (their switch gates are the real load). Roles are held static:
-* set A tracks the residue (ph2) and resets (ph1), set B amplifies (ph2) and resets (ph1).
-* Times are read at the switch gates, after the first few clocks, at the rising CLK edge of the
-* fourth period (t0 = 437.5 ns) and the falling edge before it.
+* clk: edge order at the switches (printed, not locked)
 .param tclk=125n
 vdd vdd 0 {vdd}
-* CLK: 8 MHz, 50 %, 0.3 ns edges, through 100 ohm (the pad and wire)
+* CLK through the pad and wire
 vclk clks 0 pulse(0 {vdd} 62.5n 0.3n 0.3n 62.2n {tclk})
 rclk clks clk 100
 vvcm vcm 0 0.9
 vrp vrefp 0 1.2
 vrn vrefn 0 0.6
-* static roles and logic levels, each through 1 kohm (a logic output)
+* static roles, 1 kohm logic outputs
 vhi hi 0 {vdd}
 rone one hi 1k
 rzero zero 0 1k
 xclk clk ph1 ph1b ph2 ph2b ph2e cmpck vdd 0 storc_clkgen
+* roles held: A tracks and resets, B amplifies and resets
 xdrv ph1 ph1b ph2 ph2b ph2e one zero zero zero
 + one zero zero one zero zero zero
 + one zero zero zero zero zero one
@@ -36,6 +33,7 @@ ron outn vcm 1k
 .control
 run
 let h = vdd/2
+* switch gates, fourth period
 meas tran t_ck     when v(clk)=h      rise=1 td=430n
 meas tran t_sample when v(a_topvcm)=h fall=1 td=430n
 meas tran t_cmp    when v(cmpck)=h    rise=1 td=430n

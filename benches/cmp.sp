@@ -1,15 +1,4 @@
-* cmp: storc_cmp input offset (bisection), decision time at 0.5 mV overdrive, power at 8 MHz, input capacitance
-* The differential input of each transient is dif = vo + va*tog: tog is -1 in the first clock cycle
-* and +1 in the second, so the first decision (at vo - va) sets D to the opposite state and the
-* second (at vo + va) is the one judged. Inputs at 0.9 V common mode through 1 kohm each (the stage
-* output); CK an 8 MHz clock with 100 ps edges through 50 ohm, high (evaluate) in the second half.
-* D and DB each drive the next stage: an estimated 10 fF route and two inverter inputs (kit devices).
-* Figures:
-*   offset_mv      V(INP) - V(INN) at which D turns to 1 after a D = 0 decision, signed (a sample)
-*   tdec_ns        CK rise to D at vdd/2, 0.5 mV beyond the offset, the slower of D rising and falling
-*   power_uw       VDD supply at 8 MHz with D toggling each cycle; ck_drive_uw the CK pin's charge
-*                  times the supply (the clock driver's share, not in power_uw)
-*   cin_*_ff       input capacitance at 10 MHz, in reset and with the side decided (CK held high)
+* cmp: storc_cmp offset, decision time, power and input capacitance
 .param vdd=1.8
 vdd vdd 0 {vdd}
 vck ckp 0 pulse(0 {vdd} 62.5n 100p 100p 62.4n 125n)
@@ -18,6 +7,7 @@ rck cks ck 50
 vcm cm 0 0.9
 vo von 0 0
 va van 0 50m
+* tog flips D before the judged decision
 vtog tog 0 pulse(-1 1 135n 200p 200p 124.6n 250n)
 binp inps 0 v = v(cm) + 0.5*(v(von) + v(van)*v(tog))
 binn inns 0 v = v(cm) - 0.5*(v(von) + v(van)*v(tog))
@@ -26,7 +16,7 @@ vacn innr inns dc 0 ac 0
 rinp inpr inp 1k
 rinn innr inn 1k
 xdut inp inn ck d db vdd 0 storc_cmp
-* next stage on D and DB: route estimate and an inverter of twice the kit's inv_1 input
+* next stage on D, DB: route and twice inv_1's input
 cld d 0 10f
 cldb db 0 10f
 xlnd ld d 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.3 nf=2 ad=0.19 as=0.38 pd=1.88 ps=3.76
@@ -35,16 +25,15 @@ xlndb ldb db 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.3 nf=2 ad=0.19 as=0.38 pd=1.
 xlpdb ldb db vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 * defined start of the output latch
 .ic v(d)=0 v(db)={vdd}
-* a guess that leads the held evaluate operating point (input capacitance) to its decided state
+* guess that leads the held evaluate op to its decided state
 .nodeset v(xdut.on)=0 v(xdut.xn)=0
 .control
 set num_threads=1
 save v(vdd) v(d) v(ck) v(inp) v(inn) v(xdut.op) v(xdut.on) i(vdd) i(vck) i(vacp) i(vacn)
-* State lives in the const plot; each transient's result is read in its own plot and carried
-* over through a variable. Every measure is preset to 0 and checked, so a failed one prints nothing.
+* state in the const plot; each measure preset and checked
 setplot const
 let ok = 1
-* ---- offset: bisection on the judged input x over -50..+50 mV, 16 steps (1.5 uV)
+* OFFSET: bisection over -50..+50 mV, 16 steps
 alter va dc = 50m
 alter vo dc = -100m
 tran 50p 245n 0 1n
@@ -89,7 +78,7 @@ while n < 16
 end
 let off = (lo + hi)/2
 let off_mv = off*1000
-* ---- decision time, CK rise to D at vdd/2, 0.5 mV beyond the offset: D rising, then D falling
+* DECISION TIME, 0.5 mV beyond the offset
 let vov = off + 0.5m - 50m
 alter vo dc = $&vov
 tran 50p 300n 0 1n
@@ -125,9 +114,7 @@ let tdec = tdr_ns
 if tdf_ns > tdr_ns
   let tdec = tdf_ns
 end
-* ---- power: 8 MHz, decisions alternating at +-10 mV (D toggles each cycle), 125-625 ns (4 cycles).
-* The clock pin's share: the charge CK draws on its rising edge (187.5-189.5 ns) times the supply,
-* as the clock driver takes it from VDD.
+* POWER: D toggling, four cycles; CK's share is its edge charge times VDD
 alter vo dc = 0
 alter va dc = 10m
 tran 50p 625n 0 1n
@@ -146,8 +133,7 @@ if qsup >= 0 or qck >= 0
 end
 let psup_uw = -qsup*2*vh/500n*1e6
 let pck_uw = -qck*2*vh*8meg*1e6
-* ---- input capacitance at 10 MHz: reset (CK low, the phase in which the stage settles), then
-* decided (CK held high, INN 50 mV above INP: the INN device conducts in triode, the larger side)
+* INPUT CAPACITANCE at 10 MHz: reset, then decided (INN in triode)
 alter va dc = 0
 alter vacp ac = 1
 ac lin 1 10meg 10meg

@@ -1,26 +1,8 @@
-* cmp_noise: storc_cmp's input-referred noise, an estimate from .noise in its integration phase
-* Method (the integration phase dominates a StrongARM's noise; the regeneration that follows divides
-* its own noise by the gain built up by then). While CK is high and before the regenerative pair
-* conducts, the input pair's current discharges XP/XN and then OP/ON: the differential input is
-* integrated over a time T_int, which acts on the input noise as a filter of noise bandwidth
-* 1/(2 T_int). Two copies of the cell:
-*   xdt  transient: CK rises (100 ps edge through 50 ohm, as the cmp bench) with the inputs at VCM
-*        +-0.5 mV; T_int runs from CK at vdd/2 until the lower of OP and ON has fallen by |Vtp| of
-*        the PMOS pair (its vth at the noise copy's operating point), where the PMOS pair begins to
-*        regenerate.
-*   xdn  .noise: CK held high, XP XN OP ON held at VDD through 1 H (open in the band, noiseless), the
-*        state at the start of integration (input pair saturated, the NMOS and PMOS cross pairs and
-*        the reset devices off). Input: the differential source vdif about VCM (E sources, noiseless).
-* cmp_vn_uv = sqrt of the input-referred density squared integrated from 1 kHz to 1 THz with weight
-* 1/(1 + (f/fc)^2), fc = 1/(pi T_int): the single pole of noise bandwidth 1/(2 T_int), weight 1 at
-* low frequency, where the input pair's flicker noise is taken whole (1 kHz, about the calibration's
-* averaging time, is the lower end).
-* Printed: cmp_vn_uv (rms, differential, at the input), cmp_tint_ps, cmp_vn_1g_nv (density at 1 GHz,
-* nV/sqrt(Hz)). Each measurement starts from a sentinel; a failed one prints no cmp_vn_uv.
+* cmp_noise: storc_cmp's input-referred noise from .noise in its integration phase
 .param vcm_in=0.9
 .csparam vcm_in={vcm_in}
 vdd vdd 0 {vdd}
-* ---- transient copy
+* TRANSIENT COPY
 vck ckp 0 pulse(0 {vdd} 2n 100p 100p 10n 20n)
 rck ckp ck 50
 vtp tinp 0 {vcm_in + 0.25m}
@@ -29,7 +11,7 @@ xdt tinp tinn ck dt dtb vdd 0 storc_cmp
 cldt dt 0 10f
 cldtb dtb 0 10f
 .ic v(dt)=0 v(dtb)={vdd}
-* ---- noise copy: integration state held at its start
+* NOISE COPY, HELD AT THE START OF INTEGRATION
 vdif dif 0 dc 0 ac 1
 einp ninp 0 vol='vcm_in + v(dif)/2'
 einn ninn 0 vol='vcm_in - v(dif)/2'
@@ -37,13 +19,14 @@ vckn ckn 0 {vdd}
 xdn ninp ninn ckn dn dnb vdd 0 storc_cmp
 cldn dn 0 10f
 cldnb dnb 0 10f
+* 1 H: open in band, noiseless
 lxp xdn.xp vdd 1
 lxn xdn.xn vdd 1
 lop xdn.op vdd 1
 lon xdn.on vdd 1
 .control
 let ok = 1
-* each analysis has its own plot: values carried over through variables
+* values carried across plots by variables
 op
 let vthp = abs(@m.xdn.xmpp.msky130_fd_pr__pfet_01v8[vth])
 let vsup = v(vdd)
@@ -53,7 +36,7 @@ tran 5p 6n
 let vthp = $vtpv
 let vsup = $vsupv
 let vh = vsup / 2
-* the lower output: with a large offset one side regenerates before the common mode gets there
+* lower output: one side may regenerate early
 let vlow = (v(xdt.op) + v(xdt.on) - abs(v(xdt.op) - v(xdt.on))) / 2
 let vend = vsup - vthp
 let tck = -1
@@ -74,6 +57,7 @@ let ok = $okv
 let f = frequency
 let sin2 = inoise_spectrum * inoise_spectrum
 let fc = 1 / (pi * tint)
+* single pole of noise bandwidth 1/(2 T_int)
 let w = sin2 / (1 + (f / fc) * (f / fc))
 let n = length(f)
 let acc = 0
@@ -82,7 +66,7 @@ while j < n
   let acc = acc + 0.5 * (w[j] + w[j-1]) * (f[j] - f[j-1])
   let j = j + 1
 end
-* the density at 1 GHz, a point of the grid
+* density at 1 GHz
 let s1g = -1
 let j = 0
 while j < n

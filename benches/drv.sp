@@ -1,60 +1,10 @@
-* drv: stray switch pulses and overlaps of the switch drives (printed, not locked; review R3).
-* storc_clkgen drives storc_drv, which drives the switch gates of two storc_capset loads, the three
-* OTA-hold switches of storc_stage (storc_tg) and the PH1/PH2 switches of storc_cmfb; storc_cmp,
-* clocked by CMPCK, makes the decision D. The roles come in as storc_logic drives them: ph2 roles
-* 0.2-0.5 ns after each rising CLK edge, ph1 roles (rst, trkin1, force) 0.2-0.5 ns after each
-* falling edge, each through 500 ohm with 0.2 ns edges. The analog nodes are held by resistors to
-* VCM, as in the clk bench: the switch gates are the load that matters here (the OTA and its
-* settling are not simulated in this bench).
-*
-* Role schedule, one CLK period a row (clock j starts at the rising edge, 62.5 + 125 j ns); D is the
-* decision made at that edge (loaded by the set that amplifies in the clock, unless forced):
-*  j   clock  ph1 roles                    ph2 roles              D  amplifier's reference
-*  0   9      a_rst                        b_amp a_trkout         0  (start-up: latches load)
-*  1   10     b_rst                        a_amp b_trkout         0  A: REFN   judged from here (187.5 ns)
-*  2   11     a_rst                        b_amp a_trkout         1  B: REFP
-*  3   12     a_rst b_rst                  a_trkin ota_hold2      0
-*  4   13     a_trkin1 b_rst               a_trkin ota_hold2      1
-*  5   14     a_trkin1 b_rst               a_trkin ota_hold2      0
-*  6   15     a_trkin1 b_rst               a_trkin ota_hold2      1  A samples VIN at PH2E
-*  7   0      b_rst                        a_hold b_trkout        1  calibration conversion, k = 2, f = 1
-*  8   1      a_rst                        b_amp a_trkzero        0  B: REFN
-*  9   2      b_rst force_en force_bit     a_amp b_trkout         0  A: REFP (forced 1)
-* 10   3      a_rst                        b_amp a_trkout         1  B: REFP
-* 11   4      b_rst                        a_amp b_trkout         1  A: REFP
-* 12   15     a_rst b_rst                  ota_hold2              0  end of a calibration conversion
-* 13   0'     b_rst                        a_hold b_trkout        1  calibration conversion, k = 3, f = 0
-* 14   1'     a_rst                        b_amp a_trkout         0  B: REFN
-* 15   2'     b_rst                        a_amp b_trkzero        0  A: REFN
-* 16   3'     a_rst force_en               b_amp a_trkout         1  B: REFN (forced 0)
-* 17   4'     b_rst                        a_amp b_trkout         1  A: REFP
-* 18   5'     a_rst                        b_amp a_trkout         0  B: REFN   run ends mid-PH2 (2.41 us)
-* Rows 0-11 are storc_seq's schedule for the end of a normal conversion followed by a calibration
-* conversion of W2 (k = 2, f = 1); rows 12-18 the end of a calibration conversion and the start of
-* one of W3 (k = 3, f = 0), where B takes the forced bit. Every role that storc_seq uses changes in
-* both directions; both sets reset, track OUT, track zero and amplify, A tracks VIN and holds, and
-* each set's DAC latch loads 0 and 1 and is closed in front of a forced bit's release (rows 9, 16).
-* storc_seq never has B track VIN or hold: storc_drv leaves B_TRKIN1, B_TRKIN and B_HOLD unconnected
-* and ties B_VIN off, so the bench drives those three roles low.
-* The comparator's input changes 30 ns after each rising CLK edge, for the decision at the next.
-*
-* Figures (scripts/drv_pulses.py, from the EN waveforms written here; "on" is EN above vdd/2):
-*   stray_pulses, stray_width_ns   high pulses shorter than 10 ns on any EN (count, widest)
-*   min_pulse_ns                   the shortest pulse that is not stray (the meant pulses' floor)
-*   overlap_ns                     the longest time two switches that must never be on together are
-*                                  both on (0 when none), with the pair printed beside it
-*   min_gap_ns                     the shortest break between one switch of such a pair turning off
-*                                  and the other turning on (the non-overlap margin), with the pair
-* and from this deck:
-*   dac_errors                     amplifies (j = 1-18) whose reference switch, read mid-PH2, is not
-*                                  the one the table above gives (decision or force through the
-*                                  DAC latch); 0 when D and force pass as meant
+* drv: stray switch pulses and overlaps of the switch drives (printed, not locked)
 .param tclk=125n
 vdd vdd 0 {vdd}
-* CLK: 8 MHz, 50 %, 0.3 ns edges, through 100 ohm (the pad and wire)
+* CLK through the pad and wire
 vclk clks 0 pulse(0 {vdd} 62.5n 0.3n 0.3n 62.2n {tclk})
 rclk clks clk 100
-* references and common mode through 50 ohm (decoupled on chip in storc_adc: 14, 14, 7 pF)
+* references and common mode, decoupled as in storc_adc
 vvcm vcms 0 0.9
 vrp vrps 0 1.2
 vrn vrns 0 0.6
@@ -64,12 +14,12 @@ rrn vrns vrefn 50
 cdcm vcm 0 7p
 cdrp vrefp 0 14p
 cdrn vrefn 0 14p
-* input: +-0.2 V differential about 0.9 V, 100 ohm a side
+* input, 100 ohm a side
 vip vips 0 1.0
 vin vins 0 0.8
 rip vips vinp 100
 rin vins vinn 100
-* roles: the logic's outputs (ph1 roles from 0.2 ns after the falling edge, ph2 roles from 0.2 ns after the rising one; delays 0.2-0.5 ns by role), 0.2 ns edges
+* ROLES as the logic drives them, 0.2-0.5 ns after the edges
 va_rst s_a_rst 0 pwl(0 {vdd} 125.35n {vdd} 125.55n 0 250.35n 0 250.55n {vdd} 500.35n {vdd} 500.55n 0 1000.35n 0 1000.55n {vdd} 1125.35n {vdd} 1125.55n 0 1250.35n 0 1250.55n {vdd} 1375.35n {vdd} 1375.55n 0 1500.35n 0 1500.55n {vdd} 1625.35n {vdd} 1625.55n 0 1750.35n 0 1750.55n {vdd} 1875.35n {vdd} 1875.55n 0 2000.35n 0 2000.55n {vdd} 2125.35n {vdd} 2125.55n 0 2250.35n 0 2250.55n {vdd})
 va_trkin1 s_a_trkin1 0 pwl(0 0 500.45n 0 500.65n {vdd} 875.45n {vdd} 875.65n 0)
 va_trkin s_a_trkin 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0)
@@ -87,7 +37,7 @@ vb_amp s_b_amp 0 pwl(0 {vdd} 187.95n {vdd} 188.15n 0 312.95n 0 313.15n {vdd} 437
 vota_hold2 s_ota_hold2 0 pwl(0 0 438.05n 0 438.25n {vdd} 938.05n {vdd} 938.25n 0 1563.05n 0 1563.25n {vdd} 1688.05n {vdd} 1688.25n 0)
 vforce_en s_force_en 0 pwl(0 0 1125.65n 0 1125.85n {vdd} 1250.65n {vdd} 1250.85n 0 2000.65n 0 2000.85n {vdd} 2125.65n {vdd} 2125.85n 0)
 vforce_bit s_force_bit 0 pwl(0 0 1125.35n 0 1125.55n {vdd} 1250.35n {vdd} 1250.55n 0)
-* the logic's output drivers: 500 ohm into the role latches of storc_drv
+* logic outputs into the role latches
 ra_rst s_a_rst a_rst 500
 ra_trkin1 s_a_trkin1 a_trkin1 500
 ra_trkin s_a_trkin a_trkin 500
@@ -113,7 +63,7 @@ xdrv ph1 ph1b ph2 ph2b ph2e d ota_hold2 force_en force_bit
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
 + b_topvcm b_topvcmb b_fb b_fbb b_vin b_vinb b_out1 b_out1b b_out2 b_out2b b_bvcm b_bvcmb b_cmvcm b_cmvcmb b_b3vcm b_b3vcmb b_refp b_refpb b_refn b_refnb
 + hold holdb vdd 0 storc_drv
-* the loads: two capacitor sets, the OTA-hold switches and the CMFB, as in storc_stage
+* LOADS as in storc_stage
 xca sump sumn vinp vinn outp outn vrefp vrefn vcm
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
 + vdd 0 storc_capset
@@ -126,13 +76,12 @@ xho outp outn hold holdb vdd 0 storc_tg
 xcmfb outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
 vvcmb vcmb 0 0.9
 rcmfb cmfb vcm 1meg
-* the OTA's nodes held near VCM: summing nodes 1 kohm, outputs 1 kohm (the OTA's output stand-in)
+* OTA nodes held near VCM
 rsp sump vcm 1k
 rsn sumn vcm 1k
 rop outp vcm 1k
 ron outn vcm 1k
-* the comparator: +-10 mV differential about 0.9 V, through 1 kohm a side into 2 pF, as the stage
-* output (about 2.8 pF a side) drives it
+* comparator input, 1 kohm into 2 pF as the stage drives it
 vcmpd dcmp 0 pwl(0 -10m 217.5n -10m 218.5n 10m 342.5n 10m 343.5n -10m 467.5n -10m 468.5n 10m 592.5n 10m 593.5n -10m 717.5n -10m 718.5n 10m 967.5n 10m 968.5n -10m 1217.5n -10m 1218.5n 10m 1467.5n 10m 1468.5n -10m 1592.5n -10m 1593.5n 10m 1717.5n 10m 1718.5n -10m 1967.5n -10m 1968.5n 10m 2217.5n 10m 2218.5n -10m)
 bcp cps 0 v = 0.9 + v(dcmp)/2
 bcn cns 0 v = 0.9 - v(dcmp)/2
@@ -141,28 +90,25 @@ rcn cns cmpn 1k
 ccp cmpp 0 2p
 ccn cmpn 0 2p
 xcmp cmpp cmpn cmpck d db vdd 0 storc_cmp
-* D also reaches the logic (a bridge input) and DB an estimated route
+* D to a bridge input, DB to a route
 cd d 0 5f
 cdb db 0 10f
-* Steps: at most 1 ns between edges, the edges set by truncation error, reltol 1e-4. With the
-* default reltol (1e-3) the run at tt flipped latches that were closed: set A's DAC latch lost its
-* forced 1 when the force latch reopened 2 ns after the DAC latch had shut, and a comparator decision
-* of -10 mV came out 1; with 1e-4 both are right (schematic, tt, runs to 1.26 us).
+* reltol 1e-4: at 1e-3 closed latches flipped (design notes)
 .options reltol=1e-4
 .tran 0.1n 2410n 0 1n
 .control
 save vdd clk ph1 ph2 ph2e cmpck d xdrv.dsel xdrv.a_dgate xdrv.b_dgate hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn
 + b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
 run
-* the EN waveforms, one time column, for scripts/drv_pulses.py
+* EN waveforms for drv_pulses.py
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata drv_en.txt hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn
 + b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
-* each DAC latch's gate and its input (the decision or the forced bit), for dac_hold_ns
+* DAC latch gates and inputs, for dac_hold_ns
 wrdata drv_dac.txt xdrv.a_dgate xdrv.b_dgate xdrv.dsel
-* the reference each amplify took, mid-PH2 of clock j (62.5 + 125 j + 95 ns): 1 = REFP, 0 = REFN
+* expected reference mid-PH2 of clock j: 1 = REFP, 0 = REFN
 compose ja values 1 9 11 15 17
 compose ea values 0 1 1 0 1
 compose jb values 2 8 10 14 16 18

@@ -1,16 +1,4 @@
-* loop: stability of storc_ota with storc_cmfb and storc_bias in the stage's three configurations (schematic)
-* Each configuration is its own copy (OTA, CMFB, bias) with its loads; the loop is broken at both OTA outputs,
-* between the OTA (node oa) and everything it drives (node ob), by a series voltage source VX and a shunt current
-* source IX (Tian's method, R. D. Middlebrook's double injection: Tv from the voltage run, Ti from the current run,
-* T = (Tv Ti - 1) / (Tv + Ti + 2)). Differential runs inject +-0.5 on the two sides, common-mode runs +0.5 on both.
-*  hold: all 57U of a set in feedback per side (beta about 0.95), the other set (56U) tracking the output;
-*  amp:  C2 + C3 = 29U in feedback, C1 = 28U to the reference (AC ground), the other set (56U) on the output;
-*  held (ph1): summing nodes to VCM and the outputs shorted through storc_tg, no set on the outputs; CS across CC.
-* Capacitors are cap_mim_m3_1 4x4 um units composed with MF (57U = MF 57). Estimated loads (plain C): met3 bottom
-* plates 1 fF a unit on the nodes they face, summing-node switch junctions and wiring 20 fF, comparator input 50 fF
-* (its budget). DC: 1 Gohm from each output to its summing node (bias only; its effect ends below 1 kHz), and the
-* switched-capacitor CMFB's DC steady state V(CMFB) = V(VCMB) + output CM - V(VCM) through 1 Gohm, as in bench ota.
-* Prints each margin, pm_deg (worse differential), cm_pm_deg (worst common mode), and the output common mode.
+* loop: stability of storc_ota with storc_cmfb and storc_bias in the stage's three configurations
 vdd vdd 0 {vdd}
 vcms vcms 0 0.9
 rcm vcms vcm 50
@@ -18,13 +6,14 @@ vph1 ph1 0 0
 vph1b ph1b vdd 0
 vph2 ph2 vdd 0
 vph2b ph2b 0 0
-* ---- copy h
+* COPY H: hold
 xbh ibiash vcmbh vdd 0 storc_bias
 xoh inph innh oahp oahn cmfbh ibiash vdd 0 storc_ota
 vxhp obhp oahp dc 0 ac 0
 ixhp 0 oahp dc 0 ac 0
 vxhn obhn oahn dc 0 ac 0
 ixhn 0 oahn dc 0 ac 0
+* CMFB's DC steady state
 ecmh cmdch 0 vol='v(vcmbh) + (v(obhp) + v(obhn))/2 - v(vcm)'
 rcmh cmdch cmfbh 1G
 xfhp inph obhn sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=57 m=57
@@ -35,10 +24,11 @@ cbhp obhp 0 {57f+56f+50f}
 cbhn obhn 0 {57f+56f+50f}
 cshp inph 0 20f
 cshn innh 0 20f
+* DC path, bias only
 rdhp obhn inph 1G
 rdhn obhp innh 1G
 xch obhp obhn cmfbh vcm vcmbh ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-* ---- copy a
+* COPY A: amplify
 xba ibiasa vcmba vdd 0 storc_bias
 xoa inpa inna oaap oaan cmfba ibiasa vdd 0 storc_ota
 vxap obap oaap dc 0 ac 0
@@ -60,7 +50,7 @@ csan inna 0 20f
 rdap oban inpa 1G
 rdan obap inna 1G
 xca obap oban cmfba vcm vcmba ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-* ---- copy p
+* COPY P: held (PH1)
 xbp ibiasp vcmbp vdd 0 storc_bias
 xop inpp innp oapp oapn cmfbp ibiasp vdd 0 storc_ota
 vxpp obpp oapp dc 0 ac 0
@@ -95,6 +85,7 @@ end
 let vocm_v = vocm_a
 echo "vocm_v = $&vocm_v"
 echo "vocm_err_mv = $&vocm_err_mv"
+* DIFFERENTIAL, VOLTAGE INJECTION
 alter @vxhp[acmag] = 0.5
 alter @vxhp[acphase] = 0
 alter @ixhp[acmag] = 0
@@ -120,6 +111,7 @@ alter @vxpn[acphase] = 180
 alter @ixpn[acmag] = 0
 alter @ixpn[acphase] = 180
 ac dec 40 10k 10G
+* DIFFERENTIAL, CURRENT INJECTION
 alter @vxhp[acmag] = 0
 alter @vxhp[acphase] = 0
 alter @ixhp[acmag] = 0.5
@@ -145,6 +137,7 @@ alter @vxpn[acphase] = 180
 alter @ixpn[acmag] = 0.5
 alter @ixpn[acphase] = 180
 ac dec 40 10k 10G
+* COMMON MODE, VOLTAGE INJECTION
 alter @vxhp[acmag] = 0.5
 alter @vxhp[acphase] = 0
 alter @ixhp[acmag] = 0
@@ -170,6 +163,7 @@ alter @vxpn[acphase] = 0
 alter @ixpn[acmag] = 0
 alter @ixpn[acphase] = 0
 ac dec 40 10k 10G
+* COMMON MODE, CURRENT INJECTION
 alter @vxhp[acmag] = 0
 alter @vxhp[acphase] = 0
 alter @ixhp[acmag] = 0.5
@@ -196,6 +190,7 @@ alter @ixpn[acmag] = 0.5
 alter @ixpn[acphase] = 0
 ac dec 40 10k 10G
 * the AC runs are plots ac1 (dm, voltage), ac2 (dm, current), ac3 (cm, voltage), ac4 (cm, current)
+* T = (Tv Ti - 1) / (Tv + Ti + 2)
 let va = ac1.v(oahp) - ac1.v(oahn)
 let vb = ac1.v(obhp) - ac1.v(obhn)
 let tv = -va / vb

@@ -1,49 +1,13 @@
-* offset: each capacitor set's offset, gain G and reference step r, set A's hold, and the settling of each amplify (storc_stage)
-* The residue stage alone, driven as the stage bench drives it: each switch control from the bench
-* through 300 ohm with 0.5 ns edges, in the order and with the gaps of storc_clkgen and storc_drv
-* (the PH2E-driven tops open 5 ns before the other PH2 switches; 2 ns of non-overlap before PH1,
-* 1.5 ns after it);
-* storc_bias feeds it and storc_cmp in reset loads the outputs. The sets take turns as in a
-* conversion, and set B samples only through TRKOUT or TRKZERO, as the converter does. Each control
-* is the OR of its phase windows over ten clocks of 125 ns (tables below, built into PWLs by .control):
-*   clock  A (PH1/PH2)    B (PH1/PH2)    read at PH2E (ideal)
-*   0      reset/zero     reset/-        -                         (OTA held in PH2)
-*   1      -/amp D=1      reset/zero     a_z1 = -rA + oA          (-0.559 V)
-*   2      reset/zero     -/amp D=1      b_z1 = -rB + oB          (-0.559 V)
-*   3      -/amp D=0      reset/zero     a_z0 = +rA + oA          (+0.559 V)
-*   4      reset/in vh    -/amp D=0      b_z0 = +rB + oB          (+0.559 V)
-*   5      -/hold         reset/out      a_hv = h vh + hc         (-0.521 V)
-*   6      reset/in 0     -/amp D=0      b_v = GB a_hv + rB + oB  (-0.447 V)
-*   7      -/hold         reset/-        a_hz = hc                (0)
-*   8      reset/in va    -/-            -                         (OTA held in PH2)
-*   9      -/amp D=1      -/-            a_v = GA va - rA + oA    (+0.446 V)
-* zero is TRKZERO (bottoms on VCM), in VIN is TRKIN, out is TRKOUT; va = +0.52 V, vh = -0.53 V
-* differential, VIN moved in the PH1 where A resets. Clock 0's PH1 starts from the operating point
-* and is cut to 12.5 ns. Each output is read at the PH2E edge that ends its PH2 (the sample the next
-* set takes) and 55 ns after PH2 rises at the CMFB's pin.
-* Printed for X in {a, b}: X_c1_mv, X_c0_mv (zero-input amplify, D = 1 and 0), X_out_offset_mv =
-* (c1 + c0)/2, X_r_mv = (c0 - c1)/2, X_g = (X_v - c of the same D)/(its input: va for A, A's hold
-* output a_hv for B), X_offset_mv = out offset / G (input-referred); offset_mv (the larger magnitude),
-* g_diff_pct = 100 (GA - GB)/GB, r_diff_pct = 100 (rA - rB)/rB; h = (a_hv - hc)/vh, hold_c_mv = hc;
-* for each amplify and the hold of vh, S in {a_z1 a_z0 a_v b_z1 b_z0 b_v a_hv}: S_fin_mv (at PH2E)
-* and S_e55_uv, the signed settling error (value 55 ns into PH2 - S_fin); beta, the amplify's
-* feedback factor on the drawn stage (AC run after the transient, at the end of the deck); ocm_mv,
-* the output common mode against VCM at the reads (their mean), where the model's OTA table is taken.
-* zero_only = 1 (a .param line after this one, e.g. appended after the deck) runs clocks 0-4 only,
-* the four zero-input amplifies, for mismatch samples: c1, c0, out offset, r, settling, and
-* X_offset_mv with the nominal G = 56/29 in place of the sample's (G moves by the capacitor ratio,
-* well under 1 %).
-* Every measurement starts from a sentinel and each output must lie within 30 mV of its ideal (else
-* an operation was not applied): meas_failed counts what failed, and then no figure is printed.
-* reltol 1e-4 with gear, as the stage bench (zero_only: the default reltol, see below).
+* offset: each capacitor set's offset, gain and reference step, set A's hold and the settling of each amplify (storc_stage)
 .param tclk=125n toff=-50n te=0.5n rdrv=300 va=0.52 vh=-0.53
+* zero_only=1 (a .param after the deck) runs clocks 0-4 only, for mismatch samples
 .param zero_only=0
 .csparam zero_only={zero_only}
 .csparam va={va}
 .csparam vh={vh}
 .options reltol=1e-4 method=gear
 vdd vdd 0 {vdd}
-* references and common mode: 50 ohm outside, MIM decoupling on chip as in storc_adc
+* references and common mode, decoupled as in storc_adc
 vrps vrps 0 1.2
 rrp vrps vrefp 50
 vrns vrns 0 0.6
@@ -53,13 +17,12 @@ rcm vcms vcm 50
 xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
-* input through 100 ohm a side: 0 V, vh from clock 4's PH1, 0 from clock 6's, va from clock 8's
+* input, 100 ohm a side: vh from clock 4, 0 from clock 6, va from clock 8
 vips vips 0 pwl(0 0.9 470n 0.9 470.5n {0.9+vh/2} 720n {0.9+vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9+va/2})
 rip vips vinp 100
 vins vins 0 pwl(0 0.9 470n 0.9 470.5n {0.9-vh/2} 720n {0.9-vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9-va/2})
 rin vins vinn 100
-* ---- controls: EN (w_NAME) and ENB (w_NAMEb) sources, their PWLs set by .control from the tables
-* one source pair a pin pair: sources vw_NAME (EN) and vw_NAMEb (ENB), each through 300 ohm
+* CONTROLS: EN and ENB through 300 ohm, their PWLs set in .control
 vw_ph1 w_ph1 0 pwl(0 0 1u 0)
 vw_ph1b w_ph1b 0 pwl(0 0 1u 0)
 vw_ph2 w_ph2 0 pwl(0 0 1u 0)
@@ -152,7 +115,7 @@ rb9 w_b_refp b_refp {rdrv}
 rb9b w_b_refpb b_refpb {rdrv}
 rb10 w_b_refn b_refn {rdrv}
 rb10b w_b_refnb b_refnb {rdrv}
-* ---- the stage, its bias, and the comparator's input as its load
+* STAGE, its bias and the comparator as load
 xst vinp vinn vrefp vrefn vcm outp outn ibias vcmb ph1 ph1b ph2 ph2b
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb
 + a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
@@ -167,21 +130,16 @@ vcmpck cmpck 0 0
 xcmp outp outn cmpck d db vdd 0 storc_cmp
 cld d 0 10f
 cldb db 0 10f
-* Operating point of the switched-capacitor CMFB (its node has no DC path), as in the stage bench:
-* V(CMFB) = V(VCMB) + output CM - V(VCM) through 1 Gohm; microvolts of common mode over the run.
+* CMFB operating point: its node has no DC path
 ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
 rcmdc cmdc xst.cmfb 1G
-* beta (after the transient): DC paths for the summing nodes, 1e15 ohm in the transient (femtoamps)
-* and 1 Gohm for the AC run (their effect ends below 1 kHz); the AC current into the outputs
+* DC paths for beta: 1e15 ohm in the transient, 1 Gohm in the AC run
 rbsp outp xst.sump 1e15
 rbsn outn xst.sumn 1e15
 ibeta outn outp dc 0 ac 1u
 .control
 save v(outp) v(outn) v(vcm) v(ph2) v(vdd) v(xst.sump) v(xst.sumn)
-* per clock 0-9, the phases in which a control is on: 1 PH1, 2 PH2, 4 PH2E (PH2 up to the PH2E edge)
-* set A: reset = TOPVCM BVCM CMVCM B3VCM in PH1; zero = TOPVCM (PH2E) BVCM CMVCM B3VCM; in = TOPVCM
-* (PH2E) VIN B3VCM; amp = FB OUT2 CMVCM REFP or REFN; hold = FB OUT1 OUT2; out = TOPVCM (PH2E) OUT1
-* OUT2 B3VCM
+* phases in which a control is on, per clock: 1 PH1, 2 PH2, 4 PH2E
 compose c_a_topvcm values 5 0 5 0 5 0 5 0 5 0
 compose c_a_fb     values 0 2 0 2 0 2 0 2 0 2
 compose c_a_vin    values 0 0 0 0 2 0 2 0 2 0
@@ -244,7 +202,7 @@ foreach ctl ph1 ph2 hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vc
   alter @vw_{$ctl}[pwl] = pw
   alter @vw_{$ctl}b[pwl] = pwb
 end
-* operations read (clock, name, ideal in V, D of an amplify: 1, 0; hold: -1)
+* reads: clock, ideal value in V
 let g0 = 56/29
 let r0 = 27/29 * 0.6
 let h0 = 56/57
@@ -263,8 +221,7 @@ let ideal[5] = g0 * h0 * vh + r0
 let ideal[6] = 0
 let ideal[7] = g0 * va - r0
 let tstop = (op_clock[nop - 1] * tclk + toff + 125.5n)
-* zero_only at the default reltol: 18 s of CPU against 32 s at tt on the extraction, out offsets
-* within 2.6 uV of the reltol 1e-4 run (no latch in this deck)
+* zero_only at the default reltol: about half the CPU, offsets within 2.6 uV
 if zero_only > 0.5
   option reltol=1e-3
 end
@@ -274,7 +231,7 @@ let vd = v(outp) - v(outn)
 let nfail = 0
 let fin = vector(8)
 let r55 = vector(8)
-* output common mode at each read, against VCM
+* output common mode at each read
 let vcm_w = (v(outp) + v(outn)) / 2 - v(vcm)
 let ocm_sum = 0
 let ocm_n = 0
@@ -379,10 +336,7 @@ if nfail = 0
     let i = i + 1
   end
 end
-* beta, A's amplify feedback factor with the parasitics of the drawn stage: switches held by DC levels
-* as in clock 1's PH2 (A amplifies, D = 1; B tracks OUT; CMFB in PH2; OTA hold off), an AC current
-* into the outputs at 1 MHz, beta = V(SUMP, SUMN) / V(OUTP, OUTN), the capacitive divider
-* (C2 + C3)/(C1 + C2 + C3 + Cp) from the output to the OTA's input
+* BETA: switches as in clock 1's PH2, AC current into the outputs
 if (nfail = 0) & (zero_only < 0.5)
   compose lvl_amp values 0 1 0 0 1 0 0 1 0 1 0 1 0 1 0 0 1 1 0 0 1 0 0
   let k = 0

@@ -1,20 +1,9 @@
-* ota: open-loop differential gain of storc_ota over its output swing (schematic), with storc_bias and storc_cmfb in place
-* Output-forcing DC sweep: a differential input VID is swept in 8 uV steps; A = d(OUTP-OUTN)/d(VID) at every step,
-* and gain_db is the lowest A over the steps whose differential output lies within +-0.6 V (+-0.3 V per side).
-* The run fails (prints no gain_db) unless the sweep reaches both ends of the swing.
-* CMFB clocks held DC in the refresh state (PH2 on, PH1 off): CC joins each output to CMFB, CS sits at VCM and VCMB.
-* The switched capacitors leave CMFB with no DC path; at DC their steady state is V(CMFB) = V(VCMB) + output CM - V(VCM),
-* which a bench source puts on CMFB through 1 Gohm (no current flows at DC). gm_ms: a second OTA copy with its outputs
-* held at VCM by sources; gm per side = d(I(OUTP) - I(OUTN))/d(VID) at VID = 0. power_mw: the OTA's own supply
-* (its IBIAS current comes from storc_bias and is counted there).
-* gain_vod_K_db: the gain at 13 differential outputs over the same swing (below), for the model.
-* headroom_min_mv: the least Vds - Vdsat (BSIM4 vdsat, magnitudes) over the same +-0.3 V a side steps, of the output
-* branches' sources (MP1, MP2), PMOS cascodes (MP3, MP4), NMOS cascodes (MN3, MN4), fixed sinks (MN5, MN6) and CMFB sinks
-* (MN7, MN8); hr_src_mv, hr_pcas_mv, hr_ncas_mv, hr_sink_mv, hr_cmfb_mv: the least of each pair. Printed, no row.
+* ota: open-loop differential gain of storc_ota over its output swing, with storc_bias and storc_cmfb
 vdd vdd 0 {vdd}
 vso vdd vddo 0
 vcms vcms 0 0.9
 rcm vcms vcm 50
+* CMFB held in refresh (PH2)
 vph1 ph1 0 0
 vph1b ph1b 0 {vdd}
 vph2 ph2 0 {vdd}
@@ -25,18 +14,17 @@ einn inn 0 vol='v(vcm) - v(d)/2'
 xb ibias vcmb vdd 0 storc_bias
 xo inp inn outp outn cmfb ibias vddo 0 storc_ota
 xc outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-* ocm_set = 1 centres the sweep on the output common mode VCM + ocm_target (the model bench gives
-* the stage's own, from the offset deck): an operating point finds this bench's own common mode and
-* ocm_shift moves it by the difference
+* ocm_set = 1 centres the sweep on VCM + ocm_target (the stage's own common mode)
 .param ocm_shift=0 ocm_set=0 ocm_target=0
 .csparam ocm_set={ocm_set}
 .csparam ocm_target={ocm_target}
+* CMFB's DC steady state
 ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm) - ocm_shift'
 rcmdc cmdc cmfb 1G
-* the next stage on each output (no effect at DC; kept so the deck is the OTA as used)
+* next stage on each output (no effect at DC)
 xl1 outp vcm sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=56 m=56
 xl2 outn vcm sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=56 m=56
-* gm copy
+* gm copy, outputs held at VCM
 xb2 ibias2 vcmb2 vdd 0 storc_bias
 xo2 inp inn op2 on2 vcmb2 ibias2 vdd 0 storc_ota
 vop2 op2 0 0.9
@@ -61,6 +49,7 @@ let vodmin = vecmin(vod)
 let gmd = deriv(i(vop2) - i(von2))
 meas dc gm0 find gmd at=0
 meas dc ivdd find i(vso) at=0
+* lowest gain within +-0.6 V
 let gain = vecmin(adb + 1000 * (1 - inw))
 let gm_ms = abs(gm0) * 1e3
 meas dc vddv find v(vdd) at=0
@@ -76,7 +65,7 @@ let ocm_w = (v(outp) + v(outn)) / 2 - v(vcm)
 meas dc ocm_v find ocm_w at=0
 let ocm_mv = 1e3 * ocm_v
 echo "ocm_mv = $&ocm_mv"
-* gain table for the model: gain_vod_K_db is A at the differential output vod = -0.6 + 0.1 K V, K = 0..12
+* gain table for the model, vod = -0.6 + 0.1 K V
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
   let vodk = -0.6 + 0.1 * $k
   let gk = 1e9
@@ -89,6 +78,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
 end
 echo "gm_ms = $&gm_ms"
 echo "power_mw = $&power_mw"
+* HEADROOM, Vds - Vdsat over the swing
 let h_xmp1 = vecmin(1e3 * (abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp1.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
 let h_xmp2 = vecmin(1e3 * (abs(@m.xo.xmp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xo.xmp2.msky130_fd_pr__pfet_01v8[vdsat])) + 1e6 * (1 - inw))
 let hr_src_mv = h_xmp1

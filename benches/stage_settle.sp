@@ -1,38 +1,10 @@
-* stage: residue settling of the residue stage alone (storc_stage), 55 ns into amplify
-* The cell of signoff/storc_stage.toml: the OTA, its CMFB, both capacitor sets and the hold switches,
-* nothing else of the converter. The stage's switch controls and phases come from the bench, each pin
-* through 300 ohm from a source with 0.5 ns edges (the drive of a kit gate), in the order and with
-* the gaps that storc_clkgen and storc_drv give them (plan, Conversion): PH2E-driven top switches open
-* first, the other PH2 switches 5 ns later, then 2 ns of non-overlap before PH1; 1.5 ns of
-* non-overlap after PH1. The OTA's bias current and the CMFB's VCMB come from storc_bias, and
-* storc_cmp loads the outputs in its reset state (CK low, the state it is in 55 ns into amplify).
-* Run on the schematic until the layout exists; then on the extracted stage (signoff supplies it).
-*
-* Clocks (PH1 = first half of each 125 ns clock):
-*   0   PH1: set A tracks VIN, set B resets, OTA held. PH2: A tracks VIN, B tracks OUT, OTA held;
-*       the top switches open at 125 ns (A samples VIN), the rest at 130 ns.
-*   1   PH1 (132-187.5 ns): OTA held, B resets, A floats with its sample.
-*       PH2 (from 189 ns, held to 340 ns): A amplifies with D = dbit, or holds; B tracks OUT.
-* The residue is read 55 ns after PH2 rises (at 244 ns) and its final value 140 ns after (329 ns).
-*
-* Steps (one transient each; sources changed by alter, no re-parse), vind the differential input:
-*   amp_z1  vind = 0,     D = 1: to -27/29*0.6 = -0.559 V
-*   amp_z0  vind = 0,     D = 0: to +0.559 V
-*   amp_p   vind = +0.6,  D = 1: to +0.600 V
-*   amp_n   vind = -0.6,  D = 0: to -0.600 V
-*   hold_p  vind = +0.6,  hold: to +56/57*0.6 = +0.589 V
-*   hold_n  vind = -0.6,  hold: to -0.589 V
-* Printed for each step S: S_err_mv (|residue at 55 ns - final value|), S_fin_mv, S_ideal_mv,
-* S_cm_mv (output common mode minus VCM at 55 ns). err_mv: the largest S_err_mv. Every measurement
-* starts from a sentinel and is checked, and each final value must lie within 30 mV of its ideal one
-* (else the step was not applied): meas_failed counts what failed, and then err_mv is not printed.
-* reltol 1e-4 with gear, as the converter's settle bench.
+* stage: residue settling of storc_stage alone, 55 ns into amplify
 .param tclk=125n vind=0 dbit=1
 .param t1f=62.5n t2r=64n tef=125n t2f=130n t1r=132n t1f2=187.5n t2r2=189n tend=340n
 .param te=0.5n rdrv=300
 .options reltol=1e-4 method=gear
 vdd vdd 0 {vdd}
-* references and common mode: 50 ohm outside, MIM decoupling on chip as in storc_adc
+* references and common mode, decoupled as in storc_adc
 vrps vrps 0 1.2
 rrp vrps vrefp 50
 vrns vrns 0 0.6
@@ -42,19 +14,19 @@ rcm vcms vcm 50
 xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
-* input: constant differential level vind about 0.9 V, 100 ohm each side (the driver)
+* input, 100 ohm a side
 vips vips 0 {0.9 + vind/2}
 rip vips vinp 100
 vins vins 0 {0.9 - vind/2}
 rin vins vinn 100
-* ---- control waveforms (logic levels), one source a waveform; each pin has its own 300 ohm
-* on in clock 0 PH1 and clock 1 PH1
+* CONTROL WAVEFORMS, each pin through its own 300 ohm
+* on in both PH1
 vw_p1 w_p1 0 pwl(0 {vdd} {t1f} {vdd} {t1f+te} 0 {t1r} 0 {t1r+te} {vdd} {t1f2} {vdd} {t1f2+te} 0)
 vw_p1b w_p1b 0 pwl(0 0 {t1f} 0 {t1f+te} {vdd} {t1r} {vdd} {t1r+te} 0 {t1f2} 0 {t1f2+te} {vdd})
-* on in clock 0 PH2 and clock 1 PH2
+* on in both PH2
 vw_p2 w_p2 0 pwl(0 0 {t2r} 0 {t2r+te} {vdd} {t2f} {vdd} {t2f+te} 0 {t2r2} 0 {t2r2+te} {vdd})
 vw_p2b w_p2b 0 pwl(0 {vdd} {t2r} {vdd} {t2r+te} 0 {t2f} 0 {t2f+te} {vdd} {t2r2} {vdd} {t2r2+te} 0)
-* OTA held through clock 0 and clock 1 PH1, released when the amplify starts
+* OTA held until the amplify starts
 vw_hold w_hold 0 pwl(0 {vdd} {t2r2-1.5n} {vdd} {t2r2-1.5n+te} 0)
 vw_holdb w_holdb 0 pwl(0 0 {t2r2-1.5n} 0 {t2r2-1.5n+te} {vdd})
 * A's tops on VCM until the sampling edge
@@ -63,37 +35,36 @@ vw_atopb w_atopb 0 pwl(0 0 {tef} 0 {tef+te} {vdd})
 * A's bottoms on VIN and C3 shorted until PH2 falls
 vw_atrk w_atrk 0 pwl(0 {vdd} {t2f} {vdd} {t2f+te} 0)
 vw_atrkb w_atrkb 0 pwl(0 0 {t2f} 0 {t2f+te} {vdd})
-* A in clock 1 PH2: amplify (va = vdd) or hold (vh = vdd); set per step by alter. The times here are
-* repeated in the alter lines below: t2r2 = 189 ns, t2r2 + te = 189.5 ns.
+* A in clock 1 PH2: amplify or hold, set per step by alter, which repeats the times
 vw_aamp w_aamp 0 pwl(0 0 189n 0 189.5n {vdd})
 vw_aampb w_aampb 0 pwl(0 {vdd} 189n {vdd} 189.5n 0)
 vw_ahld w_ahld 0 pwl(0 0 189n 0 189.5n 0)
 vw_ahldb w_ahldb 0 pwl(0 {vdd} 189n {vdd} 189.5n {vdd})
-* amplify or hold: FB (tops to the summing nodes, C3 to OUT) and OUT2, in clock 1 PH2
+* FB and OUT2 in clock 1 PH2
 vw_afb w_afb 0 pwl(0 0 {t2r2} 0 {t2r2+te} {vdd})
 vw_afbb w_afbb 0 pwl(0 {vdd} {t2r2} {vdd} {t2r2+te} 0)
-* D = 1 selects REFP, D = 0 REFN, in amplify only; set per step by alter
+* D selects REFP or REFN, set per step by alter
 vw_arp w_arp 0 pwl(0 0 189n 0 189.5n {vdd})
 vw_arpb w_arpb 0 pwl(0 {vdd} 189n {vdd} 189.5n 0)
 vw_arn w_arn 0 pwl(0 0 189n 0 189.5n 0)
 vw_arnb w_arnb 0 pwl(0 {vdd} 189n {vdd} 189.5n {vdd})
-* B's tops on VCM: reset in both PH1, tracking OUT in both PH2 (held to the end of the run)
+* B's tops on VCM in reset and tracking
 vw_btop w_btop 0 pwl(0 {vdd} {tef} {vdd} {tef+te} 0 {t1r} 0 {t1r+te} {vdd})
 vw_btopb w_btopb 0 pwl(0 0 {tef} 0 {tef+te} {vdd} {t1r} {vdd} {t1r+te} 0)
-* B's C3 shorted in reset and track: through both clocks but for the gaps around the sampling edge
+* B's C3 shorted but around the sampling edge
 vw_bb3 w_bb3 0 pwl(0 {vdd} {t2f} {vdd} {t2f+te} 0 {t1r} 0 {t1r+te} {vdd})
 vw_bb3b w_bb3b 0 pwl(0 0 {t2f} 0 {t2f+te} {vdd} {t1r} {vdd} {t1r+te} 0)
 vw_off w_off 0 0
 vw_on w_on 0 {vdd}
-* ---- each stage pin from its waveform through the drive's output resistance
-* phases of the CMFB
+* STAGE PINS through the drive's output resistance
+* CMFB phases
 rph1 w_p1 ph1 {rdrv}
 rph1b w_p1b ph1b {rdrv}
 rph2 w_p2 ph2 {rdrv}
 rph2b w_p2b ph2b {rdrv}
 rhold w_hold hold {rdrv}
 rholdb w_holdb holdb {rdrv}
-* set A (TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM REFP REFN, each EN and ENB)
+* set A
 ra1 w_atop a_topvcm {rdrv}
 ra1b w_atopb a_topvcmb {rdrv}
 ra2 w_afb a_fb {rdrv}
@@ -114,7 +85,7 @@ ra9 w_arp a_refp {rdrv}
 ra9b w_arpb a_refpb {rdrv}
 ra10 w_arn a_refn {rdrv}
 ra10b w_arnb a_refnb {rdrv}
-* set B: resets in each PH1 (tops, bottoms, CM unit and C3 on VCM), tracks OUT in each PH2
+* set B: resets in PH1, tracks OUT in PH2
 rb1 w_btop b_topvcm {rdrv}
 rb1b w_btopb b_topvcmb {rdrv}
 rb2 w_off b_fb {rdrv}
@@ -135,7 +106,7 @@ rb9 w_off b_refp {rdrv}
 rb9b w_on b_refpb {rdrv}
 rb10 w_off b_refn {rdrv}
 rb10b w_on b_refnb {rdrv}
-* ---- the stage, its bias, and the comparator's input as its load
+* STAGE, its bias and the comparator as load
 xst vinp vinn vrefp vrefn vcm outp outn ibias vcmb ph1 ph1b ph2 ph2b
 + a_topvcm a_topvcmb a_fb a_fbb a_vin a_vinb a_out1 a_out1b a_out2 a_out2b a_bvcm a_bvcmb
 + a_cmvcm a_cmvcmb a_b3vcm a_b3vcmb a_refp a_refpb a_refn a_refnb
@@ -150,13 +121,12 @@ rck w_off cmpck {rdrv}
 xcmp outp outn cmpck d db vdd 0 storc_cmp
 cld d 0 10f
 cldb db 0 10f
-* Operating point of the switched-capacitor CMFB (its node has no DC path), as in the settle bench:
-* V(CMFB) = V(VCMB) + output CM - V(VCM) through 1 Gohm; microvolts of common mode over the run.
+* CMFB operating point (no DC path)
 ecmdc cmdc 0 vol='v(vcmb) + (v(outp) + v(outn))/2 - v(vcm)'
 rcmdc cmdc xst.cmfb 1G
 .control
 save v(outp) v(outn) v(vcm) v(ph2) v(vdd)
-* steps (order as in the header); vind = 0.6 (s_pos - s_neg) from non-negative lists
+* steps; vind from two non-negative lists
 compose s_pos values 0 0 1 0 1 0
 compose s_neg values 0 0 0 1 0 1
 compose s_dbit values 1 0 1 0 1 0

@@ -1,6 +1,4 @@
-* tg: on-resistance of storc_tg over the signal range 0.6-1.2 V (printed figure, not locked)
-* EN at the supply, ENB at 0 V, as storc_drv drives them. A 1 mV drop across the gate
-* (B held 1 mV below A) gives Ron = 1 mV / I in the triode region.
+* tg: on-resistance of storc_tg over 0.6-1.2 V (printed, not locked)
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 venb enb 0 0

@@ -1,11 +1,4 @@
-* storc_adc: STORC, the I channel's 10-bit 500 kS/s self-calibrated cyclic ADC (analog part).
-* Every analog block is transistors: storc_clkgen makes PH1, PH2, PH2E and CMPCK from the 8 MHz
-* CLK; storc_drv latches the logic's roles (R3 edge rule) and the decision into the switch
-* drives; storc_stage is the residue stage; storc_cmp decides on its output; storc_bias feeds the
-* OTA and the CMFB's VCMB. The logic (storc_logic, SystemVerilog) is outside this netlist: its
-* outputs land on the role latches of storc_drv, and D goes back to it.
-* VREFP, VREFN and VCM come from outside through a source impedance and are decoupled here on
-* MIM (review R10: each amplify draws up to 0.6 pC from a reference line).
+* storc_adc: the analog part of STORC
 .subckt storc_adc VINP VINN VREFP VREFN VCM CLK D
 + A_RST A_TRKIN1 A_TRKIN A_TRKOUT A_TRKZERO A_HOLD A_AMP
 + B_RST B_TRKIN1 B_TRKIN B_TRKOUT B_TRKZERO B_HOLD B_AMP
@@ -27,9 +20,7 @@ xstage VINP VINN VREFP VREFN VCM OUTP OUTN IBIAS VCMB PH1 PH1B PH2 PH2B
 + HOLD HOLDB VDD VSS storc_stage
 xcmp OUTP OUTN CMPCK D DB VDD VSS storc_cmp
 xbias IBIAS VCMB VDD VSS storc_bias
-* on-chip decoupling, cap_mim_m3_1 30 x 30 um units (about 1.8 pF each): 8 on each reference
-* line, 4 on VCM. With 50 ohm outside, a 0.6 pC draw dips VREFP by about 40 mV and recovers
-* with tau = 0.75 ns, far inside the 0.3 mV by PH2E of review R10.
+* decoupling, 30 x 30 um units: a 0.6 pC draw dips VREFP 40 mV, tau 0.75 ns (review R10)
 xdrp VREFP VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdrn VREFN VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdcm VCM VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4

@@ -1,38 +1,7 @@
-* storc_drv: phase latches, per-set DAC latches and switch drivers of STORC, hand-written gates of
-* sky130_fd_pr__nfet_01v8 / pfet_01v8 (L = 0.15), one instance a transistor function.
-*
-* Edge rule (plan; review R3): the logic changes ph2 roles on the rising CLK edge and ph1 roles on
-* the falling edge. Each role waits in a latch transparent in the phase before the one it gates (ph2
-* roles: open in PH1; ph1 roles: open in PH2), so the non-overlap gap is the hold time whatever the
-* logic's delay. The latches take storc_clkgen's PH1/PH1B and PH2/PH2B: no clock inverter in a latch.
-* The decision D reaches each set through that set's DAC latch, open only in the PH1 before its
-* amplify (PH1 and the latched AMP); FORCE_EN selects FORCE_BIT in front of it (calibration). A DAC
-* latch shuts as PH1 falls; the force latches reopen only as PH2 rises, after storc_clkgen's
-* non-overlap delay, and then pass through their transmission gate and the mux: each DAC latch has
-* shut >= 1 ns before its input can move, at every corner (review L3; the drv bench prints it as
-* dac_hold_ns).
-* Set B never tracks VIN or holds (storc_seq: A alone samples the input): B_TRKIN1, B_TRKIN and
-* B_HOLD are left unconnected and B_VIN is tied off.
-*
-* Each switch pair: ENB (the PMOS gates of the switches, storc_tg pfet_01v8_lvt 40/0.35, about 140 fF
-* each) from one complex gate of the phase and role terms, EN (the NMOS gates, nfet_01v8_lvt 20/0.15,
-* about 35 fF each) from one inverter on ENB; 15 fF of estimated wire on each. Loads, both sides of a
-* set: 2 switches (TOPVCM OUT2 CMVCM B3VCM REFP REFN), ENB about 300 fF and EN about 85 fF; 4
-* switches (FB OUT1 BVCM, and HOLD's 3), ENB about 580 fF, EN 155 fF; 6 switches (VIN), 860 and 225 fF.
-* Widths for edges near 1 ns into those loads (nfet about 2.5 kohm um, pfet about 6 kohm um of
-* switching resistance at tt): ENB falls (switch on) through a two-high NMOS stack of the phase and
-* a role, 2 um on 2 switches (3 um in REFP's and REFN's three-high stack), 3 um on 4, 4 um on 6. It
-* rises (switch off) through the phase PMOS, alone (3 um on 2 switches, 6-8 um on 4) or two high
-* where two phases share the gate (6 um on 2, 8 um on 4, 10 um on 6). TOPVCM's 3 um NMOS and 8 um
-* PMOS keep the sample edge early (kick, clk bench); FB's 8 um keeps its turn-off ahead of the OTA
-* hold (the drv bench's least gap). A transistor whose gate is a latched role only conducts while
-* the role is static (roles move in the other phase), so in a series pull-up chain it only holds
-* the node: 1 um.
-*
-* Junctions: one diffusion of 0.29 um a side (ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), as the
-* project's xschem cells.
+* storc_drv: phase latches, DAC latches and switch drivers, hand-written gates of kit transistors
 
-* ---- gates (wn: every NMOS; wp: PMOS on a phase input; wr: PMOS on a role input)
+* GATES (wn every NMOS, wp PMOS on a phase, wr PMOS on a role)
+* widths for edges near 1 ns into the switch gates; a role PMOS only holds its node: 1 um
 .subckt drv_inv A Y VDD VSS wn=0.5 wp=1
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W={wn} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wp} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
@@ -132,8 +101,7 @@ XMPB3 p3 B3 p4 VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wr} nf=1 ad={0.29*wr} as={0
 XMPB4 p4 B4 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W={wr} nf=1 ad={0.29*wr} as={0.29*wr} pd={2*wr+0.58} ps={2*wr+0.58}
 .ends drv_aoi33
 
-* Static latch: open while G is high (GB low). Transmission gate into Q, an inverter to QB, and a
-* clocked inverter from QB back onto Q while shut, so a stopped clock leaves no node floating.
+* static latch, open while G is high; the keeper leaves no node floating if the clock stops
 .subckt drv_lat D G GB Q QB VDD VSS
 * pass gate: the logic's 500 ohm driver (or the mux) into Q's role gates, about 30 fF: 0.2 ns
 XMTN D G Q VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,14 +109,14 @@ XMTP D GB Q VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 * QB: the keeper's input and the DAC latches' second output (one NAND3 input, 5 fF)
 XMIN QB Q VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIP QB Q VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* keeper, on only while shut (GB high, G low): holds Q, never fights the pass gate; the smallest width
+* keeper, on only while shut (GB high): never fights the pass gate; smallest width
 XMKN Q QB k1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKNC k1 GB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKP Q QB k2 VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMKPC k2 G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends drv_lat
 
-* ---- the block
+* BLOCK
 .subckt storc_drv PH1 PH1B PH2 PH2B PH2E D OTA_HOLD2 FORCE_EN FORCE_BIT
 + A_RST A_TRKIN1 A_TRKIN A_TRKOUT A_TRKZERO A_HOLD A_AMP
 + B_RST B_TRKIN1 B_TRKIN B_TRKOUT B_TRKZERO B_HOLD B_AMP
@@ -157,21 +125,19 @@ XMKPC k2 G VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 
 + B_TOPVCM B_TOPVCMB B_FB B_FBB B_VIN B_VINB B_OUT1 B_OUT1B B_OUT2 B_OUT2B B_BVCM B_BVCMB
 + B_CMVCM B_CMVCMB B_B3VCM B_B3VCMB B_REFP B_REFPB B_REFN B_REFNB
 + HOLD HOLDB VDD VSS
-* shared: the OTA held in every PH1 and, by the logic, in PH2 of clocks 12-15 (ph2 role, open in PH1)
+* OTA hold in PH2 of clocks 12-15 (ph2 role, open in PH1)
 xlhold OTA_HOLD2 PH1 PH1B hold2_l hold2_lb VDD VSS drv_lat
-* the force (ph1 roles, open in PH2)
+* force (ph1 roles, open in PH2)
 xlfen FORCE_EN PH2 PH2B fen_l fen_lb VDD VSS drv_lat
 xlfbit FORCE_BIT PH2 PH2B fbit_l fbit_lb VDD VSS drv_lat
-* force mux in front of both DAC latches: dsel = fen ? fbit : D. The smallest devices: its load is two
-* pass gates (about 10 fF), D settles early in the PH1 that the DAC latch is open, and a slower dsel
-* after PH2 rises is more hold for the DAC latch that shut as PH1 fell
+* force mux, dsel = fen ? fbit : D; smallest devices, a slower dsel is more hold for the DAC latch
 xfmux fen_l fbit_l fen_lb D dselb VDD VSS drv_aoi22 wn=0.42 wp=0.42 wr=0.42
 xfmuxi dselb dsel VDD VSS drv_inv wn=0.42 wp=0.42
 * HOLD = PH1 or (PH2 and hold2): the 3 OTA-hold switches of storc_stage, HOLDB 3 PMOS (about 420 fF)
 xghold PH2 hold2_l PH1 HOLDB VDD VSS drv_aoi21 wn=3 wp=6 wr=1
 xihold HOLDB HOLD VDD VSS drv_inv wn=1.5 wp=3
 
-* ---- set A: every role
+* SET A
 * ph1 roles (gate PH1 phases), open in PH2
 xlArst A_RST PH2 PH2B a_rst_l a_rst_lb VDD VSS drv_lat
 xlAtrkin1 A_TRKIN1 PH2 PH2B a_trkin1_l a_trkin1_lb VDD VSS drv_lat
@@ -181,15 +147,14 @@ xlAtrkout A_TRKOUT PH1 PH1B a_trkout_l a_trkout_lb VDD VSS drv_lat
 xlAtrkzero A_TRKZERO PH1 PH1B a_trkzero_l a_trkzero_lb VDD VSS drv_lat
 xlAhold A_HOLD PH1 PH1B a_hold_l a_hold_lb VDD VSS drv_lat
 xlAamp A_AMP PH1 PH1B a_amp_l a_amp_lb VDD VSS drv_lat
-* DAC latch, open only in the PH1 before this set amplifies; its gate drives one latch: small, but the
-* PMOS on PH1 and the inverter's NMOS at 1 um shut it early as PH1 falls (dac_hold_ns)
+* DAC latch, open in the PH1 before this set amplifies; shuts early as PH1 falls (dac_hold_ns)
 xdgA PH1 a_amp_l a_dgateb VDD VSS drv_nand2 wn=0.5 wp=1 wr=0.42
 xdgAi a_dgateb a_dgate VDD VSS drv_inv wn=1 wp=1
 xdlA dsel a_dgate a_dgateb a_dq a_dqb VDD VSS drv_lat
-* TOPVCM: PH1 and (reset or ph1 track), or PH2E and any ph2 track: the top opens first (2 switches)
+* TOPVCM: PH1 and (reset or ph1 track), or PH2E and ph2 track; 8 um PMOS opens the top first
 xgAtopvcm PH1 a_rst_l a_trkin1_l PH2E a_trkin_l a_trkout_l a_trkzero_l A_TOPVCMB VDD VSS drv_aoi33 wn=3 wp=8 wr=1
 xiAtopvcm A_TOPVCMB A_TOPVCM VDD VSS drv_inv wn=1 wp=2
-* FB: PH2 and (hold or amplify): tops to the summing node, C3 to OUT (4 switches; off well before HOLD)
+* FB: PH2 and (hold or amplify), 4 switches; 8 um PMOS turns it off ahead of HOLD
 xgAfb PH2 a_hold_l a_amp_l A_FBB VDD VSS drv_oai21 wn=3 wp=8 wr=1
 xiAfb A_FBB A_FB VDD VSS drv_inv wn=2 wp=3
 * VIN: PH1 and ph1 track, or PH2 and track: C1, CM unit and C2 bottoms on VIN (6 switches)
@@ -216,7 +181,7 @@ xiArefp A_REFPB A_REFP VDD VSS drv_inv wn=1 wp=2
 xgArefn PH2 a_amp_l a_dqb A_REFNB VDD VSS drv_nand3 wn=3 wp=3 wr=1
 xiArefn A_REFNB A_REFN VDD VSS drv_inv wn=1 wp=2
 
-* ---- set B: reset, track OUT, track zero and amplify only (B_TRKIN1, B_TRKIN, B_HOLD unconnected)
+* SET B: no VIN track or hold (B_TRKIN1, B_TRKIN, B_HOLD unconnected)
 xlBrst B_RST PH2 PH2B b_rst_l b_rst_lb VDD VSS drv_lat
 xlBtrkout B_TRKOUT PH1 PH1B b_trkout_l b_trkout_lb VDD VSS drv_lat
 xlBtrkzero B_TRKZERO PH1 PH1B b_trkzero_l b_trkzero_lb VDD VSS drv_lat
@@ -254,7 +219,7 @@ xiBrefp B_REFPB B_REFP VDD VSS drv_inv wn=1 wp=2
 xgBrefn PH2 b_amp_l b_dqb B_REFNB VDD VSS drv_nand3 wn=3 wp=3 wr=1
 xiBrefn B_REFNB B_REFN VDD VSS drv_inv wn=1 wp=2
 
-* ---- estimated wire of each switch drive to both sides of its set, 15 fF
+* ESTIMATED WIRE, 15 fF a switch drive
 CWAtopvcmn A_TOPVCM VSS 15f
 CWAtopvcmb A_TOPVCMB VSS 15f
 CWAfbn A_FB VSS 15f
