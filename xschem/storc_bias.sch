@@ -4,23 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {storc_bias: constant-gm (beta multiplier, K = 4) with start-up. Core 20 uA per branch at tt; ss_cold lowest (about 0.7x).
-IBOTA: one PMOS unit (20 uA at tt) into the OTA's IBIAS diode. VCMB: a PMOS unit into an NMOS diode of the OTA's unit finger
-and density (6/1 at 10 uA), the replica of the OTA's CMFB sinks: with CMFB at VCMB the sinks carry their design current.
-Start-up: MS1 (weak, always on) pulls X high while VBN is low; MS3 then pulls VPB down; MS2 releases X once current flows.} -40 -420 0 0 0.3 0.3 {}
-T {MP3: PMOS mirror diode, fingers 10/2: L=2 for matching with MP4} 60 -40 0 0 0.2 0.2 {}
+T {storc_bias: constant-gm bias (K = 4) with start-up} -40 -420 0 0 0.3 0.3 {}
+T {MP3: mirror diode, L=2 for matching with MP4} 60 -40 0 0 0.2 0.2 {}
 T {MP4: PMOS mirror, as MP3} 460 -40 0 0 0.2 0.2 {}
-T {MN1: core NMOS, 4 fingers 10/2: moderate inversion, tt/ss_cold current ratio 0.7 (checked against 4/2: 0.63)} 460 260 0 0 0.2 0.2 {}
+T {MN1: moderate inversion, tt/ss_cold current ratio 0.7 (0.63 at 4/2)} 460 260 0 0 0.2 0.2 {}
 T {MN2: core NMOS, K = 4 times MN1 (16 fingers)} 60 260 0 0 0.2 0.2 {}
-T {RS: res_high_po 1.41 x 10.6: sets 20 uA at tt; gm of MN1 = 1/RS} 60 520 0 0 0.2 0.2 {}
-T {MP5: IBOTA, one unit: 20 uA at tt into the OTA} 860 -40 0 0 0.2 0.2 {}
+T {RS: res_high_po 1.41 x 10.6 sets 20 uA at tt (gm of MN1 = 1/RS)} 60 520 0 0 0.2 0.2 {}
+T {MP5: IBOTA, one unit, 20 uA at tt} 860 -40 0 0 0.2 0.2 {}
 T {MP6: VCMB branch, one unit} 1260 -40 0 0 0.2 0.2 {}
-T {MN6: replica of the OTA CMFB sinks: OTA unit finger 6/1 at 10 uA} 1260 260 0 0 0.2 0.2 {}
-T {MS1: start-up pull-up, weak (about 1 uA): the always-on cost of start-up} 860 560 0 0 0.2 0.2 {}
-T {MS2: start-up sense: pulls X low once VBN carries current, wide so it wins at ss_cold} 860 860 0 0 0.2 0.2 {}
-T {MS3: start-up injector: pulls VPB down while X is high} 1260 860 0 0 0.2 0.2 {}
-T {CW1: estimated wire load, VCMB to the CMFB} 1660 -40 0 0 0.2 0.2 {}
-T {CW2: estimated wire load, IBOTA to the OTA} 1660 260 0 0 0.2 0.2 {}
+T {MN6: replica of the OTA's CMFB sinks, 6/1 at 10 uA} 1260 260 0 0 0.2 0.2 {}
+T {MS1: weak start-up pull-up, about 1 uA always on} 860 560 0 0 0.2 0.2 {}
+T {MS2: start-up sense, wide so it wins at ss_cold} 860 860 0 0 0.2 0.2 {}
+T {MS3: start-up injector, pulls VPB down while X is high} 1260 860 0 0 0.2 0.2 {}
+T {CW1: estimated wire, VCMB to the CMFB} 1660 -40 0 0 0.2 0.2 {}
+T {CW2: estimated wire, IBOTA to the OTA} 1660 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP3
 L=2
 W=20

@@ -4,34 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {storc_cmfb: switched-capacitor common-mode feedback. CC (MIM, 8 units of 4x4 um per side) joins each output to CMFB;
-CS (2 units per side) is charged to VCM (output plate) and VCMB (CMFB plate) in PH2 and put across CC in PH1, while the OTA is held,
-so the amplify phase sees no charge sharing. In steady state V(CMFB) = VCMB + (output CM - VCM).
-Load on each output in the held state: CC + CS (about 0.35 pF). Bottom plates (met3) face CMFB and VCMB.
-Switches: LVT transmission gates, small (W 1/2 um) for little charge injection; the 8 MHz refresh needs only kohms.} -40 -420 0 0 0.3 0.3 {}
-T {CCP: CC, 8 units: with the OTA CMFB sinks (about 0.7 pF of gate) the loop sees CC/(CC+Cg)} 60 -40 0 0 0.2 0.2 {}
+T {storc_cmfb: switched-capacitor common-mode feedback} -40 -420 0 0 0.3 0.3 {}
+T {CCP: CC, 8 units; the loop sees CC/(CC+Cg), Cg about 0.7 pF} 60 -40 0 0 0.2 0.2 {}
 T {CCN: CC, as CCP} 360 -40 0 0 0.2 0.2 {}
-T {CSP: CS, 2 units: refresh step CS/(CS+CC) per cycle} 660 -40 0 0 0.2 0.2 {}
+T {CSP: CS, 2 units, refresh step CS/(CS+CC) a cycle} 660 -40 0 0 0.2 0.2 {}
 T {CSN: CS, as CSP} 960 -40 0 0 0.2 0.2 {}
-T {CB1: estimated met3 bottom-plate to substrate, 1 fF a unit (the MIM model has none)} 60 260 0 0 0.2 0.2 {}
-T {CB2: estimated bottom plate, as CB1} 360 260 0 0 0.2 0.2 {}
-T {CB3: estimated bottom plate, as CB1} 660 260 0 0 0.2 0.2 {}
-T {S1PN: LVT NMOS of a transmission gate} 60 560 0 0 0.2 0.2 {}
-T {S1PP: LVT PMOS of the gate (least L of the LVT pfet)} 60 710 0 0 0.2 0.2 {}
-T {S2PN: LVT NMOS of a transmission gate} 460 560 0 0 0.2 0.2 {}
-T {S2PP: LVT PMOS of the gate (least L of the LVT pfet)} 460 710 0 0 0.2 0.2 {}
-T {S3PN: LVT NMOS of a transmission gate} 860 560 0 0 0.2 0.2 {}
-T {S3PP: LVT PMOS of the gate (least L of the LVT pfet)} 860 710 0 0 0.2 0.2 {}
-T {S4PN: LVT NMOS of a transmission gate} 1260 560 0 0 0.2 0.2 {}
-T {S4PP: LVT PMOS of the gate (least L of the LVT pfet)} 1260 710 0 0 0.2 0.2 {}
-T {S1NN: LVT NMOS of a transmission gate} 60 960 0 0 0.2 0.2 {}
-T {S1NP: LVT PMOS of the gate (least L of the LVT pfet)} 60 1110 0 0 0.2 0.2 {}
-T {S2NN: LVT NMOS of a transmission gate} 460 960 0 0 0.2 0.2 {}
-T {S2NP: LVT PMOS of the gate (least L of the LVT pfet)} 460 1110 0 0 0.2 0.2 {}
-T {S3NN: LVT NMOS of a transmission gate} 860 960 0 0 0.2 0.2 {}
-T {S3NP: LVT PMOS of the gate (least L of the LVT pfet)} 860 1110 0 0 0.2 0.2 {}
-T {S4NN: LVT NMOS of a transmission gate} 1260 960 0 0 0.2 0.2 {}
-T {S4NP: LVT PMOS of the gate (least L of the LVT pfet)} 1260 1110 0 0 0.2 0.2 {}
+T {CB1: estimated bottom plate, 1 fF a unit (the MIM model has none)} 60 260 0 0 0.2 0.2 {}
+T {CB2: as CB1} 360 260 0 0 0.2 0.2 {}
+T {CB3: as CB1} 660 260 0 0 0.2 0.2 {}
+T {S1PN-S4NN: LVT NMOS, W=1: little charge injection, the refresh needs only kohms} 60 560 0 0 0.2 0.2 {}
+T {S1PP-S4NP: LVT PMOS, W=2, least L of the LVT pfet} 60 710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CCP model=cap_mim_m3_1 W=4 L=4 MF=8 spiceprefix=X format="@spiceprefix@name @pinlist sky130_fd_pr__@model W=@W L=@L MF=@MF mult=@MF m=@MF"}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=CMFB}

@@ -4,49 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {storc_ota: NMOS-input folded cascode, fully differential. OUTP - OUTN = A (INP - INN): the INP device folds into OUTN.
-IBIAS: 20 uA (tt) from storc_bias into MB0; unit NMOS finger 6/1 at 10 uA, unit PMOS finger 30/3 at 10 uA.
-Tail 34 units (340 uA; 32 before the layout: the drawn stage settles slew-bound), top sources 28 PMOS fingers (280 uA), bottom sinks 8 fixed (sink finger 4.5/3) + CMFB (110 uA in each cascode).
-Cascode gates from wide-swing replicas, no I R drop: each is a diode replica of its cascode at the cascode's current density (MB4, MB6)
-standing on a triode device whose gate is that same cascode gate (MA1, MA2). The triode device's Vds is what the source or sink gets
-(about 0.07-0.12 V over its Vdsat); it scales with the bias current as Vdsat does, and the replica carries the cascode's body effect.
-The constant-gm current runs about 40 % high where poly is low and the transistors slow or fast and hot (the crossings): there the
-least Vds - Vdsat over the +-0.3 V swing of the output branches is still above 50 mV (bench ota, headroom_min_mv).
-Fold current 110 uA (was 180, then 120 uA): lower Vdsat in sources, cascodes and sinks for the 0.51 V over a 1.2 V output at 1.71 V, and less sink noise.
-CX1, CX2: 3 MIM units a side on the outputs: lower noise bandwidth at the output node (stage noise and the hold's), at a few % of the load.
-Schematic, signoff sim at tt / ss_cold / ss_hot / ff_hot: lowest gain over +-0.3 V per side 74.1 / 73.4 / 71.0 / 72.8 dB, headroom_min_mv 79 / 63 / 88 / 101,
-OTA supply 1.09 / 0.71 / 1.03 / 1.61 mW (bench ota); PM 67.9 / 66.1 / 69.9 / 69.1, CM 79.1 / 78.0 / 78.6 / 79.9 deg (bench loop); stage noise 118.3 / 101.9 / 123.8 / 139.6 uV (bench noise).
-At the crossings (storc_crossings.toml): gain 67.8 dB and headroom_min_mv 78 at x_ss_hot_plo, 68.9 dB at x_ff_hot_lv_plo; noise 143.9 uV at x_ss_hot_plo; PM >= 63.7 deg.} -40 -420 0 0 0.3 0.3 {}
-T {MB0: unit diode, 2 fingers 6/1 at 10 uA each: MT, MB1, MB3 share this finger and density (the fixed sinks mirror MB8)} 60 -40 0 0 0.2 0.2 {}
+T {storc_ota: NMOS-input folded cascode, fully differential; the INP device folds into OUTN} -40 -420 0 0 0.3 0.3 {}
+T {MB0: unit diode, 2 fingers 6/1 at 10 uA each; MT, MB1, MB3 share its density} 60 -40 0 0 0.2 0.2 {}
 T {MB1: 20 uA into the PMOS diode MB2} 60 160 0 0 0.2 0.2 {}
-T {MB2: PMOS unit diode, 2 fingers 30/3: L=3 keeps the top sources gm low (noise); W=30 puts their Vdsat near 0.17 V (tt), 0.23 V at +40 % current} 60 360 0 0 0.2 0.2 {}
-T {MA1: triode PMOS 14/4, gate on VCP, 10 uA: its Vsd (YP) is the top sources Vsd, about 0.3 V at tt; 14/4 sets it about 0.1 V over their Vdsat} 60 580 0 0 0.2 0.2 {}
-T {MB4: diode replica of the PMOS cascode MP3 (15/0.5 at 10 uA, MP3 300/0.5 at 110 uA): VCP = YP - Vsg, with the cascode body effect} 60 780 0 0 0.2 0.2 {}
-T {MB3: one unit finger, 10 uA for the VCP branch} 60 980 0 0 0.2 0.2 {}
-T {MB5: one PMOS unit finger (30/3), 10 uA for the VCN branch} 60 1180 0 0 0.2 0.2 {}
-T {MB7: one PMOS unit finger (30/3), 10 uA into MB8} 60 1780 0 0 0.2 0.2 {}
-T {MB8: sink diode, one finger 4.5/3 at 10 uA: W/L 1.5 sets the sinks' gm/Id near 8 (noise), Vdsat about 0.21 V (tt), 0.28 V at +40 % current} 60 1980 0 0 0.2 0.2 {}
-T {MB6: diode replica of the NMOS cascode MN3 (5/1 at 10 uA, MN3 100/1 at 110 uA): VCN = YN + Vgs, with the cascode body effect} 60 1380 0 0 0.2 0.2 {}
-T {MA2: triode NMOS 2/4, gate on VCN, 10 uA: its Vds (YN) is the sinks Vds, about 0.3 V at tt, 0.08-0.11 V over their Vdsat at the hot crossings} 60 1600 0 0 0.2 0.2 {}
-T {MT: tail, 34 unit fingers: 340 uA at tt, about 240 uA at ss_cold; the slewing current: 34 (not 32) keeps the extracted stage within its settling row} 960 960 0 0 0.2 0.2 {}
-T {M1: input, W 144 L 1 in 18 fingers: gm/Id near 17, WL 144 um2 for offset and flicker noise; separate from M2 (own mismatch draw)} 710 760 0 0 0.2 0.2 {}
+T {MB2: PMOS unit diode, 2 fingers 30/3: L=3 for low top-source gm (noise), Vdsat near 0.17 V} 60 360 0 0 0.2 0.2 {}
+T {MA1: triode PMOS 14/4 on VCP: top sources' Vsd about 0.1 V over their Vdsat} 60 580 0 0 0.2 0.2 {}
+T {MB4: replica of cascode MP3 at its density: VCP = YP - Vsg, with its body effect} 60 780 0 0 0.2 0.2 {}
+T {MB3: one unit finger, 10 uA for VCP} 60 980 0 0 0.2 0.2 {}
+T {MB5: one PMOS unit finger, 10 uA for VCN} 60 1180 0 0 0.2 0.2 {}
+T {MB7: one PMOS unit finger, 10 uA into MB8} 60 1780 0 0 0.2 0.2 {}
+T {MB8: sink diode 4.5/3 at 10 uA: gm/Id near 8 (noise), Vdsat about 0.21 V} 60 1980 0 0 0.2 0.2 {}
+T {MB6: replica of cascode MN3 at its density: VCN = YN + Vgs, with its body effect} 60 1380 0 0 0.2 0.2 {}
+T {MA2: triode NMOS 2/4 on VCN: sinks' Vds 0.08-0.11 V over Vdsat at the hot crossings} 60 1600 0 0 0.2 0.2 {}
+T {MT: tail, 34 unit fingers (340 uA at tt): 34, not 32, keeps the extracted stage within its settling row} 960 960 0 0 0.2 0.2 {}
+T {M1: input, 144/1 in 18 fingers: gm/Id near 17, area for offset and flicker; own mismatch draw} 710 760 0 0 0.2 0.2 {}
 T {M2: input, as M1} 1210 760 0 0 0.2 0.2 {}
-T {MP1: top source, 28 PMOS unit fingers at 10 uA (280 uA = 170 from the pair + 110 folded): L=3, Vdsat about 0.17 V (tt), Vsd set by MA1} 710 160 0 0 0.2 0.2 {}
+T {MP1: top source, 28 unit fingers (280 uA = 170 from the pair + 110 folded); Vsd set by MA1} 710 160 0 0 0.2 0.2 {}
 T {MP2: top source, as MP1} 1210 160 0 0 0.2 0.2 {}
-T {MP3: PMOS cascode W 300 L 0.5 at 110 uA: short L keeps the folding-node pole high (W 420 L 0.7 took the hold margin under 60 deg), Vdsat near 0.11 V} 710 360 0 0 0.2 0.2 {}
+T {MP3: PMOS cascode 300/0.5 at 110 uA: short L keeps the folding pole high (420/0.7 took the hold PM under 60 deg)} 710 360 0 0 0.2 0.2 {}
 T {MP4: PMOS cascode, as MP3} 1210 360 0 0 0.2 0.2 {}
-T {MN3: NMOS cascode W 100 L 1 at 110 uA: off the signal path, so long L for gain} 710 1260 0 0 0.2 0.2 {}
+T {MN3: NMOS cascode 100/1 at 110 uA: off the signal path, long L for gain} 710 1260 0 0 0.2 0.2 {}
 T {MN4: NMOS cascode, as MN3} 1210 1260 0 0 0.2 0.2 {}
-T {MN5: fixed sink, 8 fingers 4.5/3 (80 uA), mirrors MB8: gm/Id near 8 (6/1 fingers sit near 15), lower noise; L=3 for the gain at ff_hot} 560 1510 0 0 0.2 0.2 {}
+T {MN5: fixed sink, 8 fingers 4.5/3 (80 uA) mirroring MB8: gm/Id near 8 for noise, L=3 for gain at ff_hot} 560 1510 0 0 0.2 0.2 {}
 T {MN6: fixed sink, as MN5} 1360 1510 0 0 0.2 0.2 {}
-T {MN7: CMFB sink, 4 unit fingers (40 uA at VCMB): the unit density of the VCMB replica in storc_bias; the fixed sink takes the rest (noise)} 810 1510 0 0 0.2 0.2 {}
+T {MN7: CMFB sink, 4 unit fingers (40 uA), the density of storc_bias's VCMB replica} 810 1510 0 0 0.2 0.2 {}
 T {MN8: CMFB sink, as MN7} 1110 1510 0 0 0.2 0.2 {}
-T {CW1: estimated wire load, output net to the capacitor array} 1960 160 0 0 0.2 0.2 {}
-T {CW2: estimated wire load, as CW1} 1960 460 0 0 0.2 0.2 {}
-T {CW3: estimated wire load, folding node} 1960 760 0 0 0.2 0.2 {}
-T {CW4: estimated wire load, folding node} 1960 1060 0 0 0.2 0.2 {}
-T {CX1: output cap, 3 MIM units (4x4, about 0.1 pF) to VSS, bottom plate on VSS: cuts the output node noise bandwidth} 1960 1360 0 0 0.2 0.2 {}
-T {CX2: output cap, as CX1} 1960 1660 0 0 0.2 0.2 {}
+T {CW1: estimated wire, output to the capacitor array} 1960 160 0 0 0.2 0.2 {}
+T {CW2: as CW1} 1960 460 0 0 0.2 0.2 {}
+T {CW3: estimated wire, folding node} 1960 760 0 0 0.2 0.2 {}
+T {CW4: as CW3} 1960 1060 0 0 0.2 0.2 {}
+T {CX1: 3 MIM units on the output: lower output noise bandwidth} 1960 1360 0 0 0.2 0.2 {}
+T {CX2: as CX1} 1960 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0
 L=1
 W=12

@@ -4,16 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {storc_tg: LVT transmission gate, A to B while EN is high (ENB its complement).
-Plain 1.8 V devices lose the 0.9 V common mode to body effect at ss, -40 C, 1.71 V;
-the LVT pair keeps Ron <= 400 ohm over 0.6-1.2 V at every corner (bench tg).} -40 -260 0 0 0.3 0.3 {}
-T {MN: nfet_01v8_lvt W=20 L=0.15, nf=2. Minimum L for the least channel charge.
-20 um with the PMOS: 365 ohm worst over 0.6-1.2 V at ss_cold (tg bench);
-10/20 um gave 745 ohm there, 30/30 um 471 ohm. Bulk to VSS.} 180 -40 0 0 0.22 0.22 {}
-T {MP: pfet_01v8_lvt W=40 L=0.35 (the LVT pfet's least L), nf=2.
-Twice the NMOS width for the hole mobility; it carries the 1.2 V end,
-where the NMOS is weakest. Bulk to VDD.} 180 160 0 0 0.22 0.22 {}
-T {Junction areas from nf and W (symbol defaults).} -40 300 0 0 0.2 0.2 {}
+T {storc_tg: LVT transmission gate, A to B while EN is high} -40 -260 0 0 0.3 0.3 {}
+T {MN: minimum L for the least channel charge; LVT, since plain devices lose 0.9 V to body effect at ss_cold
+20 um with MP: 365 ohm worst over 0.6-1.2 V at ss_cold (tg bench)} 180 -40 0 0 0.22 0.22 {}
+T {MP: the LVT pfet's least L; twice MN's width for the 1.2 V end, where MN is weakest} 180 160 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 0 0 0 {name=MN
 L=0.15
 W=20
