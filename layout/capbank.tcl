@@ -1,35 +1,4 @@
-# storc_capbank: both capacitor sets (A, B) of the residue stage with their 60 switches.
-#
-# Array: 16 x 15 MIM units (sky130_fd_pr__cap_mim_m3_1, 4 x 4 um) in a ring of dummy units. Unit
-# pitch 7.0 um across: a capm keeps 1.34 um from unrelated metal3 (Magic's capm.11), and the
-# generator's bottom-plate contact makes each unit's metal3 reach 1.66 um past its capm on the
-# right; 5.6 um up (1.4 um from a capm to the next unit's metal3).
-# Each group (set A or B, side P or N) owns four columns, two mirror pairs about the centre line:
-# AP the pairs 0 and 7 (counted from the centre), AN 1 and 6, BP 2 and 5, BN 3 and 4, so every
-# group's x centroid sits on the centre line. In a group's columns C1 (27) and C2 (28) alternate
-# row by row; CC and C3 take the middle row of the group's inner pair; the three spare places
-# (row 14 of three columns) are dummies. The script prints each capacitor's centroid.
-# A column's top plates are joined by 0.4 um metal4 bridges across the gaps between units (its
-# group's top-plate net; a full-width strip added about 4.5 fF from each top plate to each of its
-# own bottom plates); its bottoms go down on metal2 tracks under the plates' right edge, clear of
-# the capm. (Joining the plates on metal5 instead coupled neighbouring columns, P to N, 11 fF.)
-# Dummies (the ring and the 12 spares) have both plates on VSS.
-#
-# Below the array, from the top: the top-plate buses (metal4, 0.4 um; a VSS metal4 shield only
-# between AN and AP and between BP and BN, where side P faces side N, 2.5 um from each; AP and BP
-# 4.6 um apart; the columns reach them on metal5), the 16 bottom-plate buses (metal3), the pin
-# rows (VCM, OUTP/OUTN 0.8 um apart, a VSS line, then SUMP/SUMN 1.3 um under it with no line
-# below: the cell's edge). Side P's buses run left to a strip of metal2 verticals beside the left
-# bank, side N's right; in the strip the top-plate and summing-node lines (0.3 um) each run
-# between VSS lines 0.9 um away (they were 0.28 um away: the summing node's VSS share in the
-# bank fell from 27.6 to 18.3 fF with the pin rows).
-# Switch banks: two rows of 15 storc_tg tiles on each side, beside the array's lower half (set B
-# below, upright; set A above, flipped; the rows share the VDD rail), the top-plate switches
-# next to the strip. The rows carry metal3 tracks (gate lines in the nfet half, the rest 0.3 um
-# wide at 0.95 um in the pfet half) and take the gate lines on metal4 feeders from the control channel above the array.
-# Side N is the mirror image of side P, its tiles mirrored too.
-
-# --- small drawing helpers ---------------------------------------------------------------
+# HELPERS
 proc capbank_r {layer x0 y0 x1 y1} {
     rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
@@ -65,9 +34,8 @@ proc capbank_via4 {x y} {
     capbank_box via4 $x $y 1.18 1.18
 }
 
-# --- the switch list of one capacitor set and side (storc_capset) -------------------------
-# {terminal-A terminal-B control}; terminals: TOP B1 BC B2 B3 (the group's plates), VCM SUM VIN
-# OUT REF1 REF2 (REF1 is VREFP on side P and VREFN on side N)
+# SWITCHES OF ONE SET AND SIDE (storc_capset)
+# {terminal-A terminal-B control}; REF1 is VREFP on side P, VREFN on side N
 proc capbank_switches {} {
     return {
         {TOP VCM TOPVCM} {TOP SUM FB} {B1 VIN VIN} {B1 OUT OUT1} {B1 VCM BVCM} {B1 REF1 REFP}
@@ -94,8 +62,8 @@ proc draw_storc_capbank {} {
     new_cell storc_capbank
     tg_clear
 
-    # ---- geometry ----
-    set PX 7.0; set PY 5.6              ;# unit pitch
+    # GEOMETRY
+    set PX 7.0; set PY 5.6              ;# unit pitch: capm.11 across, 1.4 um to the next metal3 up
     set UW 5.86; set UH 4.4             ;# a unit's metal3 (bottom plate) from its lower left
     set NC 18; set NR 17                ;# columns and rows with the dummy ring
     set X0 68.4; set Y0 36.8            ;# lower left of the ring's corner unit
@@ -113,7 +81,7 @@ proc draw_storc_capbank {} {
     set YTOP [expr {$YVDD + 1.5}]
     set W [expr {2.0 * $Xc}]
 
-    # ---- array: who sits where ----
+    # ARRAY: WHO SITS WHERE
     # group of active column a (0..15), its role (0 inner left, 1 inner right, 2 outer left,
     # 3 outer right) and the plate in each row
     set gof {AP AN BP BN BN BP AN AP}
@@ -147,7 +115,7 @@ proc draw_storc_capbank {} {
         }
     }
 
-    # ---- array: units ----
+    # ARRAY: UNITS
     set n 0
     for {set i 0} {$i < $NC} {incr i} {
         for {set j 0} {$j < $NR} {incr j} {
@@ -186,16 +154,11 @@ proc draw_storc_capbank {} {
         }
     }
 
-    # ---- buses below the array ----
-    # top-plate buses (metal4) between VSS shields; y of each
-    # (set A's side N lowest: its strips cross one more bus and shield, which evens out side P's
-    # outer columns beside the VSS ring)
+    # BUSES BELOW THE ARRAY
+    # top-plate buses (metal4); A's side N lowest, which evens out side P's outer columns
     set tgroups {AN AP BP BN}
     set topnet(AP) TOPP_A; set topnet(AN) TOPN_A; set topnet(BP) TOPP_B; set topnet(BN) TOPN_B
-    # (a shield only where a side P bus would face a side N bus, each bus 2.5 um from its one
-    # shield; AP and BP, the only same-side pair, 4.6 um apart, so that the side P tops see little
-    # more of each other than the side N tops do; the outer buses 2 um from the bottom-plate buses
-    # and the ring)
+    # a VSS shield only where side P faces side N; AP and BP 4.6 um apart
     set ytop(AN) 20.4; set ytop(AP) 25.4; set ytop(BP) 30.0; set ytop(BN) 35.0
     set shields {22.9 32.5}
     # bottom-plate buses (metal3): side P's eight, then side N's
@@ -237,7 +200,7 @@ proc draw_storc_capbank {} {
         }
     }
 
-    # ---- sides: strips, banks, feeders ----
+    # SIDES: STRIPS, BANKS, FEEDERS
     set ctl {TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM REFP REFN}
     # control channel: one line per net that comes from the top edge
     set cnets {}
@@ -428,7 +391,7 @@ proc draw_storc_capbank {} {
     capbank_h metal3 3.0 [expr {$W - 3.0}] 3.8 0.6
     capbank_h metal3 0 $W $YVDD 1.0
 
-    # ---- pins ----
+    # PINS
     # bottom: OUTP, SUMP, VCM, SUMN, OUTN
     # (the pin rows 0.4 um wide: SUM 1.3 um under the VSS line, OUT 0.8 um from VCM)
     foreach {net x y} [list OUTP [expr {$Xc - 40}] 5.2 SUMP [expr {$Xc - 3}] 2.0 VCM $Xc 6.4 \

@@ -1,23 +1,3 @@
-# storc_cmfb: the switched-capacitor common-mode feedback of the residue stage (Magic Tcl).
-#   CELL=storc_cmfb magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
-#
-# Floor plan (um, origin at the lower-left corner; side P left, side N its mirror about x = W/2):
-#   y 19.5 .. 49.8  MIM array, 6 columns x 6 rows of 4x4 um units (sky130_fd_pr__cap_mim_m3_1):
-#                   outer columns and top row are dummies (both plates on VSS, one merged metal3
-#                   plate); rows 1-4 of the four inner columns hold CC (8 units a side), all on
-#                   one metal3 bottom plate, which is the CMFB net itself (no wire); row 0 holds
-#                   CS (2 units a side) on their own plates BP / BN, nearest the switches, and
-#                   closes the ring around CC from below (CS has no dummy row under it).
-#   y 14.4 .. 19.5  metal3/metal4 exits of TP, OUTP, BP under the array; OUTP, OUTN to the left edge.
-#   y  3.3 .. 12.2  eight transmission gates, nfet_01v8_lvt (W 1, L 0.15) under pfet_01v8_lvt
-#                   (W 2, L 0.35), each in its own guard ring; gates on metal2 clock buses below
-#                   (PH1, PH2) and above (PH1B, PH2B) the pair; VCM, VCMB buses between.
-#   y  0   .. 3.1   VSS bus and the clock buses of the nfets; the bottom pins are metal3 stripes.
-# Left-edge pins on metal2: VCM, OUTP, OUTN under the array, CMFB under the dummy column (a via2
-# in the CC plate between rows 1 and 2). The left edge above y 19.5 is the dummies' VSS metal3.
-# Unit rows sit 5.6 um apart between different bottom plates (capm.11: 1.34 um from a MIM to
-# unrelated metal3) and 4.9 um apart on the shared CC plate (capm.2a: 0.84 um between MIMs).
-
 set cmfb_W 38.52          ;# cell width: 6 unit columns (5.86 um plates) with 0.44 / 0.54 um gaps, 1.4 um centre gap
 set cmfb_ay0 19.5         ;# bottom of the MIM array
 
@@ -90,14 +70,14 @@ proc cmfb_side {s} {
     set ay0 $cmfb_ay0
     set yn 3.6            ;# nfet generator origin
     set yp 8.6            ;# pfet generator origin
-    # unit rows: different bottom plates 5.6 um apart, on the CC plate 4.9 um
+    # unit rows 5.6 um apart between bottom plates (capm.11), 4.9 um on the CC plate (capm.2a)
     set rows [list $ay0 [expr {$ay0 + 5.6}] [expr {$ay0 + 10.5}] [expr {$ay0 + 15.4}] \
                   [expr {$ay0 + 20.3}] [expr {$ay0 + 25.9}]]
     # columns: outer dummy (strip right), c0 (strip left), c1 (strip right)
     set cols {0.0 6.3 12.7}
     set flips {0 1 0}
 
-    # ---- MIM array ----
+    # MIM ARRAY
     for {set r 0} {$r < 6} {incr r} {
         for {set c 0} {$c < 3} {incr c} {
             set px [lindex $cols $c]
@@ -158,7 +138,7 @@ proc cmfb_side {s} {
     cmfb_rect $s m3 14.555 16.4 17.7 16.8
     cmfb_rect $s m3 14.555 8.6 14.955 16.8
 
-    # ---- switches: transmission gates S3 (VCM|TP), S1 (TP|OUTP), S4 (VCMB|BP), S2 (BP|CMFB) ----
+    # SWITCHES S3 (VCM|TP), S1 (TP|OUTP), S4 (VCMB|BP), S2 (BP|CMFB)
     set tgs {S3 4.615 PH2 S1 8.315 PH1 S4 12.015 PH2 S2 15.715 PH1}
     foreach {sw o ph} $tgs {
         cmfb_dev $s sky130_fd_pr__nfet_01v8_lvt X${sw}${s}N $o $yn w 1 l 0.15 \
@@ -220,9 +200,8 @@ proc draw_storc_cmfb {} {
     cmfb_side P
     cmfb_side N
 
-    # CMFB: from the CC plate down the centre gap to the switches' stack; to the left edge on
-    # metal2 under the dummy column, from a via2 in the row gap between CC rows 1 and 2
-    # (0.25 um from the MIMs; capm.8 asks 0.1)
+    # CMFB: down the centre gap; to the left edge under the dummy column from a via2 in the
+    # row gap, 0.25 um from the MIMs (capm.8 asks 0.1)
     rect m3 [expr {$xc - 0.25}] 8.6 [expr {$xc + 0.25}] [expr {$ay0 + 5.6}]
     cmfb_stack12 P $xc 8.0
     set yg [expr {$ay0 + 10.05}]

@@ -1,9 +1,3 @@
-# STORC layout driver: draws one cell with Magic from the scripts in layout/ and writes its GDS.
-#   CELL=storc_stage magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/draw.tcl
-# Writes build/layout/CELL.gds (and the .mag files of the cell and its subcells in build/layout/).
-# Every block script defines `proc draw_CELL {}`, which draws the cell (and the cells it places,
-# through their own draw procs) and leaves it loaded; the devices are the kit's generated devices
-# (magic::gencell), the wiring is drawn by the scripts.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cell [expr {[info exists env(CELL)] ? $env(CELL) : "storc_stage"}]

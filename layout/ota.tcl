@@ -1,30 +1,7 @@
-# storc_ota: the folded-cascode OTA with its bias replicas and MIM loads (xschem/storc_ota.sch).
-# Rows from the bottom edge (pins IBIAS, VSS, VDD) to the top edge (OUTP, INN, INP, OUTN, CMFB):
-#   F  NMOS sinks MN8 MN6 | MB8 MB0/1/3 MB6 MA2 | MN5 MN7 (sinks mirrored about the centre line)
-#   P0..P3 PMOS sources MP1/MP2 interleaved in pairs of fingers (P0 and P3 start with MP1, P1
-#      and P2 with MP2: one common centroid), the bias fingers MB2, MB7, MB5 at the row ends;
-#      the MIM loads over P2/P3
-#   B  NMOS cascode MN4 | PMOS cascodes MP4 | MA1 MB4 | MP3 | NMOS cascode MN3
-#   T  tail halves | dummy | input pair M1/M2 (ABBA, shared tail strips) | dummy | tail halves
-# Side P (F2, OUTP, S2) is the left half, side N (F1, OUTN, S1) the right half. Met1: device
-# straps, gate bars, rails; met2: strip bars across the devices and channel tracks between rows;
-# met3: vertical nets and pins; met4: the MIM top plates. Coordinates in um, cell origin at the
-# lower-left corner.
-# Strips of the cascodes (row B) and of the input pair (row T) are li along their width, with met1
-# only where a bar takes them: full-width met1 strips side by side made a bridge around each
-# cascode (OUT to F 31.7 fF, now 12.8 on the OTA's own extraction) and loaded the inputs (39.5 fF
-# each, now 29.3). The li they keep adds, by estimate (li 12.8 ohm/sq, up to 9 um to a bar),
-# about 15 ohm in series with each PMOS cascode's source and 45 ohm with each NMOS cascode's,
-# and no differential resistance at the pair, whose tail strips each serve one finger of M1 and
-# one of M2; the extraction is capacitive only and does not see it.
-
-# Kit device geometry seen from the box that `device` returns (sky130 gencell, topc 1, guard 1):
-#   width nf * (l + 0.29) + 1.67; strips (source/drain met1, 0.23 wide) at pitch l + 0.29 from
-#   0.835 inside the box; tap ring 0.18 inside the box, 0.17 wide, its bottom side under met1
-#   (viagb) 0.15..0.38 above the box; diffusion bottom 0.74 (botc 0) or 1.05 (botc 1) above the
-#   box; diffusion top 1.05 (nfet) or 1.1 (pfet) below it; top gate pads 0.16 (nfet) or 0.205
-#   (pfet) .. +0.23 above the diffusion. Neighbouring rings sit 0.3 apart (the box 0.06 into
-#   the neighbour's) and are bridged with tap, which keeps the implants and the n-well whole.
+# kit MOS geometry from the box that `device` returns (topc 1, guard 1): width nf (l + 0.29) + 1.67,
+# strips 0.23 wide at pitch l + 0.29 from 0.835 in; ring 0.18 in, 0.17 wide, its met1 0.15..0.38 up;
+# diffusion bottom 0.74 or 1.05 (botc 1) up, top 1.05 (nfet) or 1.1 (pfet) down; top pads 0.16 or
+# 0.205 above it; rings 0.3 apart, bridged with tap to keep the implants and the n-well whole
 array set ota_k {
     nfet,dtop 1.05 nfet,p0 0.16 pfet,dtop 1.1 pfet,p0 0.205
     ring 0.18 rm0 0.15 rm1 0.38 db0 0.74 db1 1.05
@@ -174,7 +151,7 @@ proc draw_storc_ota {} {
     set xOP  [expr {$xc - 30.0}]; set xON  [expr {$xc + 30.0}]
     set xS2  [expr {$xc - 40.0}]; set xS1  [expr {$xc + 40.0}]
 
-    # ---------------- row F: sinks and bias replicas (NMOS) ----------------
+    # ROW F: SINKS AND BIAS REPLICAS (NMOS)
     set yF 1.5
     # centre group MB8 | MB3 MB0 MB1 | MB6 | MA2, rings bridged, centred on the line
     set wc [expr {[ota_wid 1 3] + [ota_wid 5 1] + [ota_wid 1 1] + [ota_wid 1 4] - 3 * 0.06}]
@@ -246,7 +223,7 @@ proc draw_storc_ota {} {
     ota_track $tCM [expr {[ota_gx $mn8 0] - 0.2}] [expr {$xCM + 0.3}]
     ota_v2 $xCM $tCM
 
-    # ---------------- rows P0..P3: PMOS sources, 30 fingers of 15/3 each ----------------
+    # ROWS P0..P3: PMOS SOURCES, 30 FINGERS OF 15/3 EACH
     # strips 0 and 30: the bias fingers' drains (P0, P1 MB2, the VBP diode; P2 MB7, VSN; P3 MB5,
     # VCN); odd strips VDD; even strips 2..28 pairs of fingers of MP1 (A, F1) and MP2 (B, F2),
     # A first in P0 and P3, B first in P1 and P2 (a common centroid)
@@ -293,7 +270,7 @@ proc draw_storc_ota {} {
     ota_m3 $xVSN [expr {$tVSN - 0.3}] [expr {$yVSNP + 0.3}]
     ota_m3 $xVBP [expr {$yVBPF - 0.3}] [expr {$ygtop + 0.3}]
 
-    # ---------------- row B: PMOS cascodes MP4 | MA1 MB4 | MP3 ----------------
+    # ROW B: PMOS CASCODES MP4 | MA1 MB4 | MP3
     set yB [expr {[dict get $p3 y1] - 0.06}]
     set wm [expr {[ota_wid 2 4] + [ota_wid 3 0.5] - 0.06}]
     # MA1: YP from VDD, gate VCP, 2 x 7/4; MB4: VCP diode over YP, 3 x 5/0.5
@@ -358,7 +335,7 @@ proc draw_storc_ota {} {
     ota_v2 $xVCP $tVCP
     ota_m3 $xVCP [expr {$yVCPF - 0.3}] [expr {$tVCP + 0.3}]
 
-    # ---------------- row T: tail halves, dummies, input pair (NMOS) ----------------
+    # ROW T: TAIL HALVES, DUMMIES, INPUT PAIR (NMOS)
     set yT [expr {$tVCNB + 0.9}]
     set pr [ota_mos nfet xpair [expr {$xc - [ota_wid 36 1] / 2.0}] $yT 8 1 36 both viadrn 0 viasrc 0 viagate 0 \
                 full_metal 0 viagb 0 viagl 100 viagr 100]
@@ -463,7 +440,7 @@ proc draw_storc_ota {} {
     ota_m3 $xINP [expr {$yINN - 0.3}] $ytop
     ota_m3 $xCM [expr {$tCM - 0.3}] $ytop
 
-    # ---------------- MIM loads: 3 units of 4 x 4 in a column over P2/P3 on each side ----------
+    # MIM LOADS: 3 units of 4 x 4 in a column over P2/P3 on each side
     # top plates (met4) to the OUT columns, bottom plates through a met4 line to the VSS column
     set p3y1 [dict get $p3 y1]
     set cb {}
@@ -496,7 +473,7 @@ proc draw_storc_ota {} {
     ota_r metal4 [expr {$xVSS - 0.4}] [expr {$c1 - 1.4}] [expr {[lindex $cN 2] - 0.02}] [expr {$c1 - 0.6}]
     ota_v3 $xVSS [expr {$c1 - 1.0}]
 
-    # ---------------- rails and pins ----------------
+    # RAILS AND PINS
     ota_r metal3 0 0 0.8 [expr {$tIBT + 0.3}]
     ota_r metal3 1.3 0 3.8 [expr {$yVSST + 0.3}]
     ota_r metal3 105.5 0 108 $yVDDtop

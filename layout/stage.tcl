@@ -1,25 +1,4 @@
-# storc_stage: the residue stage drawn as one core (spice/storc_stage.spice): the capacitor bank
-# (both sets, both sides, their 60 switches; layout/capbank.tcl) on top, the OTA (layout/ota.tcl)
-# under its centre, the CMFB (layout/cmfb.tcl) to the OTA's right, and the three hold switches
-# (storc_tg, layout/tg.tcl) in the channel between the OTA and the bank.
-#
-# The OTA sits so that its inputs lie straight under the bank's summing-node pins: INN under SUMP,
-# INP under SUMN, each joined by one metal3 riser across the channel. The channel has two bands:
-# under the bank the tracks (metal2, from the top: VSS, SUMP, VSS, SUMN, VSS, OUTP, VSS, OUTN, VSS,
-# VCM, CMFB; VSS shields beside the summing-node tracks and between the outputs), over the OTA the
-# hold switches, just left of the SUMP riser, so that the summing-node tracks are short. Risers are
-# metal3 from the bank and the OTA, metal4 from the hold switches; HOLD and HOLDB run on metal3
-# across the switches' gates and on metal5 to the left edge. The CMFB's top is level with the
-# switches' band; between it and the OTA four metal3 verticals bring OUTP, VCM, OUTN and CMFB
-# down to its left-edge pins.
-# Supplies: below everything a VDD bus on metal5 and, under it, a VSS bus on metal4; every
-# block's rails reach them by via stacks (VDD risers stop at the metal5 bus, VSS risers pass under
-# it); the shields and the hold switches' rails are carried left past the OTA to their risers. The
-# stage's ports: the bank's top-edge pins (inputs, references, the 40 controls), IBIAS and the
-# CMFB's clocks and VCMB at the bottom edge, HOLD and HOLDB at the left edge, OUTP, OUTN and VCM at
-# the right end of their tracks (over the gap beside the OTA), VDD and VSS on the buses.
-
-# --- drawing helpers (um) --------------------------------------------------------------------
+# HELPERS (um)
 proc st_r {layer x0 y0 x1 y1} {
     rect $layer [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
 }
@@ -67,9 +46,8 @@ proc draw_storc_stage {} {
     lassign [st_cellbox storc_cmfb] - - cw ch
     lassign [st_cellbox storc_tg] - - tw th
 
-    # ---- floor plan ----
-    # channel between the OTA and the bank: the tracks' band (11 tracks, 2.2 um pitch) under the
-    # bank, the hold switches' band (one tile high) over the OTA
+    # FLOOR PLAN
+    # channel: tracks' band under the bank, hold switches' band over the OTA
     set tb 26.0                                    ;# tracks' band
     set yc [expr {$tb + $th + 2.0}]
     set yb [expr {$oh + $yc}]                      ;# bank's lower edge
@@ -94,7 +72,7 @@ proc draw_storc_stage {} {
     set XR [expr {$cbw + 10.0}]
     set YBOT -12.0
 
-    # ---- channel tracks (metal2) ----
+    # CHANNEL TRACKS (metal2)
     set names {VSS1 SUMP VSS2 SUMN VSS3 OUTP VSS4 OUTN VSS5 VCM CMFB}
     set ty [expr {$yb - 2.0}]
     foreach n $names { set trk($n) $ty; set ty [expr {$ty - 2.2}] }
@@ -140,8 +118,7 @@ proc draw_storc_stage {} {
         }
         incr i
     }
-    # HOLD, HOLDB: metal3 lines across the three gates, then a jog to metal5 left of the tiles, on
-    # which they cross the OTA's OUTP riser and the bank's supply risers to the left edge
+    # HOLD, HOLDB: metal3 across the gates, metal5 to the left edge
     foreach {p net dy} {EN HOLD -2.5 ENB HOLDB 2.7} {
         set y [st_cy [st_pin storc_tg $xt $yt $p]]
         for {set i 0} {$i < 3} {incr i} {
@@ -159,8 +136,7 @@ proc draw_storc_stage {} {
         pin $net metal5 $XL [expr {$y5 - 0.8}] [expr {$XL + 2.0}] [expr {$y5 + 0.8}]
     }
 
-    # the CMFB's left-edge pins from four verticals in the gap (metal3), stubs on metal2; VCM
-    # between the two outputs, 2.4 um apart
+    # the CMFB's left-edge pins from four metal3 verticals in the gap; VCM between the outputs
     set xg [expr {$xo + $ow + 2.0}]
     foreach net {OUTP VCM OUTN CMFB} {
         set r [st_pin storc_cmfb $xcm $ycm $net]
@@ -190,7 +166,7 @@ proc draw_storc_stage {} {
         pin $n metal2 [expr {$x1 - 1.25}] [expr {$trk($n) - 0.25}] [expr {$x1 - 0.25}] [expr {$trk($n) + 0.25}]
     }
 
-    # ---- supplies ----
+    # SUPPLIES
     set yvdd -5.0                                  ;# VDD bus, metal5, 2.6 um
     set yvss -9.2                                  ;# VSS bus, metal4, 2.6 um
     st_h metal5 $XL $XR $yvdd 2.6
@@ -218,8 +194,7 @@ proc draw_storc_stage {} {
         st_r metal3 [lindex $r 0] $YBOT [lindex $r 2] [lindex $r 3]
         pin $net metal3 [lindex $r 0] $YBOT [lindex $r 2] [expr {$YBOT + 1.0}]
     }
-    # hold switches' rails, continued left on metal1 past the OTA: VSS (bottom) down to its bus by a
-    # metal3 riser, VDD (top) by metal4
+    # hold switches' rails continued left past the OTA to their risers
     set rv [st_pin storc_tg $xt $yt VSS]
     set rd [st_pin storc_tg $xt $yt VDD]
     set x1 [expr {$xo - 3.0}]
@@ -256,7 +231,7 @@ proc draw_storc_stage {} {
         }
     }
 
-    # ---- the bank's top-edge ports, labelled in this cell ----
+    # BANK'S TOP-EDGE PORTS, labelled in this cell
     set tp {VINP VINN VREFP VREFN}
     foreach s {A B} {
         foreach c {TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM REFP REFN} { lappend tp ${s}_$c ${s}_${c}B }

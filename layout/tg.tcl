@@ -1,13 +1,3 @@
-# storc_tg: the transmission gate (nfet_01v8_lvt W=20 L=0.15 nf=2 beside pfet_01v8_lvt W=40
-# L=0.35 nf=2), drawn as a narrow tile (2.95 x 34.5 um) that abuts side by side: VSS rail (metal1)
-# along the bottom, VDD rail (metal1) along the top, n-wells meeting at the tile edges.
-# Each device keeps the kit generator's guard ring (p-tap ring round the nfet, n-tap ring round
-# the pfet), tied to its rail by a row of contacts.
-# Fingers stand vertical (the generator's w is per finger: 10 um and 20 um); the outer strips of
-# both devices are A (metal2 spine at the left edge, bars at the bottom and the top), the middle strips
-# B (metal2 spine in the centre). EN and ENB are metal1 bars at the gates with a metal2 pad each
-# on the right.
-
 # via1 with its metal1 and metal2 pads, centred on (x, y)
 proc tg_via1 {x y} {
     set h 0.16
@@ -62,9 +52,7 @@ proc draw_storc_tg {} {
     rect metal1 [expr {$xc - 0.475}] [expr {$yp - 10.345}] [expr {$xc + 1.21}] [expr {$yp - 10.025}]
     tg_via1 [expr {$xc + 0.88}] [expr {$yp - 10.185}]
 
-    # A: outer strips (nfet at xc -/+ 0.48, pfet at xc -/+ 0.64), joined by a bar under the nfet
-    # and one over the pfet to a spine at the tile's left edge, 1 um clear of B's spine (the
-    # switch's open-state coupling A-B on metal2 stays small)
+    # A: outer strips to a spine at the left edge, 1 um clear of B's (open-state coupling)
     set ya0 [expr {$yn - 4.84}]
     set ya1 [expr {$yp + 10.02}]
     rect metal2 0.1 [expr {$ya0 - 0.16}] 0.42 [expr {$ya1 + 0.16}]
@@ -75,9 +63,7 @@ proc draw_storc_tg {} {
     tg_via1 [expr {$xc + 0.64}] $ya1
     rect metal2 0.1 [expr {$ya1 - 0.16}] [expr {$xc + 0.80}] [expr {$ya1 + 0.16}]
 
-    # B: middle strips, joined by a metal2 spine from the nfet's upper end over the pfet (the
-    # bank's tracks tap it anywhere there); over the rest of the nfet's fingers the strip's own
-    # metal1 carries B, and a spine over them would couple to A's strips on both sides
+    # B: middle strips; a metal2 spine over the pfet only, over the nfet it would couple to A
     set yb0 [expr {$yn + 3.2}]
     set yb1 [expr {$yp + 9.0}]
     rect metal2 [expr {$xc - 0.16}] $yb0 [expr {$xc + 0.16}] $yb1
