@@ -1,40 +1,5 @@
 #!/usr/bin/env python3
-"""Codes of the converter bench (benches/adc.sp) and their distance from the endpoint line.
-
-The deck prints one row a conversion:
-
-    CONV k t_drdy v_in b9 b8 ... b0
-
-k the conversion's number after calibration, t_drdy when DRDY rose (s), v_in the differential
-input that the conversion sampled (V), b9..b0 the DOUT pins' voltages just after DRDY (V).
-A bit is 1 above half the supply (SIGNOFF_VDD, or --vdd) and must sit within 20 % of a rail.
-
-Printed, as "name = value" lines:
-    err_lsb          largest |code - endpoint line| over the in-range inputs (|v_in| <= 0.6 V);
-                     the line runs through the codes of the lowest and highest in-range inputs
-    gain_code_per_v  slope of that line (positive: codes rise with the input)
-    over_code        code of the over-range input(s) (|v_in| > 0.6 V), the highest
-    conversions      rows read
-    code_<k>         each conversion's code, and vin_mv_<k> its input in mV
-    w_ratio_min/max  the least and largest W(k)/W(k+1), k = 1..8, of the calibrated weights that the
-                     logic prints when calibration ends ("cal_wK = value"); near G = 1.93 when the
-                     converter measured itself right
-    dac_errors       amplifies whose reference switch disagrees with the decision or the forced bit
-    dac_checks       amplifies judged for it
-
-The deck also writes adc_dac.txt (wrdata, one time column, names in the first line): CLK, D,
-FORCE_EN, FORCE_BIT, A_AMP, B_AMP (the logic's roles and the comparator's decision) and the reference
-switch drives XADC.A_REFP, XADC.A_REFN, XADC.B_REFP, XADC.B_REFN. Clock n starts where CLK rises
-through half the supply. A set amplifies in clock n when its AMP role is high 60 ns into it, late
-in PH1, where the DAC latch loads: the bit it must take is FORCE_BIT when FORCE_EN is high then, else
-D (decided at the clock's start, held by the comparator's latch). 95 ns into the clock, in the
-amplify's PH2, exactly one of its REFP and REFN must be on, REFP for a 1.
-
-Exit status 1, with a message, when the log is missing, a row is garbled, a bit is undecided,
-fewer rows than --rows are found, fewer than three in-range inputs remain, or the calibrated
-weights W1..W9 are not all printed (calibration never ended) or not all positive; or when
-adc_dac.txt is missing or garbled, lacks a column, or shows no amplify at all.
-"""
+"""Codes of the converter bench (benches/adc.sp) and their distance from the endpoint line."""
 import argparse
 import os
 import sys

@@ -1,36 +1,5 @@
 #!/usr/bin/env python3
-"""Stray pulses and overlaps of STORC's switch drives, from the drv bench (benches/drv.sp).
-
-The deck writes drv_en.txt (ngspice wrdata, one time column, names in the first line): the EN
-output of storc_drv for each switch of sets A and B (TOPVCM FB VIN OUT1 OUT2 BVCM CMVCM B3VCM
-REFP REFN, as a_fb, b_fb, ...) and HOLD. A switch is on while its EN is above half the supply;
-each crossing time is interpolated between the two samples around it. Only what happens after
---start (the latches' start-up) is judged. B_VIN is tied off in storc_drv (storc_seq never has set
-B track VIN): it must never turn on, and any time it is on counts as a stray pulse.
-
-The deck also writes drv_dac.txt: each DAC latch's GATE (XDRV.A_DGATE, XDRV.B_DGATE) and their
-common input XDRV.DSEL (the decision, or the forced bit while FORCE_EN is latched). For each time a
-latch's GATE falls through half the supply after --start, the first crossing of DSEL before that
-GATE rises again is its hold: the time the shut latch has before its input moves.
-
-Printed, as "name = value" lines:
-    stray_pulses     high pulses shorter than --min-width (10 ns) that rise after --start
-    stray_width_ns   the widest of them (0 when none)
-    min_pulse_ns     the shortest pulse that is not stray
-    overlap_ns       the longest time two switches of a pair that must never be on together are
-                     both on (0 when none)
-    min_gap_ns       the shortest time from one switch of such a pair turning off to the other
-                     turning on (the non-overlap margin); an overlap shows in overlap_ns instead
-    idle_en          drives that never turn on after --start (each should, in this bench; B_VIN
-                     is tied off and left out)
-    dac_hold_ns      the least hold of a DAC latch: from its GATE falling to its input crossing
-                     half the supply next (the design keeps it >= 1 ns at every corner)
-and plain lines naming each stray pulse, the pair of the overlap and of the smallest gap.
-
-Exit status 1, with a message, when a file is missing or garbled, a drive or a DAC latch column is
-missing, the run ends before --start, no DAC latch shuts with its input changing after it, or the
-supply is unknown.
-"""
+"""Stray pulses and overlaps of STORC's switch drives, from the drv bench (benches/drv.sp)."""
 import argparse
 import os
 import sys
@@ -43,10 +12,7 @@ TIED = ["B_VIN"]          # tied off in storc_drv: never on
 DAC = {"A": "XDRV.A_DGATE", "B": "XDRV.B_DGATE"}
 DSEL = "XDRV.DSEL"
 
-# Pairs of one set that must never be on together (storc_capset's switches, gen_schematics.py):
-# two switches on one bottom plate short two sources; FB with B3VCM shorts OUT to VCM through C3's
-# bottom; FB with TOPVCM puts the summing node on VCM; TOPVCM with a reference or VIN with FB
-# changes the top plate's charge between the sample and the amplify.
+# pairs of one set never on together: they short two sources or move a top plate's charge
 SET_PAIRS = [
     ("VIN", "OUT1"), ("VIN", "BVCM"), ("VIN", "REFP"), ("VIN", "REFN"),      # C1 bottom
     ("OUT1", "BVCM"), ("OUT1", "REFP"), ("OUT1", "REFN"),
@@ -56,8 +22,7 @@ SET_PAIRS = [
     ("FB", "B3VCM"),                                                         # C3 bottom
     ("TOPVCM", "FB"), ("TOPVCM", "REFP"), ("TOPVCM", "REFN"), ("VIN", "FB"),  # top plates
 ]
-# Across the sets: both sets' tops on the summing nodes, or the OTA hold (summing nodes to VCM)
-# with a set in feedback.
+# across the sets: both sets' tops on the summing nodes, or the OTA hold with a set in feedback
 CROSS_PAIRS = [("A_FB", "B_FB"), ("HOLD", "A_FB"), ("HOLD", "B_FB")]
 
 

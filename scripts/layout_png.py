@@ -1,18 +1,14 @@
 #!/usr/bin/env python3
-"""Render a GDS cell to a small PNG with the kit's layer colours (KLayout's Python module).
-
-    $PYTHON_EXE scripts/layout_png.py build/layout/storc_stage.gds storc_stage doc/storc_stage_layout.png
-
-Generator of doc/storc_stage_layout.png. Exits non-zero when the GDS, its cell or the layer
-properties are missing.
-"""
+"""Renders a GDS cell to a PNG in the kit's layer colours; the generator of doc/storc_stage_layout.png."""
 import os
 import sys
+
+USAGE = "$PYTHON_EXE scripts/layout_png.py build/layout/storc_stage.gds storc_stage doc/storc_stage_layout.png"
 
 
 def main(argv):
     if len(argv) != 4:
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     gds, cell, png = argv[1:]
     lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Merge a flat Magic extraction: parallel MOS fingers and MIM units, parallel C, shorted dummies.
-
-Usage: merge_extraction.py IN.spice OUT.spice
-
-A merged MOS takes m = mult = N (ngspice's m multiplies the instance, the kit's mult divides the
-mismatch sigma) and per-finger ad/as/pd/ps that sum to the fingers' totals on each terminal's net.
-A merged MIM takes m = N (value) and mf = mult = N (mismatch: `mf` in the kit's libs.ref model, `mult`
-in the combined models that signoff simulates). Nets compare without case, as in SPICE. Any line or
-device it does not know fails.
-"""
+"""Merges a flat Magic extraction: parallel MOS fingers and MIM units, parallel C, shorted dummies."""
 import os
 import re
 import sys

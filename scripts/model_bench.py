@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: block simulations of the drawn stage and the comparator at signoff's corner,
-then the real-number model (model/) with the project's logic around it."""
+"""The model bench: block simulations of the drawn stage and comparator, then the real-number model."""
 import argparse
 import math
 import os
@@ -22,7 +21,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 SPICE_TIMEOUT = 3600
 MODEL_TIMEOUT = 1800
 
-# Ramp, sine and box records
+# ramp, sine and box records
 RAMP_LO, RAMP_HI = -0.61, 0.61
 RAMP_N = 1 << 18                      # about 245 hits a code over the 1.22 V span
 SINE_N, SINE_CYCLES = 4096, 819       # 99.976 kHz at 500 kS/s
@@ -33,7 +32,7 @@ CMP_BOX = 0.020
 OFFSET_SAMPLES = 30
 NOMINAL_G = 56 / 29
 
-# Design values the block simulations do not give
+# design values the block simulations do not give
 OUT_CLIP = 1.2                        # V differential: 0.6 V a side, where the cascodes run out
 MIM_UNIT_SIGMA = 0.028 / 4            # 2.8 % / sqrt(4 um x 4 um)
 FLAT_GAIN_DB = 76.0
@@ -44,7 +43,7 @@ class Bad(Exception):
     pass
 
 
-# ---- block simulations
+# BLOCK SIMULATIONS
 def deck_text(deck, header, netlist, overrides=None):
     """The deck as signoff runs it: its title, the corner's header and the cells, then its body
     without its own copy of a listed cell; .param overrides last."""
@@ -112,7 +111,7 @@ def sample_header(header, seed, work):
     return path
 
 
-# ---- model parameters from the block figures
+# MODEL PARAMETERS FROM THE BLOCK FIGURES
 STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv", "beta", "ocm_mv"]
 
 
@@ -168,7 +167,7 @@ def write_params(path, params):
     path.write_text("".join(f"{k} {v:.9g}\n" for k, v in params.items()))
 
 
-# ---- the model
+# THE MODEL
 def run_model(params_file, mode, work, tag, **plus):
     if not MODEL.is_file():
         raise Bad(f"{MODEL} is missing: run make model")
@@ -194,7 +193,7 @@ def weights_ok(found, tag):
         raise Bad(f"model {tag}: no calibrated weight W{missing[0]}")
 
 
-# ---- the commands
+# COMMANDS
 def environment():
     try:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),

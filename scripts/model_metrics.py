@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Linearity and spectrum of the model's codes: DNL and INL from a ramp histogram, SNDR and SFDR
-from a coherent FFT."""
+"""Linearity and spectrum of the model's codes: DNL and INL from a ramp, SNDR and SFDR from an FFT."""
 import argparse
 import sys
 from pathlib import Path
