@@ -1,5 +1,4 @@
-"""Tests of scripts/adc_codes.py: known codes, the worst picked in either order, bad logs fail; the
-reference switch of each amplify against the decision or the forced bit."""
+"""Tests of scripts/adc_codes.py: known codes, the worst in either order, bad logs, the reference switches."""
 import subprocess
 import sys
 from pathlib import Path
@@ -131,7 +130,7 @@ def test_over_range_is_left_out(tmp_path):
     assert v["err_lsb"] <= 0.6 and v["over_code"] == 700
 
 
-def test_endpoint_error_direct():
+def test_endpoint_error_of_known_points():
     err, slope = adc_codes.endpoint_error([(-0.5, 0), (0.0, 55), (0.5, 100)])
     assert slope == pytest.approx(100.0) and err == pytest.approx(5.0)
 

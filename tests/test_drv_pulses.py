@@ -1,6 +1,4 @@
-"""Tests of scripts/drv_pulses.py: known strays, overlaps and gaps, the worst picked in either
-order, the judged window, the tied-off drive, the DAC latches' hold, and bad or missing waveform
-files fail."""
+"""Tests of scripts/drv_pulses.py: known strays, overlaps, gaps and DAC hold, and bad files."""
 import subprocess
 import sys
 from pathlib import Path
@@ -67,7 +65,7 @@ def base():
     return {n: ([] if n in drv_pulses.TIED else [(30 + 17 * i, 45 + 17 * i)]) for i, n in enumerate(NAMES)}
 
 
-def test_clean_run(tmp_path):
+def test_clean_run_has_no_stray_overlap_or_idle(tmp_path):
     code, v, out, _ = run(tmp_path, text(base()))
     assert code == 0
     assert v["stray_pulses"] == 0 and v["stray_width_ns"] == 0

@@ -1,5 +1,4 @@
-"""The schematics that scripts/gen_schematics.py writes are the committed ones, and it refuses a
-table whose inner net is spelt like a port (SPICE names are case-insensitive)."""
+"""The generated schematics are current, and gen_schematics.py refuses bad tables."""
 import subprocess
 import sys
 from pathlib import Path

@@ -1,8 +1,4 @@
-"""The logic bench (tests/logic/storc_logic_tb.sv) compiled with Icarus and run: it must close on
-'N passed, 0 failed' with at least EXPECTED_CHECKS checks. A wrong file list, an inverted
-comparator and the planted sequencer fault (tests/logic/seq_jump_to_k.patch, applied to a copy of
-rtl/) must fail. A missing tool, a patch that does not apply, a crash or a time-out fails; nothing
-is skipped."""
+"""The logic bench under Icarus passes, and the faults planted in it fail."""
 import re
 import shutil
 import subprocess

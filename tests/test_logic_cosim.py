@@ -1,11 +1,4 @@
-"""The logic library in ngspice: `make logic` (Verilator through vlnggen), then
-tests/cases/logic_cosim.sp with ngspice -b from the repository root, one thread. Checks CAL_BUSY
-and the OTA hold through the settling count, DOUT = 512 before calibration ends, the roles of
-clock 0 of the first calibration conversion (k = 8, D(8) forced 0) on the rising CLK edge 32 clocks
-after the first clock 0 (the reset synchroniser takes two clocks: clock 0 of the first conversion
-starts at 625 ns), the roles of the two clocks after it (storc_seq jumps from clock 0 to clock 7:
-B amplifies and A, reset, tracks zero; then clock 8: D(8) forced 0 while A amplifies), and the
-length of the conversions that follow: ten clocks for k = 8 (0, 7..15), eleven for k = 7."""
+"""The logic library in ngspice through d_cosim: settling, DOUT and the calibration schedule."""
 import os
 import re
 import shutil
@@ -56,7 +49,7 @@ def is_low(v):
     return v < 0.1
 
 
-def test_settling(results):
+def test_settling_count_holds_cal_busy_and_resets(results):
     for k in ("cb_1u", "cb_3u", "cb_8u", "cb_12u", "oh_3u", "arst_3u", "brst_3u"):
         assert is_high(results[k]), (k, results[k])
 
@@ -65,7 +58,7 @@ def test_dout_512_before_calibration(results):
     assert is_high(results["d9_3u"]) and is_low(results["d8_3u"])
 
 
-def test_clock0_roles(results):
+def test_first_calibration_clock0_roles(results):
     # 625 ns + 2 settling conversions of 2 us; rising edge, bridges and d_cosim 0.1 ns each
     assert 4625e-9 < results["t_hold"] < 4627e-9, results["t_hold"]
     # A stops resetting on the falling edge before (clock 0's ph1: A keeps its sample)

@@ -1,6 +1,4 @@
-"""Tests of scripts/merge_extraction.py: swapped fingers sum their areas on the right nets in either
-order, unequal widths and reversed MIM units stay apart, MIM units merge to m=2 mf=2, shorted dummies
-go, the capacitance is kept, and a garbled line, an unknown device or a missing file fail."""
+"""Tests of scripts/merge_extraction.py: fingers, MIM units, dummies and bad input."""
 import subprocess
 import sys
 from pathlib import Path
@@ -100,7 +98,7 @@ def test_capacitance_kept(fingers):
     assert sum(caps.values()) == pytest.approx(4.7e-15)
 
 
-def test_header_and_subckt_line(fingers):
+def test_header_names_the_script_and_keeps_subckt(fingers):
     assert fingers[0].startswith("* written by scripts/merge_extraction.py")
     assert fingers[1] == ".subckt pair D G S B TOP BOT VSS"
     assert fingers[-1] == ".ends pair"

@@ -1,8 +1,4 @@
-"""The stage and comparator models (model/*.sv) around the unchanged logic, built by `make model`
-and run in Verilator and Icarus: ideal codes on the line of the logic bench, the codes of the logic
-bench's own behavioural stage, a monotonic ramp, both simulators alike with noise, the one
-conversion of latency, a planted wrong-sign residue constant, the residue box at +-20 mV of
-comparator offset, and params files that must end the run."""
+"""The stage and comparator models around the logic, in Verilator and Icarus."""
 import re
 import shutil
 import subprocess

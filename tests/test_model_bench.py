@@ -1,5 +1,4 @@
-"""scripts/model_bench.py: how it builds its block decks and turns their figures into the model's
-parameters."""
+"""scripts/model_bench.py: its block decks and the model's parameters from their figures."""
 import sys
 from pathlib import Path
 
@@ -32,7 +31,7 @@ def test_deck_keeps_a_level_that_is_not_a_cell(tmp_path):
     assert f"{ROOT}/spice/storc_adc.spice" in text
 
 
-def test_figures_of():
+def test_figures_of_reads_name_value_lines_only():
     found = mb.figures_of("a_g = 1.9271\nnoise: x\nerr_mv=5e-2\nbad = five\n  h = -0.98  \n")
     assert found == {"a_g": 1.9271, "err_mv": 0.05, "h": -0.98}
 
@@ -82,7 +81,7 @@ def test_missing_ota_point_fails():
         mb.parameters(stage_figures(), ota, {"offset_mv": 0.0})
 
 
-def test_sample_header(tmp_path):
+def test_sample_header_sets_mismatch_and_seed(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
     text = mb.sample_header(header, 7, tmp_path).read_text()

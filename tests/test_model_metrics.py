@@ -34,7 +34,7 @@ def write(tmp_path, vin, codes, name="codes.txt"):
     return path
 
 
-# ---- ramp histogram
+# RAMP HISTOGRAM
 def test_ideal_ramp_is_linear():
     numbers, dnl, inl, hits = mm.histogram_linearity(quantize(ramp()))
     assert numbers[0] == 1 and numbers[-1] == 1022
@@ -94,7 +94,7 @@ def test_too_few_hits():
         mm.histogram_linearity(quantize(ramp(4)))
 
 
-# ---- coherent FFT
+# COHERENT FFT
 def sine(amp_dbfs=-1.0, harmonic_dbc=None, n=4096, cycles=819):
     i = np.arange(n)
     amp = 0.6 * 10 ** (amp_dbfs / 20)
@@ -134,7 +134,7 @@ def test_signal_not_at_its_bin_fails():
         mm.spectrum(sine(cycles=821), 819)
 
 
-# ---- the command
+# COMMAND
 def run(*args):
     return subprocess.run([sys.executable, str(ROOT / "scripts" / "model_metrics.py"), *map(str, args)],
                           capture_output=True, text=True)
