@@ -1,5 +1,3 @@
-# STORC build: netlists from the xschem leaf cells, the logic library for ngspice's d_cosim,
-# the main conversion at typical, and the tests. `make help` lists the targets.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -28,35 +26,30 @@ help:
 
 netlist: $(NETLISTS) $(BUILD)/netlist/storc_drv.spice
 
-# storc_drv is hand-written SPICE (its own gates of kit transistors): copied to where [library] reads it.
+# storc_drv is hand-written SPICE, copied to where [library] reads it
 $(BUILD)/netlist/storc_drv.spice: spice/storc_drv.spice
 	@mkdir -p $(BUILD)/netlist
 	cp $< $@
 
-# One xschem run a cell; the top cell becomes a .subckt (top_is_subckt). HOME may be empty in CI:
-# xschem wants a ~/.xschem folder, so it gets one of its own under build/.
+# HOME may be empty in CI, and xschem wants a ~/.xschem: it gets one under build/
 $(BUILD)/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(BUILD)/netlist $(BUILD)/xschem_home/.xschem
 	cd $(BUILD)/netlist && HOME=$(abspath $(BUILD)/xschem_home) xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  -o $(abspath $(BUILD)/netlist) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' $(abspath $<) > $*.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $* (see $(BUILD)/netlist/$*.log)"; exit 1; }
 
-# The residue stage as one netlist (the schematic of signoff/storc_stage.toml): the SPICE level and
-# the xschem netlists of its leaf cells.
+# the stage's SPICE level with its leaf cells, the schematic of storc_stage.toml
 STAGE_CELLS := storc_ota storc_cmfb storc_capset storc_tg
 stage-netlist: $(BUILD)/netlist/storc_stage_full.spice $(BUILD)/netlist/storc_stage_lvs.spice
 $(BUILD)/netlist/storc_stage_full.spice: spice/storc_stage.spice $(STAGE_CELLS:%=$(BUILD)/netlist/%.spice)
 	cat $^ > $@
 
-# The stage's view for LVS and extraction: the same netlist without the estimated wire capacitors
-# (the ideal C elements on the long nets, which LVS refuses and the extraction replaces). Every other
-# line is kept; the block benches keep simulating the leaf cells with their estimated loads.
+# LVS and extraction view: the estimated wire capacitors dropped (LVS refuses them)
 $(BUILD)/netlist/storc_stage_lvs.spice: $(BUILD)/netlist/storc_stage_full.spice
 	grep -v -E '^[Cc][^ ]* ' $< > $@
 	@! grep -q -E '^[Cc]' $@ || { echo "an ideal capacitor is left in $@"; exit 1; }
 
-# The drawn residue stage: Magic runs layout/draw.tcl, which sources every script in layout/ and
-# draws storc_stage with its subcells; the GDS is built, never committed.
+# the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: $(BUILD)/layout/storc_stage.gds
 $(BUILD)/layout/storc_stage.gds: $(wildcard layout/*.tcl)
@@ -65,10 +58,7 @@ $(BUILD)/layout/storc_stage.gds: $(wildcard layout/*.tcl)
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@ (see $(BUILD)/layout/magic.log)"; exit 1; }
 
-# The drawn stage as the benches simulate it (`extracted` of storc_stage in signoff/*.toml): signoff's
-# own extraction (flat, each finger and MIM unit its own device; the key cleared, or signoff writes the
-# given netlist back), then parallel fingers and units merged, parallel C summed and shorted dummies
-# dropped by scripts/merge_extraction.py.
+# signoff's flat extraction with the key cleared (or it writes the given netlist back), then merged
 stage-extracted: $(BUILD)/extracted/storc_stage_merged.spice
 $(BUILD)/extracted/storc_stage_merged.spice: $(BUILD)/layout/storc_stage.gds $(BUILD)/netlist/storc_stage_lvs.spice scripts/merge_extraction.py
 	@mkdir -p $(BUILD)/extracted
@@ -87,10 +77,8 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 	@test -f $(BUILD)/logic/storc_logic_top.so || { echo "vlnggen wrote no library (see $(BUILD)/logic/vlnggen.log)"; exit 1; }
 	cp $(BUILD)/logic/storc_logic_top.so $@
 
-# The stage and comparator models with the unchanged logic. Verilator runs cycle-based (no
-# --timing) from a C++ clock; Icarus takes the same files with a clock module of its own.
-# BLKSEQ is waived: the model's clocked blocks are ordered steps on real numbers, so their
-# assignments are blocking on purpose. The logic itself lints clean with -Wall.
+# BLKSEQ waived: the model's clocked blocks are ordered steps on real numbers
+# Verilator runs cycle-based from a C++ clock; Icarus has a clock module of its own
 MODEL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_model_tb.sv
 MODEL_BIN := $(BUILD)/model/storc_model
 MODEL_VVP := $(BUILD)/model/storc_model.vvp
@@ -112,7 +100,7 @@ $(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
 
-# Outside CI: the benches with printed figures and no row (signoff run leaves them out).
+# outside CI: benches with printed figures and no row
 PRINTED_JOBS ?= 2
 printed: all
 	signoff sim signoff/storc.toml tg clk drv --corner tt,ss_cold,ss_hot,ff_hot -j $(PRINTED_JOBS) \
@@ -120,17 +108,14 @@ printed: all
 	signoff sim signoff/storc_crossings.toml tg clk -j $(PRINTED_JOBS) \
 	  --corner x_ss_cold_plo,x_ss_hot_plo,x_ff_hot_lv_plo,x_ff_hot_lv_phi,x_ff_cold_phi --out $(BUILD)/signoff/printed_crossings
 
-# Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
+# outside CI, a converter run a sample
 adc-mismatch: all
 	signoff sim sweeps/adc_mismatch.toml adc --corner tt --out $(BUILD)/signoff/adc_mismatch
 
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration in signoff/ (the *.limits.toml files are the locked parts that they include).
-# storc.toml holds the converter bench, the longest run: it starts first and keeps its priority; the
-# others run beside it at a lower one, each into its own log, printed when it ends. Any verdict that
-# exits non-zero (SIGNOFF FAIL or ERROR) fails the target.
+# storc.toml, the longest, starts first; the others run beside it at a lower priority
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OTHER_CONFIGS := $(filter-out signoff/storc.toml,$(CONFIGS))
 signoff: all
@@ -143,8 +128,7 @@ signoff: all
 	    r=$$(cat $(BUILD)/logs/$$n.rc 2>/dev/null || echo missing); [ "$$r" = 0 ] || { echo "signoff run $$c: exit $$r"; rc=1; }; done; \
 	  exit $$rc
 
-# The datasheet's table and plots from the last make signoff (build/signoff): CI writes them under
-# build/datasheet; `make datasheet` rewrites the committed ones in doc/.
+# CI writes the datasheet's tables and plots under build/; make datasheet rewrites doc/
 datasheet-build:
 	@mkdir -p $(BUILD)/datasheet
 	cp doc/datasheet.md README.md $(BUILD)/datasheet/
