@@ -68,7 +68,7 @@ def need(path):
     return path
 
 
-# ---- specification table
+# SPECIFICATION TABLE
 
 def read_values(path):
     """values.csv -> {row: {where: (value, unit)}}."""
@@ -179,7 +179,7 @@ def write_table(path, lines):
     Path(path).write_text(head + BEGIN + "\n" + "\n".join(lines) + "\n" + END + tail)
 
 
-# ---- plots
+# PLOTS
 
 def read_columns(path, columns):
     data = []

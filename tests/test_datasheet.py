@@ -22,7 +22,7 @@ def sheet(tmp_path):
     return path
 
 
-# ---- spectrum
+# SPECTRUM
 @pytest.mark.parametrize("amplitude, expected", [(512.0, 0.0), (256.0, -6.02)])
 def test_sine_level_in_dbfs(amplitude, expected):
     n, cycles = 4096, 819
@@ -33,7 +33,7 @@ def test_sine_level_in_dbfs(amplitude, expected):
     assert freq[cycles] == pytest.approx(99.976e3, rel=1e-4)
 
 
-# ---- settling
+# SETTLING
 def stage_run(tmp_path):
     """run.log of two steps with PH2 at 100 ns: a_step to +600 mV (tau 5 ns), b_step to -560 mV
     (tau 8 ns), and their waves as ngspice's wrdata writes them."""
@@ -81,7 +81,7 @@ def test_garbled_wave_fails(tmp_path):
         ds.settling_error(copy)
 
 
-# ---- table
+# TABLE
 def test_table_rows(tmp_path):
     path = sheet(tmp_path)
     ds.write_table(path, ds.sheet_lines(ds.collect(RUNS, [SPEC])))
