@@ -22,7 +22,7 @@ help:
 	@echo "make printed  - outside CI: tg, clk and drv at the four corners, tg and clk at the crossings (printed figures, no row)"
 	@echo "make datasheet - doc/plots and the tables of doc/datasheet.md and README.md from the last make signoff (build/signoff)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
-	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
+	@echo "make test     - everything from source, the script tests, signoff run on every configuration in signoff/, the datasheet under build/datasheet"
 
 netlist: $(NETLISTS) $(BUILD)/netlist/storc_drv.spice
 

@@ -43,13 +43,13 @@ and the plan's aims for the hold's noise and the output common mode.
 ## Set-up and the two commands
 
 The project needs the machine's EDA tools (ngspice 45 with d_cosim, xschem, Verilator with g++, Icarus
-Verilog), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy and pytest
-(`python3 -m pip install -r requirements.txt`), and `signoff`, the project's sign-off command
+Verilog), the SKY130 kit under `$PDK_ROOT` (default /opt/pdk), Python 3 with numpy, scipy, matplotlib and
+pytest (`python3 -m pip install -r requirements.txt`), and `signoff`, the project's sign-off command
 (`signoff help`). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list (signoff/pending).
 
     make adc     # the main job: the whole converter at typical (power-up, calibration, then the codes of the DC inputs)
-    make test    # everything from source, the script tests, then signoff run on every configuration in signoff/
+    make test    # everything from source, the script tests, signoff run on every configuration in signoff/, the datasheet's tables and plots
 
 `.ci/run` installs what these use and runs `make test`. The configurations: signoff/storc.toml (the
 locked rows: the converter, its blocks and the model at four corners, the stage as the project's
