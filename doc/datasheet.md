@@ -151,3 +151,230 @@ stage bench).
 
 storc_stage as drawn: the capacitor bank with both sets interleaved and a ring of dummies (top), the
 OTA and the CMFB below it, the switches beside the array.
+
+## Circuit description
+
+The reasons for device sizes are beside the devices in the source. The departures from the thesis
+and the plan, with the capacitor sets' unit counts, are in [change-record.md](change-record.md).
+
+- **storc_stage** contains storc_ota, storc_cmfb, sets A and B and three storc_tg hold switches,
+  which tie the summing nodes to VCM and short the outputs in every PH1 and in PH2 of clocks 12-15.
+  Because OUTP - OUTN = A (INP - INN), side P's capacitors (tops on SUMP) feed the OTA's INN. The
+  SPICE level's wiring capacitors, sized from the Magic extraction (summing nodes 111 fF, outputs
+  248-260 fF, CMFB node 106 fF), are not kit devices. LVS reads the netlist without them, and the
+  extracted benches replace them.
+- **storc_capset** is one set, both sides, with its 30 switches. The unit U is a 4 x 4 um
+  cap_mim_m3_1 (about 34 fF), its capm top plate facing the summing node and its met3 bottom plate
+  switched. G = (C1 + C2)/(C2 + C3) = 56/29 = 1.931 and r = 27/29 Vref = (G - 1) Vref. In track the
+  bottoms are on VIN, OUT or VCM and the tops on VCM until PH2E falls. In hold all 57U go from OUT
+  to the summing node. In amplify C2 and C3 go to OUT, 27U to VREFP or VREFN by the latched decision
+  and 1U to VCM. Each array is one instance with m = mult = its unit count, and so it draws the MIM
+  mismatch of its whole area.
+- **storc_tg** is an LVT transmission gate (20/0.15 and 40/0.35, the LVT PMOS's least L), because
+  plain devices lose the 0.9 V common mode to body effect at ss_cold. Its Ron stays at or below
+  400 ohm over 0.6-1.2 V at every corner (tg bench).
+- **storc_ota** is a fully differential NMOS-input folded cascode with unit fingers of NMOS 6/1 and
+  PMOS 30/3 at 10 uA. The tail is 34 units (340 uA), the top sources 28 fingers (280 uA), and each
+  cascode carries 110 uA into 8 fixed sink fingers of 4.5/3 and the CMFB sinks, which take 40 uA at
+  VCMB. The fixed sinks run at a gm/Id near 8 (15 for a 6/1 finger) to lower their noise. Each
+  cascode gate comes from a diode replica standing on a triode device gated by the same node, and
+  the device below the cascode gets that triode Vds (0.07-0.12 V over its Vdsat), which scales with
+  the bias current as Vdsat does. Where the bias runs about 40 % high (the crossings) the output
+  branches keep more than 50 mV over Vdsat across ±0.3 V a side (ota bench, headroom_min_mv). Three
+  MIM units from each output to VSS (about 0.1 pF) narrow the output node's noise bandwidth.
+- **storc_cmfb** joins each output to CMFB through CC (8U a side). CS (2U a side) is charged to VCM
+  and VCMB in PH2 and placed across CC in PH1, while the OTA is held, and the amplify phase sees no
+  charge sharing. In steady state V(CMFB) = VCMB + (output CM - VCM). Each output sees about
+  0.35 pF. The switches are LVT gates of 1 and 2 um for little charge injection.
+- **storc_bias** is a constant-gm beta multiplier (K = 4), 20 uA a branch at tt and about 0.7 times
+  that at ss_cold. Its poly resistor sets the current, which moves about ±40 % where resistor and
+  transistors sit at opposite corners. IBOTA is one PMOS unit into the OTA's IBIAS diode. VCMB comes
+  from a PMOS unit into an NMOS diode of the CMFB sinks' finger (6/1 at 10 uA), and the sinks carry
+  their design current with CMFB at VCMB. At start-up the weak, always-on MS1 pulls X high while VBN
+  is low, MS3 then pulls VPB down, and MS2 releases X once current flows.
+- **storc_cmp** is a StrongARM latch with a NAND SR latch. CK high evaluates and INP > INN gives
+  D = 1. CK low precharges OP, ON, XP and XN, which leaves no charge of the last decision. OP and ON
+  reach the NANDs through two inverters each, because a NAND input's load depends on the latch state
+  and moved the threshold with the last decision. The input pair (10/0.5, nf = 2) sets the offset.
+  The NMOS cross pair is also at L = 0.5 um, since its mismatch reaches the offset (1.2 mV per 10 mV
+  of gate shift at L = 0.3 um), while the PMOS pair turns on last and stays small. Figures (cmp
+  bench, schematic, tt): offset sigma 2.86 mV over 30 fixed-seed samples, input 11 fF in reset and
+  40 fF decided.
+- **storc_clkgen** sets the edge order of review R1. At each rising CLK edge PH2E falls and the
+  tracking set samples, CMPCK rises one RC delay later (kickback after the sample), PH2 falls after
+  a longer delay (the comparator decides while the feedback holds), and PH1 rises one delay after
+  that. At the falling edge PH1 falls, then PH2E and PH2 rise after a short delay. PH2 rises from
+  the CLK edge itself, which keeps PH2E high about 62 ns (57 ns are needed). Each delay is inv_1,
+  res_high_po_0p35 into cap_mim_m3_1, and inv_1, and it follows the passives' corner.
+- **storc_drv** holds the role latches (edge rule in [logic.md](logic.md)), a DAC latch per set and
+  the switch drivers. A DAC latch is open only in the PH1 before its set's amplify, with FORCE_EN
+  selecting FORCE_BIT in front of it. It shuts as PH1 falls and the force latches reopen only as PH2
+  rises, which leaves every DAC latch shut at least 1 ns before its input can move (drv bench,
+  dac_hold_ns). B's TRKIN1, TRKIN and HOLD are unconnected and B_VIN is tied off. A drive of 2
+  switches sees about 300 fF on ENB and 85 fF on EN, one of 4 (FB, OUT1, BVCM, HOLD) 580 and 155 fF
+  and VIN's 6 switches 860 and 225 fF, and the widths give edges near 1 ns. Devices gated by a
+  latched role are 1 um wide, since the role only changes in the other phase.
+- **storc_adc** is the analog top level, with the logic outside it. VREFP, VREFN and VCM are
+  decoupled on 8, 8 and 4 MIM units of 30 x 30 um (about 1.8 pF each). By estimate, with 50 ohm
+  outside, an amplify's 0.6 pC draw dips VREFP by about 40 mV and recovers with a time constant of
+  0.75 ns, far inside the 0.3 mV by PH2E that review R10 asks for.
+
+## Layout
+
+storc_stage is drawn as one core. The capacitor bank (both sets and their 60 switches) is placed on
+top, the OTA under its centre with INN straight under the bank's SUMP pin and INP under SUMN (one
+met3 riser each), and the CMFB to the OTA's right. The channel between bank and OTA carries 11 met2
+tracks at 2.2 um pitch (VSS, SUMP, VSS, SUMN, VSS, OUTP, VSS, OUTN, VSS, VCM, CMFB from the top),
+with VSS beside each summing node and between the outputs. The hold switches sit in the channel just
+left of the SUMP riser to keep the summing-node tracks short. A VDD bus on met5 runs over a VSS bus
+on met4 below everything.
+
+- Bank: 16 x 15 units in a ring of dummies at a pitch of 7.0 um across and 5.6 um up, set by capm.11
+  (1.34 um from a capm to unrelated met3) and by the generator's bottom-plate contact, which reaches
+  1.66 um past the capm. Each group owns two mirror pairs of columns counted from the centre line
+  (AP 0 and 7, AN 1 and 6, BP 2 and 5, BN 3 and 4), which puts every group's centroid on the centre
+  line. C1 and C2 alternate row by row, the CM unit and C3 take the middle row of the group's inner
+  pair, and the 12 spare places are dummies with both plates on VSS.
+- A column's top plates are joined by 0.4 um met4 bridges, since a full-width strip added about
+  4.5 fF to each of its own bottom plates. A VSS met4 shield runs only where a side P bus faces a
+  side N bus, 2.5 um from each, and spacing serves elsewhere. In the side strips each top-plate and
+  summing-node line runs between VSS lines 0.9 um away.
+- Switch banks: two rows of 15 storc_tg tiles on each side beside the array's lower half, set B
+  upright below and set A flipped above on a shared VDD rail, and side N mirrors side P. A tile is
+  2.95 x 34.5 um, and its A spine is kept 1 um clear of B's for a small open-switch coupling.
+- OTA rows from the bottom: NMOS sinks mirrored about the centre line, four rows of PMOS sources
+  interleaved in finger pairs (one common centroid, the MIM loads above), the cascodes, and the
+  input pair in ABBA order between dummies. The cascodes' and the pair's strips stay in li with met1
+  only under the bars, which cuts the capacitance across each cascode and at the inputs. By estimate
+  the li adds about 15 ohm in series with each PMOS cascode's source and 45 ohm with each NMOS
+  cascode's, which the capacitance-only extraction does not see.
+- CMFB: 6 x 6 units, the outer columns and top row dummies, CC on one met3 plate (the CMFB net) and
+  CS in row 0. Rows are 5.6 um apart between bottom plates (capm.11) and 4.9 um on the CC plate.
+
+## Test conditions
+
+Every measurement starts from a sentinel and is checked. A failed one, or in the stage benches a
+final value more than 30 mV from ideal, is counted in meas_failed and no headline figure is printed.
+The CMFB node has no DC path. The ota, loop, noise, settle, stage and offset benches put its steady
+state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts over a run).
+
+| bench | circuit, sources and clocks | figures |
+|---|---|---|
+| tg | storc_tg, EN at VDD, ENB at 0 V, B 1 mV below A, A swept 0.6-1.2 V | ron_max_ohm, ron_min_ohm (Ron = 1 mV / I) |
+| clk | storc_clkgen, storc_drv, two storc_capset loads, roles static | at the switch gates about the fourth rising CLK edge (437.5 ns): track_ns (OUT1 on to TOPVCM off), kick_ns (TOPVCM off to CMPCK), decide_ns (CMPCK to B's FB off), gap_ns (last PH2 switch off to PH1 on), nov_ns (PH1 off to PH2 on), ph1_delay_ns (CLK to PH1) |
+| drv | storc_clkgen, storc_drv, two sets, the hold and CMFB switches, storc_cmp on ±10 mV (1 kohm a side into 2 pF), roles through 500 ohm 0.2-0.5 ns after their edge, analog nodes on VCM through 1 kohm | stray_pulses, stray_width_ns, min_pulse_ns, overlap_ns, min_gap_ns, idle_en, dac_hold_ns, dac_errors |
+| cmp | storc_cmp, inputs at 0.9 V through 1 kohm each, CK 8 MHz (100 ps edges, 50 ohm, evaluate in the second half), D and DB each on 10 fF and two inverters | offset_mv, tdec_ns, power_uw, ck_drive_uw, cin_*_ff |
+| cmp_noise | a transient copy for T_int and a .noise copy in the state at the start of integration | cmp_vn_uv, cmp_tint_ps, cmp_vn_1g_nv (density at 1 GHz) |
+| ota | storc_ota, storc_bias, storc_cmfb in refresh, VID swept in 8 uV steps | gain_db (lowest dVod/dVID over \|Vod\| ≤ 0.6 V, none unless both ends are reached), gain_vod_K_db (Vod = -0.6 + 0.1 K V), gm_ms (second copy, outputs on VCM), power_mw, headroom_min_mv and hr_* (least Vds - Vdsat of each device pair, no row) |
+| loop | OTA, CMFB and bias in hold, amplify and held copies with the other set and estimated plate, wiring and comparator loads, the loop broken at each output by VX and IX, T = (Tv Ti - 1)/(Tv + Ti + 2) | pm_deg (worse differential), cm_pm_deg (worst common mode), each copy's margin and unity-gain frequency, vocm_err_mv |
+| bias | storc_bias, OTA and CMFB as loads, VDD ramped from 0 V in 1 us through 10 ohm, 20 us | ibias_ua, start_us, t90_us (VDD at 90 %), ifin_ua (at the end), bias_power_mw (IBOTA included) |
+| settle | storc_stage, storc_bias, storc_clkgen, storc_drv, storc_cmp as in storc_adc, roles through 1 kohm 2 ns after their edge, references, VIN and CLK as in the adc bench | S_r55_mv, S_fin_mv, S_err_mv, S_drift_uv, S_cm_mv, S_d for amp_z1 and amp_z0, err_mv |
+| stage | storc_stage alone, controls through 300 ohm with 0.5 ns edges in storc_drv's order, storc_bias, storc_cmp in reset | S_err_mv, S_fin_mv, S_ideal_mv, S_cm_mv for six steps, err_mv |
+| noise | .noise of the tracking, amplify and hold networks, 100 Hz to 100 GHz, summing nodes biased by 1 Gohm | vn_track_uv, vn_amp_uv, vn_hold_uv, vn_uv, vn_conv_uv, noise_dead |
+| offset | storc_stage driven as in the stage bench for ten clocks, storc_bias, storc_cmp in reset | X_c1_mv, X_c0_mv, X_out_offset_mv, X_r_mv, X_g, X_offset_mv, h, hold_c_mv, S_e55_uv, beta, ocm_mv |
+| adc | the converter on transistors, storc_logic in d_cosim, from a 0 V supply | power_mw, vocm_err_mv, vref_err_mv, cal_w1..cal_w12, then adc_codes.py and the model's agree step |
+| model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, then the model | dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
+| model_offset | 30 fixed-seed samples of the offset bench's zero-input clocks at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), residue_3sigma_v |
+
+**Converter bench.** The supply ramps from 0 V through 0.2 ohm (the package) with uncharged
+capacitors, and the references and VCM power up with it through 50 ohm. The inputs come through
+100 ohm, CLK (8 MHz, 0.3 ns edges, 100 ohm) starts at 1.25 us, the logic drives storc_drv through
+500 ohm, and AVG is 0. RST_N rises at 1.78 us, and clock 0 of the first conversion comes on the
+third rising CLK edge after it (2.125 us), before 32 settling clocks. Calibration runs from 6.125 us
+and CAL_BUSY falls at 36.125 us. Input i (i = 0..7) is applied from 33.875 + 2i us for 2 us, from
+clock 8 of the conversion before, when no set tracks VIN. It is sampled at 34.875 + 2i us and its
+DOUT latched with DRDY at 37.0 + 2i us, and the run ends at 51.15 us. The inputs are -550, -2, +2,
++290, +300, +550, +650 and +100 mV. The ±2 mV pair straddles the first decision, +290 and +300 mV
+the second decision's transition at r/(G h) = 295 mV, and +650 mV is over range. vocm_err_mv and
+vref_err_mv are read at the first PH2E fall after 40.85 us.
+
+**Switch drivers.** The roles follow storc_seq for 19 clocks: the end of a normal conversion, a
+calibration conversion of W2 (k = 2, f = 1), then the end of one and the start of W3's (k = 3,
+f = 0), where B takes the forced bit. Every role storc_seq uses changes both ways, and each DAC
+latch loads 0 and 1 and shuts in front of a forced bit's release. A switch is on while its EN is
+above VDD/2, and a stray pulse is shorter than 10 ns (any B_VIN pulse counts). Pairs never on
+together: two switches on one bottom plate, FB with B3VCM or TOPVCM, TOPVCM with a reference, and
+VIN with FB. dac_hold_ns runs from a DAC latch's GATE falling to its input's next crossing of VDD/2.
+dac_errors counts amplifies whose reference switch in mid-PH2 disagrees with the decision or the
+forced bit.
+
+**Comparator.** Each transient applies vo + va tog, with tog -1 in the first cycle and +1 in the
+second, and the second decision is judged. offset_mv is the signed input at which D turns to 1 after
+a D = 0 decision (one mismatch sample a run). tdec_ns runs from CK to D at VDD/2 at 0.5 mV beyond
+it, the slower edge of D. power_uw is taken with D toggling on ±10 mV, and ck_drive_uw, outside it,
+is the CK pin's charge on its rising edge times VDD. cin_*_ff is read at 10 MHz in reset and decided
+(INN 50 mV above INP, in triode). In cmp_noise, T_int runs from CK at VDD/2 until the lower of OP
+and ON has fallen by the PMOS pair's |Vtp|, and the .noise copy holds CK high and XP, XN, OP and ON
+at VDD through 1 H. cmp_vn_uv integrates the input density from 1 kHz (about the calibration's
+averaging time) to 1 THz with weight 1/(1 + (f/fc)^2), fc = 1/(pi T_int), the noise bandwidth
+1/(2 T_int) of the integration.
+
+**Bias.** ibias_ua is IBOTA at the DC operating point at the final supply, with the live state
+forced by .nodeset (VPB 1.27 V below VDD, VBN 0.63 V, X near 0 V). It is never taken from the
+transient, to keep a dead core from defining its own reference, and counts as live only above 2 uA.
+start_us is the time from the ramp's start after which IBOTA stays within 2 % of ibias_ua, or 20 us.
+
+**Settling.** In clock 0 set A tracks VIN with the OTA held. In clock 1 B resets in PH1, and in PH2
+A amplifies with D = dbit (or holds) while B tracks OUT as load. The settle bench stretches that PH2
+to 150 ns. Nothing responds to the late edge before it comes, so the residue 55 ns after PH2 rises
+is that of 8 MHz operation, and the final value is read 140 ns in. S_err_mv is their difference and
+S_drift_uv the final value minus the value 50 ns earlier. The stage bench reads at 244 and 329 ns
+and runs six steps, amp_z1 and amp_z0 (0 V in, D of 1 and 0, ideal ∓0.559 V), amp_p and amp_n
+(±0.6 V in, D of 1 and 0, ideal ±0.600 V), and hold_p and hold_n (±0.6 V held, ideal ±0.589 V).
+
+**Noise.** Each operation is a copy of its linear network with its switches held on or off, because
+ngspice has no periodic noise analysis. In tracking, A's kept charge over the 56U that take the
+signal, (57 V(TOP) - 27 V(B1) - V(BC) - 28 V(B2) - V(B3))/56 per side, is read through a noiseless
+readout. Amplify and hold use the whole stage, their output noise divided by G = 56/29 and
+h = 56/57. vn_uv = sqrt(vn_track^2 + vn_amp^2) is one sample and one amplify. vn_conv_uv is the
+converter's cascade for the model's SNDR row, vn_conv^2 = vn_track^2 + vn_hold^2 + (vn_amp/h)^2
+sum_{j=0..10} G^(-2j), the sum being about 1.366. The 100 Hz lower end matches the model's FFT bin
+(122 Hz), below which flicker noise acts as offset. The shares of a schematic OTA copy's input pair,
+of the bias resistor and of A's VIN switch must be nonzero, or noise_dead = 1 and no vn_uv is
+printed.
+
+**Stage offset.** A and B take turns as in a conversion, B sampling only through TRKOUT or TRKZERO,
+and each output is read at PH2E and 55 ns after PH2 rises. X_c1_mv and X_c0_mv are set X's
+zero-input amplifies (D = 1 and 0, ideal ∓0.559 V), X_out_offset_mv = (c1 + c0)/2 and
+X_r_mv = (c0 - c1)/2. X_g is A's gain on va = +0.52 V and B's on A's hold of vh = -0.53 V. h comes
+from A's holds of vh and of zero (hold_c_mv). beta = V(SUMP, SUMN)/V(OUTP, OUTN) is read by an AC
+run at 1 MHz in the amplify state. zero_only = 1 runs the first five clocks only, for mismatch.
+
+**ngspice options.** The settle, stage and offset benches run reltol 1e-4 with gear (amp_z1 at tt
+0.0146 mV, 0.0154 mV at 1e-5, schematic) and `tran 1n`. zero_only has no latch and runs the default
+reltol (18 s of CPU against 32 s at tt, extracted, output offsets within 2.6 uV). The drv bench runs
+reltol 1e-4, because at 1e-3 (tt) a shut DAC latch lost its forced 1 and -10 mV was decided as 1.
+The adc bench runs trapezoidal integration, KLU, bypass and xtrtol=7, about 2.5 times faster than
+gear and the sparse solver. ngspice tightens the truncation-error test seven times wherever an
+XSPICE device is present, and xtrtol=7 restores the analog default (2.4 times fewer timepoints). The
+noise bench keeps the sparse solver, because KLU breaks .noise.
+
+## Scripts and tests
+
+Each script exits with status 1 and a message on a missing, garbled or incomplete input.
+
+| script | reads | prints or writes |
+|---|---|---|
+| scripts/adc_codes.py | the adc log's `CONV k t_drdy v_in b9 .. b0` rows (a bit is 1 above VDD/2 and must lie within 20 % of a rail), adc_dac.txt | err_lsb (largest \|code - endpoint line\| over \|v_in\| ≤ 0.6 V), gain_code_per_v, over_code, code_K, vin_mv_K, w_ratio_min and w_ratio_max (W(k)/W(k+1), k = 1..8), dac_errors, dac_checks |
+| scripts/drv_pulses.py | drv_en.txt (each switch's EN), drv_dac.txt (each DAC latch's GATE and input) | the drv figures, naming each stray pulse and pair |
+| scripts/merge_extraction.py | IN.spice | OUT.spice, MOS fingers as m = mult = N with ad/as/pd/ps summing to each net's total, MIM units as m = N, mf = mult = N, parallel C summed, shorted dummies dropped |
+| scripts/gen_schematics.py | its tables of storc_capset and storc_clkgen | xschem/storc_{capset,clkgen}.sch, or exit 1 under `--check` on a difference |
+| scripts/model_bench.py | the block decks' figures at signoff's corner | model.params, the model's figures (`model`), the mismatch box (`offset`), model_code_K and model_diff_lsb (`agree`) |
+| scripts/model_metrics.py | the model's codes | DNL and INL from a ramp, SNDR, SFDR and ENOB from a coherent FFT |
+| scripts/datasheet.py | signoff's run folders | the plots and the tables of this sheet and the README |
+| scripts/layout_png.py | a GDS cell | a PNG in the kit's layer colours, through KLayout |
+| layout/draw.tcl | the layout scripts, run by Magic with CELL set | build/layout/CELL.gds and its .mag files |
+
+| test | guards |
+|---|---|
+| test_adc_codes.py | known codes, the worst picked in either order, bad logs, each amplify's reference switch |
+| test_drv_pulses.py | known strays, overlaps and gaps, the judged window, the tied-off drive, the DAC latches' hold |
+| test_merge_extraction.py | swapped fingers in either order, unequal widths and reversed MIM units kept apart, dummies dropped, C kept, bad input |
+| test_generated.py | committed schematics equal the generator's output, an inner net spelt like a port refused |
+| test_model_bench.py | deck assembly, parameters' units and signs, missing figures or signoff environment |
+| test_model_metrics.py | ideal and bowed ramps, wide and narrow codes in both orders, known sines, non-coherent records |
+| test_datasheet.py | the worst settling step in either order, table rows, missing or garbled values and markers |
+| test_layout_png.py | a missing GDS and wrong arguments |
+| test_logic.py | the logic bench (Icarus) passes with at least EXPECTED_CHECKS checks, and a wrong file list, an inverted comparator and the planted sequencer jump fail |
+| test_logic_cosim.py | storc_logic in d_cosim: CAL_BUSY and the OTA hold through the settling count, DOUT = 512, the roles of clocks 0, 7 and 8 of the first calibration conversion (k = 8), 10 and 11 clocks for k = 8 and 7 |
+| test_model.py | the model in Verilator and Icarus: ideal codes, a monotonic ramp, both alike with noise, one conversion of latency, a wrong-sign residue constant, the box at ±20 mV, bad params files |
