@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout stage-extracted logic model adc adc-mismatch test pytest signoff clean help
+.PHONY: all netlist stage-netlist layout stage-extracted logic model adc adc-mismatch flow flow-png test pytest signoff clean help
 all: netlist stage-netlist layout stage-extracted logic model
 
 help:
@@ -22,6 +22,8 @@ help:
 	@echo "make model    - the real-number stage model around the logic: $(MODEL_BIN) (Verilator) and $(MODEL_VVP) (Icarus)"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
 	@echo "make adc-mismatch - outside CI: the whole converter at typical with fixed-seed mismatch samples (sweeps/adc_mismatch.toml)"
+	@echo "make flow     - storc_logic through the stock ORFS flow (sky130hd) into $(BUILD)/flow, judged at slow and fast (the flow bench)"
+	@echo "make flow-png - doc/storc_logic_layout.png from the flow's GDS"
 	@echo "make test     - everything from source, the script tests, then signoff run on every configuration in signoff/"
 
 netlist: $(NETLISTS) $(BUILD)/netlist/storc_drv.spice
@@ -113,6 +115,13 @@ adc: all
 # Outside CI (as long as the converter bench, a run a sample): the converter with mismatch drawn.
 adc-mismatch: all
 	signoff sim sweeps/adc_mismatch.toml adc --corner tt --out $(BUILD)/signoff/adc_mismatch
+
+# The flow bench of signoff/storc.toml runs the same script; NUM_CORES caps its threads.
+flow:
+	bash flow/run.sh
+
+flow-png:
+	$${PYTHON_EXE:-python3} scripts/flow_png.py $(BUILD)/flow/results/sky130hd/storc_logic/base/6_final.gds doc/storc_logic_layout.png
 
 pytest:
 	python3 -m pytest -q tests
