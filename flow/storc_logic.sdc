@@ -1,5 +1,4 @@
 set period 125.0
-set half [expr {$period / 2.0}]
 set io_fraction 0.2
 
 # CLOCK
@@ -16,9 +15,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# Every port gets a fifth of the clock it meets, 25 ns. The comparator's SR latch holds D from its
-# decision (cmpck, a few ns before CLK rises) to the next one a period later, and storc_recon takes
-# it on the falling edge: D is budgeted from the rising edge, half a period ahead of its capture.
+# PORTS
+# A fifth of the period (25 ns) outside the block at every port: the analog side adds only a kit
+# buffer, a latch or the comparator's SR latch, a few ns. D leaves the SR latch at the decision, a
+# few ns before CLK rises, and storc_recon samples it on the falling edge, so it is budgeted from the
+# rising edge, half a period ahead of its capture.
 set_input_delay [expr {$io_fraction * $period}] -max -clock clk [get_ports {d avg[*]}]
 set_input_delay 0 -min -clock clk [get_ports {d avg[*]}]
 

@@ -698,3 +698,33 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   the eight-core and the six-core runs (storc's rows 1,046 s against 624 s) was not run down; a
   last eight-core run of commit d350807 (docs since 58d8028) took 12.8 minutes (765 s, storc's
   rows 633 s), exit 0; commit a18235d 12.0 minutes (717 s), exit 0.
+
+## The logic's OpenROAD flow (flow/, row flow_route, flow_slow, flow_fast)
+- Failed (first run of `make -f $FLOW_HOME/Makefile` on flow/config.mk): synthesis sat in yosys's
+  own abc inside synth's fine step for over 2.5 minutes on one core and was stopped. The scaling
+  product of storc_recon (20 x 25 bits, signed) went through that generic abc before the flow's
+  Liberty mapping. Fix: SYNTH_ARGS = -noabc, which leaves the mapping to the flow's own abc run on
+  sky130_fd_sc_hd; synthesis then takes 11 s (4,950 cells before placement).
+- Failed (flow/judge.tcl, first cut): both slacks printed 0.0000 at both corners, since
+  sta::worst_slack_cmd returns seconds. Fix: sta::format_time; the figure script also refuses a
+  slack beyond 10,000 ns, which is what OpenSTA gives when no path is constrained.
+- Failed (flow/judge.tcl): sta::max_fanout_violation_count ended openroad with signal 11 on the
+  final odb, where neither the SDC nor the Liberty sets a fanout limit. Fix: the judge counts slew
+  and capacitance violations only.
+- Failed (the datasheet picture): rendered with the kit's sky130A.lyp, the routed block is a solid
+  magenta square, the cells' own layers hiding the routing. Fix: scripts/flow_png.py draws li1 to
+  met5 and the outline alone.
+- Failed (cost): under `signoff sim` with NUM_CORES unset, the flow ran on one thread and took
+  17.9 minutes (taskset to two cores). signoff runs a command bench on one core of its own and sets
+  OMP_NUM_THREADS=1, which nproc obeys. Fix: flow/run.sh counts the cores it may run on without
+  OMP_NUM_THREADS and takes four at most (NUM_CORES overrides); the figures did not change with the
+  thread count (1, 2 and 3 threads gave the same slacks, cells and area).
+- Run (signoff sim flow --corner tt): violations 0 (route DRC 0, antenna 0, the flow's KLayout DRC
+  0, slew and capacitance 0 at both corners); slack_slow_ns 0.7025 (hold; setup 24.39),
+  slack_fast_ns 0.1961 (hold; setup 24.81), with the 5 % derate, one corner a session on
+  6_final.odb and 6_final.spef; 5,108 cells, 51,897 um2 of cells in a 349 x 349 um block; 886 uW at
+  tt. With NUM_CORES=3 (commit fe477b5) 7.9 minutes and 18.3 CPU-minutes; on two cores (taskset,
+  two threads) 10.8 minutes and 18.8 CPU-minutes, detailed routing 6.4 minutes of it.
+- The power is vectorless: OpenSTA's propagation from d at 0.5 toggles a clock, with rst_n, cal and
+  avg still, at tt 1.8 V 25 C on the final SPEF: sequential 21 %, combinational 59 %, clock tree
+  20 %. It is an estimate, and no activity from a simulation was read.
