@@ -8,8 +8,8 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 RTL := rtl/storc_seq.sv rtl/storc_cal.sv rtl/storc_recon.sv rtl/storc_logic.sv
 LOGIC_LIB := $(BUILD)/logic/storc_logic.so
 
-.PHONY: all netlist stage-netlist layout stage-extracted logic model adc adc-mismatch printed flow flow-png datasheet datasheet-build test pytest signoff clean help
-all: netlist stage-netlist layout stage-extracted logic model
+.PHONY: all netlist stage-netlist layout stage-extracted logic model ctrl-build ctrl adc adc-mismatch printed flow flow-png datasheet datasheet-build test pytest signoff clean help
+all: netlist stage-netlist layout stage-extracted logic model ctrl-build
 
 help:
 	@echo "make netlist  - xschem leaf cells to $(BUILD)/netlist/CELL.spice, and spice/storc_drv.spice beside them"
@@ -18,6 +18,7 @@ help:
 	@echo "make stage-extracted - the drawn stage's extraction, fingers and MIM units merged, $(BUILD)/extracted/storc_stage_merged.spice"
 	@echo "make logic    - storc_logic through Verilator into $(LOGIC_LIB) for d_cosim"
 	@echo "make model    - the real-number stage model around the logic: $(MODEL_BIN) (Verilator) and $(MODEL_VVP) (Icarus)"
+	@echo "make ctrl     - the controller's bench: Verilator bench around the model and Icarus reset test (checks, failures, unknown)"
 	@echo "make adc      - the main job: the whole converter at typical (calibration, then DC codes)"
 	@echo "make printed  - outside CI: tg, clk and drv at the four corners, tg and clk at the crossings (printed figures, no row)"
 	@echo "make datasheet - doc/plots and the tables of doc/datasheet.md and README.md from the last make signoff (build/signoff)"
@@ -98,6 +99,29 @@ $(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.
 	iverilog -g2012 -s storc_model_clock -o $@ $(MODEL_SV) model/storc_model_clock.sv \
 	  rtl/storc_logic_top.v $(RTL) > $(BUILD)/model/iverilog.log 2>&1 \
 	  || { cat $(BUILD)/model/iverilog.log; exit 1; }
+
+# The controller's bench (signoff bench ctrl): the logic around the stage and comparator models,
+# self-checking, in Verilator (--timing for the bench's own steps; the clock still comes from C++),
+# and the reset test of the logic alone in Icarus. scripts/ctrl_bench.py runs both.
+CTRL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_ctrl_tb.sv
+CTRL_BIN := $(BUILD)/ctrl/storc_ctrl
+RESET_VVP := $(BUILD)/ctrl/storc_reset.vvp
+ctrl-build: $(CTRL_BIN) $(RESET_VVP)
+
+ctrl: ctrl-build
+	python3 scripts/ctrl_bench.py --bench $(CTRL_BIN) --reset $(RESET_VVP)
+
+$(CTRL_BIN): $(CTRL_SV) model/storc_ctrl_main.cpp $(RTL) rtl/storc_logic_top.v
+	@mkdir -p $(BUILD)/ctrl
+	verilator --cc --exe --build --timing -j 2 -Wall -Wno-BLKSEQ -O3 -CFLAGS -O2 --top-module storc_ctrl_tb \
+	  -Mdir $(BUILD)/ctrl/obj -o $(abspath $@) $(CTRL_SV) rtl/storc_logic_top.v $(RTL) \
+	  $(abspath model/storc_ctrl_main.cpp) > $(BUILD)/ctrl/verilator.log 2>&1 \
+	  || { tail -30 $(BUILD)/ctrl/verilator.log; exit 1; }
+
+$(RESET_VVP): tests/logic/storc_reset_tb.sv $(RTL) rtl/storc_logic_top.v
+	@mkdir -p $(BUILD)/ctrl
+	iverilog -g2012 -s storc_reset_tb -o $@ tests/logic/storc_reset_tb.sv rtl/storc_logic_top.v $(RTL) \
+	  > $(BUILD)/ctrl/iverilog.log 2>&1 || { cat $(BUILD)/ctrl/iverilog.log; exit 1; }
 
 adc: all
 	signoff sim signoff/storc.toml adc --corner tt
