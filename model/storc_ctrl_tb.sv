@@ -447,8 +447,8 @@ module storc_ctrl_tb import storc_rng::*; (
   always @(negedge clk) begin
     watch_reset("falling");
     if (rst_n && live) begin
-      compare_roles(expected_roles(cur), PH1_BITS | PH2_BITS, {slot_name(cur), ", PH1 end"});
-      compare_status({slot_name(cur), ", PH1 end"});
+      compare_roles(expected_roles(cur), PH1_BITS | PH2_BITS, $sformatf("clock %0d, PH1 end", cur.n));
+      compare_status($sformatf("clock %0d, PH1 end", cur.n));
       if (cal_started && code !== 10'd512 && status_ok) begin
         status_ok = 1'b0; status_fail = $sformatf("DOUT %0d after calibration start", code);
       end
@@ -479,9 +479,10 @@ module storc_ctrl_tb import storc_rng::*; (
     if (rst_n && released_at < 0) released_at = clocks;
     if (!rst_n) released_at = -1;
     if (rst_n && live) begin
-      compare_roles(expected_roles(cur), PH2_BITS, {slot_name(cur), ", PH2 end"});
-      compare_roles(expected_roles(nxt), PH1_BITS, {slot_name(nxt), " PH1, at the rising edge before it"});
-      compare_status({slot_name(cur), ", PH2 end"});
+      compare_roles(expected_roles(cur), PH2_BITS, $sformatf("clock %0d, PH2 end", cur.n));
+      compare_roles(expected_roles(nxt), PH1_BITS, (nxt.n == 0) ? "PH1 of the next conversion's clock 0, ahead of it" :
+                    $sformatf("PH1 of clock %0d, ahead of it", nxt.n));
+      compare_status($sformatf("clock %0d, PH2 end", cur.n));
     end
     reference_rise();
     if (live && cur.n == 0 && rst_n) open_conversion(cur);
