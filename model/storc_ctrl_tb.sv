@@ -147,11 +147,11 @@ module storc_ctrl_tb import storc_rng::*; (
     return x;
   endfunction
 
-  // A code's hold output sits mid-way in the tail after D(12), 8.6 units of 1/16 of D(12)'s weight.
   function automatic real code_of(input real v0);
     return 512.0 + 1024.0 * v0 / span_volts();
   endfunction
 
+  // A code's hold output sits mid-way in the tail after D(12), 8.6 units of 1/16 of D(12)'s weight.
   function automatic real expected_code(input real v);
     real c, tail, lowest, highest;
     tail = 8.6 / nominal(9) * weight_volts(9);
@@ -262,7 +262,8 @@ module storc_ctrl_tb import storc_rng::*; (
   int    cal_starts;
 
   // run by the bench, read by the monitors
-  real   code_tolerance, worst_code, worst_weight;
+  real   code_tolerance, worst_code, worst_weight, sum_code_error;
+  int    in_range_codes;
   bit    codes_on;
   int    words;
   real   last_word_vin;
@@ -456,6 +457,10 @@ module storc_ctrl_tb import storc_rng::*; (
         words++;
         last_word_vin = word_vin;
         if (magnitude(real'(code) - expected_code(word_vin)) > worst_code) worst_code = magnitude(real'(code) - expected_code(word_vin));
+        if (word_vin > -0.57 && word_vin < 0.57) begin
+          sum_code_error += real'(code) - expected_code(word_vin);
+          in_range_codes++;
+        end
         if (word_vin < -0.6 || word_vin > 0.6) $display("over-range %0.3f V: %0d (model %0.2f)", word_vin, code, expected_code(word_vin));
         check((real'(code) - expected_code(word_vin)) <= code_tolerance &&
               (expected_code(word_vin) - real'(code)) <= code_tolerance, "code",
@@ -492,7 +497,10 @@ module storc_ctrl_tb import storc_rng::*; (
   // A step that waits in vain for the logic counts a failure and ends the run with its figures.
   task automatic finish();
     close_conversion();
-    $display("worst code error %0.3f LSB, worst weight error %0.3f LSB, %0d codes", worst_code, worst_weight, words);
+    $display("worst code error %0.3f LSB, worst weight error %0.3f LSB, %0d codes, %0d clocks", worst_code,
+             worst_weight, words, clocks);
+    $display("mean code error %0.3f LSB over %0d codes within +-0.57 V", sum_code_error / real'(in_range_codes),
+             in_range_codes);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;
@@ -576,7 +584,7 @@ module storc_ctrl_tb import storc_rng::*; (
     rst_n_set = 1'b1;                                // mid-clock
   endtask
 
-  // reset on a rising edge in clock n of a conversion of type typ (and k, for CAL)
+  // reset in clock n of a conversion of type typ (and k, for CAL), on the chosen edge
   task automatic reset_in(input logic [1:0] typ, input logic [3:0] k, input logic [3:0] n,
                          input bit edge_rising);
     int waited;
@@ -598,6 +606,7 @@ module storc_ctrl_tb import storc_rng::*; (
     rst_n_set = 1'b1; cal_set = 1'b0; avg_set = 3'd5; vin_set = 0.0; on_rising = 1'b0;
     checks = 0; failures = 0; clocks = 0; cal_starts = 0; words = 0; last_word_vin = 0.0;
     code_tolerance = 1.0; codes_on = 1'b0; worst_code = 0.0; worst_weight = 0.0;
+    sum_code_error = 0.0; in_range_codes = 0;
     released_at = -1; busy_rose_at = -1; busy_fell_at = -1; busy_seen = 1'b1;
     conv_open = 1'b0; in_reset = 1'b0;
     reference_reset();
@@ -609,6 +618,8 @@ module storc_ctrl_tb import storc_rng::*; (
     release_reset();
 
     // POWER-UP CALIBRATION, AVG = 5, WITH NOISE
+    // tolerances: 0.1 LSB of the output a weight; a code 1.0 LSB without noise (rounding, the tail
+    // and the nominal weights of D(9..12)) and 1.5 LSB with it
     wait_calibrated("power-up AVG=5", 5, 1'b1);
     check_weights("power-up AVG=5", 0.1);
     code_tolerance = 1.5;
@@ -622,8 +633,10 @@ module storc_ctrl_tb import storc_rng::*; (
       real w1_before;
       read_weights();
       w1_before = w[1];
-      @(posedge clk);
-      while (!(cur.typ == NORM && cur.n == 5)) @(posedge clk);
+      waited = 0;
+      do begin @(posedge clk); waited++; end
+      while (!(cur.typ == NORM && cur.n == 5) && waited < 40);
+      if (waited >= 40) give_up("no normal conversion to raise CAL in");
       cal_set = 1'b1;
       starts = cal_starts;
       waited = 0;
