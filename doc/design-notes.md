@@ -731,16 +731,17 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 
 ## ctrl bench: negative over-range does not reach the clamp at 0
 - Failed: the first cut of the controller's bench (model/storc_ctrl_tb.sv) expected DOUT = 0 for
-  -0.65 V and -0.9 V after the power-up calibration; the logic gave 2 each time, and 1 after the
-  other two calibrations (`make ctrl`, Verilator around the model). +0.65 V and +0.9 V gave 1023.
+  -0.65 V and -0.9 V; the logic gave 1 after the power-up calibration, 2 after the recalibration
+  through CAL and 1 for -0.7 V in the AVG sweep (`make ctrl`, Verilator around the model). +0.65 V,
+  +0.7 V and +0.9 V gave 1023.
 - Cause: a code is 512 + (Y + Yt - Y0) M / 2^S, and an input beyond -0.6 V makes every decision 0,
-  so Y = 0. Set B's zero-input residue, which Y0 measures, sat 5 mV under its nominal there (offset
-  and asymmetric residue constants), so Y0 lies under half the span and Y = 0 maps to code 2; the
-  clamp at 0 never acts. The converter's range loses the offset at one end, as in any converter
-  whose offset is removed after the quantizer.
+  so Y = 0. Y0 is the back end's code of set B's zero-input residue; the bench's sets carry a few mV
+  of offset and unequal residue constants, so Y0 lies under half the span and Y = 0 maps to code 1
+  or 2. The clamp at 0 never acts. The converter's range loses its offset at one end, as in any
+  converter whose offset is removed after the quantizer.
 - Fix: none in the logic. The bench takes the converter's end codes from the model (the hold output
-  where D(12) turns when D(1..11) all agree) and holds the over-range codes to them (model: 1.84,
-  0.81 and 1.15, read 2, 1 and 1).
+  where D(12) turns when D(1..11) all agree) and holds the over-range codes to them (model 0.81,
+  1.84 and 1.15; read 1, 2 and 1).
 - Found on the way: storc_recon adds Y_TAIL_HALF = 9 << (F-1), 4.5 units, where its comment says 8.5
   and doc/logic.md says Yt = 17; half the tail after D(12) is 8.6 units. The bench's mean code error
   over 136 in-range codes is -0.044 LSB, and +0.007 LSB with 17 << (F-1) (a copy of rtl/, not
