@@ -149,7 +149,7 @@ def test_bad_bench_run_fails(built, tmp_path, capsys, body, message):
 
 def test_time_out_fails(built, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(ctrl_bench, "TIMEOUT", 1)
-    bench = fake(tmp_path, "sleep 5\necho 'checks = 10'\necho 'failures = 0'\n")
+    bench = fake(tmp_path, "exec sleep 5\necho 'checks = 10'\necho 'failures = 0'\n")
     rc = ctrl_bench.main(["--bench", str(bench), "--reset", str(built / "storc_reset.vvp"),
                           "--out", str(tmp_path)])
     assert rc != 0
