@@ -100,9 +100,8 @@ $(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.
 	  rtl/storc_logic_top.v $(RTL) > $(BUILD)/model/iverilog.log 2>&1 \
 	  || { cat $(BUILD)/model/iverilog.log; exit 1; }
 
-# The controller's bench (signoff bench ctrl): the logic around the stage and comparator models,
-# self-checking, in Verilator (--timing for the bench's own steps; the clock still comes from C++),
-# and the reset test of the logic alone in Icarus. scripts/ctrl_bench.py runs both.
+# ctrl: the Verilator bench takes --timing for its own steps, the clock still from C++; then the
+# Icarus reset test
 CTRL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_ctrl_tb.sv
 CTRL_BIN := $(BUILD)/ctrl/storc_ctrl
 RESET_VVP := $(BUILD)/ctrl/storc_reset.vvp

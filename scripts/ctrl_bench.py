@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""The controller's bench: the Verilator bench around the model (model/storc_ctrl_tb.sv) and the
-Icarus reset test (tests/logic/storc_reset_tb.sv), both built by `make ctrl-build`.
-
-Printed, as "name = value" lines:
-    checks    checks that the Verilator bench made
-    failures  those that failed (each also printed as a FAIL line)
-    unknown   output bits of storc_logic_top that were ever x or z in the reset test
-
-A simulator that is missing, crashes, times out, or ends without its closing lines makes the run
-exit non-zero; the figures of the part that did run are still printed."""
+"""The controller's bench: the Verilator bench around the model and the Icarus reset test."""
 import argparse
 import os
 import re

@@ -1,7 +1,4 @@
-"""The controller's bench (scripts/ctrl_bench.py, `make ctrl`): its figures read from logs with a
-known answer, garbled and cut logs that must fail, the product passing, the planted fault
-tests/faults/cal_avg_unlatched.patch failing on a copy, a register without reset counted by the
-Icarus reset test, and a missing simulator, a crash or a time-out ending the run non-zero."""
+"""The controller's bench passes; its planted fault, an unreset register and bad runs fail."""
 import os
 import re
 import shutil
