@@ -24,7 +24,7 @@ module storc_recon #(
   output logic             drdy
 );
   localparam logic [1:0] T_NORM = 2'd1, T_CAL = 2'd2;
-  localparam logic [YW-1:0] Y_TAIL_HALF = YW'(9) << (F - 1);   // 8.5 units
+  localparam logic [YW-1:0] Y_TAIL_HALF = YW'(17) << (F - 1);  // 8.5 units
   localparam int DW = YW + 1;                  // Y - Y0, signed
   localparam int TW = DW - (F - FO);           // after dropping F-FO fraction bits
   localparam int PW = TW + MW + 1;             // product, signed

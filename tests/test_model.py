@@ -17,7 +17,7 @@ H_IDEAL = 56.0 / 57.0
 # DC inputs of tests/logic/storc_logic_tb.sv and the codes it prints for its stage at G = 1.93,
 # r = 0.93 * 0.6 V, +15 mV comparator offset (the run "G=1.93 off=+15mV")
 BENCH_INPUTS = [-0.55, -0.45, -0.3, -0.2, -0.1, -0.013, 0.0, 0.013, 0.1, 0.25, 0.4, 0.55]
-BENCH_CODES = [51, 134, 260, 344, 428, 501, 512, 523, 596, 722, 847, 973]
+BENCH_CODES = [51, 135, 260, 344, 428, 501, 512, 523, 596, 722, 847, 973]
 BENCH_WEIGHTS = [22294, 11552, 5986, 3100, 1606, 832, 432, 224, 115]
 
 

@@ -39,9 +39,9 @@ PhD thesis, MIT, 1994, sections 4.4 and 4.7; the departures from it are in
 | VCM | in | 0.9 V; 4 MIM units on chip |
 | CLK | in | 8 MHz, 50 % duty; CLK high is PH1, low is PH2 |
 | RST_N | in | asynchronous reset, active low; released through two flops |
-| CAL | in | a rising level starts a calibration; two-flop synchroniser |
+| CAL | in | high starts a calibration; a level, read through two flops at the end of clock 13 of each conversion: hold it high until CAL_BUSY rises (up to 19 clocks) |
 | AVG[2:0] | in | each weight averages 2^AVG measurements; latched when calibration starts |
-| DOUT[9:0] | out | the code, registered; 512 from reset until the first calibration ends |
+| DOUT[9:0] | out | the code, registered; 512 from reset and from each calibration start until the scale is ready; over range 1023 above +0.6 V and the lowest code (1 or 2 with the model's offsets, not 0) below -0.6 V |
 | DRDY | out | high for one clock when DOUT is new |
 | CAL_BUSY | out | high from reset and from CAL until the scale factor is ready |
 | VDD, VSS | supply | 1.8 V (1.71 to 1.89 V) |
@@ -59,7 +59,7 @@ are internal (doc/logic.md).
   waits 32 clocks (4 us) with the OTA held and both sets reset before it calibrates.
 - Calibration: 214 x 2^AVG clocks and 26 of division: 28 us at AVG = 0, 860 us at AVG = 5, 3.4 ms at
   AVG = 7 (doc/logic.md). DOUT holds 512 and CAL_BUSY is high until it ends.
-- Transfer: DOUT = clamp(512 + (Y + 17 - Y0) M / 2^24), with Y the sum of the calibrated weights of
+- Transfer: DOUT = clamp(512 + (Y + 8.5 - Y0) M / 2^24), with Y the sum of the calibrated weights of
   the decisions, Y0 the code of a zero input and M the scale from the weights' span. ±0.6 V spans
   about codes 9 to 1015: the hold's gain 56/57 is a 1.75 % gain error, no linearity error.
 

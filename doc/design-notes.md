@@ -742,7 +742,13 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Fix: none in the logic. The bench takes the converter's end codes from the model (the hold output
   where D(12) turns when D(1..11) all agree) and holds the over-range codes to them (model 0.81,
   1.84 and 1.15; read 1, 2 and 1).
-- Found on the way: storc_recon adds Y_TAIL_HALF = 9 << (F-1), 4.5 units, where its comment says 8.5
-  and doc/logic.md says Yt = 17; half the tail after D(12) is 8.6 units. The bench's mean code error
-  over 136 in-range codes is -0.044 LSB, and +0.007 LSB with 17 << (F-1) (a copy of rtl/, not
-  committed). The RTL is unchanged.
+
+## storc_recon's tail constant (ctrl bench)
+- Failed: storc_recon added Y_TAIL_HALF = 9 << (F-1), 4.5 units, where its comment and the change
+  record say 8.5: half the 17.2 units of the tail after D(12) that a normal conversion leaves
+  undecided. The ctrl bench's mean code error over 136 in-range codes read -0.044 LSB (`make ctrl`,
+  model), about 0.09 LSB of offset on every code.
+- Cause: a slip in the constant (9 for 17); doc/logic.md called the whole tail Yt.
+- Fix: 17 << (F-1). The ctrl bench reads +0.007 LSB of mean error; the Icarus logic bench's code for
+  -0.45 V at G = 1.93 and +15 mV moves from 134 to 135, and tests/test_model.py follows it. The
+  converter's figures in the README and the datasheet come from CI after the fix.

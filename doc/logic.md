@@ -46,8 +46,8 @@ D(n) is sampled on the falling edge of clock n and added on the rising edge that
 conversion adds D(1..12), a calibration conversion D(k+1..15). Y is complete in clock 0 of the next
 conversion, and DOUT = clamp(512 + round((Y + Yt - Y0) * M / 2^S)) is registered at the end of that
 clock with DRDY high for the following clock: one word per 16 clocks, one conversion of latency.
-Yt = 17 is half the range of the tail after D12 that a normal conversion leaves undecided, 16 (1/1.93
-+ 1/1.93^2 + ...) = 17.2 units; it centres the truncated code. DOUT holds 512 from reset and from
+Yt = 8.5 units is half the range of the tail after D12 that a normal conversion leaves undecided,
+16 (1/1.93 + 1/1.93^2 + ...) = 17.2 units; it centres the truncated code. DOUT holds 512 from reset and from
 each calibration start until M is ready.
 
 ## d_cosim vectors (storc_logic_top)

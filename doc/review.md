@@ -1,34 +1,35 @@
 # STORC review table
 
 One row for each finding of the plan's review (P1, P2, R1-R10), of the review of the first landing
-(L1-L6) and of the review of the drawn stage (D1-D6): the bench figure or test that shows it, or what it waits for. Figures are schematic unless
-they say otherwise; the runs are named ("signoff sim" is one bench at one corner; "CI" is the whole
-`signoff run` of the configurations on a clean clone, README). Cases of the second review of the plan
-are in doc/design_review.rst.
+(L1-L6) and of the review of the drawn stage (D1-D6): the bench or test that shows it and its
+present figure. "CI" is the whole `signoff run` of the configurations on a clean clone of commit
+CI_COMMIT (README); "make printed" is that target's run on commit a02ba05 (tg, clk and drv, which no
+row runs). Views as in the datasheet. Cases of the second review of the plan are in
+doc/design_review.rst.
 
-| # | finding | shown by | state |
-|---|---|---|---|
-| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM (r = 27/29 Vref); offset deck on the extraction: r 559.2 mV (A), 558.8 mV (B); model box row at +-20 mV | met: residue_v 0.59865 tt, 0.59853 ss_cold, 0.59838 ss_hot, 0.59859 ff_hot V (signoff sim model, extracted stage) |
-| P2 | stability judged only in amplify | loop bench: pm_hold_deg and pm_amp_deg, pm_deg the worse (hold is the worse) | met at the four corners and the five crossings: least 63.7 deg (x_ss_cold_plo), signoff sim with the present OTA |
-| R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches (track_ns, kick_ns, decide_ns, gap_ns); per-set DAC latch in storc_drv; adc bench | edge order met at tt, ss_cold, ff_hot and at the five crossings (signoff sim clk); figures in the README |
-| R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm (20/40 um LVT pair) | met: 365 ohm at ss_cold, 365 at x_ss_cold_plo, at most 282 elsewhere (signoff sim tg) |
-| R3 | logic outputs change on the edge that ends the phase they gate | storc_logic changes ph2 roles on the rising and ph1 roles on the falling CLK edge (Icarus logic bench); storc_drv latches each in the phase before; drv bench: stray pulses, overlaps and non-overlap margin at the switch gates | drv bench (signoff sim at ss_cold, tt, ff_hot): no stray pulse, no overlap of a forbidden pair; figures in the README |
-| R4 | settling budgeted at typical with too small a load | settle bench (stage with clocks, drivers and comparator; the two worst steps of six) and stage bench (the stage alone, six steps) | met on the schematic at every corner and crossing (CI); on the drawn stage's extraction: stage_settle 0.019-0.294 mV at the four corners and x_settle 0.024-0.325 mV at the crossings (CI), settle 0.017-0.336 mV at the four corners (`make adc-extracted`), after the OTA's tail went to 34 units (design notes) |
-| R5 | stage offsets use up the box margin | model_offset bench: 30 fixed-seed samples of the offset deck's zero-input amplifies at tt on the extraction (MIM units and MOS fingers merged with mult, so each draws its whole area's sigma) | output sigma 1.62 mV (A), 1.67 mV (B): 0.865 mV at the input against the plan's 0.5 (stretch row stage_offset); with +-3 sigma the model's residue leaves the box (D1); offset storage in PH1 not built |
-| R6 | calibration starts before bias and CMFB settle | adc bench from a 0 V supply ramp with the settling count (32 clocks, from the settling measured at four corners, design notes); bias bench start_us | adc bench (transistors, CI): weight ratios 1.913-1.948, err_lsb <= 0.826 LSB at four corners; output CM at PH2E within 6.5 mV of VCM |
-| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; Icarus logic bench over G = 1.92-1.935 and +-15 mV; model dnl row | met: dnl 0.380-0.425 LSB at the four corners (signoff sim model, AVG 5, noise from .noise) |
-| R8 | DNL margin and model averaging | model bench with AVG = 5 and 256 hits a code | met: the DNL figure scatters 0.375-0.390 LSB over five noise seeds at tt (design notes) |
-| R9 | noise cascade without the hold | noise bench prints vn_hold_uv and the cascade vn_conv_uv | vn_uv met at the nine corners (<= 143.9 uV); the hold 148.7 uV at tt, up to 183.8 uV at x_ss_hot_plo (L4) |
-| R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | under 0.001 mV at the four corners (adc bench, transistors, CI) |
-| L1 | OTA gain collapses at the crossings (60.3-60.4 dB) | ota bench at the four corners (row ota_gain) and at the five crossings (row x_ota_gain of signoff/storc_crossings.toml); headroom_min_mv printed | met: cascode gates from wide-swing replicas on triode devices (design notes); least 67.8 dB at x_ss_hot_plo, headroom >= 57 mV everywhere (signoff sim) |
-| L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the four corners (row noise) and the five crossings (row x_noise) | met: least margin 143.9 uV at x_ss_hot_plo (signoff sim) |
-| L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench prints dac_hold_ns (each DAC latch shut before its input may move); adc bench counts every amplify whose reference switch disagrees with the decision or forced bit (dac_errors, project row at 0) | dac_hold_ns 2.06 tt, 3.63 ss_cold, 2.94 ss_hot, 1.54 ff_hot (signoff sim drv, storc_drv of the project's own gates); dac_errors 0 of 282 at tt, ss_hot and ff_hot and 1 of 282 at ss_cold (CI, commit 04f9d61): the kit-cell drivers' force latch upset (1 of 324 at tt and ss_cold) is gone with their kit latches; bypass=0 moved the kit latches' upsets and gear cost 1.8 times the CPU (design notes); the ss_cold error is pending, being run down |
-| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv (A's sample, the hold, the later amplifies) for the model's SNDR | printed: 200.9 uV tt, 234.4 ff_hot, 247.0 x_ss_hot_plo; the hold's aim (<= 150 uV) met at tt only; the sndr row waits for the model |
-| L5 | the start-up row cannot catch a dead bias | bias bench: start_us from the ramp's start to IBOTA within 2 % of its operating point (from .op with the live state), whole run if never; planted fault tests/faults/bias_no_startup.patch | met: 0.82-1.01 us at the nine corners; the fault reads 20 us (the whole run) at the four corners (signoff sim; CI's faults check) |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones, one run on all eight cores and then one with `taskset -c 0,1` (README); levers measured (design notes: settling count 32, set B's unused roles, settle bench on its two worst steps, storc_drv of the project's own gates, storc_seq's skip of the discarded calibration clocks, the stage's merged extraction; vntol/abstol, bypass=0 and gear refused) | met: 20.6 minutes on eight cores and 31.0 on two (commit a62eae9, exit 0 both) |
-| D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | offset deck on the extraction (systematic output offset), model_offset bench (box with the stage's +-3 sigma offset) | open: output offsets -0.12 mV (A) and -0.60 mV (B) at tt; box at +-20 mV met with 1.35 mV of margin, with +-3 sigma it fails (1.77 V, stretch row box_3sigma); the balanced column order is later work |
-| D2 | the offset bench no longer ran | benches/offset.sp on the stage alone, B sampling through TRKZERO and TRKOUT; run by the model benches at every corner | done: meas_failed 0 at the four corners (signoff sim model) |
-| D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction (scripts/merge_extraction.py) | done: settle, adc (main_typ, main_all, power, agree) and the model benches simulate the merged extraction; settle 0.1279 mV merged and unmerged, converter codes equal but one on a transition (signoff sim at tt, design notes) |
-| D4 | the NMOS cascodes lose headroom at the drawn stage's output common mode | ota bench and x_ota_gain about the converter's output common mode | open: output common mode at PH2E -22.4 mV at tt on the merged extraction (signoff sim adc) |
-| D5 | the review table did not match the runs | each entry restated from a present run | open: P1, R5, R7, R8 and D1-D4 restated here; the others wait for the datasheet's runs |
-| D6 | dac_errors 1 of 282 at ss_cold | adc bench at every corner | open: a numerical latch flip (design notes); the converter bench's edge breakpoints are later work |
+| # | finding | shown by | present figure (run, view) | state |
+|---|---|---|---|---|
+| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM; the offset deck's residue constants; the model's box row at +-20 mV | r = (c0 - c1)/2: 559.2 mV (A), 558.8 mV (B) at tt (CI, model bench's offset deck, extracted); residue_v 0.59838 to 0.59864 V at the four corners (CI, model) | met |
+| P2 | stability judged only in amplify | loop bench: pm_hold_deg and pm_amp_deg, the row takes the worse | hold the worse everywhere: least 64.6 deg at the corners (ss_cold), 62.3 deg at x_ss_cold_plo (CI, schematic) | met |
+| R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches; per-set DAC latch in storc_drv; the converter bench's dac_errors | PH2 to PH2E >= 57.8 ns, PH2E to CMPCK >= 0.70 ns, CMPCK to PH2 >= 3.90 ns at the four corners and five crossings (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
+| R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm of the LVT pair | 365 ohm at ss_cold and x_ss_cold_plo, at most 282 elsewhere (make printed, schematic) | met |
+| R3 | logic outputs change on the edge that ends the phase they gate | storc_seq's edge rule, storc_drv's role latches; drv bench; the converter's weights | 0 stray pulses and 0 ns of overlap at the four corners, least non-overlap 1.28 ns at ff_hot (make printed, schematic); weight ratios W(k)/W(k+1) 1.929 to 1.948 (CI, adc bench, transistors) | met |
+| R4 | settling budgeted at typical with too small a load | settle (converter's stage with clocks, drivers, comparator), stage (the stage alone, six steps) | settle 0.021 to 0.330 mV, stage_settle 0.019 to 0.294 mV at the four corners, x_settle 0.024 to 0.325 mV at the crossings, against 0.59 (CI, extracted) | met |
+| R5 | stage offsets use up the box margin | model_offset bench: 30 fixed-seed samples of the offset deck's zero-input amplifies, then the box at +-3 sigma | input-referred sigma 0.865 mV (B) against the plan's 0.5, box at +-3 sigma 1.766 V (CI, tt, extracted and model; stretch rows stage_offset, box_3sigma) | open: pending stage-offset and box-3sigma; offset storage in PH1 not built |
+| R6 | calibration starts before bias and CMFB settle | converter bench from a 0 V supply ramp with a settling count of 32 clocks; AVG latched at calibration start (ctrl bench) | calibrated weights with ratios 1.929 to 1.948 at the four corners (CI, transistors); output common mode at PH2E 21.6 to 25.7 mV under VCM (CI, adc bench, extracted), against the plan's 20 | met for the calibration; the common mode pending (output-cm, D4) |
+| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; ctrl bench with unequal sets, offsets and noise; model dnl row | CTRL_FIGURES; dnl 0.379 to 0.425 LSB at the four corners (CI, model, AVG 5) | met |
+| R8 | DNL margin and model averaging | model bench with AVG = 5 and about 256 hits a code | dnl 0.379 to 0.425 LSB (CI, model); 0.375 to 0.390 over five noise seeds at tt (design notes, signoff sim model on the present stage) | met |
+| R9 | noise cascade without the hold | noise bench prints vn_hold_uv and the cascade vn_conv_uv | vn_uv at most 131.8 uV (x_ss_hot_plo); the hold 118.8 to 150.7 uV at the corners and up to 160.0 uV at x_ss_hot_plo; the cascade 146.9 to 219.4 uV (CI, extracted) | met for the row; the hold's aim pending (hold-noise) |
+| R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | under 0.0003 mV at the four corners (CI, transistors) | met |
+| L1 | OTA gain collapses at the crossings (60.3 dB) | ota bench (row ota_gain), x_ota_gain at the crossings; headroom_min_mv printed | least 72.3 dB at the corners (ss_hot), 69.1 dB at x_ss_hot_plo; headroom at least 59.8 mV (x_ff_cold_phi) at the bench's own output common mode (CI, schematic); at the extraction's common mode 37 mV at x_ss_hot_plo (D4) | met for the row; headroom at the converter's common mode open (D4) |
+| L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the corners and crossings (rows noise, x_noise) | at most 131.8 uV (x_ss_hot_plo; CI, extracted) | met |
+| L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench: dac_hold_ns; adc bench: dac_errors (project row) | dac_hold_ns 1.54 (ff_hot) to 3.63 (ss_cold) (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
+| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 58.96 to 59.48 dB at the four corners (CI, model) | met |
+| L5 | the start-up row cannot catch a dead bias | bias bench: start_us to 2 % of the operating point, the whole run if never; planted fault bias_no_startup | 0.83 to 1.01 us at the corners and crossings; the fault reads 20 us at the four corners (CI, schematic; faults check) | met |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | CI_TIMES | met |
+| D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | offset deck on the extraction (systematic output offset), model_offset bench (the box at +-3 sigma) | output offsets -0.13 mV (A), -0.58 mV (B) at tt, up to -0.28 and -0.70 mV at ff_hot, against the plan's 0.3 (CI, model bench's offset deck, extracted); the box at +-20 mV keeps 1.36 mV (CI, model) | open: the balanced column order is not drawn |
+| D2 | the offset bench no longer ran | benches/offset.sp on the stage alone, B sampling through TRKZERO and TRKOUT, run by the model bench | meas_failed 0 at the four corners (CI, model bench, extracted) | done |
+| D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction | settle, noise, adc (main_typ, main_all, power, agree, dac_errors) and the model benches simulate it (CI) | done |
+| D4 | the NMOS cascodes lose headroom at the drawn stage's output common mode | adc bench's vocm_err_mv; ota bench about the converter's common mode | 21.6 to 25.7 mV under VCM at the four corners (CI, adc bench, extracted); the ota bench still sweeps about its own common mode | open: pending output-cm |
+| D5 | the review table did not match the runs | this table, each entry from CI on commit CI_COMMIT or make printed on commit a02ba05 | every row restated | done |
+| D6 | dac_errors 1 of 282 at ss_cold | adc bench at every corner (project row dac_errors) | 0 of 282 at the four corners (CI, transistors, the stage extracted) | met in CI; a converter bench that resolves the latches' clock edges is not built |
