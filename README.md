@@ -85,11 +85,12 @@ eight-core run took longer (storc's rows 1,046 s against 633 s) was not run down
 | xschem/ | leaf cells, one xschem schematic each (storc_capset and storc_clkgen are written by scripts/gen_schematics.py from its tables) |
 | spice/ | storc_drv.spice (the switch drivers: role and DAC latches and gates of the project's own, hand-written, 348 MOS) and the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
-| model/ | the real-number model of the stage and the comparator (SystemVerilog), its harness around the logic and the Verilator main |
+| model/ | the real-number model of the stage and the comparator (SystemVerilog), its harness around the logic, the ctrl bench (storc_ctrl_tb.sv) and their Verilator mains |
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the model bench (model_bench.py: block simulations, then the model), the extraction's merge, the schematic generator |
 | layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
-| tests/ | pytest tests of the scripts, the logic and the model; tests/faults/ planted faults; tests/cases/ inputs written here |
+| flow/ | storc_logic through the stock ORFS flow on sky130hd: config.mk, the SDC, run.sh (the flow bench) and judge.tcl (timing, area and power of the routed block, one corner a session) |
+| tests/ | pytest tests of the scripts, the logic and the model; tests/logic/ the Icarus logic bench and reset test; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
 | sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
-| doc/ | review table (review.md), design notes, the logic's schedule and arithmetic (logic.md), change record, design_review.rst (cases of the second review of the plan), storc_stage_layout.png (written by scripts/layout_png.py from build/layout/storc_stage.gds) |
+| doc/ | datasheet.md (with plots/, written by scripts/datasheet.py), change record, design notes, review table (review.md), the logic's schedule and arithmetic (logic.md), design_review.rst (cases of the second review of the plan), storc_stage_layout.png (scripts/layout_png.py) and storc_logic_layout.png (scripts/flow_png.py) |

@@ -152,6 +152,35 @@ stage bench).
 storc_stage as drawn: the capacitor bank with both sets interleaved and a ring of dummies (top), the
 OTA and the CMFB below it, the switches beside the array.
 
+## Logic
+
+storc_logic (rtl/, schedule and arithmetic in [logic.md](logic.md)) is checked by the ctrl bench
+around the model and the reset test, and goes through the kit's stock OpenROAD flow (flow/).
+
+- **ctrl bench.** Every clock of every conversion (IDLE, NORM, and CAL of each k and forced value)
+  is compared at both CLK edges with a reference schedule written in the bench from logic.md: both
+  sets' roles, OTA_HOLD2, FORCE_EN and FORCE_BIT, CAL_BUSY, DRDY, and DOUT held at 512 while
+  calibrating. The stage's sets are unequal (G 1.925 and 1.937, unequal residue constants, output
+  offsets of +3 and -2 mV, 12 mV comparator offset, seeded noise) and AVG is 5: each W(k), k = 1..8,
+  must lie within 0.1 LSB of G(k+1) r(k)/r(k+1) W(k+1) from the model's constants, and DC codes
+  within 1.5 LSB of the model's line with noise (1.0 without). Also: a recalibration through CAL in
+  clock 5 of a normal conversion while the model's gains change; AVG 0 to 7, each calibration 214 x
+  2^AVG + 26 clocks with the AVG pin moved a third of the way in; inputs of ±0.65, ±0.7 and ±0.9 V
+  each followed by an in-range one; resets in mid-conversion and mid-calibration on either edge.
+  Figures: FIG_CTRL.
+- **Reset test (Icarus).** RST_N low from time 0, every other input driven; all 29 output bits
+  sampled four times a clock through reset, the settling count, a calibration and six conversions
+  (1518 samples); unknown counts the bits ever x or z.
+- **Flow.** ORFS on sky130hd (sky130_fd_sc_hd), repaired at slow (ss_100C_1v60) and fast
+  (ff_n40C_1v95) with HOLD_SLACK_MARGIN 0.2; the SDC (flow/storc_logic.sdc) gives 25 ns, a fifth of
+  the 125 ns period, outside the block at every port, d captured on the falling edge, and the 5 %
+  derate (early 0.95, late 1.05). The routed block is judged one corner a session on 6_final.odb with
+  6_final.spef. Figures: FIG_FLOW.
+
+![storc_logic layout](storc_logic_layout.png)
+
+storc_logic routed on sky130_fd_sc_hd (li1 to met5; scripts/flow_png.py from the flow's GDS).
+
 ## Circuit description
 
 The reasons for device sizes are beside the devices in the source. The departures from the thesis
@@ -275,6 +304,8 @@ state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts ov
 | adc | the converter on transistors, storc_logic in d_cosim, from a 0 V supply | power_mw, vocm_err_mv, vref_err_mv, cal_w1..cal_w12, then adc_codes.py and the model's agree step |
 | model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, then the model | dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
 | model_offset | 30 fixed-seed samples of the offset bench's zero-input clocks at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), residue_3sigma_v |
+| ctrl | `make ctrl`: storc_logic_top unchanged around the stage and comparator models in Verilator (model/storc_ctrl_tb.sv), then storc_logic_top alone in Icarus (tests/logic/storc_reset_tb.sv) | checks, failures, unknown |
+| flow | flow/run.sh: storc_logic through ORFS on sky130hd, repaired at slow and fast; the routed block judged one corner a session on the final odb and SPEF (flow/judge.tcl) | violations, slack_slow_ns, slack_fast_ns, area_um2, power_uw |
 
 **Converter bench.** The supply ramps from 0 V through 0.2 ohm (the package) with uncharged
 capacitors, and the references and VCM power up with it through 50 ohm. The inputs come through
@@ -363,6 +394,9 @@ Each script exits with status 1 and a message on a missing, garbled or incomplet
 | scripts/model_metrics.py | the model's codes | DNL and INL from a ramp, SNDR, SFDR and ENOB from a coherent FFT |
 | scripts/datasheet.py | signoff's run folders | the plots and the tables of this sheet and the README |
 | scripts/layout_png.py | a GDS cell | a PNG in the kit's layer colours, through KLayout |
+| scripts/ctrl_bench.py | the Verilator bench's and the reset test's output | checks, failures, unknown and each FAIL line; exit 1 on a missing simulator, a crash, a time-out or a missing closing line |
+| scripts/flow_figures.py | the flow's reports and logs and the judge's logs | violations, slack_slow_ns, slack_fast_ns, area_um2, power_uw; exit 1 on a missing or garbled report |
+| scripts/flow_png.py | the flow's GDS | doc/storc_logic_layout.png (li1 to met5 and the outline) |
 | layout/draw.tcl | the layout scripts, run by Magic with CELL set | build/layout/CELL.gds and its .mag files |
 
 | test | guards |
@@ -378,3 +412,6 @@ Each script exits with status 1 and a message on a missing, garbled or incomplet
 | test_logic.py | the logic bench (Icarus) passes with at least EXPECTED_CHECKS checks, and a wrong file list, an inverted comparator and the planted sequencer jump fail |
 | test_logic_cosim.py | storc_logic in d_cosim: CAL_BUSY and the OTA hold through the settling count, DOUT = 512, the roles of clocks 0, 7 and 8 of the first calibration conversion (k = 8), 10 and 11 clocks for k = 8 and 7 |
 | test_model.py | the model in Verilator and Icarus: ideal codes, a monotonic ramp, both alike with noise, one conversion of latency, a wrong-sign residue constant, the box at ±20 mV, bad params files |
+| test_ctrl.py | known and garbled logs, the product passes, the planted AVG-latch fault fails on a copy, a register without reset counted as unknown, a missing simulator, a crash and a time-out |
+| test_flow_figures.py | known reports give known figures; missing, garbled or inconsistent reports and unconstrained slack fail |
+| test_flow_png.py | a missing GDS and wrong arguments |
