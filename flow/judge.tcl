@@ -12,6 +12,10 @@ proc figure { name value } {
   puts "judge $name = $value"
 }
 
+proc total_power_uw {} {
+  return [format %.2f [expr { [lindex [sta::design_power [sta::cmd_scene]] 3] * 1e6 }]]
+}
+
 # TIMING
 if { $corner ne "typical" } {
   figure setup_slack_ns [sta::format_time [sta::worst_slack_cmd max] 4]
@@ -43,8 +47,41 @@ figure cell_area_um2 [format %.1f $cell_area]
 figure core_area_um2 [format %.1f [expr { double([$core dx]) * [$core dy] / $dbu / $dbu }]]
 figure die_area_um2 [format %.1f [expr { double([$die dx]) * [$die dy] / $dbu / $dbu }]]
 
-# ACTIVITY
+# VECTORLESS
 # d is a fresh decision each clock; rst_n, cal and avg hold still while converting
 set_power_activity -input_ports d -activity 0.5
 set_power_activity -input_ports {rst_n cal avg[*]} -activity 0
 report_power
+figure power_vectorless_uw [total_power_uw]
+
+# ACTIVITY
+# Gate-level dumps of this netlist (flow/storc_activity_tb.sv): a -1 dBFS 99.6 kHz sine, AVG 0,
+# the model's noise on, over 200 normal conversions after calibration, and calibration alone. The
+# cells are zero-delay, so glitches are not in the figure.
+read_vcd -scope storc_activity_tb/u_gate $::env(JUDGE_VCD_CALIBRATION)
+figure power_calibration_uw [total_power_uw]
+read_vcd -scope storc_activity_tb/u_gate $::env(JUDGE_VCD)
+report_activity_annotation
+report_power
+figure power_uw [total_power_uw]
+
+# Pins the dump missed take OpenSTA's propagated defaults, the very guess the dump replaces: below
+# 98 % of the cells' signal pins the figure is no longer the workload's, so the judge fails. The
+# clock tree's pins count as annotated, because OpenSTA gives them the SDC clock in place of the
+# dump's, and read_vcd warns if the two periods differ.
+set pins 0
+set annotated 0
+foreach inst [get_cells *] {
+  foreach pin [get_pins -of_objects $inst] {
+    if { [get_property $pin direction] ni {input output} } { continue }
+    incr pins
+    if { [lindex [get_property $pin activity] 2] in {vcd clock} } { incr annotated }
+  }
+}
+set annotated_pct [expr { $pins ? 100.0 * $annotated / $pins : 0.0 }]
+figure power_annotated_pins $annotated
+figure power_annotated_pct [format %.2f $annotated_pct]
+if { $annotated_pct < 98.0 } {
+  puts "judge: the dump annotates $annotated of $pins signal pins"
+  exit 1
+}

@@ -38,11 +38,45 @@ fi
 echo "flow_minutes = $(( ($(date +%s) - start) / 60 ))"
 echo "flow_cores = $cores"
 
+# ACTIVITY
+# the routed netlist beside the RTL in the model harness (flow/storc_activity_tb.sv), which fails
+# if the two differ. The flops' unit delay is needed: the clock tree's buffers are zero-delay
+# too, so a flop's output must change after every flop has seen the edge.
+activity=$work/activity
+cell_models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+mkdir -p "$activity"
+sed 's/^module storc_logic\b/module storc_logic_routed/' "$results/6_final.v" > "$activity/storc_logic_routed.v"
+grep -q '^module storc_logic_routed\b' "$activity/storc_logic_routed.v" \
+  || { echo "flow: no module storc_logic in $results/6_final.v"; exit 1; }
+make_var() {
+  make --no-print-directory --eval='print-%: ; @echo $($*)' "print-$1"
+}
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s storc_activity_tb -o "$activity/activity.vvp" \
+    $(make_var MODEL_SV) rtl/storc_logic_top.v $(make_var RTL) flow/storc_activity_tb.sv \
+    "$activity/storc_logic_routed.v" "$cell_models/primitives.v" "$cell_models/sky130_fd_sc_hd.v" \
+    > "$activity/iverilog.log" 2>&1; then
+  tail -20 "$activity/iverilog.log"
+  echo "flow: the activity testbench did not compile"
+  exit 1
+fi
+# the example stage of the model tests; a -1 dBFS sine of 51 cycles in 256 conversions (99.6 kHz)
+for window in calibration normal; do
+  if ! vvp -n "$activity/activity.vvp" +params=tests/cases/model_tt_example.params +mode=sine \
+      +sine_amp=0.53475 +sine_cycles=51 +sine_n=256 +avg=0 +noise=1 +seed=1 \
+      +out="$activity/codes_$window.txt" +vcd="$activity/$window.vcd" +window=$window \
+      > "$activity/$window.log" 2>&1 || ! grep -q '^activity_clocks = ' "$activity/$window.log"; then
+    tail -20 "$activity/$window.log"
+    echo "flow: the $window activity run failed"
+    exit 1
+  fi
+done
+
 # JUDGE
 # one corner loaded a session, on the final odb and SPEF; typical gives area and power
 for corner in slow fast typical; do
   lib_var=${corner}_lib
   if ! FLOW_RESULTS=$results FLOW_SDC=$root/flow/storc_logic.sdc JUDGE_CORNER=$corner \
+      JUDGE_VCD=$activity/normal.vcd JUDGE_VCD_CALIBRATION=$activity/calibration.vcd \
       JUDGE_LIB=${!lib_var} openroad -no_init -no_splash -exit flow/judge.tcl > "$work/judge_$corner.log" 2>&1; then
     tail -20 "$work/judge_$corner.log"
     echo "flow: the $corner judge failed"

@@ -76,13 +76,14 @@ def judged(log_path, names):
 
 
 def total_power_w(log_path):
-    match = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%", read(log_path), re.MULTILINE)
-    if not match:
+    """Total of the last report_power table."""
+    matches = re.findall(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%", read(log_path), re.MULTILINE)
+    if not matches:
         raise ReportError(f"no power total in {log_path}")
     try:
-        return float(match.group(4))
+        return float(matches[-1])
     except ValueError:
-        raise ReportError(f"power total {match.group(4)!r} in {log_path} is no number")
+        raise ReportError(f"power total {matches[-1]!r} in {log_path} is no number")
 
 
 def figures(reports, logs, judge):
@@ -108,12 +109,20 @@ def figures(reports, logs, judge):
     out["violations"] = out["drc_route"] + out["antenna"] + out["drc_klayout"] + electrical
 
     typical_log = judge / "judge_typical.log"
-    values = judged(typical_log, ["cells", "cell_area_um2", "core_area_um2", "die_area_um2"])
+    power = ["power_uw", "power_vectorless_uw", "power_calibration_uw", "power_annotated_pct"]
+    values = judged(typical_log, ["cells", "cell_area_um2", "core_area_um2", "die_area_um2"] + power)
     out["cells"] = int(values["cells"])
     out["area_um2"] = values["cell_area_um2"]
     out["core_area_um2"] = values["core_area_um2"]
     out["die_area_um2"] = values["die_area_um2"]
-    out["power_uw"] = total_power_w(typical_log) * 1e6
+    for name in power:
+        if values[name] <= 0 or (name == "power_annotated_pct" and values[name] > 100):
+            raise ReportError(f"{name} = {values[name]} in {typical_log}")
+        out[name] = values[name]
+    # the last table is the one from activity; it prints three digits
+    table_uw = total_power_w(typical_log) * 1e6
+    if abs(table_uw - out["power_uw"]) > 0.006 * out["power_uw"]:
+        raise ReportError(f"power_uw = {out['power_uw']}, the last power table {table_uw:.1f} uW")
     return out
 
 

@@ -36,7 +36,10 @@ def test_known_reports(case):
     assert figures["slack_slow_ns"] == 0.5   # hold is the worse at slow
     assert figures["slack_fast_ns"] == 1.1   # setup is the worse at fast
     assert figures["area_um2"] == 51927.3
-    assert figures["power_uw"] == pytest.approx(893.0)
+    assert figures["power_uw"] == pytest.approx(212.38)           # activity, the last table
+    assert figures["power_vectorless_uw"] == pytest.approx(893.02)
+    assert figures["power_calibration_uw"] == pytest.approx(301.5)
+    assert figures["power_annotated_pct"] == pytest.approx(99.7)
 
 
 def test_clean_route_is_zero(case):
@@ -77,6 +80,12 @@ def test_missing_report_fails(case, missing):
     ("judge/judge_slow.log", "setup_slack_ns = 3.2000", "setup_slack_ns = nan"),
     ("judge/judge_slow.log", "setup_slack_ns = 3.2000", "setup_slack_ns = 1e+30"),  # unconstrained
     ("judge/judge_typical.log", "100.0%", "100%"),                    # no power total
+    ("judge/judge_typical.log", "judge power_uw", "judge power"),     # no activity figure
+    ("judge/judge_typical.log", "power_vectorless_uw = 893.02", "power_vectorless_uw = -"),
+    ("judge/judge_typical.log", "judge power_calibration_uw", "judge calibration_uw"),
+    ("judge/judge_typical.log", "power_annotated_pct = 99.70", "power_annotated_pct = 997.0"),
+    ("judge/judge_typical.log", "power_annotated_pct = 99.70", "power_annotated_pct = 0"),
+    ("judge/judge_typical.log", "2.68e-08   2.12e-04", "2.68e-08   2.50e-04"),  # table and figure disagree
 ])
 def test_garbled_report_fails(case, path, old, new):
     text = (case / path).read_text()
