@@ -58,30 +58,38 @@ figure power_vectorless_uw [total_power_uw]
 # Gate-level dumps of this netlist (flow/storc_activity_tb.sv): a -1 dBFS 99.6 kHz sine, AVG 0,
 # the model's noise on, over 200 normal conversions after calibration, and calibration alone. The
 # cells are zero-delay, so glitches are not in the figure.
-read_vcd -scope storc_activity_tb/u_gate $::env(JUDGE_VCD_CALIBRATION)
-figure power_calibration_uw [total_power_uw]
-read_vcd -scope storc_activity_tb/u_gate $::env(JUDGE_VCD)
-report_activity_annotation
-report_power
-figure power_uw [total_power_uw]
+set signal_pins {}
+foreach pin [get_pins -of_objects [get_cells *]] {
+  if { [get_property $pin direction] in {input output} } { lappend signal_pins $pin }
+}
 
+# Every pin is cleared before a dump is read, so none keeps the last dump's activity or a default.
 # Pins the dump missed take OpenSTA's propagated defaults, the very guess the dump replaces: below
 # 98 % of the cells' signal pins the figure is no longer the workload's, so the judge fails. The
 # clock tree's pins count as annotated, because OpenSTA gives them the SDC clock in place of the
 # dump's, and read_vcd warns if the two periods differ.
-set pins 0
-set annotated 0
-foreach inst [get_cells *] {
-  foreach pin [get_pins -of_objects $inst] {
-    if { [get_property $pin direction] ni {input output} } { continue }
-    incr pins
+proc read_activity { vcd } {
+  global signal_pins
+  unset_power_activity -input_ports [all_inputs]
+  foreach pin $signal_pins { unset_power_activity -pins $pin }
+  read_vcd -scope storc_activity_tb/u_gate $vcd
+  set annotated 0
+  foreach pin $signal_pins {
     if { [lindex [get_property $pin activity] 2] in {vcd clock} } { incr annotated }
   }
+  set pct [expr { 100.0 * $annotated / max(1, [llength $signal_pins]) }]
+  if { $pct < 98.0 } {
+    puts "judge: [file tail $vcd] annotates $annotated of [llength $signal_pins] signal pins"
+    exit 1
+  }
+  return [format %.2f $pct]
 }
-set annotated_pct [expr { $pins ? 100.0 * $annotated / $pins : 0.0 }]
-figure power_annotated_pins $annotated
-figure power_annotated_pct [format %.2f $annotated_pct]
-if { $annotated_pct < 98.0 } {
-  puts "judge: the dump annotates $annotated of $pins signal pins"
-  exit 1
-}
+
+read_activity $::env(JUDGE_VCD_CALIBRATION)
+figure power_calibration_uw [total_power_uw]
+
+set annotated_pct [read_activity $::env(JUDGE_VCD)]
+report_activity_annotation
+report_power
+figure power_uw [total_power_uw]
+figure power_annotated_pct $annotated_pct

@@ -68,6 +68,7 @@ module storc_activity_tb;
       end
     end
     if (mismatches != 0) $fatal(1, "routed netlist and RTL differ on %0d samples", mismatches);
+    if ($isunknown(q)) $fatal(1, "routed netlist outputs %b", q);
     $display("activity_window = %s", window);
     $display("activity_start_us = %.3f", window_start / 1000.0);
     $display("activity_clocks = %0d", clocks);
