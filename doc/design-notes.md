@@ -725,6 +725,27 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   6_final.odb and 6_final.spef; 5,108 cells, 51,897 um2 of cells in a 349 x 349 um block; 886 uW at
   tt. With NUM_CORES=3 (commit fe477b5) 7.9 minutes and 18.3 CPU-minutes; on two cores (taskset,
   two threads) 10.8 minutes and 18.8 CPU-minutes, detailed routing 6.4 minutes of it.
-- The power is vectorless: OpenSTA's propagation from d at 0.5 toggles a clock, with rst_n, cal and
-  avg still, at tt 1.8 V 25 C on the final SPEF: sequential 21 %, combinational 59 %, clock tree
-  20 %. It is an estimate, and no activity from a simulation was read.
+- The vectorless power (power_vectorless_uw, 886 uW) is OpenSTA's propagation from d at 0.5
+  toggles a clock, with rst_n, cal and avg still, at tt 1.8 V 25 C on the final SPEF: sequential
+  21 %, combinational 59 %, clock tree 20 %. The propagation overstates the adders and counters.
+
+## The logic's power from simulated activity (flow/storc_activity_tb.sv, flow/judge.tcl)
+- We simulate 6_final.v under Icarus with the kit's cell models (FUNCTIONAL, a unit delay in the
+  flops only) beside the RTL in the model harness, which drives both and fails on any output
+  difference or unknown output. The example stage of the model tests converts a -1 dBFS sine at
+  99.6 kHz (51 cycles in 256 conversions) with AVG 0 and the model's noise on. One dump covers 200
+  normal conversions (3,200 clocks) from the eighth after CAL_BUSY falls, another the calibration
+  from reset (275 clocks). The cells are zero-delay, so glitch power is not counted.
+- Failed (flow/judge.tcl, first cut): read_vcd keeps activities already set, so a second dump
+  that matched no pin (a wrong scope) left the calibration's activity in place and printed it as
+  power_uw (400.33 uW) without complaint. Fix: the judge clears the input ports and every cell
+  signal pin before each dump and then counts the pins annotated by the dump or by the SDC clock
+  (the clock tree). Below 98 % the judge fails. A wrong scope now stops it at 729 of 18,745 pins.
+- report_activity_annotation prints its own counts (18,779 from the dump, 2 left over, top ports
+  included), so the judge counts cell pins itself. The two left over are antenna diodes.
+- Run (signoff sim flow --corner tt, NUM_CORES=2): power_uw 432.02 uW from the sine's dump
+  (sequential 39.5 %, combinational 20.1 %, clock tree 40.4 %), power_calibration_uw 400.33 uW,
+  power_vectorless_uw 886.16 uW, power_annotated_pct 99.99, at tt 1.8 V 25 C on the final SPEF.
+  The clock tree and the flops' clock pins carry most of it, since every flop is clocked every
+  cycle. Timing, violations and area did not change. The two dumps and the judge's second session
+  add about 13 s of one core to the 11-minute flow (676.8 s wall, 19.0 CPU-minutes).
