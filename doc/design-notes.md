@@ -747,5 +747,6 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   (sequential 39.5 %, combinational 20.1 %, clock tree 40.4 %), power_calibration_uw 400.33 uW,
   power_vectorless_uw 886.16 uW, power_annotated_pct 99.99, at tt 1.8 V 25 C on the final SPEF.
   The clock tree and the flops' clock pins carry most of it, since every flop is clocked every
-  cycle. Timing, violations and area did not change. The two dumps and the judge's second session
-  add about 13 s of one core to the 11-minute flow (676.8 s wall, 19.0 CPU-minutes).
+  cycle. Timing, violations and area did not change. The build and the two dumps take 10.5 s of
+  one core and the typical judge session 4.5 s in all, within the 11-minute flow (676.8 s wall,
+  19.5 CPU-minutes).
