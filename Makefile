@@ -82,7 +82,8 @@ $(LOGIC_LIB): $(RTL) rtl/storc_logic_top.v
 
 # BLKSEQ waived: the model's clocked blocks are ordered steps on real numbers
 # Verilator runs cycle-based from a C++ clock; Icarus has a clock module of its own
-MODEL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_model_tb.sv
+MODEL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_converter_model.sv \
+  model/storc_model_tb.sv
 MODEL_BIN := $(BUILD)/model/storc_model
 MODEL_VVP := $(BUILD)/model/storc_model.vvp
 model: $(MODEL_BIN) $(MODEL_VVP)
@@ -102,7 +103,8 @@ $(MODEL_VVP): $(MODEL_SV) model/storc_model_clock.sv $(RTL) rtl/storc_logic_top.
 
 # ctrl: the Verilator bench takes --timing for its own steps, the clock still from C++; then the
 # Icarus reset test
-CTRL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_ctrl_tb.sv
+CTRL_SV := model/storc_rng.sv model/storc_stage_model.sv model/storc_cmp_model.sv model/storc_converter_model.sv \
+  model/storc_ctrl_tb.sv
 CTRL_BIN := $(BUILD)/ctrl/storc_ctrl
 RESET_VVP := $(BUILD)/ctrl/storc_reset.vvp
 ctrl-build: $(CTRL_BIN) $(RESET_VVP)

@@ -17,27 +17,17 @@ module storc_ctrl_tb import storc_rng::*; (
   /* verilator lint_off SYNCASYNCNET */
   logic       rst_n;                                // read on both edges by the monitors
   /* verilator lint_on SYNCASYNCNET */
-  logic       cal, d;
+  logic       cal;
   logic [2:0] avg;
   wire [28:0] q;
-  real        vin, out;
+  real        vin;
   /* verilator lint_off UNUSEDSIGNAL */
-  real        residue;
+  logic       d;
+  real        out, residue;
   bit         driven;
   /* verilator lint_on UNUSEDSIGNAL */
 
-  storc_logic_top u_top (.din({d, avg, cal, rst_n, clk}), .dout(q));
-
-  storc_stage_model u_stage (
-    .clk, .vin, .d,
-    .a_rst(q[0]), .a_trkin1(q[1]), .b_rst(q[7]), .b_trkin1(q[8]),
-    .force_en(q[15]), .force_bit(q[16]),
-    .a_trkin(q[2]), .a_trkout(q[3]), .a_trkzero(q[4]), .a_hold(q[5]), .a_amp(q[6]),
-    .b_trkin(q[9]), .b_trkout(q[10]), .b_trkzero(q[11]), .b_hold(q[12]), .b_amp(q[13]),
-    .ota_hold2(q[14]), .out, .residue, .driven
-  );
-
-  storc_cmp_model u_cmp (.clk, .v(out), .d);
+  storc_converter_model u_conv (.clk, .rst_n, .cal, .avg, .vin, .d, .q, .out, .residue, .driven);
 
   wire       drdy = q[17];
   wire       cal_busy = q[18];
@@ -79,37 +69,37 @@ module storc_ctrl_tb import storc_rng::*; (
   task automatic stage(input real a_g, input real a_c1, input real a_c0, input real b_g,
                        input real b_c1, input real b_c0, input real a_offset, input real b_offset,
                        input real hold_c, input real cmp_offset, input bit noise, input int seed);
-    u_stage.a_g = a_g; u_stage.a_c1 = a_c1; u_stage.a_c0 = a_c0;
-    u_stage.b_g = b_g; u_stage.b_c1 = b_c1; u_stage.b_c0 = b_c0;
-    u_stage.a_offset = a_offset; u_stage.b_offset = b_offset;
-    u_stage.h = 56.0 / 57.0; u_stage.hold_c = hold_c;
-    u_stage.beta = 0.5; u_stage.out_clip = 0.9;
-    u_stage.ota_n = 2;
-    u_stage.ota_vout[0] = -0.9; u_stage.ota_gain_db[0] = 80.0;
-    u_stage.ota_vout[1] = 0.9;  u_stage.ota_gain_db[1] = 80.0;
-    u_stage.settle_n = 2;
-    u_stage.settle_vout[0] = -0.9; u_stage.settle_err[0] = 0.0;
-    u_stage.settle_vout[1] = 0.9;  u_stage.settle_err[1] = 0.0;
-    u_stage.vn_track = 80e-6; u_stage.vn_hold_out = 120e-6; u_stage.vn_amp_out = 150e-6;
-    u_stage.mim_unit_sigma = 0.0;
-    u_stage.noise_on = noise;
-    u_stage.state = start(64'(seed), 64'd1);
-    u_cmp.offset = cmp_offset;
-    u_cmp.vn = 400e-6;
-    u_cmp.noise_on = noise;
-    u_cmp.state = start(64'(seed), 64'd2);
-    u_stage.ready = 1'b0;                          // derived again at the next falling edge
-    u_stage.configured = 1'b1;
+    u_conv.u_stage.a_g = a_g; u_conv.u_stage.a_c1 = a_c1; u_conv.u_stage.a_c0 = a_c0;
+    u_conv.u_stage.b_g = b_g; u_conv.u_stage.b_c1 = b_c1; u_conv.u_stage.b_c0 = b_c0;
+    u_conv.u_stage.a_offset = a_offset; u_conv.u_stage.b_offset = b_offset;
+    u_conv.u_stage.h = 56.0 / 57.0; u_conv.u_stage.hold_c = hold_c;
+    u_conv.u_stage.beta = 0.5; u_conv.u_stage.out_clip = 0.9;
+    u_conv.u_stage.ota_n = 2;
+    u_conv.u_stage.ota_vout[0] = -0.9; u_conv.u_stage.ota_gain_db[0] = 80.0;
+    u_conv.u_stage.ota_vout[1] = 0.9;  u_conv.u_stage.ota_gain_db[1] = 80.0;
+    u_conv.u_stage.settle_n = 2;
+    u_conv.u_stage.settle_vout[0] = -0.9; u_conv.u_stage.settle_err[0] = 0.0;
+    u_conv.u_stage.settle_vout[1] = 0.9;  u_conv.u_stage.settle_err[1] = 0.0;
+    u_conv.u_stage.vn_track = 80e-6; u_conv.u_stage.vn_hold_out = 120e-6; u_conv.u_stage.vn_amp_out = 150e-6;
+    u_conv.u_stage.mim_unit_sigma = 0.0;
+    u_conv.u_stage.noise_on = noise;
+    u_conv.u_stage.state = start(64'(seed), 64'd1);
+    u_conv.u_cmp.offset = cmp_offset;
+    u_conv.u_cmp.vn = 400e-6;
+    u_conv.u_cmp.noise_on = noise;
+    u_conv.u_cmp.state = start(64'(seed), 64'd2);
+    u_conv.u_stage.ready = 1'b0;                          // derived again at the next falling edge
+    u_conv.u_stage.configured = 1'b1;
   endtask
 
   // WHAT THE MODEL IMPLIES
   // Set B amplifies in odd clocks, A in even ones; r is half the step between D = 0 and D = 1.
   function automatic real gain_of(input int clock);
-    return (clock % 2 == 1) ? u_stage.gb : u_stage.ga;
+    return (clock % 2 == 1) ? u_conv.u_stage.gb : u_conv.u_stage.ga;
   endfunction
 
   function automatic real r_of(input int clock);
-    return (clock % 2 == 1) ? 0.5 * (u_stage.c0b - u_stage.c1b) : 0.5 * (u_stage.c0a - u_stage.c1a);
+    return (clock % 2 == 1) ? 0.5 * (u_conv.u_stage.c0b - u_conv.u_stage.c1b) : 0.5 * (u_conv.u_stage.c0a - u_conv.u_stage.c1a);
   endfunction
 
   // weight of D(j) in volts at the hold output
@@ -134,15 +124,15 @@ module storc_ctrl_tb import storc_rng::*; (
   endfunction
 
   function automatic real c_of(input int clock, input bit decision);
-    if (clock % 2 == 1) return decision ? u_stage.c1b : u_stage.c0b;
-    return decision ? u_stage.c1a : u_stage.c0a;
+    if (clock % 2 == 1) return decision ? u_conv.u_stage.c1b : u_conv.u_stage.c0b;
+    return decision ? u_conv.u_stage.c1a : u_conv.u_stage.c0a;
   endfunction
 
   // Hold output at which D(12) changes when D(1..11) all equal decision: beyond it Y stays at 0 or
   // at the sum of the weights, the converter's own end codes.
   function automatic real end_volts(input bit decision);
     real x;
-    x = -u_cmp.offset;
+    x = -u_conv.u_cmp.offset;
     for (int j = 11; j >= 1; j--) x = (x - c_of(j, decision)) / gain_of(j);
     return x;
   endfunction
@@ -157,7 +147,7 @@ module storc_ctrl_tb import storc_rng::*; (
     tail = 8.6 / nominal(9) * weight_volts(9);
     lowest = code_of(end_volts(1'b0) - tail);
     highest = code_of(end_volts(1'b1) + tail);
-    c = code_of(u_stage.h * v + u_stage.hold_c);
+    c = code_of(u_conv.u_stage.h * v + u_conv.u_stage.hold_c);
     c = (c < lowest) ? lowest : (c > highest) ? highest : c;
     return (c < 0.0) ? 0.0 : (c > 1023.0) ? 1023.0 : c;
   endfunction
@@ -531,7 +521,7 @@ module storc_ctrl_tb import storc_rng::*; (
 
   task automatic read_weights();
     for (int i = 1; i <= 12; i++)
-      w[i] = real'(u_top.u_logic.u_cal.w_flat[(i-1)*YW +: YW]) / real'(1 << F);
+      w[i] = real'(u_conv.u_top.u_logic.u_cal.w_flat[(i-1)*YW +: YW]) / real'(1 << F);
   endtask
 
   // W(k) against G and r of the sets that amplify in clocks k and k+1: W(k) = G(k+1) r(k)/r(k+1)

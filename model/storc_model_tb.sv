@@ -23,24 +23,20 @@ module storc_model_tb import storc_rng::*; (
   bit    list_seen [0:N_LIST*TABLE_MAX-1];
 
   // DUT AND MODELS
-  logic       rst_n, cal, d;
+  logic       rst_n, cal;
   logic [2:0] avg;
-  wire [28:0] q;
-  real        vin, out, residue;
+  real        vin, residue;
   bit         driven;
+  // d and q whole for flow/storc_activity_tb.sv
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic       d;
+  wire [28:0] q;
+  real        out;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  storc_logic_top u_top (.din({d, avg, cal, rst_n, clk}), .dout(q));
-
-  storc_stage_model #(.TABLE_MAX(TABLE_MAX)) u_stage (
-    .clk, .vin, .d,
-    .a_rst(q[0]), .a_trkin1(q[1]), .b_rst(q[7]), .b_trkin1(q[8]),
-    .force_en(q[15]), .force_bit(q[16]),
-    .a_trkin(q[2]), .a_trkout(q[3]), .a_trkzero(q[4]), .a_hold(q[5]), .a_amp(q[6]),
-    .b_trkin(q[9]), .b_trkout(q[10]), .b_trkzero(q[11]), .b_hold(q[12]), .b_amp(q[13]),
-    .ota_hold2(q[14]), .out, .residue, .driven
+  storc_converter_model #(.TABLE_MAX(TABLE_MAX)) u_conv (
+    .clk, .rst_n, .cal, .avg, .vin, .d, .q, .out, .residue, .driven
   );
-
-  storc_cmp_model u_cmp (.clk, .v(out), .d);
 
   wire       drdy = q[17];
   wire       cal_busy = q[18];
@@ -224,38 +220,38 @@ module storc_model_tb import storc_rng::*; (
   task automatic configure();
     real g;
     logic [63:0] s;
-    u_stage.a_g = value("a_g");   u_stage.b_g = value("b_g");
-    u_stage.a_c1 = value("a_c1"); u_stage.a_c0 = value("a_c0");
-    u_stage.b_c1 = value("b_c1"); u_stage.b_c0 = value("b_c0");
-    u_stage.h = value("h");       u_stage.hold_c = value("hold_c");
-    u_stage.beta = value("beta"); u_stage.out_clip = value("out_clip");
-    u_stage.ota_n = $rtoi(value("ota_n"));
-    u_stage.settle_n = $rtoi(value("settle_n"));
+    u_conv.u_stage.a_g = value("a_g");   u_conv.u_stage.b_g = value("b_g");
+    u_conv.u_stage.a_c1 = value("a_c1"); u_conv.u_stage.a_c0 = value("a_c0");
+    u_conv.u_stage.b_c1 = value("b_c1"); u_conv.u_stage.b_c0 = value("b_c0");
+    u_conv.u_stage.h = value("h");       u_conv.u_stage.hold_c = value("hold_c");
+    u_conv.u_stage.beta = value("beta"); u_conv.u_stage.out_clip = value("out_clip");
+    u_conv.u_stage.ota_n = $rtoi(value("ota_n"));
+    u_conv.u_stage.settle_n = $rtoi(value("settle_n"));
     for (int i = 0; i < TABLE_MAX; i++) begin
-      u_stage.ota_vout[i] = list_at(0, i);
-      u_stage.ota_gain_db[i] = list_at(1, i);
-      u_stage.settle_vout[i] = list_at(2, i);
-      u_stage.settle_err[i] = list_at(3, i);
+      u_conv.u_stage.ota_vout[i] = list_at(0, i);
+      u_conv.u_stage.ota_gain_db[i] = list_at(1, i);
+      u_conv.u_stage.settle_vout[i] = list_at(2, i);
+      u_conv.u_stage.settle_err[i] = list_at(3, i);
     end
-    u_stage.vn_track = value("vn_track");
-    u_stage.vn_hold_out = value("vn_hold_out");
-    u_stage.vn_amp_out = value("vn_amp_out");
-    u_stage.mim_unit_sigma = value("mim_unit_sigma");
-    u_stage.noise_on = (noise_arg != 0);
-    u_stage.state = start(64'(seed_arg), 64'd1);
+    u_conv.u_stage.vn_track = value("vn_track");
+    u_conv.u_stage.vn_hold_out = value("vn_hold_out");
+    u_conv.u_stage.vn_amp_out = value("vn_amp_out");
+    u_conv.u_stage.mim_unit_sigma = value("mim_unit_sigma");
+    u_conv.u_stage.noise_on = (noise_arg != 0);
+    u_conv.u_stage.state = start(64'(seed_arg), 64'd1);
 
     // added output offset of each set: +stage_off, and one seeded draw of +stage_off_sigma
     s = start(64'(seed_arg), 64'd3);
     g = normal(s); s = advance(s);
-    u_stage.a_offset = stage_off_arg + stage_off_sigma * g;
+    u_conv.u_stage.a_offset = stage_off_arg + stage_off_sigma * g;
     g = normal(s); s = advance(s);
-    u_stage.b_offset = stage_off_arg + stage_off_sigma * g;
-    u_stage.configured = 1'b1;
+    u_conv.u_stage.b_offset = stage_off_arg + stage_off_sigma * g;
+    u_conv.u_stage.configured = 1'b1;
 
-    u_cmp.offset = cmp_off_given ? cmp_off_arg : value("cmp_off");
-    u_cmp.vn = value("cmp_vn");
-    u_cmp.noise_on = (noise_arg != 0);
-    u_cmp.state = start(64'(seed_arg), 64'd2);
+    u_conv.u_cmp.offset = cmp_off_given ? cmp_off_arg : value("cmp_off");
+    u_conv.u_cmp.vn = value("cmp_vn");
+    u_conv.u_cmp.noise_on = (noise_arg != 0);
+    u_conv.u_cmp.state = start(64'(seed_arg), 64'd2);
   endtask
 
   function automatic real input_at(input int i);
@@ -333,13 +329,13 @@ module storc_model_tb import storc_rng::*; (
 
     if (!converting && cycle > RESET_CLOCKS + 4 && !cal_busy) begin
       for (int i = 1; i <= 12; i++)
-        $display("w%0d = %0.4f", i, real'(u_top.u_logic.u_cal.w_flat[(i-1)*YW +: YW]) / real'(1 << F));
+        $display("w%0d = %0.4f", i, real'(u_conv.u_top.u_logic.u_cal.w_flat[(i-1)*YW +: YW]) / real'(1 << F));
       converting = 1'b1;
     end
 
     if (converting && !finished) begin
-      n = u_top.u_logic.u_seq.n;
-      typ = u_top.u_logic.u_seq.typ;
+      n = u_conv.u_top.u_logic.u_seq.n;
+      typ = u_conv.u_top.u_logic.u_seq.typ;
 
       // largest residue of the conversion under way
       r = (residue < 0.0) ? -residue : residue;

@@ -3,6 +3,10 @@
 #     $PYTHON_EXE scripts/flow_png.py build/flow/results/sky130hd/storc_logic/base/6_final.gds doc/storc_logic_layout.png
 import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import layout_png  # noqa: E402
 
 # metal and outline only, as (layer, datatype, colour); the cells' own layers hide the routing
 LAYERS = [
@@ -14,7 +18,6 @@ LAYERS = [
     (71, 20, 0xe0a000),   # met4
     (72, 20, 0x9040c0),   # met5
 ]
-WIDTH = 900
 
 
 def main(argv):
@@ -47,12 +50,7 @@ def main(argv):
         node.frame_color = colour
         node.dither_pattern = 1 if layer == 235 else 0
         view.insert_layer(view.end_layers(), node)
-    view.max_hier()
-    view.zoom_fit()
-    bbox = tops[0].dbbox()
-    height = max(200, int(WIDTH * bbox.height() / max(bbox.width(), 1e-6)))
-    view.save_image(png, WIDTH, height)
-    print(f"flow_png: {png} ({WIDTH} x {height} px) from {tops[0].name}, {bbox.width():.1f} x {bbox.height():.1f} um")
+    layout_png.save(view, tops[0], png, "flow_png")
     return 0
 
 

@@ -32,14 +32,18 @@ def main(argv):
     idx = view.load_layout(gds, True)
     view.active_cellview().cell = view.cellview(idx).layout().cell(cell)
     view.load_layer_props(lyp)
+    save(view, top, png, "layout_png")
+    return 0
+
+
+def save(view, top, png, tag, width=900):
+    """The whole hierarchy, fitted, at the cell's aspect ratio."""
     view.max_hier()
     view.zoom_fit()
     bbox = top.dbbox()
-    width = 900
     height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-6)))
     view.save_image(png, width, height)
-    print(f"layout_png: {png} ({width} x {height} px) from {cell}, {bbox.width():.1f} x {bbox.height():.1f} um")
-    return 0
+    print(f"{tag}: {png} ({width} x {height} px) from {top.name}, {bbox.width():.1f} x {bbox.height():.1f} um")
 
 
 if __name__ == "__main__":
