@@ -26,13 +26,42 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 One line a row of the specification: its limit, the worst figure over the four corners (tt, ss_cold,
 ss_hot, ff_hot) and over the five crossings where signoff/storc_crossings.toml runs the row's bench,
 the view and signoff's status. Written by `make datasheet` (scripts/datasheet.py) from CI on a clean
-clone, commit RUN_COMMIT. The views: "extracted" is the drawn stage's merged Magic extraction with the
+clone, commit 108c7bd. The views: "extracted" is the drawn stage's merged Magic extraction with the
 other blocks as schematics; "transistors" the whole converter in ngspice with the logic in d_cosim;
 "model" the real-number model with its parameters from block simulations of the extracted stage in
 the same run. Each figure per corner, power by block, area, plots and timing:
 [doc/datasheet.md](doc/datasheet.md).
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
+| row | limit | worst at the corners | worst at the crossings | unit | view | bench | status |
+|---|---|---|---|---|---|---|---|
+| main_typ | at most 2 | 0.83 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| main_all | at most 2 | 0.83 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| power | at most 2.5 | 1.442 (tt) |  | mW | transistors, stage extracted | adc | met |
+| agree | at most 2 | 1 (tt) |  | LSB | model and transistors | adc | met |
+| dnl | at most 0.5 | 0.375 (ss_hot) |  | LSB | model | model | met |
+| sndr | at least 56 | 59.02 (ff_hot) |  | dB | model | model | met |
+| box | at most 0.6 | 0.59864 (tt) |  | V | model | model | met |
+| sfdr | at least 70 | 81.16 (ff_hot) |  | dB | model | model | met (stretch) |
+| inl | at most 0.5 | 0.3974 (ff_hot) |  | LSB | model | model | met (stretch) |
+| settle | at most 0.59 | 0.3304 (ss_hot) |  | mV | extracted | settle | met |
+| ota_gain | at least 66 | 72.329 (ss_hot) | 69.068 (x_ss_hot_plo) | dB | schematic | ota | met |
+| cmp_offset | at most 5 | 2.8576 (tt, sigma of 30 samples) | 2.911 (x_ss_cold_plo, sigma of 30 samples) | mV | schematic | cmp | met |
+| noise | at most 150 | 128.71 (ff_hot) | 131.82 (x_ss_hot_plo) | uV | extracted | noise | met |
+| loop_dm | at least 60 | 64.596 (ss_cold) | 62.34 (x_ss_cold_plo) | deg | schematic | loop | met |
+| loop_cm | at least 45 | 79.471 (ss_cold) | 80.071 (x_ss_cold_plo) | deg | schematic | loop | met |
+| startup | at most 5 | 1.009 (ss_cold) | 1.005 (x_ss_cold_plo) | us | schematic | bias | met |
+| ctrl_bench | at most 0 | 0 (tt) |  |  | logic and model | ctrl | met |
+| ctrl_checks | at least 100 | 11006 (tt) |  |  | logic and model | ctrl | met |
+| ctrl_reset | at most 0 | 0 (tt) |  |  | logic (Icarus) | ctrl | met |
+| flow_route | at most 0 | 0 (tt) |  |  | routed logic | flow | met |
+| flow_slow | at least 0 | 0.5518 (tt) |  | ns | routed logic | flow | met |
+| flow_fast | at least 0 | 0.1819 (tt) |  | ns | routed logic | flow | met |
+| loop_cm_held | at least 45 | 79.471 (ss_cold) |  | deg | schematic | loop | met |
+| dac_errors | at most 0 | 0 (tt) |  |  | transistors, stage extracted | adc | met |
+| stage_offset | at most 0.5 | 0.8651 (tt) |  | mV | extracted | model_offset | missed (stretch) |
+| box_3sigma | at most 0.6 | 1.7656 (tt) |  | V | model | model_offset | missed (stretch) |
+| stage_settle | at most 0.59 | 0.294 (ss_cold) | 0.325 (x_ff_cold_phi) | mV | extracted | stage | met |
 <!-- end of the table -->
 
 Also in CI: storc_stage drawn, DRC clean and LVS matched (signoff/storc_stage.toml); the planted
@@ -60,23 +89,11 @@ prints its own verdict. `make all` draws the stage with Magic (`make layout`), e
 (`make stage-extracted`) and builds the model (`make model`, Verilator). Outside CI, `make
 adc-mismatch` runs the converter with fixed-seed mismatch samples.
 
-CI's time, timed on clean clones with an empty HOME on this 8-core machine, commit a62eae9 (the
-converter and the model on the stage's merged extraction): `bash .ci/run` on all eight cores took
-20.6 minutes (1,234 s), exit 0; `taskset -c 0,1 bash .ci/run` on two cores, run after it,
-took 31.0 minutes (1,857 s), exit 0, with a six-core CI run beside it on cores 2-7 for its first 13
-minutes. Both ended
-with storc SIGNOFF OPEN (what failed is pending: the controller's and the flow's rows, not built),
-storc_crossings SIGNOFF PASS and storc_stage SIGNOFF PASS. The four converter benches (51.15 us of
-the converter with the stage's merged extraction and the logic in d_cosim, 16 to 20 CPU-minutes a
-corner) set the time; the model benches add about a minute a corner, and five at tt with the
-stage's 30 offset samples. The commit after it (58d8028) centres the model's OTA table on the
-stage's own output common mode, at the cost of one operating point; its clean-clone CI (`taskset -c
-2-7`, on six cores beside the two-core run) took 12.7 minutes (764 s), exit 0, with the same
-verdicts and the figures of the results table. Clean-clone CI on all eight cores of commit
-d350807 (docs since 58d8028) took 12.8 minutes (765 s), and of commit a18235d (comments moved out of
-the RTL into doc/logic.md, the model's table lookup shared, bit for bit the same codes) 12.0
-minutes (717 s), both exit 0 with the same verdicts. Why the first
-eight-core run took longer (storc's rows 1,046 s against 633 s) was not run down.
+CI's time, on clean clones of commit 108c7bd with an empty HOME on this 8-core machine, two runs side
+by side: `taskset -c 2-7 bash .ci/run` on six cores took 19.2 minutes (1,151 s) and `taskset -c 0,1
+bash .ci/run` on two 43.6 minutes (2,618 s), both exit 0 with SIGNOFF PASS for storc, storc_stage and
+storc_crossings and the same figures. The converter bench (four corners, 16 to 20 CPU-minutes each)
+sets the time; the flow bench takes 9 minutes on four threads and 12 on two. CI_LAST
 
 ## Layout of the tree
 

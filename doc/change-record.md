@@ -35,3 +35,5 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | storc_drv of kit cells at transistor level (xschem) | spice/storc_drv.spice, hand-written: the project's own static latches (transmission gate, inverter, keeper on while shut) on storc_clkgen's shared PH1/PH1B and PH2/PH2B, and one complex gate and one inverter per switch pair, one device a transistor function (348 MOS for 668) | every finger of a kit cell was its own device in the converter's transient (a third of its CPU), and a kit latch in it flipped at the converter bench's options (row dac_errors; design notes) |
 | calibration conversions of 16 clocks | a calibration conversion measuring W(k), k >= 3, runs clock 0 and then clocks k-1 .. 15 (storc_seq) | clocks 1 .. k-2 only amplify a residue that nothing uses; calibration is 42 * 2^AVG clocks shorter (5.25 us at AVG = 0), and so is the converter bench |
 | every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |
+| CAL starts a recalibration | CAL is a level, read through two flops at the end of clock 13 of each conversion; it must stay high until CAL_BUSY rises (up to 19 clocks) | the next conversion is chosen in clock 14 (storc_seq), so a request is taken at one place in the schedule |
+| the logic's power not budgeted (plan: 2.1 mW of analog blocks) | storc_logic on sky130_fd_sc_hd, its power from a gate-level simulation of the routed netlist (flow bench) | the power row judges the analog part on transistors, with the logic in d_cosim; the logic's figure is reported beside it in the datasheet |

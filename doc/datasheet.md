@@ -15,7 +15,7 @@ PhD thesis, MIT, 1994, sections 4.4 and 4.7; the departures from it are in
 - calibration tolerant of comparator offset: the residue keeps inside ±0.6 V with ±20 mV of it
 - one folded-cascode OTA with switched-capacitor common-mode feedback, two alternating MIM sets
 - constant-gm bias with start-up; non-overlapping clocks generated on chip
-- 1.71 to 1.89 V, -40 to 85 C; 1.44 mW at typical
+- 1.71 to 1.89 V, -40 to 85 C; 1.44 mW of analog blocks and about 0.45 mW of logic at typical
 
 ## Block diagram
 
@@ -80,9 +80,38 @@ that configuration runs the row's bench. The views:
 
 The table below is written by `make datasheet` (scripts/datasheet.py) from the folders of the last
 `make signoff`; the status column is signoff's (its "on the schematic", said of every row of
-signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit RUN_COMMIT.
+signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit 108c7bd.
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
+| row | parameter | limit | min | tt | max | crossings | unit | view | status |
+|---|---|---|---|---|---|---|---|---|---|
+| main_typ | DC error after self-calibration, typical | at most 2 | 0.83 | 0.83 | 0.83 |  | LSB | transistors, stage extracted | met |
+| main_all | DC error after self-calibration | at most 2 | 0.41 | 0.83 | 0.83 |  | LSB | transistors, stage extracted | met |
+| power | supply power at 500 kS/s | at most 2.5 | 1.442 | 1.442 | 1.442 |  | mW | transistors, stage extracted | met |
+| agree | model against transistors, DC codes | at most 2 | 0 | 1 | 1 |  | LSB | model and transistors | met |
+| dnl | DNL | at most 0.5 | 0.358 | 0.372 | 0.375 |  | LSB | model | met |
+| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.02 | 59.43 | 59.54 |  | dB | model | met |
+| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5984 | 0.5986 | 0.5986 |  | V | model | met |
+| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 81.16 | 83.98 | 83.98 |  | dB | model | met (stretch) |
+| inl | INL | at most 0.5 | 0.2981 | 0.2981 | 0.3974 |  | LSB | model | met (stretch) |
+| settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.021 | 0.1279 | 0.3304 |  | mV | extracted | met |
+| ota_gain | OTA open-loop gain over +-0.3 V | at least 66 | 72.33 | 75.25 | 75.25 | 69.07 to 74.98 | dB | schematic | met |
+| cmp_offset | comparator offset, sigma | at most 5 | 2.858 | 2.858 | 2.858 | 2.911 | mV | schematic | met |
+| noise | stage input noise, rms | at most 150 | 92.58 | 108.3 | 128.7 | 88.86 to 131.8 | uV | extracted | met |
+| loop_dm | phase margin, differential loop | at least 60 | 64.6 | 66.63 | 68.62 | 62.34 to 69.67 | deg | schematic | met |
+| loop_cm | phase margin, common-mode loop | at least 45 | 79.47 | 80.3 | 80.93 | 80.07 to 81.37 | deg | schematic | met |
+| startup | bias start-up from a 0 V supply ramp | at most 5 | 0.8345 | 1 | 1.009 | 0.8506 to 1.005 | us | schematic | met |
+| ctrl_bench | controller bench: failed checks | at most 0 | 0 | 0 | 0 |  |  | logic and model | met |
+| ctrl_checks | controller bench: checks made | at least 100 | 1.101e+04 | 1.101e+04 | 1.101e+04 |  |  | logic and model | met |
+| ctrl_reset | output bits unknown after reset | at most 0 | 0 | 0 | 0 |  |  | logic (Icarus) | met |
+| flow_route | logic: route, DRC and antenna violations | at most 0 | 0 | 0 | 0 |  |  | routed logic | met |
+| flow_slow | logic: worst slack, slow, 5 % derate | at least 0 | 0.5518 | 0.5518 | 0.5518 |  | ns | routed logic | met |
+| flow_fast | logic: worst slack, fast, 5 % derate | at least 0 | 0.1819 | 0.1819 | 0.1819 |  | ns | routed logic | met |
+| loop_cm_held | phase margin, common-mode loop held | at least 45 | 79.47 | 80.3 | 80.93 |  | deg | schematic | met |
+| dac_errors | DAC latch errors in the converter bench | at most 0 | 0 | 0 | 0 |  |  | transistors, stage extracted | met |
+| stage_offset | stage input offset, sigma | at most 0.5 | 0.8651 | 0.8651 | 0.8651 |  | mV | extracted | missed (stretch) |
+| box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.766 | 1.766 | 1.766 |  | V | model | missed (stretch) |
+| stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0189 | 0.1128 | 0.294 | 0.0236 to 0.325 | mV | extracted | met |
 <!-- end of the table -->
 
 Benches with printed figures and no row (`make printed`, last run on commit a02ba05, schematic;
@@ -114,17 +143,17 @@ plan's aims for the hold's noise (150 uV) and the output common mode (20 mV from
 | storc_bias | 0.149 mW | CI, bias bench | schematic |
 | storc_cmp at 8 MHz | 2.4 uW | CI, cmp bench | schematic |
 | clocks, drivers, CMFB and references: the rest | 0.196 mW | difference of the above | |
-| storc_logic | LOGIC_POWER | LOGIC_RUN | routed logic |
+| storc_logic, from simulated activity: a -1 dBFS sine after calibration (413 uW while calibrating; 843 uW by vectorless propagation) | 0.446 mW | CI, flow bench | routed logic, gate-level dump |
 
 | block | area | run |
 |---|---|---|
 | storc_stage (OTA, CMFB, both capacitor sets, switches) | 97,274 um2 (281.7 x 345.4 um) | CI, signoff/storc_stage.toml |
-| storc_logic on sky130_fd_sc_hd | LOGIC_AREA | LOGIC_RUN |
+| storc_logic on sky130_fd_sc_hd | 52,334 um2 of cells (5,198 cells) in a 348.5 x 348.5 um block | CI, flow bench |
 | storc_bias, storc_cmp, storc_clkgen, storc_drv, reference decoupling | not drawn | |
 
 ## Plots
 
-Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit RUN_COMMIT; the
+Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit 108c7bd; the
 layouts by scripts/layout_png.py.
 
 ![DNL and INL](plots/dnl_inl.png)
@@ -167,19 +196,23 @@ around the model and the reset test, and goes through the kit's stock OpenROAD f
   clock 5 of a normal conversion while the model's gains change; AVG 0 to 7, each calibration 214 x
   2^AVG + 26 clocks with the AVG pin moved a third of the way in; inputs of ±0.65, ±0.7 and ±0.9 V
   each followed by an in-range one; resets in mid-conversion and mid-calibration on either edge.
-  Figures: FIG_CTRL.
+  Figures (CI, commit 108c7bd): checks 11,006, failures 0; worst weight error 0.049 LSB, worst
+  code error 0.786 LSB (with noise), mean code error +0.007 LSB over 136 in-range codes.
 - **Reset test (Icarus).** RST_N low from time 0, every other input driven; all 29 output bits
   sampled four times a clock through reset, the settling count, a calibration and six conversions
-  (1518 samples); unknown counts the bits ever x or z.
+  (1518 samples); unknown counts the bits ever x or z: 0 (CI, commit 108c7bd).
 - **Flow.** ORFS on sky130hd (sky130_fd_sc_hd), repaired at slow (ss_100C_1v60) and fast
   (ff_n40C_1v95) with HOLD_SLACK_MARGIN 0.2; the SDC (flow/storc_logic.sdc) gives 25 ns, a fifth of
   the 125 ns period, outside the block at every port, d captured on the falling edge, and the 5 %
   derate (early 0.95, late 1.05). The routed block is judged one corner a session on 6_final.odb with
-  6_final.spef. Figures: FIG_FLOW.
+  6_final.spef. Figures (CI, commit 108c7bd, four router threads): violations 0 (route DRC, antenna,
+  the flow's KLayout DRC, slew and capacitance at both corners); worst slack 0.552 ns at slow and
+  0.182 ns at fast, both hold (setup 24.38 and 24.81 ns); the same figures with two threads and
+  with four (CI on two cores and on six).
 
 ![storc_logic layout](storc_logic_layout.png)
 
-storc_logic routed on sky130_fd_sc_hd (li1 to met5; scripts/flow_png.py from the flow's GDS).
+storc_logic routed on sky130_fd_sc_hd (li1 to met5; scripts/flow_png.py from the GDS of the flow bench in CI, commit 108c7bd).
 
 ## Circuit description
 

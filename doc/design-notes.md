@@ -751,6 +751,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   one core and the typical judge session 4.5 s in all, within the 11-minute flow (676.8 s wall,
   19.5 CPU-minutes).
 
+- After storc_recon's tail constant was mended (below), CI (commit 108c7bd) reads 5,198 cells,
+  52,334 um2 of cells, slack 0.552 ns slow and 0.182 ns fast (both hold), power_uw 445.97 uW
+  (calibration 413.05, vectorless 842.75), annotated 99.99 %, the same with four router threads
+  (six-core run) and with two (two-core run).
+
 ## ctrl bench: negative over-range does not reach the clamp at 0
 - Failed: the first cut of the controller's bench (model/storc_ctrl_tb.sv) expected DOUT = 0 for
   -0.65 V and -0.9 V; the logic gave 1 after the power-up calibration, 2 after the recalibration
@@ -774,3 +779,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Fix: 17 << (F-1). The ctrl bench reads +0.007 LSB of mean error; the Icarus logic bench's code for
   -0.45 V at G = 1.93 and +15 mV moves from 134 to 135, and tests/test_model.py follows it. The
   converter's figures in the README and the datasheet come from CI after the fix.
+
+## CI's time with the controller's bench and the flow
+- Run: clean clones of commit 108c7bd, empty HOME, two at once on this 8-core machine: `taskset -c
+  2-7 bash .ci/run` 1,151 s (19.2 minutes) and `taskset -c 0,1 bash .ci/run` 2,618 s (43.6 minutes),
+  exit 0 both, storc, storc_stage and storc_crossings SIGNOFF PASS, values.csv equal in both. The flow
+  bench took 9 minutes on four threads and 12 on two; the ctrl bench well under a minute. Both stay
+  inside CI's aims (30 minutes on eight cores, 100 on two).
+

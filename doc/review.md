@@ -3,7 +3,7 @@
 One row for each finding of the plan's review (P1, P2, R1-R10), of the review of the first landing
 (L1-L6) and of the review of the drawn stage (D1-D6): the bench or test that shows it and its
 present figure. "CI" is the whole `signoff run` of the configurations on a clean clone of commit
-CI_COMMIT (README); "make printed" is that target's run on commit a02ba05 (tg, clk and drv, which no
+108c7bd (README); "make printed" is that target's run on commit a02ba05 (tg, clk and drv, which no
 row runs). Views as in the datasheet. Cases of the second review of the plan are in
 doc/design_review.rst.
 
@@ -17,19 +17,19 @@ doc/design_review.rst.
 | R4 | settling budgeted at typical with too small a load | settle (converter's stage with clocks, drivers, comparator), stage (the stage alone, six steps) | settle 0.021 to 0.330 mV, stage_settle 0.019 to 0.294 mV at the four corners, x_settle 0.024 to 0.325 mV at the crossings, against 0.59 (CI, extracted) | met |
 | R5 | stage offsets use up the box margin | model_offset bench: 30 fixed-seed samples of the offset deck's zero-input amplifies, then the box at +-3 sigma | input-referred sigma 0.865 mV (B) against the plan's 0.5, box at +-3 sigma 1.766 V (CI, tt, extracted and model; stretch rows stage_offset, box_3sigma) | open: pending stage-offset and box-3sigma; offset storage in PH1 not built |
 | R6 | calibration starts before bias and CMFB settle | converter bench from a 0 V supply ramp with a settling count of 32 clocks; AVG latched at calibration start (ctrl bench) | calibrated weights with ratios 1.929 to 1.948 at the four corners (CI, transistors); output common mode at PH2E 21.6 to 25.7 mV under VCM (CI, adc bench, extracted), against the plan's 20 | met for the calibration; the common mode pending (output-cm, D4) |
-| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; ctrl bench with unequal sets, offsets and noise; model dnl row | CTRL_FIGURES; dnl 0.379 to 0.425 LSB at the four corners (CI, model, AVG 5) | met |
-| R8 | DNL margin and model averaging | model bench with AVG = 5 and about 256 hits a code | dnl 0.379 to 0.425 LSB (CI, model); 0.375 to 0.390 over five noise seeds at tt (design notes, signoff sim model on the present stage) | met |
+| R7 | noise-free calibration quantises each constant | calibration conversions make 15 decisions; adc bench inputs straddle decisions 1 and 2; ctrl bench with unequal sets, offsets and noise; model dnl row | ctrl bench with unequal sets, offsets and noise at AVG 5: weights within 0.049 LSB of the model's, codes within 0.786 LSB, 11,006 checks, 0 failures (CI, model around the RTL); dnl 0.358 to 0.375 LSB at the four corners (CI, model, AVG 5) | met |
+| R8 | DNL margin and model averaging | model bench with AVG = 5 and about 256 hits a code | dnl 0.358 to 0.375 LSB (CI, model); before the tail constant's fix, 0.375 to 0.390 over five noise seeds at tt (design notes, signoff sim model) | met |
 | R9 | noise cascade without the hold | noise bench prints vn_hold_uv and the cascade vn_conv_uv | vn_uv at most 131.8 uV (x_ss_hot_plo); the hold 118.8 to 150.7 uV at the corners and up to 160.0 uV at x_ss_hot_plo; the cascade 146.9 to 219.4 uV (CI, extracted) | met for the row; the hold's aim pending (hold-noise) |
 | R10 | reference recovery after each amplify | adc bench prints vref_err_mv at PH2E | under 0.0003 mV at the four corners (CI, transistors) | met |
 | L1 | OTA gain collapses at the crossings (60.3 dB) | ota bench (row ota_gain), x_ota_gain at the crossings; headroom_min_mv printed | least 72.3 dB at the corners (ss_hot), 69.1 dB at x_ss_hot_plo; headroom at least 59.8 mV (x_ff_cold_phi) at the bench's own output common mode (CI, schematic); at the extraction's common mode 37 mV at x_ss_hot_plo (D4) | met for the row; headroom at the converter's common mode open (D4) |
 | L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the corners and crossings (rows noise, x_noise) | at most 131.8 uV (x_ss_hot_plo; CI, extracted) | met |
 | L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench: dac_hold_ns; adc bench: dac_errors (project row) | dac_hold_ns 1.54 (ff_hot) to 3.63 (ss_cold) (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
-| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 58.96 to 59.48 dB at the four corners (CI, model) | met |
+| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 59.02 to 59.54 dB at the four corners (CI, model) | met |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us to 2 % of the operating point, the whole run if never; planted fault bias_no_startup | 0.83 to 1.01 us at the corners and crossings; the fault reads 20 us at the four corners (CI, schematic; faults check) | met |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | CI_TIMES | met |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit 108c7bd: 19.2 minutes on six cores (`taskset -c 2-7`) beside 43.6 minutes on two (`taskset -c 0,1`), exit 0 both, every configuration SIGNOFF PASS (CI) | met |
 | D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | offset deck on the extraction (systematic output offset), model_offset bench (the box at +-3 sigma) | output offsets -0.13 mV (A), -0.58 mV (B) at tt, up to -0.28 and -0.70 mV at ff_hot, against the plan's 0.3 (CI, model bench's offset deck, extracted); the box at +-20 mV keeps 1.36 mV (CI, model) | open: the balanced column order is not drawn |
 | D2 | the offset bench no longer ran | benches/offset.sp on the stage alone, B sampling through TRKZERO and TRKOUT, run by the model bench | meas_failed 0 at the four corners (CI, model bench, extracted) | done |
 | D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction | settle, noise, adc (main_typ, main_all, power, agree, dac_errors) and the model benches simulate it (CI) | done |
 | D4 | the NMOS cascodes lose headroom at the drawn stage's output common mode | adc bench's vocm_err_mv; ota bench about the converter's common mode | 21.6 to 25.7 mV under VCM at the four corners (CI, adc bench, extracted); the ota bench still sweeps about its own common mode | open: pending output-cm |
-| D5 | the review table did not match the runs | this table, each entry from CI on commit CI_COMMIT or make printed on commit a02ba05 | every row restated | done |
+| D5 | the review table did not match the runs | this table, each entry from CI on commit 108c7bd or make printed on commit a02ba05 | every row restated | done |
 | D6 | dac_errors 1 of 282 at ss_cold | adc bench at every corner (project row dac_errors) | 0 of 282 at the four corners (CI, transistors, the stage extracted) | met in CI; a converter bench that resolves the latches' clock edges is not built |
