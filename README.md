@@ -86,14 +86,18 @@ merge of its Magic extraction), signoff/storc_stage.toml (the drawn stage, kind 
 limits: DRC, LVS, extraction, the stage bench on the extraction, the planted layout fault) and
 signoff/storc_crossings.toml (the project's own rows at the crossings, the stage extracted). Each
 prints its own verdict. `make all` draws the stage with Magic (`make layout`), extracts and merges it
-(`make stage-extracted`) and builds the model (`make model`, Verilator). Outside CI, `make
-adc-mismatch` runs the converter with fixed-seed mismatch samples.
+(`make stage-extracted`) and builds the model and the ctrl bench (`make model ctrl-build`,
+Verilator). Outside CI: `make printed` (tg, clk and drv, which no row runs), `make adc-mismatch` (the
+converter with fixed-seed mismatch samples) and `make datasheet` (doc/plots and the two tables, from
+the last `make signoff`); `make flow` runs the flow bench's script alone.
 
 CI's time, on clean clones of commit 108c7bd with an empty HOME on this 8-core machine, two runs side
 by side: `taskset -c 2-7 bash .ci/run` on six cores took 19.2 minutes (1,151 s) and `taskset -c 0,1
 bash .ci/run` on two 43.6 minutes (2,618 s), both exit 0 with SIGNOFF PASS for storc, storc_stage and
 storc_crossings and the same figures. The converter bench (four corners, 16 to 20 CPU-minutes each)
-sets the time; the flow bench takes 9 minutes on four threads and 12 on two. CI_LAST
+sets the time; the flow bench takes 9 minutes on four threads and 12 on two. Clean-clone CI of commit
+ebd4a61 (documents since 108c7bd) on all eight cores alone took 16.3 minutes (980 s), exit 0, with
+the same verdicts and figures.
 
 ## Layout of the tree
 

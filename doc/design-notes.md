@@ -786,4 +786,5 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   exit 0 both, storc, storc_stage and storc_crossings SIGNOFF PASS, values.csv equal in both. The flow
   bench took 9 minutes on four threads and 12 on two; the ctrl bench well under a minute. Both stay
   inside CI's aims (30 minutes on eight cores, 100 on two).
-
+- Run: clean clone of commit ebd4a61 (documents since 108c7bd), `bash .ci/run` on all eight cores
+  alone: 980 s (16.3 minutes), exit 0, the same verdicts and values.csv.
