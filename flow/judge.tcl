@@ -1,4 +1,4 @@
-# One corner a session: the final odb with the final SPEF, the committed SDC and its 5 % derate
+# One corner an openroad run: the final odb with the final SPEF, the committed SDC and its 5 % derate
 set results $::env(FLOW_RESULTS)
 set corner $::env(JUDGE_CORNER)
 

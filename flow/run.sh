@@ -72,7 +72,7 @@ for window in calibration normal; do
 done
 
 # JUDGE
-# one corner loaded a session, on the final odb and SPEF; typical gives area and power
+# one corner loaded an openroad run, on the final odb and SPEF; typical gives area and power
 for corner in slow fast typical; do
   lib_var=${corner}_lib
   if ! FLOW_RESULTS=$results FLOW_SDC=$root/flow/storc_logic.sdc JUDGE_CORNER=$corner \

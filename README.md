@@ -110,7 +110,7 @@ the same verdicts and figures.
 | benches/ | plain ngspice decks, run through the configurations in signoff/ |
 | scripts/ | measurements (Python), the model bench (model_bench.py: block simulations, then the model), the extraction's merge, the schematic generator |
 | layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
-| flow/ | storc_logic through the stock ORFS flow on sky130hd: config.mk, the SDC, run.sh (the flow bench) and judge.tcl (timing, area and power of the routed block, one corner a session) |
+| flow/ | storc_logic through the stock ORFS flow on sky130hd: config.mk, the SDC, run.sh (the flow bench) and judge.tcl (timing, area and power of the routed block, one openroad run a corner) |
 | tests/ | pytest tests of the scripts, the logic and the model; tests/logic/ the Icarus logic bench and reset test; tests/faults/ planted faults; tests/cases/ inputs written here |
 | signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
 | sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |

@@ -204,7 +204,7 @@ around the model and the reset test, and goes through the kit's stock OpenROAD f
 - **Flow.** ORFS on sky130hd (sky130_fd_sc_hd), repaired at slow (ss_100C_1v60) and fast
   (ff_n40C_1v95) with HOLD_SLACK_MARGIN 0.2; the SDC (flow/storc_logic.sdc) gives 25 ns, a fifth of
   the 125 ns period, outside the block at every port, d captured on the falling edge, and the 5 %
-  derate (early 0.95, late 1.05). The routed block is judged one corner a session on 6_final.odb with
+  derate (early 0.95, late 1.05). The routed block is judged in one openroad run a corner on 6_final.odb with
   6_final.spef. Figures (CI, commit 108c7bd, four router threads): violations 0 (route DRC, antenna,
   the flow's KLayout DRC, slew and capacitance at both corners); worst slack 0.552 ns at slow and
   0.182 ns at fast, both hold (setup 24.38 and 24.81 ns); the same figures with two threads and
@@ -338,7 +338,7 @@ state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts ov
 | model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, then the model | dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
 | model_offset | 30 fixed-seed samples of the offset bench's zero-input clocks at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), residue_3sigma_v |
 | ctrl | `make ctrl`: storc_logic_top unchanged around the stage and comparator models in Verilator (model/storc_ctrl_tb.sv), then storc_logic_top alone in Icarus (tests/logic/storc_reset_tb.sv) | checks, failures, unknown |
-| flow | flow/run.sh: storc_logic through ORFS on sky130hd, repaired at slow and fast; the routed block judged one corner a session on the final odb and SPEF (flow/judge.tcl) | violations, slack_slow_ns, slack_fast_ns, area_um2, power_uw |
+| flow | flow/run.sh: storc_logic through ORFS on sky130hd, repaired at slow and fast; the routed block judged in one openroad run a corner on the final odb and SPEF (flow/judge.tcl) | violations, slack_slow_ns, slack_fast_ns, area_um2, power_uw |
 
 **Converter bench.** The supply ramps from 0 V through 0.2 ohm (the package) with uncharged
 capacitors, and the references and VCM power up with it through 50 ohm. The inputs come through

@@ -721,7 +721,7 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   thread count (1, 2 and 3 threads gave the same slacks, cells and area).
 - Run (signoff sim flow --corner tt): violations 0 (route DRC 0, antenna 0, the flow's KLayout DRC
   0, slew and capacitance 0 at both corners); slack_slow_ns 0.7025 (hold; setup 24.39),
-  slack_fast_ns 0.1961 (hold; setup 24.81), with the 5 % derate, one corner a session on
+  slack_fast_ns 0.1961 (hold; setup 24.81), with the 5 % derate, one openroad run a corner on
   6_final.odb and 6_final.spef; 5,108 cells, 51,897 um2 of cells in a 349 x 349 um block; 886 uW at
   tt. With NUM_CORES=3 (commit fe477b5) 7.9 minutes and 18.3 CPU-minutes; on two cores (taskset,
   two threads) 10.8 minutes and 18.8 CPU-minutes, detailed routing 6.4 minutes of it.
@@ -748,7 +748,7 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   power_vectorless_uw 886.16 uW, power_annotated_pct 99.99, at tt 1.8 V 25 C on the final SPEF.
   The clock tree and the flops' clock pins carry most of it, since every flop is clocked every
   cycle. Timing, violations and area did not change. The build and the two dumps take 10.5 s of
-  one core and the typical judge session 4.5 s in all, within the 11-minute flow (676.8 s wall,
+  one core and the typical judge run 4.5 s in all, within the 11-minute flow (676.8 s wall,
   19.5 CPU-minutes).
 
 - After storc_recon's tail constant was mended (below), CI (commit 108c7bd) reads 5,198 cells,
