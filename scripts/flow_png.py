@@ -37,10 +37,7 @@ def main(argv):
     if len(tops) != 1:
         print(f"flow_png: {gds} has {len(tops)} top cells", file=sys.stderr)
         return 1
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view = layout_png.blank_view()
     view.load_layout(gds, False)
     view.clear_layers()
     for layer, datatype, colour in LAYERS:

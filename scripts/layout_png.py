@@ -17,7 +17,6 @@ def main(argv):
             print(f"layout_png: {path} is missing", file=sys.stderr)
             return 1
     import klayout.db as db
-    import klayout.lay as lay
 
     layout = db.Layout()
     layout.read(gds)
@@ -25,15 +24,23 @@ def main(argv):
     if top is None:
         print(f"layout_png: no cell {cell} in {gds}", file=sys.stderr)
         return 1
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
+    view = blank_view()
     idx = view.load_layout(gds, True)
     view.active_cellview().cell = view.cellview(idx).layout().cell(cell)
     view.load_layer_props(lyp)
     save(view, top, png, "layout_png")
     return 0
+
+
+def blank_view():
+    """A LayoutView on white, with no grid and no text."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    return view
 
 
 def save(view, top, png, tag, width=900):
