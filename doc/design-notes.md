@@ -788,3 +788,6 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   inside CI's aims (30 minutes on eight cores, 100 on two).
 - Run: clean clone of commit ebd4a61 (documents since 108c7bd), `bash .ci/run` on all eight cores
   alone: 980 s (16.3 minutes), exit 0, the same verdicts and values.csv.
+- Run: clean clone of commit bd9d40e (wording, and the two PNG scripts sharing one view) with nothing
+  beside it, `bash .ci/run` on eight cores beside a second CI of the same commit: exit 0 in about
+  28 minutes, storc, storc_stage and storc_crossings SIGNOFF PASS.
