@@ -82,23 +82,32 @@ proc draw_storc_capbank {} {
     set W [expr {2.0 * $Xc}]
 
     # ARRAY: WHO SITS WHERE
-    # group of active column a (0..15), its role (0 inner left, 1 inner right, 2 outer left,
-    # 3 outer right) and the plate in each row
-    set gof {AP AN BP BN BN BP AN AP}
+    # group of each active column a (0..15), left to right. A column's top strip couples to its
+    # left neighbour's bottom tracks, so the right half repeats the left with P and N swapped:
+    # every A-B neighbour pair then appears in both polarities; the one unmatched pair is AP-AP
+    # at the centre. P and N of a set keep their linear centroids within 0.04 pitch.
+    set order {AN AP BN BP BN BP AN AP AP AN BP BN BP BN AP AN}
+    # role of a column in its group: 0 inner left, 1 inner right, 2 outer left, 3 outer right
+    foreach g {AP AN BP BN} {
+        set lcols {}; set rcols {}
+        for {set a 0} {$a < 16} {incr a} {
+            if {[lindex $order $a] ne $g} continue
+            if {$a <= 7} { set lcols [linsert $lcols 0 $a] } else { lappend rcols $a }
+        }
+        if {[llength $lcols] != 2 || [llength $rcols] != 2} { error "capbank: $g needs two columns a side" }
+        foreach a $lcols r {0 2} { set role($a) $r }
+        foreach a $rcols r {1 3} { set role($a) $r }
+    }
     set par {1 0 1 1}
     array set kind {}
     for {set a 0} {$a < 16} {incr a} {
-        set k [expr {$a <= 7 ? 7 - $a : $a - 8}]
-        set g [lindex $gof $k]
-        set left [expr {$a <= 7}]
-        # inner pair of a group is its smaller k: AP 0/7, AN 1/6, BP 2/5, BN 3/4
-        set role [expr {(($k <= 3) ? 0 : 2) + ($left ? 0 : 1)}]
+        set g [lindex $order $a]
         set colgroup($a) $g
         for {set r 0} {$r < 15} {incr r} {
-            if {$r == 14 && $role != 3} { set kind($a,$r) D; continue }
-            if {$r == 7 && $role == 0} { set kind($a,$r) C; continue }
-            if {$r == 7 && $role == 1} { set kind($a,$r) 3; continue }
-            set kind($a,$r) [expr {($r + [lindex $par $role]) % 2 == 0 ? 1 : 2}]
+            if {$r == 14 && $role($a) != 3} { set kind($a,$r) D; continue }
+            if {$r == 7 && $role($a) == 0} { set kind($a,$r) C; continue }
+            if {$r == 7 && $role($a) == 1} { set kind($a,$r) 3; continue }
+            set kind($a,$r) [expr {($r + [lindex $par $role($a)]) % 2 == 0 ? 1 : 2}]
         }
     }
     # centroids, printed for the record (column and row offsets from the array centre)

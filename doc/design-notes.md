@@ -791,3 +791,32 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Run: clean clone of commit bd9d40e (wording, and the two PNG scripts sharing one view) with nothing
   beside it, `bash .ci/run` on eight cores beside a second CI of the same commit: exit 0 in about
   28 minutes, storc, storc_stage and storc_crossings SIGNOFF PASS.
+
+## storc_capbank: the column order (review D1)
+- Failed: on the extraction, A's side-N top coupled 2.48 / 2.92 fF to B's side-P C1 / C2 bottoms
+  and B's side-P top 2.62 / 2.48 fF to A's side-N bottoms, the mirror pairs 0.10 fF or less: the
+  column order AP AN BP BN BN BP AN AP from the centre, mirrored, put AN beside BP and AP never
+  beside BN. Offset bench on the merged extraction (signoff sim offset, tt / ss_cold / ss_hot /
+  ff_hot): output offset A -0.124 / -0.015 / -0.117 / -0.275 mV, B -0.596 / -0.522 / -0.519 /
+  -0.712 mV, against the plan's 0.3 mV.
+- Cause: a column's top strip couples to its left neighbour's bottom tracks (the tracks sit at each
+  unit's right edge), so the coupling has a direction; a mirrored order reverses it, and no mirrored
+  order can balance it.
+- Fix: layout/capbank.tcl, columns left to right AN AP BN BP BN BP AN AP | AP AN BP BN BP BN AP AN:
+  the right half repeats the left with P and N swapped, so every directed pair appears in both
+  polarities but one AP-AP pair at the centre (15 pairs cannot all be matched). P and N centroids
+  within 0.037 pitch (C1 0.019 / 0.056, C2 0.214 / 0.214). Extraction: A's P top takes 1.38 / 1.61
+  fF from B's N bottoms, A's N top 1.20 / 1.39 fF from B's P bottoms; B's P top 1.36 / 1.16 fF from
+  A's N bottoms, B's N top 1.32 / 1.36 fF from A's P bottoms. DRC, LVS and extraction clean
+  (signoff run signoff/storc_stage.toml --only drc,lvs,pex).
+- Run (offset bench, same corners): A -0.128 / -0.128 / -0.096 / -0.125 mV, B -0.492 / -0.422 /
+  -0.418 / -0.594 mV. A holds 0.3 mV at every corner; B does not.
+- What is left in B, from scratch netlists at tt (offset bench): every wiring capacitor averaged with
+  its P/N mirror gives A -0.028, B -0.319 mV; the input pair's drain areas and the hold switches'
+  orientation made symmetric as well, the same; the P/N-relabelled netlist gives the same figure, and
+  so does B's D = 0 amplify run before its D = 1 one. So the wiring holds about 0.1 mV of A's and
+  0.17 mV of B's offset, spread over the summing-node nets (no single pair moved either by more than
+  0.015 mV), and B's other 0.32 mV comes from a netlist that is P/N symmetric; its source was not
+  found. The schematic reads 0.000 mV for both sets.
+- Tried and dropped: AP AN BN BP BP BN AN AP | AN AP BP BN BN BP AP AN (one P and one N column at
+  the array's ends, the unmatched pair AP-AN at the centre): B +0.751 mV at tt.
