@@ -17,10 +17,11 @@ rcm vcms vcm 50
 xdrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=8 m=8
 xdcm vcm 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
-* input, 100 ohm a side: vh from clock 4, 0 from clock 6, va from clock 8
-vips vips 0 pwl(0 0.9 470n 0.9 470.5n {0.9+vh/2} 720n {0.9+vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9+va/2})
+* input, 100 ohm a side: vh from clock 5, 0 from clock 7, va from clock 9
+* (A tracks vh a clock after B's last zero amplify: the step on its bottoms couples into B's held tops)
+vips vips 0 pwl(0 0.9 595n 0.9 595.5n {0.9+vh/2} 845n {0.9+vh/2} 845.5n 0.9 1095n 0.9 1095.5n {0.9+va/2})
 rip vips vinp 100
-vins vins 0 pwl(0 0.9 470n 0.9 470.5n {0.9-vh/2} 720n {0.9-vh/2} 720.5n 0.9 970n 0.9 970.5n {0.9-va/2})
+vins vins 0 pwl(0 0.9 595n 0.9 595.5n {0.9-vh/2} 845n {0.9-vh/2} 845.5n 0.9 1095n 0.9 1095.5n {0.9-va/2})
 rin vins vinn 100
 * CONTROLS: EN and ENB through 300 ohm, their PWLs set in .control
 vw_ph1 w_ph1 0 pwl(0 0 1u 0)
@@ -140,36 +141,36 @@ ibeta outn outp dc 0 ac 1u
 .control
 save v(outp) v(outn) v(vcm) v(ph2) v(vdd) v(xst.sump) v(xst.sumn)
 * phases in which a control is on, per clock: 1 PH1, 2 PH2, 4 PH2E
-compose c_a_topvcm values 5 0 5 0 5 0 5 0 5 0
-compose c_a_fb     values 0 2 0 2 0 2 0 2 0 2
-compose c_a_vin    values 0 0 0 0 2 0 2 0 2 0
-compose c_a_out1   values 0 0 0 0 0 2 0 2 0 0
-compose c_a_out2   values 0 2 0 2 0 2 0 2 0 2
-compose c_a_bvcm   values 3 0 3 0 1 0 1 0 1 0
-compose c_a_cmvcm  values 3 2 3 2 1 0 1 0 1 2
-compose c_a_b3vcm  values 3 0 3 0 3 0 3 0 3 0
-compose c_a_refp   values 0 2 0 0 0 0 0 0 0 2
-compose c_a_refn   values 0 0 0 2 0 0 0 0 0 0
-compose c_b_topvcm values 1 5 0 5 0 5 0 1 0 0
-compose c_b_fb     values 0 0 2 0 2 0 2 0 0 0
-compose c_b_vin    values 0 0 0 0 0 0 0 0 0 0
-compose c_b_out1   values 0 0 0 0 0 2 0 0 0 0
-compose c_b_out2   values 0 0 2 0 2 2 2 0 0 0
-compose c_b_bvcm   values 1 3 0 3 0 1 0 1 0 0
-compose c_b_cmvcm  values 1 3 2 3 2 1 2 1 0 0
-compose c_b_b3vcm  values 1 3 0 3 0 3 0 1 0 0
-compose c_b_refp   values 0 0 2 0 0 0 0 0 0 0
-compose c_b_refn   values 0 0 0 0 2 0 2 0 0 0
-* the OTA held in every PH1 and in PH2 of clocks 0 and 8; the CMFB's phases every clock
-compose c_hold     values 3 1 1 1 1 1 1 1 3 1
-compose c_ph1      values 1 1 1 1 1 1 1 1 1 1
-compose c_ph2      values 2 2 2 2 2 2 2 2 2 2
+compose c_a_topvcm values 5 0 5 0 5 5 0 5 0 5 0
+compose c_a_fb     values 0 2 0 2 0 0 2 0 2 0 2
+compose c_a_vin    values 0 0 0 0 0 2 0 2 0 2 0
+compose c_a_out1   values 0 0 0 0 0 0 2 0 2 0 0
+compose c_a_out2   values 0 2 0 2 0 0 2 0 2 0 2
+compose c_a_bvcm   values 3 0 3 0 3 1 0 1 0 1 0
+compose c_a_cmvcm  values 3 2 3 2 3 1 0 1 0 1 2
+compose c_a_b3vcm  values 3 0 3 0 3 3 0 3 0 3 0
+compose c_a_refp   values 0 2 0 0 0 0 0 0 0 0 2
+compose c_a_refn   values 0 0 0 2 0 0 0 0 0 0 0
+compose c_b_topvcm values 1 5 0 5 0 5 5 0 1 0 0
+compose c_b_fb     values 0 0 2 0 2 0 0 2 0 0 0
+compose c_b_vin    values 0 0 0 0 0 0 0 0 0 0 0
+compose c_b_out1   values 0 0 0 0 0 0 2 0 0 0 0
+compose c_b_out2   values 0 0 2 0 2 0 2 2 0 0 0
+compose c_b_bvcm   values 1 3 0 3 0 3 1 0 1 0 0
+compose c_b_cmvcm  values 1 3 2 3 2 3 1 2 1 0 0
+compose c_b_b3vcm  values 1 3 0 3 0 3 3 0 1 0 0
+compose c_b_refp   values 0 0 2 0 0 0 0 0 0 0 0
+compose c_b_refn   values 0 0 0 0 2 0 0 2 0 0 0
+* the OTA held in every PH1 and in PH2 of clocks 0, 5 and 9; the CMFB's phases every clock
+compose c_hold     values 3 1 1 1 1 3 1 1 1 3 1
+compose c_ph1      values 1 1 1 1 1 1 1 1 1 1 1
+compose c_ph2      values 2 2 2 2 2 2 2 2 2 2 2
 let vsup = @vdd[dc]
 let tclk = 125n
 let toff = -50n
 * edges of clock k from its base k tclk + toff: PH1 7-62.5 ns, PH2 64-130 ns, PH2E falls at 125 ns
 compose tgrid values 7n 7.5n 62.5n 63n 64n 64.5n 125n 125.5n 130n 130.5n
-let ncl = 10
+let ncl = 11
 foreach ctl ph1 ph2 hold a_topvcm a_fb a_vin a_out1 a_out2 a_bvcm a_cmvcm a_b3vcm a_refp a_refn b_topvcm b_fb b_vin b_out1 b_out2 b_bvcm b_cmvcm b_b3vcm b_refp b_refn
   let code = c_{$ctl}
   let pw = vector(20 * ncl)
@@ -210,7 +211,7 @@ let nop = 8
 if zero_only > 0.5
   let nop = 4
 end
-compose op_clock values 1 2 3 4 5 6 7 9
+compose op_clock values 1 2 3 4 6 7 8 10
 let ideal = vector(8)
 let ideal[0] = -r0
 let ideal[1] = -r0

@@ -810,13 +810,29 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   A's N bottoms, B's N top 1.32 / 1.36 fF from A's P bottoms. DRC, LVS and extraction clean
   (signoff run signoff/storc_stage.toml --only drc,lvs,pex).
 - Run (offset bench, same corners): A -0.128 / -0.128 / -0.096 / -0.125 mV, B -0.492 / -0.422 /
-  -0.418 / -0.594 mV. A holds 0.3 mV at every corner; B does not.
-- What is left in B, from scratch netlists at tt (offset bench): every wiring capacitor averaged with
-  its P/N mirror gives A -0.028, B -0.319 mV; the input pair's drain areas and the hold switches'
-  orientation made symmetric as well, the same; the P/N-relabelled netlist gives the same figure, and
-  so does B's D = 0 amplify run before its D = 1 one. So the wiring holds about 0.1 mV of A's and
-  0.17 mV of B's offset, spread over the summing-node nets (no single pair moved either by more than
-  0.015 mV), and B's other 0.32 mV comes from a netlist that is P/N symmetric; its source was not
-  found. The schematic reads 0.000 mV for both sets.
+  -0.418 / -0.594 mV. A held 0.3 mV at every corner; B did not.
+- Found in B's figure, from scratch netlists at tt (offset bench): with every wiring capacitor averaged
+  with its P/N mirror, A -0.028 and B -0.319 mV; the input pair's drain areas and the hold switches'
+  orientation made symmetric as well, the same; the capacitors halved, B -0.155 mV; the input vh at
+  -5.3 mV for -0.53 V, B -0.003 mV. B's zero amplify with D = 0 (clock 4) ran while A's bottoms
+  stepped onto VIN for the hold step, and that step couples into B's held tops: crosstalk from A's
+  input, not an offset of B, in the deck since its rewrite (review D2).
+- Fix of the bench: benches/offset.sp gains a clock, A tracks vh a clock after B's last zero amplify
+  (reads at clocks 1, 2, 3, 4, 6, 7, 8, 10); zero_only (clocks 0-4, the mismatch samples) no longer
+  sees the input. Run (signoff sim offset, same corners): A -0.128 / -0.128 / -0.096 / -0.125 mV,
+  B -0.174 / -0.148 / -0.145 / -0.220 mV: both sets within 0.3 mV at every corner. The wiring holds
+  about 0.1 mV of A's offset and 0.17 mV of B's at tt, spread over the summing-node nets (no single
+  pair moved either by more than 0.015 mV); the schematic reads 0.000 mV for both. The converter
+  bench simulates the crosstalk as it happens in a conversion, on the extraction.
 - Tried and dropped: AP AN BN BP BP BN AN AP | AN AP BP BN BN BP AP AN (one P and one N column at
-  the array's ends, the unmatched pair AP-AN at the centre): B +0.751 mV at tt.
+  the array's ends, the unmatched pair AP-AN at the centre): B +0.751 mV at tt, with the deck before
+  its fix.
+- The box with the stage's random offset, after the new order and the deck's fix (signoff sim
+  model_offset --corner tt, 30 fixed-seed samples, merged extraction): output offset means -0.228
+  (A) and -0.241 mV (B, was -0.560 with the crosstalk), sigmas 1.619 and 1.666 mV, 0.863 mV
+  input-referred; residue_3sigma_v 1.766 V (before: 1.766 V with the new order and the old deck).
+  The random part sets it: 3 sigma is 5.0 mV at the output against the 1.4 mV that the box leaves.
+  The plan's fallback, the OTA storing its offset in PH1 (an auxiliary pair on the folding nodes
+  whose gates hold, on two capacitors, the output the loop settles to while the OTA idles), is not
+  built: it changes the OTA's held state and its layout, and the stage's settle, loop, noise and
+  offset benches with it; rows stage_offset and box_3sigma stay printed and pending.
