@@ -13,7 +13,8 @@ vxhp obhp oahp dc 0 ac 0
 ixhp 0 oahp dc 0 ac 0
 vxhn obhn oahn dc 0 ac 0
 ixhn 0 oahn dc 0 ac 0
-* CMFB's DC steady state
+* CMFB's DC steady state, without its switches' charge injection: the output CM printed here sits
+* 10-31 mV above the converter's, which the ocm bench reads
 ecmh cmdch 0 vol='v(vcmbh) + (v(obhp) + v(obhn))/2 - v(vcm)'
 rcmh cmdch cmfbh 1G
 xfhp inph obhn sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=57 m=57

@@ -14,8 +14,10 @@ einn inn 0 vol='v(vcm) - v(d)/2'
 xb ibias vcmb vdd 0 storc_bias
 xo inp inn outp outn cmfb ibias vddo 0 storc_ota
 xc outp outn cmfb vcm vcmb ph1 ph1b ph2 ph2b vdd 0 storc_cmfb
-* ocm_set = 1 centres the sweep on VCM + ocm_target (the stage's own common mode)
-.param ocm_shift=0 ocm_set=0 ocm_target=0
+* the sweep is centred on VCM + ocm_target: by default VCM - 10 mV, the lowest output common mode
+* that row output_cm allows the converter, where the NMOS cascodes have the least headroom; the
+* model bench gives the stage's own common mode
+.param ocm_shift=0 ocm_set=1 ocm_target=-0.010
 .csparam ocm_set={ocm_set}
 .csparam ocm_target={ocm_target}
 * CMFB's DC steady state

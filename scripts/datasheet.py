@@ -27,6 +27,7 @@ ROWS = {
     "main_all": ("DC error after self-calibration", "transistors, stage extracted"),
     "power": ("supply power at 500 kS/s", "transistors, stage extracted"),
     "dac_errors": ("DAC latch errors in the converter bench", "transistors, stage extracted"),
+    "output_cm": ("output common mode at PH2E, CMFB converged", "transistors, stage extracted"),
     "agree": ("model against transistors, DC codes", "model and transistors"),
     "dnl": ("DNL", "model"),
     "inl": ("INL", "model"),
@@ -53,7 +54,7 @@ ROWS = {
 }
 CROSSING_OF = {"x_ota_gain": "ota_gain", "x_noise": "noise", "x_loop_dm": "loop_dm",
                "x_loop_cm": "loop_cm", "x_cmp_offset": "cmp_offset", "x_startup": "startup",
-               "x_settle": "stage_settle"}
+               "x_settle": "stage_settle", "x_output_cm": "output_cm"}
 CONFIGS = ("storc", "storc_stage", "storc_crossings")
 
 

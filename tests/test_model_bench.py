@@ -26,7 +26,7 @@ def test_deck_drops_own_copy_of_a_listed_cell(tmp_path):
 def test_deck_keeps_a_level_that_is_not_a_cell(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt storc_ota a b\n.ends\n")
-    text = mb.deck_text("benches/adc.sp", "h.spice", netlist)
+    text = mb.deck_text("benches/converter.inc", "h.spice", netlist)
     assert f"{ROOT}/spice/storc_stage.spice" in text
     assert f"{ROOT}/spice/storc_adc.spice" in text
 
