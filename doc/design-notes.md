@@ -856,8 +856,11 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   "Before" is the same window with the old replica: the runs above at the corners, the ocm deck on
   a copy of the netlist at the crossings (ngspice, 83-124 s of CPU each). The whole adc bench at tt with the fix (signoff sim, 12.1 CPU-minutes with its model
   post): vocm_err_mv +4.43 (was -21.88), err_lsb 0.831, codes 51, 510, 514, 755, 764, 974, 1023,
-  596 as before, W1 22569, dac_errors 0 of 282, power 1.444 mW, agree 1 LSB. Not run at the other
-  corners.
+  596 as before, W1 22569, dac_errors 0 of 282, power 1.444 mW, agree 1 LSB. At ss_cold (12.1
+  CPU-minutes): vocm_err_mv -1.12 (CI -21.6), err_lsb 0.684, codes 52, 511, 514, 755, 763, 973,
+  1023, 596, W1 22310, dac_errors 0, power 0.990 mW, agree 1 LSB. At ff_hot (11.0 CPU-minutes):
+  vocm_err_mv +7.94 (CI -25.7), err_lsb 0.669, codes 50, 511, 514, 756, 764, 974, 1023, 596, W1
+  22704, dac_errors 0, power 2.069 mW, agree 1 LSB. ss_hot was not run.
 - The ota bench now centres its +-0.3 V a side on VCM - 10 mV by default (ocm_set = 1,
   ocm_target = -0.010), the lowest common mode that row output_cm lets the converter hold, where the
   NMOS cascodes are shortest; it was its own DC steady state, which now sits 10-31 mV above the
@@ -885,5 +888,7 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   still 10 mV under its held level at PH2E (a scratch run with MP6 at 22 uA; with the fix -8.3 mV
   at ss_cold, -9.3 mV at x_ff_cold_phi): the CM loop's recovery from the slewing current. At
   ff_hot and x_ss_hot_plo the SC settles 3-4 mV higher during calibration than in the settling
-  count (+11.5 and +12.1 mV at one clock). Neither is held by a row. Doubling CS would halve C and
+  count (+11.5 and +12.1 mV at one clock; the calibration clocks' mean 9.6 and 9.8 mV, and the adc
+  bench at ff_hot reads +7.94 mV in a conversion). Neither is held by a row; the PMOS cascodes keep
+  70.8 mV or more over Vdsat at +10 mV (ota bench). Doubling CS would halve C and
   its spread over the corners; that changes the drawn stage.
