@@ -814,32 +814,33 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   - A: the replica MN6 carries 10 uA a 6/1 finger, the CMFB sinks MN7/MN8 8.3 uA (33.3 uA in four
     fingers at tt, an operating point of the extraction in hold with the CMFB at its DC steady
     state: X - VCMB -10.9 mV) since the tail went to 34 units. The schematic's loop bench reads
-    -2.75 mV there; what makes the drawn OTA need 8 mV less (its fingers are 15/3 sources and
-    8.5 um tail segments) was not run down.
+    -2.75 mV there; what makes the drawn OTA need 8 mV less (its fingers are 15/3 sources and 8.5 um
+    tail segments) was not run down.
   - C: the CMFB switches' charge injection. In steady state the SC leaves y - X at PH1's end off
     VCM - VCMB by the net charge that S4 (refresh, to VCMB) leaves on CS's bottom plate as PH2 ends
-    less what S2 (to the CMFB node) leaves there as PH1 ends, over 2 CS (136 fF). With CS doubled to
-    4 units (a copy of the extraction, tt) C fell from -11.0 to -6.3 mV and the CM at PH2E from
+    less what S2 (to the CMFB node) leaves there as PH1 ends, over 2 CS (136 fF). With CS doubled
+    to 4 units (a copy of the extraction, tt) C fell from -11.0 to -6.3 mV and the CM at PH2E from
     -23.1 to -18.3 mV: about 1.5 fC a cycle at tt, more at ff_hot. The extraction's couplings from
     the clock lines to CS's plates are under 0.35 fF. B is the same injection at the CMFB node.
   - The converter bench's own figure is representative: the whole adc bench at tt (ngspice on
-    signoff's deck, 8.0 CPU-minutes) read vocm_err_mv -21.88, and the CM at PH2E averaged -22.2 mV over 4-8 us and -20.4 to -21.1 mV
-    over each 4 us from 8 to 44 us (the largest residues of the over-range inputs after 44 us reach
-    -34.8 mV).
+    signoff's deck, 8.0 CPU-minutes) read vocm_err_mv -21.88, and the CM at PH2E averaged -22.2 mV
+    over 4-8 us and -20.4 to -21.1 mV over each 4 us from 8 to 44 us (the largest residues of the
+    over-range inputs after 44 us reach -34.8 mV).
 - Fix: VCMB below the sinks' Vgs by the switches' offset, in storc_bias (outside the drawn stage):
   MN6 three 6/1 fingers (was two) at 7 uA each, MP6 21 uA (was 20). Tried on the way, the same runs:
   MN6 18/1 at 20 uA: +7.5 tt, +2.5 ss_cold, +8 ss_hot, +10.5 ff_hot mV held, calibration clocks up
   to +20 mV at ff_hot; with MP6 at 22 uA: -2.2 to +3.1 mV at the corners but -10.2 mV at
-  x_ff_hot_lv_plo, where C is -17 mV and B -5 mV. Not taken: CS of 4 units (halves C, but the
-  drawn stage changes); the earlier 16/1 replica (A alone).
+  x_ff_hot_lv_plo, where C is -17 mV and B -5 mV. Not taken: CS of 4 units (halves C, but the drawn
+  stage changes); the earlier 16/1 replica (A alone).
 - ocm bench (benches/ocm.sp, rows output_cm and x_output_cm, max 10 mV): the adc bench's converter
-  (its circuit part now in benches/converter.inc, shared) for 8 us; the CM at PH2E of each clock from
-  4.5 us; the figure is the largest |CM - VCM| over held clocks 7-12 of the settling count, printed
-  only when the mean of clocks 7-12 has drifted under 2 mV from that of clocks 1-6 (the SC settles
-  with a time constant of 6-8 clocks; x_ss_cold_plo and x_ff_cold_phi drift 1.2-1.4 mV) and every
-  PH2E fall is found. The calibration clocks 13-28 are printed beside it (vocm_amp_lo_mv, _hi_mv,
-  _mean_mv). The adc deck that signoff writes is byte for byte the same with its circuit part in the
-  include (compared at tt). Signoff sim, merged extraction, about 95-105 s of CPU a corner:
+  (its circuit part now in benches/converter.inc, shared) for 8 us; the CM at PH2E of each clock
+  from 4.5 us; the figure is the largest |CM - VCM| over held clocks 7-12 of the settling count,
+  printed only when the mean of clocks 7-12 has drifted under 2 mV from that of clocks 1-6 (the SC
+  settles with a time constant of 6-8 clocks; x_ss_cold_plo and x_ff_cold_phi drift 1.2-1.4 mV) and
+  every PH2E fall is found. The calibration clocks 13-28 are printed beside it (vocm_amp_lo_mv,
+  _hi_mv, _mean_mv). The adc deck that signoff writes is byte for byte the same with its circuit
+  part in the include (compared at tt). Signoff sim, merged extraction, about 95-105 s of CPU a
+  corner:
 
   | corner | held, mV (row) | drift, mV | calibration clocks, mV | before (held) |
   |---|---|---|---|---|
@@ -853,42 +854,43 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   | x_ff_hot_lv_phi | -0.50 (0.86) | -0.02 | -2.0 to +1.1 | -28.5 |
   | x_ff_cold_phi | -1.76 (2.20) | -1.39 | -9.3 to -1.5 | -22.0 |
 
-  "Before" is the same window with the old replica: the runs above at the corners, the ocm deck on
-  a copy of the netlist at the crossings (ngspice, 83-124 s of CPU each). The whole adc bench at tt with the fix (signoff sim, 12.1 CPU-minutes with its model
-  post): vocm_err_mv +4.43 (was -21.88), err_lsb 0.831, codes 51, 510, 514, 755, 764, 974, 1023,
-  596 as before, W1 22569, dac_errors 0 of 282, power 1.444 mW, agree 1 LSB. At ss_cold (12.1
-  CPU-minutes): vocm_err_mv -1.12 (CI -21.6), err_lsb 0.684, codes 52, 511, 514, 755, 763, 973,
-  1023, 596, W1 22310, dac_errors 0, power 0.990 mW, agree 1 LSB. At ff_hot (11.0 CPU-minutes):
-  vocm_err_mv +7.94 (CI -25.7), err_lsb 0.669, codes 50, 511, 514, 756, 764, 974, 1023, 596, W1
-  22704, dac_errors 0, power 2.069 mW, agree 1 LSB. ss_hot was not run.
+  "Before" is the same window with the old replica: the runs above at the corners, the ocm deck on a
+  copy of the netlist at the crossings (ngspice, 83-124 s of CPU each). The whole adc bench at tt
+  with the fix (signoff sim, 12.1 CPU-minutes with its model post): vocm_err_mv +4.43 (was -21.88),
+  err_lsb 0.831, codes 51, 510, 514, 755, 764, 974, 1023, 596 as before, W1 22569, dac_errors 0 of
+  282, power 1.444 mW, agree 1 LSB. At ss_cold (12.1 CPU-minutes): vocm_err_mv -1.12 (CI -21.6),
+  err_lsb 0.684, codes 52, 511, 514, 755, 763, 973, 1023, 596, W1 22310, dac_errors 0, power 0.990
+  mW, agree 1 LSB. At ff_hot (11.0 CPU-minutes): vocm_err_mv +7.94 (CI -25.7), err_lsb 0.669, codes
+  50, 511, 514, 756, 764, 974, 1023, 596, W1 22704, dac_errors 0, power 2.069 mW, agree 1 LSB.
+  ss_hot was not run.
 - The ota bench now centres its +-0.3 V a side on VCM - 10 mV by default (ocm_set = 1,
-  ocm_target = -0.010), the lowest common mode that row output_cm lets the converter hold, where the
-  NMOS cascodes are shortest; it was its own DC steady state, which now sits 10-31 mV above the
+  ocm_target = -0.010), the lowest common mode that row output_cm lets the converter hold, where the NMOS
+  cascodes are shortest; it was its own DC steady state, which now sits 10-31 mV above the
   converter's. The model bench still gives the offset deck's common mode. Gain at -10 / +10 mV
   (signoff sim, the second with --at ocm_target=0.010): 75.25 / 75.22 tt, 74.29 / 74.24 ss_cold,
-  72.34 / 72.17 ss_hot, 72.63 / 73.27 ff_hot, 69.00 / 69.03 x_ss_hot_plo (NMOS cascodes 56.4 mV
-  over Vdsat at -10 mV, 37.0 mV at the old -27 mV), 70.52 / 69.22 x_ff_hot_lv_plo (PMOS cascodes
-  70.8 mV at +10 mV), 72.97 / 72.71 x_ff_hot_lv_phi, 74.21 / 74.12 x_ss_cold_plo, 75.02 / 74.92
-  x_ff_cold_phi dB. +10 mV is lower by more than 0.2 dB only at x_ff_hot_lv_plo, where the
-  converter sits at -6 mV. The planted fault ota_wide_triode (signoff sim on a patched copy, tt)
-  reads 40.29 dB: its CMFB cannot reach the target, the common mode sits at -589 mV.
+  72.34 / 72.17 ss_hot, 72.63 / 73.27 ff_hot, 69.00 / 69.03 x_ss_hot_plo (NMOS cascodes 56.4 mV over
+  Vdsat at -10 mV, 37.0 mV at the old -27 mV), 70.52 / 69.22 x_ff_hot_lv_plo (PMOS cascodes 70.8 mV
+  at +10 mV), 72.97 / 72.71 x_ff_hot_lv_phi, 74.21 / 74.12 x_ss_cold_plo, 75.02 / 74.92
+  x_ff_cold_phi dB. +10 mV is lower by more than 0.2 dB only at x_ff_hot_lv_plo, where the converter
+  sits at -6 mV. The planted fault ota_wide_triode (signoff sim on a patched copy, tt) reads 40.29
+  dB: its CMFB cannot reach the target, the common mode sits at -589 mV.
 - Other rows with the fix (signoff sim, one core; before: the last CI): loop pm_deg >= 64.41 at the
-  corners and >= 62.08 at x_ss_cold_plo (was 62.34), cm_pm_deg >= 79.55; noise vn_uv 109.0 tt,
-  92.7 ss_cold, 114.1 ss_hot, 128.5 ff_hot, <= 131.7 at the crossings; start_us <= 1.009;
-  bias_power_mw 0.150 tt, 0.218 ff_hot (MP6's extra 1 uA); settle err_mv 0.373 at ss_hot (was
-  0.330); stage_settle 0.334 at ss_cold (was 0.294); x_settle 0.349 at x_ff_cold_phi (was 0.325);
-  model dnl <= 0.389, sndr >= 59.09, box 0.59838 V, inl <= 0.308 LSB. The short stage benches start
-  from the CMFB's DC steady state, now 2-30 mV above VCM, which is the likely reason for the settle
-  figures' small moves (not run down). `signoff run signoff/storc_stage.toml --only drc,lvs,pex`
-  passes; the drawn stage is unchanged.
-- Cost: the ocm bench takes 94-104 s of CPU a corner (signoff sim, one core each beside other
-  runs), about 15 CPU-minutes for the four corners and five crossings; CI was not timed with it.
+  corners and >= 62.08 at x_ss_cold_plo (was 62.34), cm_pm_deg >= 79.55; noise vn_uv 109.0 tt, 92.7
+  ss_cold, 114.1 ss_hot, 128.5 ff_hot, <= 131.7 at the crossings; start_us <= 1.009; bias_power_mw
+  0.150 tt, 0.218 ff_hot (MP6's extra 1 uA); settle err_mv 0.373 at ss_hot (was 0.330); stage_settle
+  0.334 at ss_cold (was 0.294); x_settle 0.349 at x_ff_cold_phi (was 0.325); model dnl <= 0.389,
+  sndr >= 59.09, box 0.59838 V, inl <= 0.308 LSB. The short stage benches start from the CMFB's DC
+  steady state, now 2-30 mV above VCM, which is the likely reason for the settle figures' small
+  moves (not run down). `signoff run signoff/storc_stage.toml --only drc,lvs,pex` passes; the drawn
+  stage is unchanged.
+- Cost: the ocm bench takes 94-104 s of CPU a corner (signoff sim, one core each beside other runs),
+  about 15 CPU-minutes for the four corners and five crossings; CI was not timed with it.
 - Still open: the calibration amplifies move the CM at PH2E beyond the held figure. After a
   full-scale step at ss_cold the CM rises 28 mV while the pair slews, undershoots to -23 mV and is
-  still 10 mV under its held level at PH2E (a scratch run with MP6 at 22 uA; with the fix -8.3 mV
-  at ss_cold, -9.3 mV at x_ff_cold_phi): the CM loop's recovery from the slewing current. At
-  ff_hot and x_ss_hot_plo the SC settles 3-4 mV higher during calibration than in the settling
-  count (+11.5 and +12.1 mV at one clock; the calibration clocks' mean 9.6 and 9.8 mV, and the adc
-  bench at ff_hot reads +7.94 mV in a conversion). Neither is held by a row; the PMOS cascodes keep
-  70.8 mV or more over Vdsat at +10 mV (ota bench). Doubling CS would halve C and
-  its spread over the corners; that changes the drawn stage.
+  still 10 mV under its held level at PH2E (a scratch run with MP6 at 22 uA; with the fix -8.3 mV at
+  ss_cold, -9.3 mV at x_ff_cold_phi): the CM loop's recovery from the slewing current. At ff_hot and
+  x_ss_hot_plo the SC settles 3-4 mV higher during calibration than in the settling count (+11.5 and
+  +12.1 mV at one clock; the calibration clocks' mean 9.6 and 9.8 mV, and the adc bench at ff_hot
+  reads +7.94 mV in a conversion). Neither is held by a row; the PMOS cascodes keep 70.8 mV or more
+  over Vdsat at +10 mV (ota bench). Doubling CS would halve C and its spread over the corners; that
+  changes the drawn stage.
