@@ -864,8 +864,8 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   50, 511, 514, 756, 764, 974, 1023, 596, W1 22704, dac_errors 0, power 2.069 mW, agree 1 LSB.
   ss_hot was not run.
 - The ota bench now centres its +-0.3 V a side on VCM - 10 mV by default (ocm_set = 1,
-  ocm_target = -0.010), the lowest common mode that row output_cm lets the converter hold, where the NMOS
-  cascodes are shortest; it was its own DC steady state, which now sits 10-31 mV above the
+  ocm_target = -0.010), the lowest common mode that row output_cm lets the converter hold, where
+  the NMOS cascodes are shortest; it was its own DC steady state, which now sits 10-31 mV above the
   converter's. The model bench still gives the offset deck's common mode. Gain at -10 / +10 mV
   (signoff sim, the second with --at ocm_target=0.010): 75.25 / 75.22 tt, 74.29 / 74.24 ss_cold,
   72.34 / 72.17 ss_hot, 72.63 / 73.27 ff_hot, 69.00 / 69.03 x_ss_hot_plo (NMOS cascodes 56.4 mV over
