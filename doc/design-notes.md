@@ -883,6 +883,9 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   steady state, now 2-30 mV above VCM, which is the likely reason for the settle figures' small
   moves (not run down). `signoff run signoff/storc_stage.toml --only drc,lvs,pex` passes; the drawn
   stage is unchanged.
+- The same changes on commit af2a93f (the D1 column order of the capacitor bank, a new extraction):
+  ocm vocm_abs_mv 5.32 tt, 0.52 ss_cold, 4.16 ss_hot, 7.17 ff_hot, 6.96 x_ff_hot_lv_plo, 5.99
+  x_ss_hot_plo mV (signoff sim, one run each; the other crossings not run).
 - Cost: the ocm bench takes 94-104 s of CPU a corner (signoff sim, one core each beside other runs),
   about 15 CPU-minutes for the four corners and five crossings; CI was not timed with it.
 - Still open: the calibration amplifies move the CM at PH2E beyond the held figure. After a
