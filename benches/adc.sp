@@ -21,6 +21,18 @@ rin vins vinn 100
 * CLK through 100 ohm
 vclk clks 0 pulse(0 {vdd} 1.25u 0.3n 0.3n 62.2n {tclk})
 rclk clks clk 100
+* BREAKPOINTS: a step lands on each pulse corner and the next is cut to a tenth of the gap;
+* corners 0.1-0.9 ns ahead of CMPCK's rise, PH2's fall and PH1's rise at each corner of
+* storc.toml. Without them one 1.2 ns step spans PH2's fall, where a shutting latch can flip,
+* and CMPCK comes up to 0.3 ns early (design notes)
+vbpd bpd 0 pulse(0 1 {1.25u+1.2n} 0.4n 0.4n 0.5n {tclk})
+rbpd bpd 0 1k
+vbpa bpa 0 pulse(0 1 {1.25u+4.25n} 0.4n 0.45n 1.2n {tclk})
+rbpa bpa 0 1k
+vbpb bpb 0 pulse(0 1 {1.25u+7.85n} 0.4n 0.65n 0.4n {tclk})
+rbpb bpb 0 1k
+vbpc bpc 0 pulse(0 1 {1.25u+9.55n} 1.15n 0.4n 1.4n {tclk})
+rbpc bpc 0 1k
 * AVG = 0: devices make no noise in transient
 vrst rst_n 0 pwl(0 0 1.78u 0 1.7803u {vdd})
 vcal cal 0 0

@@ -791,3 +791,73 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Run: clean clone of commit bd9d40e (wording, and the two PNG scripts sharing one view) with nothing
   beside it, `bash .ci/run` on eight cores beside a second CI of the same commit: exit 0 in about
   28 minutes, storc, storc_stage and storc_crossings SIGNOFF PASS.
+
+## The converter bench: breakpoints ahead of the clock edges (review D6; row dac_errors)
+- Failed: at the bench's options (trap, KLU, bypass=1, xtrtol=7) PH2's fall at the latches is taken
+  in one step at every clock. First 6 us of the adc bench at ss_cold (one run, rusage): 32 of 32
+  falls with one timepoint between 10 and 90 %, the step across the mid-point 1.22 ns (median; 1.38
+  at most); PH1's rise 0.28 ns (0.66 at most). The first 3 us at reltol=1e-4, bypass=0: 8-9
+  timepoints in each fall, 0.03-0.05 ns steps, at the four corners. This is the step in which the
+  force latch flipped (notes "storc_drv: a latch flips ..." above). The same loose steps put CMPCK
+  0.23 ns early at tt (1.74 against 1.97 ns after CLK; ss_hot 0.33, ss_cold 0.06, ff_hot 0.08), and
+  PH2's fall and PH1's rise follow it, since they are timed from CMPCK.
+- Cause: ngspice judges a step by each charge's divided differences against reltol times that
+  charge's own current; for a charge that jumps within one trapezoidal step the next step comes out
+  sqrt(144 trtol reltol) times the last, 1.004 at trtol=7 and reltol=1e-3, and a step is refused
+  only below 0.9 times. The ratio does not depend on the size of the charge.
+- Tried, an observer (B-source copies of PH1 and PH2 onto a capacitor to ground, no load on the
+  circuit), first 6 us at ss_cold: 100 fF, 4,773 timepoints against 4,703, PH2's fall 1.22 ns and
+  one point; 10 pF, 5,240 timepoints, 1.09 ns and one point. As the cause says, no size helps.
+  Not taken. xtrtol=5 alone (same window, aside): 0.46 ns and one point, 81.8 s of analysis
+  against 48.7 s.
+- Fix: bench-only PULSE sources on their own nodes (1 kohm to ground) whose corners are
+  breakpoints: a step lands on each and the next is cut to a tenth of the gap, and the truncation
+  test then holds about 0.1 ns through the edge that follows. Corners at 1.2, 1.6, 2.1, 2.5 ns
+  after CLK rises (CMPCK), 4.25, 4.65, 5.85, 6.3, 8.25, 8.65, 9.3, 9.55 (PH2's fall) and 7.85,
+  10.7, 12.1, 12.5 (PH1's rise): 0.1-0.9 ns ahead of the mid-points that the reltol=1e-4 windows
+  give at ff_hot / tt / ss_hot / ss_cold (CMPCK 1.55 / 1.97 / 2.68 / 2.91, PH2 falls 5.12 / 6.62 /
+  8.85 / 9.69, PH1 rises 6.58 / 8.53 / 11.43 / 12.66 ns). They follow storc_clkgen's delays: a
+  change to it or to its loads must move them.
+- On the way (6 us windows): one breakpoint 0.3 ns before each edge of the tight windows missed
+  PH2's fall at ff_hot (it came 0.4 ns earlier at the loose options: 0.51 ns step); 0.6 ns before
+  gave two points and 0.16 ns at ss_cold. Two per PH2 fall: 3-6 points, 0.07-0.13 ns (median) at the
+  four corners, PH1's rise 8-15 points; with the CMPCK corners, CMPCK rises at 2.02 ns at tt and
+  2.70 at ss_hot, PH2 falls at 6.63 and 8.87 ns, as in the tight windows.
+- Checked on the circuit that upset (commit 04f9d61, schematic stage with wiring loads, adc bench at
+  ss_cold): as it was, dac_errors 1 of 282 (set B at 50.2502 us, as in CI), 521 s; with the
+  breakpoints (without the CMPCK ones) 0 of 282, 579 s.
+- Measured, signoff sim adc on the merged extraction, one run each, two or three at once on one
+  core each (CPU of the whole command by /usr/bin/time, about 14 s of it signoff's own); codes of
+  the eight inputs, W1..W8, err_lsb, vocm_err_mv, power, CPU:
+  - ss_cold, reltol=1e-4 bypass=0: 51 510 514 756 764 973 1023 596; 22516 11650 6030 3118 1614
+    836 432 224; 0.927 LSB; -17.60 mV; 0.9879 mW; 1,857 s.
+  - ss_cold, breakpoints: 51 511 514 755 764 973 1023 596; 22482 11630 6024 3116 1614 836 432
+    224; 0.676 LSB; -18.60 mV; 0.9887 mW; 824 s.
+  - ss_cold, breakpoints at PH2 and PH1 only (no CMPCK corners): 51 510 514 755 764 973 1023 596;
+    22454 11618 6018 3112 1612 834 432 224; 0.542 LSB; -18.00 mV; 0.9890 mW; 827 s.
+  - ss_cold, the old options: 51 510 514 755 763 973 1023 596; 22329 11551 5986 3098 1604 830 430
+    222; 0.457 LSB; -21.56 mV; 0.9884 mW; 756 s (the codes and weights of main's last run).
+  - tt, reltol=1e-4 bypass=0: 50 511 514 756 764 974 1023 596; 22627 11698 6050 3126 1618 836 432
+    224; 0.680 LSB; -13.70 mV; 1.4418 mW; 2,171 s.
+  - tt, breakpoints: 51 511 514 755 764 974 1023 596; 22587 11680 6042 3124 1616 836 432 224;
+    0.830 LSB; -14.69 mV; 1.4439 mW; 754 s.
+  - tt, PH2 and PH1 only: 51 510 514 755 764 974 1023 596; 22575 11672 6040 3122 1616 836 432 224;
+    0.831 LSB; -14.50 mV; 1.4436 mW; 780 s.
+  - tt, the old options: 51 510 514 755 764 974 1023 596; 22581 11680 6042 3124 1616 836 432 224;
+    0.830 LSB; -21.88 mV; 1.4420 mW; 681 s (main's last run read 50 for the first code, which
+    sits on the 50/51 transition).
+- dac_errors 0 of 282 in each. Against the tight run the breakpoints bring ss_cold's W1 from
+  -0.83 % to -0.15 % and W4..W8 to within 2 units, and the output common mode at PH2E from 4.0 to
+  1.0 mV (ss_cold) and from 8.2 to 1.0 mV (tt) of it (how the steps at the phase edges move the
+  common mode was not run down). Codes stay within one of the tight run's
+  (two differ at each corner, each by one code). The tt weights sit 0.18 % under the tight run's
+  with or without the breakpoints. CPU +9 % at ss_cold and +11 % at tt against the old options
+  run beside them; the tight run took 2.5-3.2 times the old options.
+- Four corners with the breakpoints (signoff sim signoff/storc.toml adc --corner CORNER, the bench
+  as committed, three at once): dac_errors 0 of 282 at each; err_lsb 0.830 / 0.676 / 0.399 / 0.675
+  LSB at tt / ss_cold / ss_hot / ff_hot; power 1.444 / 0.989 / 1.350 / 2.065 mW; W1 22587 / 22482 /
+  22560 / 22665; codes at ss_hot 50 510 514 756 764 974 1023 596, at ff_hot 50 511 514 756 764 974
+  1023 596; 754 / 824 / 809 / 812 s of CPU. The output common mode at PH2E reads 14.7 / 18.6 /
+  17.8 / 10.3 mV under VCM, where the old options gave 21.9 / 21.6 / 25.4 / 25.7 (the figures of
+  the pending row output-cm).
+- Not done: a tight run at ss_hot and ff_hot; CI on a clean clone with the new bench.
