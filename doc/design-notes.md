@@ -802,9 +802,9 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   0.23 ns early at tt (1.74 against 1.97 ns after CLK; ss_hot 0.33, ss_cold 0.06, ff_hot 0.08), and
   PH2's fall and PH1's rise follow it, since they are timed from CMPCK.
 - Cause: ngspice judges a step by each charge's divided differences against reltol times that
-  charge's own current; for a charge that jumps within one trapezoidal step the next step comes out
-  sqrt(144 trtol reltol) times the last, 1.004 at trtol=7 and reltol=1e-3, and a step is refused
-  only below 0.9 times. The ratio does not depend on the size of the charge.
+  charge's own current; for a charge that jumps within one trapezoidal step after equal steps the
+  next step comes out sqrt(144 trtol reltol) times the last, 1.004 at trtol=7 and reltol=1e-3,
+  and a step is refused only below 0.9 times. The ratio does not depend on the charge's size.
 - Tried, an observer (B-source copies of PH1 and PH2 onto a capacitor to ground, no load on the
   circuit), first 6 us at ss_cold: 100 fF, 4,773 timepoints against 4,703, PH2's fall 1.22 ns and
   one point; 10 pF, 5,240 timepoints, 1.09 ns and one point. As the cause says, no size helps.
@@ -821,7 +821,7 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - On the way (6 us windows): one breakpoint 0.3 ns before each edge of the tight windows missed
   PH2's fall at ff_hot (it came 0.4 ns earlier at the loose options: 0.51 ns step); 0.6 ns before
   gave two points and 0.16 ns at ss_cold. Two per PH2 fall: 3-6 points, 0.07-0.13 ns (median) at the
-  four corners, PH1's rise 8-15 points; with the CMPCK corners, CMPCK rises at 2.02 ns at tt and
+  four corners, PH1's rise 7-15 points; with the CMPCK corners, CMPCK rises at 2.02 ns at tt and
   2.70 at ss_hot, PH2 falls at 6.63 and 8.87 ns, as in the tight windows.
 - Checked on the circuit that upset (commit 04f9d61, schematic stage with wiring loads, adc bench at
   ss_cold): as it was, dac_errors 1 of 282 (set B at 50.2502 us, as in CI), 521 s; with the
@@ -860,4 +860,10 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   1023 596; 754 / 824 / 809 / 812 s of CPU. The output common mode at PH2E reads 14.7 / 18.6 /
   17.8 / 10.3 mV under VCM, where the old options gave 21.9 / 21.6 / 25.4 / 25.7 (the figures of
   the pending row output-cm).
-- Not done: a tight run at ss_hot and ff_hot; CI on a clean clone with the new bench.
+- Tight runs at ss_hot / ff_hot (reltol=1e-4 bypass=0, the old bench otherwise): codes 50 511 514
+  756 765 974 1023 596 / 50 510 514 756 764 975 1023 596; W1..W4 22589 11682 6042 3124 / 22698
+  11726 6060 3130, W5..W8 as with the breakpoints; err_lsb 1.001 / 0.818; power 1.349 / 2.063 mW; output common
+  mode 17.4 / 12.4 mV under VCM; 2,003 / 1,857 s. Against them W1 sits -0.13 % / -0.15 % with the
+  breakpoints (old options -0.20 % / -0.09 %, main's last runs), the common mode 0.4 / 2.0 mV off
+  (old options 8.0 / 13.3), and two codes differ by one at each corner with or without them.
+- Not done: CI on a clean clone with the new bench.
