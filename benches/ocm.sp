@@ -1,8 +1,9 @@
 * ocm: the converter's output common mode at PH2E once its CMFB has converged
 .include "$ROOT/benches/converter.inc"
 
-* options of the adc bench
-.options method=trap klu bypass=1 xtrtol=7
+* reltol 1e-4 without bypass: at the adc bench's looser options the steps across the switches'
+* clock edges put the common mode 4-15 mV low (design notes)
+.options method=trap klu bypass=0 xtrtol=7 reltol=1e-4
 .tran 10n 8u uic
 .control
 save vdds vcm xadc.outp xadc.outn xadc.ph2e

@@ -11,8 +11,8 @@ T {MN1: moderate inversion, tt/ss_cold current ratio 0.7 (0.63 at 4/2)} 460 260 
 T {MN2: core NMOS, K = 4 times MN1 (16 fingers)} 60 260 0 0 0.2 0.2 {}
 T {RS: res_high_po 1.41 x 10.6 sets 20 uA at tt (gm of MN1 = 1/RS)} 60 520 0 0 0.2 0.2 {}
 T {MP5: IBOTA, one unit, 20 uA at tt} 860 -40 0 0 0.2 0.2 {}
-T {MP6: VCMB branch, 21 uA at tt} 1260 -40 0 0 0.2 0.2 {}
-T {MN6: CMFB sink replica, three 6/1 fingers at 7 uA against the sinks' 8.3 uA, so that VCMB sits under the sinks' Vgs by the offset of the CMFB switches' charge injection} 1260 260 0 0 0.2 0.2 {}
+T {MP6: VCMB branch, 25 uA at tt} 1260 -40 0 0 0.2 0.2 {}
+T {MN6: CMFB sink replica, three 6/1 fingers at 8.3 uA, the density of the drawn OTA's CMFB sinks at tt} 1260 260 0 0 0.2 0.2 {}
 T {MS1: weak start-up pull-up, about 1 uA always on} 860 560 0 0 0.2 0.2 {}
 T {MS2: start-up sense, wide so it wins at ss_cold} 860 860 0 0 0.2 0.2 {}
 T {MS3: start-up injector, pulls VPB down while X is high} 1260 860 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 780 0 0 1 {name=l22 sig_type=std_logic lab=VPB}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP6
 L=2
-W=21
+W=25
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

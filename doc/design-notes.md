@@ -1018,3 +1018,30 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   breakpoints (old options -0.20 % / -0.09 %, main's last runs), the common mode 0.4 / 2.0 mV off
   (old options 8.0 / 13.3), and two codes differ by one at each corner with or without them.
 - Not done: CI on a clean clone with the new bench.
+
+## The output common mode at resolved clock edges (ocm bench, storc_bias; review D4)
+- Failed: the converter bench with its breakpoints (note before) read the output common mode at
+  PH2E 3-15 mV higher than at the old options, and the tight runs agree with the breakpoints within
+  0.4-2.0 mV. The ocm bench ran at the old options, so storc_bias's MP6 at 21 uA (the D4 note) was
+  set on figures 3-15 mV low. The ocm deck at reltol 1e-4 without bypass, that bias (signoff sim,
+  one scratch deck): vocm_abs_mv 12.88 tt, 4.09 ss_cold, 12.37 ss_hot, 21.38 ff_hot, 5.38
+  x_ss_cold_plo: three corners over 10 mV.
+- Cause: the steps across the CMFB switches' clock edges. At the loose options the charge each
+  switch leaves on CS's plates came out as an offset of the SC (the D4 note's C); with the edges
+  resolved most of it is gone, and the replica is right at the sinks' own density.
+- Fix: benches/ocm.sp runs at reltol 1e-4 without bypass (no breakpoints: they are placed for the
+  four corners' clock delays, and this bench also runs at the crossings), about 290-300 s of CPU a
+  corner; storc_bias's MP6 at 25 uA (W 25), so that MN6's three 6/1 fingers run at 8.3 uA, the
+  density of the drawn OTA's CMFB sinks at tt. The design notes' D4 fix with MN6 at 7 uA a finger
+  is replaced.
+- Runs (signoff sim ocm at reltol 1e-4, the D1 capacitor bank's extraction, eight runs at once; the
+  held mean of clocks 7-12, mV, tt / ss_cold / ss_hot / ff_hot / x_ss_cold_plo / x_ss_hot_plo /
+  x_ff_hot_lv_plo / x_ff_hot_lv_phi / x_ff_cold_phi):
+  - MP6 23 uA: +6.65 / -1.00 / +5.33 / +13.59 / -0.38 / +10.22 / +4.23 / +4.24 / +0.27.
+  - MP6 24 uA: +3.64 / -3.32 / +2.00 / +9.90 / -3.05 / +6.33 / +0.48 / +1.00 / -1.97.
+  - MP6 25 uA, taken: +0.81 / -5.59 / -1.23 / +6.29 / -5.64 / +2.54 / -3.16 / -2.15 / -4.14; the
+    row's figure (largest |CM - VCM| of clocks 7-12) 0.86 / 5.75 / 1.27 / 6.32 / 5.75 / 2.59 / 3.19
+    / 2.18 / 4.27 mV; drift under 1 mV everywhere.
+- Still open, no row: the calibration amplifies at MP6 25 uA reach -13.9 mV at ss_cold and -10.6 mV
+  at x_ff_cold_phi after full-scale steps (the CM loop's recovery from slewing, D4 note), +9.8 mV
+  at ff_hot.
