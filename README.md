@@ -26,7 +26,7 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 One line a row of the specification: its limit, the worst figure over the four corners (tt, ss_cold,
 ss_hot, ff_hot) and over the five crossings where signoff/storc_crossings.toml runs the row's bench,
 the view and signoff's status. Written by `make datasheet` (scripts/datasheet.py) from CI on a clean
-clone, commit 108c7bd. The views: "extracted" is the drawn stage's merged Magic extraction with the
+clone, commit fbf1936. The views: "extracted" is the drawn stage's merged Magic extraction with the
 other blocks as schematics; "transistors" the whole converter in ngspice with the logic in d_cosim;
 "model" the real-number model with its parameters from block simulations of the extracted stage in
 the same run. Each figure per corner, power by block, area, plots and timing:
@@ -35,39 +35,40 @@ the same run. Each figure per corner, power by block, area, plots and timing:
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
 | row | limit | worst at the corners | worst at the crossings | unit | view | bench | status |
 |---|---|---|---|---|---|---|---|
-| main_typ | at most 2 | 0.83 (tt) |  | LSB | transistors, stage extracted | adc | met |
-| main_all | at most 2 | 0.83 (tt) |  | LSB | transistors, stage extracted | adc | met |
-| power | at most 2.5 | 1.442 (tt) |  | mW | transistors, stage extracted | adc | met |
+| main_typ | at most 2 | 0.595 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| main_all | at most 2 | 0.595 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| power | at most 2.5 | 1.4529 (tt) |  | mW | transistors, stage extracted | adc | met |
 | agree | at most 2 | 1 (tt) |  | LSB | model and transistors | adc | met |
-| dnl | at most 0.5 | 0.375 (ss_hot) |  | LSB | model | model | met |
-| sndr | at least 56 | 59.02 (ff_hot) |  | dB | model | model | met |
-| box | at most 0.6 | 0.59864 (tt) |  | V | model | model | met |
-| sfdr | at least 70 | 81.16 (ff_hot) |  | dB | model | model | met (stretch) |
-| inl | at most 0.5 | 0.3974 (ff_hot) |  | LSB | model | model | met (stretch) |
-| settle | at most 0.59 | 0.3304 (ss_hot) |  | mV | extracted | settle | met |
-| ota_gain | at least 66 | 72.329 (ss_hot) | 69.068 (x_ss_hot_plo) | dB | schematic | ota | met |
+| dnl | at most 0.5 | 0.3814 (ff_hot) |  | LSB | model | model | met |
+| sndr | at least 56 | 59.08 (ff_hot) |  | dB | model | model | met |
+| box | at most 0.6 | 0.59849 (tt) |  | V | model | model | met |
+| sfdr | at least 70 | 81.53 (ss_hot) |  | dB | model | model | met (stretch) |
+| inl | at most 0.5 | 0.3946 (tt) |  | LSB | model | model | met (stretch) |
+| settle | at most 0.59 | 0.3299 (ss_hot) |  | mV | extracted | settle | met |
+| ota_gain | at least 66 | 72.34 (ss_hot) | 68.984 (x_ss_hot_plo) | dB | schematic | ota | met |
 | cmp_offset | at most 5 | 2.8576 (tt, sigma of 30 samples) | 2.911 (x_ss_cold_plo, sigma of 30 samples) | mV | schematic | cmp | met |
-| noise | at most 150 | 128.71 (ff_hot) | 131.82 (x_ss_hot_plo) | uV | extracted | noise | met |
-| loop_dm | at least 60 | 64.596 (ss_cold) | 62.34 (x_ss_cold_plo) | deg | schematic | loop | met |
-| loop_cm | at least 45 | 79.471 (ss_cold) | 80.071 (x_ss_cold_plo) | deg | schematic | loop | met |
-| startup | at most 5 | 1.009 (ss_cold) | 1.005 (x_ss_cold_plo) | us | schematic | bias | met |
+| noise | at most 150 | 128.46 (ff_hot) | 131.6 (x_ss_hot_plo) | uV | extracted | noise | met |
+| loop_dm | at least 60 | 64.491 (ss_cold) | 62.192 (x_ss_cold_plo) | deg | schematic | loop | met |
+| loop_cm | at least 45 | 79.513 (ss_cold) | 80.12 (x_ss_cold_plo) | deg | schematic | loop | met |
+| startup | at most 5 | 1.009 (ss_cold) | 1.007 (x_ff_cold_phi) | us | schematic | bias | met |
 | ctrl_bench | at most 0 | 0 (tt) |  |  | logic and model | ctrl | met |
 | ctrl_checks | at least 100 | 11006 (tt) |  |  | logic and model | ctrl | met |
 | ctrl_reset | at most 0 | 0 (tt) |  |  | logic (Icarus) | ctrl | met |
 | flow_route | at most 0 | 0 (tt) |  |  | routed logic | flow | met |
 | flow_slow | at least 0 | 0.5518 (tt) |  | ns | routed logic | flow | met |
 | flow_fast | at least 0 | 0.1819 (tt) |  | ns | routed logic | flow | met |
-| loop_cm_held | at least 45 | 79.471 (ss_cold) |  | deg | schematic | loop | met |
+| loop_cm_held | at least 45 | 79.513 (ss_cold) |  | deg | schematic | loop | met |
+| output_cm | at most 10 | 6.3249 (ff_hot) | 5.7506 (x_ss_cold_plo) | mV | transistors, stage extracted | ocm | met |
 | dac_errors | at most 0 | 0 (tt) |  |  | transistors, stage extracted | adc | met |
-| stage_offset | at most 0.5 | 0.8651 (tt) |  | mV | extracted | model_offset | missed (stretch) |
+| stage_offset | at most 0.5 | 0.8635 (tt) |  | mV | extracted | model_offset | missed (stretch) |
 | box_3sigma | at most 0.6 | 1.7656 (tt) |  | V | model | model_offset | missed (stretch) |
-| stage_settle | at most 0.59 | 0.294 (ss_cold) | 0.325 (x_ff_cold_phi) | mV | extracted | stage | met |
+| stage_settle | at most 0.59 | 0.2756 (ss_hot) | 0.288 (x_ff_cold_phi) | mV | extracted | stage | met |
 <!-- end of the table -->
 
 Also in CI: storc_stage drawn, DRC clean and LVS matched (signoff/storc_stage.toml); the planted
 faults caught (two in circuits, one in the model's comparator, one in the layout, one in the logic).
 Not met, in signoff/pending with their best figures: the stretch rows stage_offset and box_3sigma,
-and the plan's aims for the hold's noise and the output common mode.
+and the plan's aim for the hold's noise.
 
 ## Set-up and the two commands
 

@@ -37,3 +37,5 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |
 | CAL starts a recalibration | CAL is a level, read through two flops at the end of clock 13 of each conversion; it must stay high until CAL_BUSY rises (up to 19 clocks) | the next conversion is chosen in clock 14 (storc_seq), so a request is taken at one place in the schedule |
 | the logic's power not budgeted (plan: 2.1 mW of analog blocks) | storc_logic on sky130_fd_sc_hd, its power from a gate-level simulation of the routed netlist (flow bench) | the power row judges the analog part on transistors, with the logic in d_cosim; the logic's figure is reported beside it in the datasheet |
+| sets A and B and sides P and N interleaved in the array (plan, Layout) | columns AN AP BN BP BN BP AN AP \| AP AN BP BN BP BN AP AN: the right half repeats the left with P and N swapped | a column's top plates couple to its left neighbour's bottom tracks; the mirrored order put A's N tops beside B's P bottoms only (review D1; 2.5-2.9 fF against 0.1) |
+| VCMB from a replica of the CMFB sinks (plan, storc_cmfb) | three 6/1 fingers at 8.3 uA (25 uA at tt), the density of the drawn OTA's sinks | the sinks run at 8.3 uA a finger since the tail went to 34 units; the output common mode stays within 6.3 mV of VCM at the corners and crossings (ocm bench, review D4) |

@@ -80,38 +80,39 @@ that configuration runs the row's bench. The views:
 
 The table below is written by `make datasheet` (scripts/datasheet.py) from the folders of the last
 `make signoff`; the status column is signoff's (its "on the schematic", said of every row of
-signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit 108c7bd.
+signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit fbf1936.
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
 | row | parameter | limit | min | tt | max | crossings | unit | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| main_typ | DC error after self-calibration, typical | at most 2 | 0.83 | 0.83 | 0.83 |  | LSB | transistors, stage extracted | met |
-| main_all | DC error after self-calibration | at most 2 | 0.41 | 0.83 | 0.83 |  | LSB | transistors, stage extracted | met |
-| power | supply power at 500 kS/s | at most 2.5 | 1.442 | 1.442 | 1.442 |  | mW | transistors, stage extracted | met |
-| agree | model against transistors, DC codes | at most 2 | 0 | 1 | 1 |  | LSB | model and transistors | met |
-| dnl | DNL | at most 0.5 | 0.358 | 0.372 | 0.375 |  | LSB | model | met |
-| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.02 | 59.43 | 59.54 |  | dB | model | met |
-| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5984 | 0.5986 | 0.5986 |  | V | model | met |
-| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 81.16 | 83.98 | 83.98 |  | dB | model | met (stretch) |
-| inl | INL | at most 0.5 | 0.2981 | 0.2981 | 0.3974 |  | LSB | model | met (stretch) |
-| settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.021 | 0.1279 | 0.3304 |  | mV | extracted | met |
-| ota_gain | OTA open-loop gain over +-0.3 V | at least 66 | 72.33 | 75.25 | 75.25 | 69.07 to 74.98 | dB | schematic | met |
+| main_typ | DC error after self-calibration, typical | at most 2 | 0.595 | 0.595 | 0.595 |  | LSB | transistors, stage extracted | met |
+| main_all | DC error after self-calibration | at most 2 | 0.384 | 0.595 | 0.595 |  | LSB | transistors, stage extracted | met |
+| power | supply power at 500 kS/s | at most 2.5 | 1.453 | 1.453 | 1.453 |  | mW | transistors, stage extracted | met |
+| agree | model against transistors, DC codes | at most 2 | 1 | 1 | 1 |  | LSB | model and transistors | met |
+| dnl | DNL | at most 0.5 | 0.3637 | 0.3728 | 0.3814 |  | LSB | model | met |
+| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.08 | 59.49 | 59.49 |  | dB | model | met |
+| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5983 | 0.5985 | 0.5985 |  | V | model | met |
+| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 81.53 | 83.65 | 83.65 |  | dB | model | met (stretch) |
+| inl | INL | at most 0.5 | 0.2295 | 0.3946 | 0.3946 |  | LSB | model | met (stretch) |
+| settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.0136 | 0.1192 | 0.3299 |  | mV | extracted | met |
+| ota_gain | OTA open-loop gain over +-0.3 V | at least 66 | 72.34 | 75.25 | 75.25 | 68.98 to 75.02 | dB | schematic | met |
 | cmp_offset | comparator offset, sigma | at most 5 | 2.858 | 2.858 | 2.858 | 2.911 | mV | schematic | met |
-| noise | stage input noise, rms | at most 150 | 92.58 | 108.3 | 128.7 | 88.86 to 131.8 | uV | extracted | met |
-| loop_dm | phase margin, differential loop | at least 60 | 64.6 | 66.63 | 68.62 | 62.34 to 69.67 | deg | schematic | met |
-| loop_cm | phase margin, common-mode loop | at least 45 | 79.47 | 80.3 | 80.93 | 80.07 to 81.37 | deg | schematic | met |
-| startup | bias start-up from a 0 V supply ramp | at most 5 | 0.8345 | 1 | 1.009 | 0.8506 to 1.005 | us | schematic | met |
+| noise | stage input noise, rms | at most 150 | 92.57 | 108.9 | 128.5 | 88.79 to 131.6 | uV | extracted | met |
+| loop_dm | phase margin, differential loop | at least 60 | 64.49 | 66.52 | 68.5 | 62.19 to 69.59 | deg | schematic | met |
+| loop_cm | phase margin, common-mode loop | at least 45 | 79.51 | 80.3 | 80.91 | 80.12 to 81.36 | deg | schematic | met |
+| startup | bias start-up from a 0 V supply ramp | at most 5 | 0.8146 | 1 | 1.009 | 0.8526 to 1.007 | us | schematic | met |
 | ctrl_bench | controller bench: failed checks | at most 0 | 0 | 0 | 0 |  |  | logic and model | met |
 | ctrl_checks | controller bench: checks made | at least 100 | 1.101e+04 | 1.101e+04 | 1.101e+04 |  |  | logic and model | met |
 | ctrl_reset | output bits unknown after reset | at most 0 | 0 | 0 | 0 |  |  | logic (Icarus) | met |
 | flow_route | logic: route, DRC and antenna violations | at most 0 | 0 | 0 | 0 |  |  | routed logic | met |
 | flow_slow | logic: worst slack, slow, 5 % derate | at least 0 | 0.5518 | 0.5518 | 0.5518 |  | ns | routed logic | met |
 | flow_fast | logic: worst slack, fast, 5 % derate | at least 0 | 0.1819 | 0.1819 | 0.1819 |  | ns | routed logic | met |
-| loop_cm_held | phase margin, common-mode loop held | at least 45 | 79.47 | 80.3 | 80.93 |  | deg | schematic | met |
+| loop_cm_held | phase margin, common-mode loop held | at least 45 | 79.51 | 80.3 | 80.91 |  | deg | schematic | met |
+| output_cm | output common mode at PH2E, CMFB converged | at most 10 | 0.8642 | 0.8642 | 6.325 | 2.175 to 5.751 | mV | transistors, stage extracted | met |
 | dac_errors | DAC latch errors in the converter bench | at most 0 | 0 | 0 | 0 |  |  | transistors, stage extracted | met |
-| stage_offset | stage input offset, sigma | at most 0.5 | 0.8651 | 0.8651 | 0.8651 |  | mV | extracted | missed (stretch) |
+| stage_offset | stage input offset, sigma | at most 0.5 | 0.8635 | 0.8635 | 0.8635 |  | mV | extracted | missed (stretch) |
 | box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.766 | 1.766 | 1.766 |  | V | model | missed (stretch) |
-| stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0189 | 0.1128 | 0.294 | 0.0236 to 0.325 | mV | extracted | met |
+| stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0156 | 0.1063 | 0.2756 | 0.0225 to 0.288 | mV | extracted | met |
 <!-- end of the table -->
 
 Benches with printed figures and no row (`make printed`, last run on commit a02ba05, schematic;
@@ -131,18 +132,18 @@ signoff run leaves them out):
 The clk gap past 2 ns (ss_cold, ss_hot and three crossings) takes up only what the period leaves over.
 
 Not met, and printed in signoff/pending with their best figures: the stage's input offset against
-the plan's 0.5 mV (stage_offset, stretch) and with it the box at ±3 sigma (box_3sigma, stretch); the
-plan's aims for the hold's noise (150 uV) and the output common mode (20 mV from VCM).
+the plan's 0.5 mV (stage_offset, stretch) and with it the box at ±3 sigma (box_3sigma, stretch), and
+the plan's aim for the hold's noise (150 uV).
 
 ## Power and area
 
 | block | power at tt | run | view |
 |---|---|---|---|
-| whole converter, VDD over five conversions | 1.442 mW | CI, adc bench | transistors, stage extracted |
+| whole converter, VDD over five conversions | 1.453 mW | CI, adc bench | transistors, stage extracted |
 | storc_ota (its own supply) | 1.095 mW | CI, ota bench | schematic |
-| storc_bias | 0.149 mW | CI, bias bench | schematic |
+| storc_bias | 0.157 mW | CI, bias bench | schematic |
 | storc_cmp at 8 MHz | 2.4 uW | CI, cmp bench | schematic |
-| clocks, drivers, CMFB and references: the rest | 0.196 mW | difference of the above | |
+| clocks, drivers, CMFB and references: the rest | 0.199 mW | difference of the above | |
 | storc_logic, from simulated activity: a -1 dBFS sine after calibration (413 uW while calibrating; 843 uW by vectorless propagation) | 0.446 mW | CI, flow bench | routed logic, gate-level dump |
 
 | block | area | run |
@@ -153,7 +154,7 @@ plan's aims for the hold's noise (150 uV) and the output common mode (20 mV from
 
 ## Plots
 
-Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit 108c7bd; the
+Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit fbf1936; the
 layouts by scripts/layout_png.py.
 
 ![DNL and INL](plots/dnl_inl.png)
@@ -251,8 +252,8 @@ and the plan, with the capacitor sets' unit counts, are in [change-record.md](ch
 - **storc_bias** is a constant-gm beta multiplier (K = 4), 20 uA a branch at tt and about 0.7 times
   that at ss_cold. Its poly resistor sets the current, which moves about ±40 % where resistor and
   transistors sit at opposite corners. IBOTA is one PMOS unit into the OTA's IBIAS diode. VCMB comes
-  from a PMOS unit into an NMOS diode of the CMFB sinks' finger (6/1 at 10 uA), and the sinks carry
-  their design current with CMFB at VCMB. At start-up the weak, always-on MS1 pulls X high while VBN
+  from 25 uA (tt) into an NMOS diode of three of the CMFB sinks' 6/1 fingers, 8.3 uA a finger: the
+  drawn OTA's sinks carry that density with CMFB at VCMB. At start-up the weak, always-on MS1 pulls X high while VBN
   is low, MS3 then pulls VPB down, and MS2 releases X once current flows.
 - **storc_cmp** is a StrongARM latch with a NAND SR latch. CK high evaluates and INP > INN gives
   D = 1. CK low precharges OP, ON, XP and XN, which leaves no charge of the last decision. OP and ON
@@ -293,10 +294,13 @@ on met4 below everything.
 
 - Bank: 16 x 15 units in a ring of dummies at a pitch of 7.0 um across and 5.6 um up, set by capm.11
   (1.34 um from a capm to unrelated met3) and by the generator's bottom-plate contact, which reaches
-  1.66 um past the capm. Each group owns two mirror pairs of columns counted from the centre line
-  (AP 0 and 7, AN 1 and 6, BP 2 and 5, BN 3 and 4), which puts every group's centroid on the centre
-  line. C1 and C2 alternate row by row, the CM unit and C3 take the middle row of the group's inner
-  pair, and the 12 spare places are dummies with both plates on VSS.
+  1.66 um past the capm. The columns run AN AP BN BP BN BP AN AP | AP AN BP BN BP BN AP AN: a
+  column's top plates couple to its left neighbour's bottom tracks, and the right half repeats the
+  left with P and N swapped, so every neighbour pair of A and B appears in both polarities. Each
+  group has two columns a side; P and N of a set keep their centroids within 0.04 pitch of each
+  other and within 0.22 pitch of the centre line. C1 and C2 alternate row by row, the CM unit and C3
+  take the middle row of the group's inner pair, and the 12 spare places are dummies with both
+  plates on VSS.
 - A column's top plates are joined by 0.4 um met4 bridges, since a full-width strip added about
   4.5 fF to each of its own bottom plates. A VSS met4 shield runs only where a side P bus faces a
   side N bus, 2.5 um from each, and spacing serves elsewhere. In the side strips each top-plate and
@@ -327,14 +331,15 @@ state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts ov
 | drv | storc_clkgen, storc_drv, two sets, the hold and CMFB switches, storc_cmp on ±10 mV (1 kohm a side into 2 pF), roles through 500 ohm 0.2-0.5 ns after their edge, analog nodes on VCM through 1 kohm | stray_pulses, stray_width_ns, min_pulse_ns, overlap_ns, min_gap_ns, idle_en, dac_hold_ns, dac_errors |
 | cmp | storc_cmp, inputs at 0.9 V through 1 kohm each, CK 8 MHz (100 ps edges, 50 ohm, evaluate in the second half), D and DB each on 10 fF and two inverters | offset_mv, tdec_ns, power_uw, ck_drive_uw, cin_*_ff |
 | cmp_noise | a transient copy for T_int and a .noise copy in the state at the start of integration | cmp_vn_uv, cmp_tint_ps, cmp_vn_1g_nv (density at 1 GHz) |
-| ota | storc_ota, storc_bias, storc_cmfb in refresh, VID swept in 8 uV steps | gain_db (lowest dVod/dVID over \|Vod\| ≤ 0.6 V, none unless both ends are reached), gain_vod_K_db (Vod = -0.6 + 0.1 K V), gm_ms (second copy, outputs on VCM), power_mw, headroom_min_mv and hr_* (least Vds - Vdsat of each device pair, no row) |
+| ota | storc_ota, storc_bias, storc_cmfb in refresh, output common mode moved to VCM - 10 mV (the lowest that row output_cm allows), VID swept in 8 uV steps | gain_db (lowest dVod/dVID over \|Vod\| ≤ 0.6 V, none unless both ends are reached), gain_vod_K_db (Vod = -0.6 + 0.1 K V), gm_ms (second copy, outputs on VCM), power_mw, headroom_min_mv and hr_* (least Vds - Vdsat of each device pair, no row) |
 | loop | OTA, CMFB and bias in hold, amplify and held copies with the other set and estimated plate, wiring and comparator loads, the loop broken at each output by VX and IX, T = (Tv Ti - 1)/(Tv + Ti + 2) | pm_deg (worse differential), cm_pm_deg (worst common mode), each copy's margin and unity-gain frequency, vocm_err_mv |
 | bias | storc_bias, OTA and CMFB as loads, VDD ramped from 0 V in 1 us through 10 ohm, 20 us | ibias_ua, start_us, t90_us (VDD at 90 %), ifin_ua (at the end), bias_power_mw (IBOTA included) |
 | settle | storc_stage, storc_bias, storc_clkgen, storc_drv, storc_cmp as in storc_adc, roles through 1 kohm 2 ns after their edge, references, VIN and CLK as in the adc bench | S_r55_mv, S_fin_mv, S_err_mv, S_drift_uv, S_cm_mv, S_d for amp_z1 and amp_z0, err_mv |
 | stage | storc_stage alone, controls through 300 ohm with 0.5 ns edges in storc_drv's order, storc_bias, storc_cmp in reset | S_err_mv, S_fin_mv, S_ideal_mv, S_cm_mv for six steps, err_mv |
 | noise | .noise of the tracking, amplify and hold networks, 100 Hz to 100 GHz, summing nodes biased by 1 Gohm | vn_track_uv, vn_amp_uv, vn_hold_uv, vn_uv, vn_conv_uv, noise_dead |
-| offset | storc_stage driven as in the stage bench for ten clocks, storc_bias, storc_cmp in reset | X_c1_mv, X_c0_mv, X_out_offset_mv, X_r_mv, X_g, X_offset_mv, h, hold_c_mv, S_e55_uv, beta, ocm_mv |
+| offset | storc_stage driven as in the stage bench for eleven clocks, storc_bias, storc_cmp in reset | X_c1_mv, X_c0_mv, X_out_offset_mv, X_r_mv, X_g, X_offset_mv, h, hold_c_mv, S_e55_uv, beta, ocm_mv |
 | adc | the converter on transistors, storc_logic in d_cosim, from a 0 V supply | power_mw, vocm_err_mv, vref_err_mv, cal_w1..cal_w12, then adc_codes.py and the model's agree step |
+| ocm | the adc bench's converter (benches/converter.inc) for its first 8 us | vocm_abs_mv (largest \|CM - VCM\| at PH2E over the held clocks 7-12 of the settling count, once the drift between clocks 1-6 and 7-12 is under 2 mV), vocm_held_mv, vocm_drift_mv, vocm_amp_lo_mv, vocm_amp_hi_mv, vocm_amp_mean_mv (calibration clocks 13-28) |
 | model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, then the model | dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
 | model_offset | 30 fixed-seed samples of the offset bench's zero-input clocks at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), residue_3sigma_v |
 | ctrl | `make ctrl`: storc_logic_top unchanged around the stage and comparator models in Verilator (model/storc_ctrl_tb.sv), then storc_logic_top alone in Icarus (tests/logic/storc_reset_tb.sv) | checks, failures, unknown |
@@ -401,8 +406,10 @@ printed.
 and each output is read at PH2E and 55 ns after PH2 rises. X_c1_mv and X_c0_mv are set X's
 zero-input amplifies (D = 1 and 0, ideal ∓0.559 V), X_out_offset_mv = (c1 + c0)/2 and
 X_r_mv = (c0 - c1)/2. X_g is A's gain on va = +0.52 V and B's on A's hold of vh = -0.53 V. h comes
-from A's holds of vh and of zero (hold_c_mv). beta = V(SUMP, SUMN)/V(OUTP, OUTN) is read by an AC
-run at 1 MHz in the amplify state. zero_only = 1 runs the first five clocks only, for mismatch.
+from A's holds of vh and of zero (hold_c_mv). A samples vh a clock after B's last zero-input
+amplify, so that the step on A's bottoms does not couple into B's held tops. beta = V(SUMP,
+SUMN)/V(OUTP, OUTN) is read by an AC run at 1 MHz in the amplify state. zero_only = 1 runs the first
+five clocks only, for mismatch.
 
 **ngspice options.** The settle, stage and offset benches run reltol 1e-4 with gear (amp_z1 at tt
 0.0146 mV, 0.0154 mV at 1e-5, schematic) and `tran 1n`. zero_only has no latch and runs the default
@@ -410,8 +417,13 @@ reltol (18 s of CPU against 32 s at tt, extracted, output offsets within 2.6 uV)
 reltol 1e-4, because at 1e-3 (tt) a shut DAC latch lost its forced 1 and -10 mV was decided as 1.
 The adc bench runs trapezoidal integration, KLU, bypass and xtrtol=7, about 2.5 times faster than
 gear and the sparse solver. ngspice tightens the truncation-error test seven times wherever an
-XSPICE device is present, and xtrtol=7 restores the analog default (2.4 times fewer timepoints). The
-noise bench keeps the sparse solver, because KLU breaks .noise.
+XSPICE device is present, and xtrtol=7 restores the analog default (2.4 times fewer timepoints).
+Breakpoints from bench-only pulse sources land a step 0.1-0.9 ns ahead of CMPCK's rise, PH2's fall
+and PH1's rise at each of the four corners; without them one step of about 1.2 ns spans PH2's fall
+at the latches (about 10 % more CPU; codes within one and W1 within 0.2 % of a run at reltol 1e-4
+without bypass). The ocm bench runs at reltol 1e-4 without bypass, since it also runs at the
+crossings, whose clock edges fall elsewhere: at the adc bench's options the common mode came out
+3-15 mV low. The noise bench keeps the sparse solver, because KLU breaks .noise.
 
 ## Scripts and tests
 
