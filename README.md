@@ -92,13 +92,13 @@ Verilator). Outside CI: `make printed` (tg, clk and drv, which no row runs), `ma
 converter with fixed-seed mismatch samples) and `make datasheet` (doc/plots and the two tables, from
 the last `make signoff`); `make flow` runs the flow bench's script alone.
 
-CI's time, on clean clones of commit 108c7bd with an empty HOME on this 8-core machine, two runs side
-by side: `taskset -c 2-7 bash .ci/run` on six cores took 19.2 minutes (1,151 s) and `taskset -c 0,1
-bash .ci/run` on two 43.6 minutes (2,618 s), both exit 0 with SIGNOFF PASS for storc, storc_stage and
-storc_crossings and the same figures. The converter bench (four corners, 16 to 20 CPU-minutes each)
-sets the time; the flow bench takes 9 minutes on four threads and 12 on two. Clean-clone CI of commit
-ebd4a61 (documents since 108c7bd) on all eight cores alone took 16.3 minutes (980 s), exit 0, with
-the same verdicts and figures.
+CI's time, on clean clones of commit fbf1936 with an empty HOME on this 8-core machine, two runs side
+by side: `taskset -c 2-7 bash .ci/run` on six cores took 32.3 minutes (1,939 s) and `taskset -c 0,1
+bash .ci/run` on two 82.9 minutes (4,976 s), both exit 0 with SIGNOFF PASS for storc, storc_stage and
+storc_crossings and the same figures. The converter bench (four corners, 13-14 CPU-minutes each) and
+the ocm bench (nine runs of about 5 CPU-minutes) set the time; the flow bench took 15 minutes on four
+threads and 26 on two in these runs. Commit 2cd6037 (documents since fbf1936) on all eight cores
+alone took 22.0 minutes (1,318 s), exit 0, with the same verdicts and figures.
 
 ## Layout of the tree
 

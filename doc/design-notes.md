@@ -1045,3 +1045,17 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Still open, no row: the calibration amplifies at MP6 25 uA reach -13.9 mV at ss_cold and -10.6 mV
   at x_ff_cold_phi after full-scale steps (the CM loop's recovery from slewing, D4 note), +9.8 mV
   at ff_hot.
+
+## CI's time with the ocm bench and the converter bench's breakpoints
+- Run: clean clones with an empty HOME on this 8-core machine. Commit fbf1936: `taskset -c 2-7 bash
+  .ci/run` took 32.3 minutes (1,939 s, 170 CPU-minutes) beside `taskset -c 0,1 bash .ci/run`, which
+  took 82.9 minutes (4,976 s); commit 2cd6037 (documents since fbf1936) on cores 2-7 beside the same
+  two-core run took 31.4 minutes (1,881 s). Each exit 0, storc, storc_stage and storc_crossings
+  SIGNOFF PASS, the three runs' values.csv identical.
+  Commit 2cd6037 on all eight cores alone: 22.0 minutes (1,318 s), exit 0, the same verdicts and
+  values.csv.
+- Cost against commit 108c7bd (19.2 minutes on six cores beside 43.6 on two): the ocm bench at
+  reltol 1e-4 without bypass, about 5 CPU-minutes at each of the four corners and five crossings,
+  and the converter bench's breakpoints, about 10 % on its four runs of 13-14 CPU-minutes. Within
+  30 minutes on eight cores and 100 on two; the ocm bench's 8 us could be cut to the held clocks'
+  6.2 us if the margin is needed.

@@ -26,7 +26,7 @@ doc/design_review.rst.
 | L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench: dac_hold_ns; adc bench: dac_errors (project row) | dac_hold_ns 1.54 (ff_hot) to 3.63 (ss_cold) (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
 | L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 59.08 to 59.49 dB at the four corners (CI, model) | met |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us to 2 % of the operating point, the whole run if never; planted fault bias_no_startup | 0.81 to 1.01 us at the corners and crossings; the fault reads 20 us at the four corners (CI, schematic; faults check) | met |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit 108c7bd: 19.2 minutes on six cores (`taskset -c 2-7`) beside 43.6 minutes on two (`taskset -c 0,1`), exit 0 both, every configuration SIGNOFF PASS (CI) | met |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit fbf1936: 32.3 minutes on six cores (`taskset -c 2-7`) beside 82.9 minutes on two (`taskset -c 0,1`); commit 2cd6037 (documents since) 22.0 minutes on eight cores alone; exit 0 each, every configuration SIGNOFF PASS (CI) | met |
 | D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | column order of layout/capbank.tcl; offset deck on the extraction (systematic output offset); model_offset bench (the box at +-3 sigma) | each A-B neighbour pair in both polarities (1.16 to 1.61 fF from one set's bottoms to the other's tops, both polarities); output offsets -0.136 to -0.180 mV (A), -0.130 to -0.199 mV (B) at the four corners, against the plan's 0.3 (CI, model bench's offset deck, extracted; the deck no longer lets A's input step couple into B's zero amplify); the box at +-20 mV keeps 1.51 mV (CI, model); at +-3 sigma of the random offset 1.766 V (CI, model_offset) | met for the systematic offset; the box at 3 sigma open (R5) |
 | D2 | the offset bench no longer ran | benches/offset.sp on the stage alone, B sampling through TRKZERO and TRKOUT, run by the model bench | meas_failed 0 at the four corners (CI, model bench, extracted) | done |
 | D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction | settle, noise, adc (main_typ, main_all, power, agree, dac_errors) and the model benches simulate it (CI) | done |
