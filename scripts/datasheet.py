@@ -34,6 +34,7 @@ ROWS = {
     "sndr": ("SNDR, 100 kHz, -1 dBFS", "model"),
     "sfdr": ("SFDR, 100 kHz, -1 dBFS", "model"),
     "box": ("largest residue, comparator offset +-20 mV", "model"),
+    "box_forced": ("largest residue, D1 wrong at +-19.9 mV", "transistors, stage extracted"),
     "box_3sigma": ("largest residue, stage offset +-3 sigma", "model"),
     "stage_offset": ("stage input offset, sigma", "extracted"),
     "settle": ("settling error at 55 ns, converter's stage", "extracted"),
@@ -54,8 +55,8 @@ ROWS = {
 }
 CROSSING_OF = {"x_ota_gain": "ota_gain", "x_noise": "noise", "x_loop_dm": "loop_dm",
                "x_loop_cm": "loop_cm", "x_cmp_offset": "cmp_offset", "x_startup": "startup",
-               "x_settle": "stage_settle", "x_output_cm": "output_cm"}
-CONFIGS = ("storc", "storc_stage", "storc_crossings")
+               "x_settle": "stage_settle", "x_output_cm": "output_cm", "x_box_forced": "box_forced"}
+CONFIGS = ("storc", "storc_stage", "storc_crossings", "storc_box")
 
 
 class Bad(Exception):
@@ -315,7 +316,7 @@ def main(argv=None):
     ap.add_argument("--runs", default="build/signoff", help="the folder of signoff's run folders")
     ap.add_argument("--spec", nargs="+", default=["signoff/storc.limits.toml", "signoff/storc.toml",
                                                   "signoff/storc_stage.limits.toml",
-                                                  "signoff/storc_crossings.toml"])
+                                                  "signoff/storc_crossings.toml", "signoff/storc_box.toml"])
     sub = ap.add_subparsers(dest="what", required=True)
     sub.add_parser("plots", help="DNL and INL, FFT, residue box, settling as PNG").add_argument("out")
     sub.add_parser("table", help="the datasheet's table between its markers").add_argument("file")

@@ -92,6 +92,9 @@ def test_table_rows(tmp_path):
     assert "| at least 66 | 72.5 | 75 | 75 | 69.5 to 71 | dB | schematic | met |" in lines["ota_gain"]
     assert "| at most 5 | 2.5 | 2.5 | 2.5 |  | mV | schematic | met |" in lines["cmp_offset"]
     assert lines["ctrl_bench"].endswith("| not measured |")
+    # storc_box's crossing row folded into its row of storc
+    assert "| at most 0.6 | 0.5968 | 0.5971 | 0.5975 | 0.5974 to 0.5979 | V | transistors, stage extracted | met |" \
+        in lines["box_forced"]
 
 
 def test_readme_rows(tmp_path):
@@ -101,6 +104,8 @@ def test_readme_rows(tmp_path):
              if line.startswith("| ")}
     assert "| at least 66 | 72.5 (ss_cold) | 69.5 (x_a) | dB | schematic | ota | met |" in lines["ota_gain"]
     assert "| at most 5 | 2.5 (tt, sigma of 30 samples) |  | mV |" in lines["cmp_offset"]
+    assert "| at most 0.6 | 0.5975 (ff_hot) | 0.5979 (x_q) | V | transistors, stage extracted | box | met |" \
+        in lines["box_forced"]
 
 
 def test_row_without_a_parameter_fails():

@@ -18,3 +18,13 @@ about = "failed checks"
 name = "x_ota_gain"
 figure = "ota.gain_db"
 about = "gain at the crossings"
+
+[[spec]]
+name = "box_forced"
+figure = "box.residue_v"
+about = "residue after a wrong D1"
+
+[[spec]]
+name = "x_box_forced"
+figure = "box.residue_v"
+about = "residue at the crossings"

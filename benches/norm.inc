@@ -1,0 +1,80 @@
+.control
+* SCHEDULE: nidle idle clocks, then nconv conversions from their clock 12 as storc_seq's NORM
+* runs them; conversion c takes D1 from the comparator (force1[c] < 0) or forced to force1[c]
+compose t_a_rst     values 1 1 0 0 1 1 0
+compose t_a_trkin1  values 0 0 1 0 0 0 0
+compose t_a_trkin   values 0 1 1 0 0 0 0
+compose t_a_trkout  values 0 0 0 0 1 1 0
+compose t_a_trkzero values 0 0 0 0 0 0 0
+compose t_a_hold    values 0 0 0 1 0 0 0
+compose t_a_amp     values 0 0 0 0 0 0 1
+compose t_b_rst     values 1 1 1 1 0 0 1
+compose t_b_trkin1  values 0 0 0 0 0 0 0
+compose t_b_trkin   values 0 0 0 0 0 0 0
+compose t_b_trkout  values 0 0 0 1 0 0 1
+compose t_b_trkzero values 0 0 0 0 0 0 0
+compose t_b_hold    values 0 0 0 0 0 0 0
+compose t_b_amp     values 0 0 0 0 1 1 0
+compose t_ota_hold2 values 1 1 1 0 0 0 0
+compose t_force_en  values 0 0 0 0 2 0 0
+compose t_force_bit values 0 0 0 0 3 0 0
+* a role's level in each class of clock (idle, 12, 13-15, 0, 1, 3-11 odd, 2-10 even); 2 and 3:
+* the force of D1 and its bit
+let nj = nidle + 16 * nconv
+let nseq = vector(nj)
+let conv = vector(nj)
+let cls = 0 * vector(nj)
+let j = 0
+while j < nj
+  let nseq[j] = -1
+  let conv[j] = -1
+  if j >= nidle
+    let m = j - nidle
+    let c = floor(m / 16)
+    let mm = m - 16 * c
+    let n = mm + 12 - 16 * floor((mm + 12) / 16)
+    let odd = n - 2 * floor(n / 2)
+    let nseq[j] = n
+    let conv[j] = c
+    let cls[j] = 6
+    if n = 12
+      let cls[j] = 1
+    end
+    if n > 12
+      let cls[j] = 2
+    end
+    if n = 0
+      let cls[j] = 3
+    end
+    if n = 1
+      let cls[j] = 4
+    end
+    if (n > 1) & (n < 12) & (odd > 0.5)
+      let cls[j] = 5
+    end
+  end
+  let j = j + 1
+end
+foreach role a_rst a_trkin1 a_trkin a_trkout a_trkzero a_hold a_amp b_rst b_trkin1 b_trkin b_trkout b_trkzero b_hold b_amp ota_hold2 force_en force_bit
+  let tab = t_{$role}
+  let r_{$role} = vector(nj)
+  let j = 0
+  while j < nj
+    let k = cls[j]
+    let v = tab[k]
+    if v > 1.5
+      let c = conv[j]
+      let f = force1[c]
+      let v = 0
+      if (tab[k] < 2.5) & (f > -0.5)
+        let v = 1
+      end
+      if (tab[k] > 2.5) & (f > 0.5)
+        let v = 1
+      end
+    end
+    let r_{$role}[j] = v
+    let j = j + 1
+  end
+end
+.endc
