@@ -33,6 +33,8 @@ xcma oap oan lo dam dbam vdd 0 storc_cmp
 * DC bias only, noiseless
 ramp oap xam.sump 1G noisy=0
 ramn oan xam.sumn 1G noisy=0
+* AC current into the outputs for the feedback factor
+ibeta oan oap dc 0 ac 1u
 ecma cmdca 0 vol='v(vcmba) + (v(oap) + v(oan))/2 - v(vcm)'
 rcma cmdca xam.cmfb 1G noisy=0
 * HOLD: set A holds, set B tracks OUT
@@ -106,6 +108,15 @@ echo "noise_dead = $&noise_dead"
 if noise_dead = 0
   echo "vn_uv = $&vn_uv"
   echo "vn_conv_uv = $&vn_conv_uv"
+end
+* FEEDBACK FACTOR of the amplify at 1 MHz, the input source quiet
+alter vin acmag=0
+ac lin 1 1Meg 1Meg
+let beta = real((v(xam.sump) - v(xam.sumn)) / (v(oap) - v(oan)))
+if (beta > 0.2) & (beta < 0.8)
+  echo "beta = $&beta"
+else
+  echo "noise: beta not measured ($&beta)"
 end
 .endc
 .end

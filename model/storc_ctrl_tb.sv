@@ -72,6 +72,7 @@ module storc_ctrl_tb import storc_rng::*; (
     u_conv.u_stage.a_g = a_g; u_conv.u_stage.a_c1 = a_c1; u_conv.u_stage.a_c0 = a_c0;
     u_conv.u_stage.b_g = b_g; u_conv.u_stage.b_c1 = b_c1; u_conv.u_stage.b_c0 = b_c0;
     u_conv.u_stage.a_offset = a_offset; u_conv.u_stage.b_offset = b_offset;
+    u_conv.u_stage.a_p = 0.0; u_conv.u_stage.b_p = 0.0;
     u_conv.u_stage.h = 56.0 / 57.0; u_conv.u_stage.hold_c = hold_c;
     u_conv.u_stage.beta = 0.5; u_conv.u_stage.out_clip = 0.9;
     u_conv.u_stage.ota_n = 2;

@@ -12,7 +12,7 @@ module storc_model_tb import storc_rng::*; (
   localparam int LATENCY = 18;
 
   // PARAMS FILE KEYS
-  localparam int N_SCALAR = 18;
+  localparam int N_SCALAR = 20;
   localparam int N_LIST = 4;
   string scalar_name [0:N_SCALAR-1];
   real   scalar_value [0:N_SCALAR-1];
@@ -131,7 +131,7 @@ module storc_model_tb import storc_rng::*; (
     bit    found;
     scalar_name = '{"a_g", "b_g", "a_c1", "a_c0", "b_c1", "b_c0", "h", "hold_c", "beta", "out_clip",
                     "ota_n", "settle_n", "vn_track", "vn_hold_out", "vn_amp_out", "cmp_off",
-                    "cmp_vn", "mim_unit_sigma"};
+                    "cmp_vn", "mim_unit_sigma", "a_p", "b_p"};
     list_prefix = '{"ota_vout_", "ota_gain_db_", "settle_vout_", "settle_err_"};
     list_count = '{10, 10, 11, 11};
     for (int i = 0; i < N_SCALAR; i++) scalar_seen[i] = 1'b0;
@@ -223,6 +223,7 @@ module storc_model_tb import storc_rng::*; (
     u_conv.u_stage.a_g = value("a_g");   u_conv.u_stage.b_g = value("b_g");
     u_conv.u_stage.a_c1 = value("a_c1"); u_conv.u_stage.a_c0 = value("a_c0");
     u_conv.u_stage.b_c1 = value("b_c1"); u_conv.u_stage.b_c0 = value("b_c0");
+    u_conv.u_stage.a_p = value("a_p");   u_conv.u_stage.b_p = value("b_p");
     u_conv.u_stage.h = value("h");       u_conv.u_stage.hold_c = value("hold_c");
     u_conv.u_stage.beta = value("beta"); u_conv.u_stage.out_clip = value("out_clip");
     u_conv.u_stage.ota_n = $rtoi(value("ota_n"));

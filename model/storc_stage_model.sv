@@ -20,6 +20,7 @@ module storc_stage_model import storc_rng::*; #(
   real a_g, b_g;                 // amplify gain
   real a_c1, a_c0, b_c1, b_c0;   // amplify output for zero input, D = 1 and D = 0
   real a_offset, b_offset;       // added output offset
+  real a_p, b_p;                 // added when the other set's amplify before took D = 1, taken off for 0
   real h, hold_c;                // hold gain and output offset
   real beta;                     // feedback factor while amplifying
   real out_clip;
@@ -40,6 +41,7 @@ module storc_stage_model import storc_rng::*; #(
   bit  ready;
   real cap_a, cap_b;                 // sampled differential voltage
   bit  dac_a, dac_b;                 // DAC latch
+  bit  after_amp, prev_d;            // the clock before was an amplify, and its decision
 
   // TABLES
   // Linear between points, held at the ends, x ascending (checked by the harness). Module arrays
@@ -128,6 +130,12 @@ module storc_stage_model import storc_rng::*; #(
     return y + lookup(SETTLE_TABLE, y);                                  // left at 55 ns
   endfunction
 
+  // After a hold, or an idle clock, no decision moved the other set's bottoms.
+  function automatic real memory(input real p);
+    if (!after_amp) return 0.0;
+    return prev_d ? p : -p;
+  endfunction
+
   function automatic real hold(input real v);
     real y;
     y = h * v + hold_c;
@@ -165,9 +173,13 @@ module storc_stage_model import storc_rng::*; #(
     if (!driven)    residue = 0.0;
     else if (a_hold) residue = hold(cap_a) + vn_hold_out * n_out;
     else if (b_hold) residue = hold(cap_b) + vn_hold_out * n_out;
-    else if (a_amp)  residue = amplify(ga, cap_a, dac_a ? c1a : c0a) + vn_amp_out * n_out;
-    else             residue = amplify(gb, cap_b, dac_b ? c1b : c0b) + vn_amp_out * n_out;
+    else if (a_amp)  residue = amplify(ga, cap_a, dac_a ? c1a : c0a) + memory(a_p) + vn_amp_out * n_out;
+    else             residue = amplify(gb, cap_b, dac_b ? c1b : c0b) + memory(b_p) + vn_amp_out * n_out;
     out = clip(residue);
+
+    // the other set's bottoms leave their reference for OUT while this one amplifies
+    after_amp = driven && !a_hold && !b_hold;
+    prev_d = a_amp ? dac_a : dac_b;
   end
 
   // END OF PH2

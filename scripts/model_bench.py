@@ -46,22 +46,34 @@ class Bad(Exception):
 # BLOCK SIMULATIONS
 def deck_text(deck, header, netlist, overrides=None):
     """The deck as signoff runs it: its title, the corner's header and the cells, then its body
-    without its own copy of a listed cell; .param overrides last."""
+    with the bench's own includes written in and without its copy of a listed cell; .param
+    overrides last."""
     lines = Path(ROOT / deck).read_text().splitlines()
     cells = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
-    body = []
-    for line in lines[1:]:
-        own = re.match(r"^\.include\s+\"?\$ROOT/spice/(\w+)\.spice\"?", line, re.I)
-        if own and own.group(1) in cells:
-            continue
-        if line.strip().lower() == ".end":
-            continue
-        body.append(line.replace("$ROOT", str(ROOT)))
-    text = [lines[0], f".include {header}", f".include {netlist}", *body]
+    text = [lines[0], f".include {header}", f".include {netlist}", *body_lines(lines[1:], cells, [deck])]
     for name, value in (overrides or {}).items():
         text.append(f".param {name}={value}")
     text.append(".end")
     return "\n".join(text) + "\n"
+
+
+def body_lines(lines, cells, chain):
+    body = []
+    for line in lines:
+        own = re.match(r"^\.include\s+\"?\$ROOT/spice/(\w+)\.spice\"?", line, re.I)
+        if own and own.group(1) in cells:
+            continue
+        bench = re.match(r"^\.include\s+\"?\$ROOT/(benches/[\w.]+\.inc)\"?\s*$", line, re.I)
+        if bench:
+            if bench.group(1) in chain:
+                raise Bad(f"{chain[-1]}: {bench.group(1)} includes itself")
+            inner = Path(ROOT / bench.group(1)).read_text().splitlines()
+            body += body_lines(inner, cells, chain + [bench.group(1)])
+            continue
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return body
 
 
 def figures_of(text):
@@ -112,44 +124,106 @@ def sample_header(header, seed, work):
 
 
 # MODEL PARAMETERS FROM THE BLOCK FIGURES
-STAGE_NEED = ["a_g", "b_g", "a_c1_mv", "a_c0_mv", "b_c1_mv", "b_c0_mv", "h", "hold_c_mv", "beta", "ocm_mv"]
+CONVERSIONS = 2          # of the offset deck
+CLOCKS = 12              # read in each: the hold (0) and the amplifies 1-11
+FIT_LIMIT = 1e-3         # V: a residue the fitted stage misses by more is a failed read or fit
+BOX = 0.6                # V: the residues fitted
+
+
+def deck_reads(fig):
+    """The offset deck's conversions: input, then (residue, decision, error 55 ns into PH2) of each
+    clock 0-11, in V."""
+    conversions = []
+    for c in range(CONVERSIONS):
+        try:
+            vin = fig[f"vin_{c}_mv"] * 1e-3
+            rows = []
+            for n in range(CLOCKS):
+                d = fig[f"dec_{c}_{n}"]
+                if d not in (0.0, 1.0):
+                    raise Bad(f"offset deck: decision dec_{c}_{n} = {d:g}")
+                rows.append((fig[f"res_{c}_{n}_mv"] * 1e-3, int(d), fig[f"e55_{c}_{n}_uv"] * 1e-6))
+        except KeyError as missing:
+            raise Bad(f"offset deck: no figure {missing.args[0]}") from None
+        conversions.append((vin, rows))
+    return conversions
+
+
+def fit_stage(fig, straighten=None):
+    """Hold gain and offset from the two holds; for each set, out = G in + (c1 if D else c0) +
+    (p if the other set's amplify before took D = 1, else -p), a least-squares fit to its amplifies
+    after an amplify, input and output within the box (a comparator far off can run a residue
+    out). straighten(y) undoes the model's droop on an output, where it has one."""
+    conversions = deck_reads(fig)
+    (v0, rows0), (v1, rows1) = conversions
+    if abs(v1 - v0) < 0.1:
+        raise Bad("offset deck: the two inputs are too close for the hold's gain")
+    h = (rows1[0][0] - rows0[0][0]) / (v1 - v0)
+    hold_c = rows0[0][0] - h * v0
+    lin = straighten or (lambda y: y)
+    steps = {"a": [], "b": []}
+    for _, rows in conversions:
+        for n in range(1, CLOCKS):
+            x = "b" if n % 2 else "a"
+            prev = rows[n - 1][1] if n > 1 else None
+            steps[x].append((rows[n - 1][0], rows[n][1], prev, lin(rows[n][0]), rows[n][0]))
+    found = {"h": h, "hold_c": hold_c}
+    for x, rows in steps.items():
+        steps[x] = [r for r in rows if abs(r[0]) <= BOX and abs(r[4]) <= BOX]
+        fit = [r for r in steps[x] if r[2] is not None]
+        for d in (0, 1):
+            for prev in (0, 1):
+                if not any(r[1] == d and r[2] == prev for r in fit):
+                    raise Bad(f"offset deck: set {x.upper()} never amplifies with D = {d} after D = {prev}")
+        a = np.array([[v, d, 1 - d, 2 * prev - 1] for v, d, prev, _, _ in fit])
+        y = np.array([r[3] for r in fit])
+        (g, c1, c0, p), *_ = np.linalg.lstsq(a, y, rcond=None)
+        found.update({f"{x}_g": g, f"{x}_c1": c1, f"{x}_c0": c0, f"{x}_p": p})
+    # the fit's largest miss over every amplify, the first after the hold too (no decision before it)
+    worst = 0.0
+    for x, rows in steps.items():
+        g, c1, c0, p = (found[f"{x}_{k}"] for k in ("g", "c1", "c0", "p"))
+        for v, d, prev, y, _ in rows:
+            memory = 0.0 if prev is None else (p if prev else -p)
+            worst = max(worst, abs(g * v + (c1 if d else c0) + memory - y))
+    if worst > FIT_LIMIT:
+        raise Bad(f"offset deck: the fitted stage misses a residue by {worst * 1e3:.3f} mV")
+    found["fit_err"] = worst
+    return found
 
 
 def settle_table(fig):
-    """(final output, signed error at 55 ns) of each amplify step of the offset deck, in V; its
-    hold steps (a_h...) settle with the larger feedback factor and are left out."""
-    rows = []
-    for key, value in fig.items():
-        match = re.match(r"^([ab]_\w+)_e55_uv$", key)
-        if match and not match.group(1).startswith("a_h"):
-            final = fig.get(f"{match.group(1)}_fin_mv")
-            if final is None:
-                raise Bad(f"offset deck: {key} without {match.group(1)}_fin_mv")
-            rows.append((final * 1e-3, value * 1e-6))
-    if len(rows) < 2:
+    """(final output, signed error 55 ns into PH2) of each amplify of the offset deck, in V,
+    ascending; the holds settle with the larger feedback factor and are left out."""
+    rows = sorted((out, e55) for _, reads in deck_reads(fig) for out, _, e55 in reads[1:])
+    table = []
+    for out, e55 in rows:
+        if not table or out - table[-1][0] > 1e-6:
+            table.append((out, e55))
+    if len(table) < 2:
         raise Bad("offset deck: fewer than two settling steps")
-    rows.sort()
-    return rows
+    return table
 
 
-def parameters(stage, ota, cmp, noise=None, cmp_noise=None):
-    params = {
-        "a_g": stage["a_g"], "b_g": stage["b_g"],
-        "a_c1": stage["a_c1_mv"] * 1e-3, "a_c0": stage["a_c0_mv"] * 1e-3,
-        "b_c1": stage["b_c1_mv"] * 1e-3, "b_c0": stage["b_c0_mv"] * 1e-3,
-        "h": stage["h"], "hold_c": stage["hold_c_mv"] * 1e-3,
-        "beta": stage["beta"], "out_clip": OUT_CLIP, "mim_unit_sigma": MIM_UNIT_SIGMA,
+def parameters(stage, ota, cmp, noise=None, cmp_noise=None, beta=None):
+    """stage: fit_stage's constants; beta: the amplify's feedback factor (noise deck), needed only
+    with the OTA's gain table."""
+    params = {k: stage[k] for k in ("a_g", "b_g", "a_c1", "a_c0", "b_c1", "b_c0", "a_p", "b_p", "h", "hold_c")}
+    # no OTA table: a flat gain, where the feedback factor drops out
+    if ota and beta is None:
+        raise Bad("the OTA's gain table needs the feedback factor")
+    params.update({
+        "beta": beta if ota else 1.0, "out_clip": OUT_CLIP, "mim_unit_sigma": MIM_UNIT_SIGMA,
         # the comparator bench gives the input where D turns to 1: D = (v + cmp_off) > 0
         "cmp_off": -cmp["offset_mv"] * 1e-3,
         "vn_track": 0.0, "vn_hold_out": 0.0, "vn_amp_out": 0.0, "cmp_vn": 0.0,
-    }
-    # no OTA table: a flat gain, so no droop beyond what G and the constants carry at their levels
+    })
     gains = [ota[f"gain_vod_{i}_db"] for i in range(len(OTA_VOD))] if ota else [FLAT_GAIN_DB] * len(OTA_VOD)
     params["ota_n"] = len(OTA_VOD)
     for i, (vod, gain) in enumerate(zip(OTA_VOD, gains)):
         params[f"ota_vout_{i}"] = vod
         params[f"ota_gain_db_{i}"] = gain
-    table = settle_table(stage)
+    table = stage["settle"]
     params["settle_n"] = len(table)
     for i, (final, error) in enumerate(table):
         params[f"settle_vout_{i}"] = final
@@ -161,6 +235,23 @@ def parameters(stage, ota, cmp, noise=None, cmp_noise=None):
     if cmp_noise is not None:
         params["cmp_vn"] = cmp_noise["cmp_vn_uv"] * 1e-6
     return params
+
+
+def droop_undoer(ota, beta):
+    """The inverse of the model's droop, y - y (e(y) - e(0)) with e = 1/(beta A(y)), on the OTA's
+    gain table."""
+    gains = [ota[f"gain_vod_{i}_db"] for i in range(len(OTA_VOD))]
+
+    def error(y):
+        return 1.0 / (beta * 10.0 ** (float(np.interp(y, OTA_VOD, gains)) / 20.0))
+
+    def undo(y):
+        x = y
+        for _ in range(4):
+            x = y / (1.0 - (error(x) - error(0.0)))
+        return x
+
+    return undo
 
 
 def write_params(path, params):
@@ -202,45 +293,72 @@ def environment():
         raise Bad(f"{missing.args[0]} is not set: run through signoff") from None
 
 
+NOISE_NEED = ["beta", "vn_track_uv", "vn_hold_out_uv", "vn_amp_out_uv", "vn_conv_uv"]
+
+
 def stage_figures(work, header, netlist, with_ota=True):
-    stage = run_spice("offset", "benches/offset.sp", work, header, netlist, need=STAGE_NEED)
-    ota = None
+    """The stage's constants fitted to the offset deck's conversions, the OTA's table about the
+    converter's output common mode with the amplify's feedback factor, and the comparator."""
+    deck = run_spice("offset", "benches/offset.sp", work, header, netlist, need=["ocm_mv"])
+    ota = noise = None
     if with_ota:
-        # the OTA's table about the stage's own output common mode
-        target = stage["ocm_mv"] * 1e-3
+        target = deck["ocm_mv"] * 1e-3
         ota = run_spice("ota", "benches/ota.sp", work, header, netlist,
                         {"ocm_set": 1, "ocm_target": f"{target:.6g}"},
                         need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))] + ["ocm_mv"])
-        if abs(ota["ocm_mv"] - stage["ocm_mv"]) > 1.0:
-            raise Bad(f"ota: output common mode {ota['ocm_mv']:.2f} mV, not the stage's {stage['ocm_mv']:.2f} mV")
+        if abs(ota["ocm_mv"] - deck["ocm_mv"]) > 1.0:
+            raise Bad(f"ota: output common mode {ota['ocm_mv']:.2f} mV, not the converter's {deck['ocm_mv']:.2f} mV")
+        noise = run_spice("noise", "benches/noise.sp", work, header, netlist, need=NOISE_NEED)
+        beta = noise["beta"]
+    stage = fit_stage(deck, droop_undoer(ota, beta) if ota else None)
+    stage["settle"] = settle_table(deck)
+    stage["ocm_mv"] = deck["ocm_mv"]
     cmp = run_spice("cmp", "benches/cmp.sp", work, header, netlist, need=["offset_mv"])
-    return stage, ota, cmp
+    return stage, ota, noise, cmp
 
 
 def offset_sigma(work, header, netlist):
-    """Sigma of each set's output offset over fixed-seed mismatch samples of the zero-input deck."""
-    offsets = {"a": [], "b": []}
+    """Sigma of each set's output offset over fixed-seed mismatch samples of the zero-input deck,
+    and the samples where the DAC did not take a forced bit."""
+    figures = {}
     for seed in range(1, OFFSET_SAMPLES + 1):
-        fig = run_spice(f"offset_sample{seed}", "benches/offset.sp", work,
-                        sample_header(header, seed, work), netlist, {"zero_only": 1},
-                        need=["a_out_offset_mv", "b_out_offset_mv"])
+        figures[seed] = run_spice(f"offset_sample{seed}", "benches/offset.sp", work,
+                                  sample_header(header, seed, work), netlist, {"zero_only": 1},
+                                  need=["force_lost"])
+    return sample_offsets(figures)
+
+
+def sample_offsets(figures):
+    """{seed: the zero-input deck's figures} -> ({set: (mean, sigma)}, [seeds whose DAC lost a
+    forced bit]). Such a sample has no offset to give and is listed; every other must give both."""
+    offsets = {"a": [], "b": []}
+    lost = []
+    for seed, fig in sorted(figures.items()):
+        if fig.get("force_lost", 0) != 0:
+            lost.append(seed)
+            continue
+        if "a_out_offset_mv" not in fig or "b_out_offset_mv" not in fig:
+            raise Bad(f"offset_sample{seed}: no offset figures")
         offsets["a"].append(fig["a_out_offset_mv"] * 1e-3)
         offsets["b"].append(fig["b_out_offset_mv"] * 1e-3)
-    return {x: (float(np.mean(v)), float(np.std(v, ddof=1))) for x, v in offsets.items()}
+    if len(offsets["a"]) < OFFSET_SAMPLES - 3:
+        raise Bad(f"only {len(offsets['a'])} of {len(figures)} offset samples took their forced bits")
+    return {x: (float(np.mean(v)), float(np.std(v, ddof=1))) for x, v in offsets.items()}, lost
 
 
 def bench_model(args):
     header, netlist, work = environment()
-    stage, ota, cmp = stage_figures(work, header, netlist)
-    noise = run_spice("noise", "benches/noise.sp", work, header, netlist,
-                      need=["vn_track_uv", "vn_hold_out_uv", "vn_amp_out_uv", "vn_conv_uv"])
+    stage, ota, noise, cmp = stage_figures(work, header, netlist)
     cmp_noise = run_spice("cmp_noise", "benches/cmp_noise.sp", work, header, netlist, need=["cmp_vn_uv"])
-    params = parameters(stage, ota, cmp, noise, cmp_noise)
+    params = parameters(stage, ota, cmp, noise, cmp_noise, beta=noise["beta"])
     params_file = work / "model.params"
     write_params(params_file, params)
-    for key in ("a_g", "b_g", "a_c1", "a_c0", "b_c1", "b_c0", "h", "cmp_off", "vn_track", "vn_hold_out",
-                "vn_amp_out", "cmp_vn"):
+    for key in ("a_g", "b_g", "a_c1", "a_c0", "b_c1", "b_c0", "a_p", "b_p", "h", "hold_c", "beta", "cmp_off",
+                "vn_track", "vn_hold_out", "vn_amp_out", "cmp_vn"):
         print(f"param_{key} = {params[key]:.6g}")
+    for x in "ab":
+        print(f"stage_{x}_out_offset_mv = {(stage[f'{x}_c1'] + stage[f'{x}_c0']) / 2 * 1e3:.4f}")
+    print(f"stage_fit_err_mv = {stage['fit_err'] * 1e3:.4f}")
     print(f"stage_vn_conv_uv = {noise['vn_conv_uv']:.2f}")
     print(f"stage_ocm_mv = {stage['ocm_mv']:.2f}")
 
@@ -279,10 +397,14 @@ def box(params_file, work, tag, **plus):
 def bench_offset(args):
     """The stage's random offset from fixed-seed samples, and the residue box with it at +-3 sigma."""
     header, netlist, work = environment()
-    stage, ota, cmp = stage_figures(work, header, netlist)
+    stage, ota, noise, cmp = stage_figures(work, header, netlist)
     params_file = work / "model.params"
-    write_params(params_file, parameters(stage, ota, cmp))
-    sigma = offset_sigma(work, header, netlist)
+    write_params(params_file, parameters(stage, ota, cmp, beta=noise["beta"]))
+    sigma, lost = offset_sigma(work, header, netlist)
+    print(f"offset_samples = {OFFSET_SAMPLES - len(lost)}")
+    print(f"force_lost_samples = {len(lost)}")
+    for seed in lost:
+        print(f"force_lost_seed_{seed} = 1")
     for x in "ab":
         print(f"{x}_out_offset_mean_mv = {sigma[x][0] * 1e3:.4f}")
         print(f"{x}_out_offset_sigma_mv = {sigma[x][1] * 1e3:.4f}")
@@ -316,9 +438,8 @@ def deck_header(header, work):
 def bench_agree(args):
     """After the converter bench: the model at the same corner converts the inputs that the
     transistors converted, noise off and AVG = 0 as in the transistor run. The converter's netlist
-    holds no OTA of its own (the drawn stage is flat), so the OTA's gain table is left out: G and the
-    residue constants carry the finite gain at the levels where the offset deck reads them, and the
-    droop between those levels is under 0.1 mV (model bench's table)."""
+    holds no OTA of its own (the drawn stage is flat), so the OTA's gain table is left out: the
+    constants fitted to the offset deck's residues carry the finite gain over the swing."""
     header, netlist, work = environment()
     header = deck_header(header, work)
     log = Path(args.log) if args.log else work / "run.log"
@@ -330,7 +451,7 @@ def bench_agree(args):
         raise Bad(f"{log}: no CONV rows")
     model_work = work / "model"
     model_work.mkdir(exist_ok=True)
-    stage, ota, cmp = stage_figures(model_work, header, netlist, with_ota=False)
+    stage, ota, _, cmp = stage_figures(model_work, header, netlist, with_ota=False)
     params_file = model_work / "model.params"
     write_params(params_file, parameters(stage, ota, cmp))
     inputs = model_work / "inputs.txt"

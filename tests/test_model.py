@@ -147,6 +147,36 @@ def test_box_full_reference_leaves(built, tmp_path, cmp_off):
     assert box(tmp_path, CASES / "model_full_reference.params", cmp_off) > 0.6
 
 
+def memory_residue(params, vin, cmp_off):
+    """The largest |residue| of one conversion of an ideal-gain stage, from the model's equations."""
+    k = {}
+    for line in params.read_text().splitlines():
+        words = line.split("#")[0].split()
+        if len(words) == 2:
+            k[words[0]] = float(words[1])
+    v = k["h"] * vin + k["hold_c"]
+    worst, prev = abs(v), None
+    for n in range(1, 12):
+        x = "b" if n % 2 else "a"
+        d = v + cmp_off > 0
+        memory = 0.0 if prev is None else (k[f"{x}_p"] if prev else -k[f"{x}_p"])
+        v = k[f"{x}_g"] * v + (k[f"{x}_c1"] if d else k[f"{x}_c0"]) + memory
+        worst, prev = max(worst, abs(v)), d
+    return worst
+
+
+@pytest.mark.parametrize("sim", ["verilator", "icarus"])
+def test_decision_memory(built, tmp_path, sim):
+    # +20.3 mV held to 19.94 mV, D1 wrong at -20 mV: the memory of D1 = 0 lifts the next residue
+    params = CASES / "model_memory.params"
+    _, log, rows = simulate(sim, tmp_path, params, "box", "+box_lo=0.0203", "+box_hi=0.0203", "+box_n=1",
+                            "+cmp_off=-0.02")
+    expected = memory_residue(params, 0.0203, -0.02)
+    assert expected == pytest.approx(0.597465, abs=2e-6)
+    assert rows[0][1] == pytest.approx(expected, abs=1e-7), log
+    assert memory_residue(IDEAL, 0.0203, -0.02) < expected - 3e-4
+
+
 @pytest.mark.parametrize("sim", ["verilator", "icarus"])
 @pytest.mark.parametrize("params, message", [
     (CASES / "model_missing_key.params", "hold_c missing"),
