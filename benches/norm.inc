@@ -1,6 +1,7 @@
 .control
 * SCHEDULE: nidle idle clocks, then nconv conversions from their clock 12 as storc_seq's NORM
-* runs them; conversion c takes D1 from the comparator (force1[c] < 0) or forced to force1[c]
+* runs them; conversion c takes D(n) from the comparator where force[12 c + n] < 0, else forced to
+* it through FORCE_EN and FORCE_BIT
 compose t_a_rst     values 1 1 0 0 1 1 0
 compose t_a_trkin1  values 0 0 1 0 0 0 0
 compose t_a_trkin   values 0 1 1 0 0 0 0
@@ -16,10 +17,7 @@ compose t_b_trkzero values 0 0 0 0 0 0 0
 compose t_b_hold    values 0 0 0 0 0 0 0
 compose t_b_amp     values 0 0 0 0 1 1 0
 compose t_ota_hold2 values 1 1 1 0 0 0 0
-compose t_force_en  values 0 0 0 0 2 0 0
-compose t_force_bit values 0 0 0 0 3 0 0
-* a role's level in each class of clock (idle, 12, 13-15, 0, 1, 3-11 odd, 2-10 even); 2 and 3:
-* the force of D1 and its bit
+* a role's level in each class of clock: idle, 12, 13-15, 0, 1, 3-11 odd, 2-10 even
 let nj = nidle + 16 * nconv
 let nseq = vector(nj)
 let conv = vector(nj)
@@ -55,26 +53,29 @@ while j < nj
   end
   let j = j + 1
 end
-foreach role a_rst a_trkin1 a_trkin a_trkout a_trkzero a_hold a_amp b_rst b_trkin1 b_trkin b_trkout b_trkzero b_hold b_amp ota_hold2 force_en force_bit
+foreach role a_rst a_trkin1 a_trkin a_trkout a_trkzero a_hold a_amp b_rst b_trkin1 b_trkin b_trkout b_trkzero b_hold b_amp ota_hold2
   let tab = t_{$role}
   let r_{$role} = vector(nj)
   let j = 0
   while j < nj
     let k = cls[j]
-    let v = tab[k]
-    if v > 1.5
-      let c = conv[j]
-      let f = force1[c]
-      let v = 0
-      if (tab[k] < 2.5) & (f > -0.5)
-        let v = 1
-      end
-      if (tab[k] > 2.5) & (f > 0.5)
-        let v = 1
-      end
-    end
-    let r_{$role}[j] = v
+    let r_{$role}[j] = tab[k]
     let j = j + 1
   end
+end
+let r_force_en = 0 * vector(nj)
+let r_force_bit = 0 * vector(nj)
+let j = 0
+while j < nj
+  let n = nseq[j]
+  if (n > 0.5) & (n < 11.5)
+    let c = conv[j]
+    let f = force[12 * c + n]
+    if f > -0.5
+      let r_force_en[j] = 1
+      let r_force_bit[j] = f
+    end
+  end
+  let j = j + 1
 end
 .endc

@@ -4,13 +4,21 @@
 .csparam zero_only={zero_only}
 .include "$ROOT/benches/driven.inc"
 .control
-* two conversions, the comparator deciding: every set amplifies with D = 0 and 1 after the other
-* set's D = 0 and 1, over most of the residue range
+* two conversions with every decision forced as an ideal stage takes it: each set amplifies with
+* D = 0 and 1 after the other set's D = 0 and 1 within the first five amplifies, residues 50 mV or
+* more from a decision's threshold, so that the comparator's offset plays no part
 let nidle = 2
 let nconv = 2
-let force1 = 0 * vector(2) - 1
-compose vin values 0.37 0.41
+compose vin values 0.12 0.34
 let vin[1] = -vin[1]
+compose forced values 1 0 0 1 1 0 1 1 0 0 0 0 0 1 1 0 1 0 1 0 1 0
+let force = 0 * vector(24) - 1
+let n = 0
+while n < 11
+  let force[1 + n] = forced[n]
+  let force[13 + n] = forced[11 + n]
+  let n = n + 1
+end
 .endc
 .include "$ROOT/benches/norm.inc"
 .control

@@ -193,9 +193,10 @@ def fit_stage(fig, straighten=None):
 
 
 def settle_table(fig):
-    """(final output, signed error 55 ns into PH2) of each amplify of the offset deck, in V,
-    ascending; the holds settle with the larger feedback factor and are left out."""
-    rows = sorted((out, e55) for _, reads in deck_reads(fig) for out, _, e55 in reads[1:])
+    """(final output, signed error 55 ns into PH2) of each amplify of the offset deck inside the
+    box, in V, ascending; the holds settle with the larger feedback factor and are left out."""
+    rows = sorted((reads[n][0], reads[n][2]) for _, reads in deck_reads(fig) for n in range(1, CLOCKS)
+                  if abs(reads[n][0]) <= BOX and abs(reads[n - 1][0]) <= BOX)
     table = []
     for out, e55 in rows:
         if not table or out - table[-1][0] > 1e-6:

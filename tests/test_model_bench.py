@@ -147,6 +147,15 @@ def test_settle_table_ascends_without_the_holds():
     assert all(e == pytest.approx(-50.0 * out * 1e-6) for out, e in table)
 
 
+def test_settle_table_keeps_to_the_box():
+    fig = deck_figures()
+    fig["res_1_11_mv"], fig["e55_1_11_uv"] = 1218.0, 3000.0
+    fig["res_0_4_mv"] = -610.0
+    table = mb.settle_table(fig)
+    # clock 11 of conversion 1 out, and clocks 4 and 5 of conversion 0 (out of and into -610 mV)
+    assert len(table) == 19 and max(abs(out) for out, _ in table) <= 0.6
+
+
 def stage_constants():
     stage = dict(KNOWN)
     stage["settle"] = [(-0.558, -30e-6), (0.3, 12e-6), (0.559, 25e-6)]
