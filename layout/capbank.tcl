@@ -83,10 +83,11 @@ proc draw_storc_capbank {} {
 
     # ARRAY: WHO SITS WHERE
     # group of each active column a (0..15), left to right. A column's top strip couples to its
-    # left neighbour's bottom tracks, so the right half repeats the left with P and N swapped:
-    # every A-B neighbour pair then appears in both polarities; the one unmatched pair is AP-AP
-    # at the centre. P and N of a set keep their linear centroids within 0.04 pitch.
-    set order {AN AP BN BP BN BP AN AP AP AN BP BN BP BN AP AN}
+    # left neighbour's bottom tracks, about 1.4 fF a track. Each group has one column beside the
+    # other set's side P and one beside its side N: the other set's bottoms, which its decision
+    # moves between VREFP and VREFN, then couple into each top from both sides and cancel in the
+    # differential output. Each group's four columns have their centroid on the centre line.
+    set order {AN BN BP AP AP BP BN AN AP BN BP AN AN BP BN AP}
     # role of a column in its group: 0 inner left, 1 inner right, 2 outer left, 3 outer right
     foreach g {AP AN BP BN} {
         set lcols {}; set rcols {}
