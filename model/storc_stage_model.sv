@@ -177,7 +177,7 @@ module storc_stage_model import storc_rng::*; #(
     else             residue = amplify(gb, cap_b, dac_b ? c1b : c0b) + memory(b_p) + vn_amp_out * n_out;
     out = clip(residue);
 
-    // the other set's bottoms leave their reference for OUT while this one amplifies
+    // this clock's decision, for the next amplify's memory term
     after_amp = driven && !a_hold && !b_hold;
     prev_d = a_amp ? dac_a : dac_b;
   end
