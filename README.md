@@ -24,30 +24,30 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 ## Results
 
 One line a row of the specification: its limit, the worst figure over the four corners (tt, ss_cold,
-ss_hot, ff_hot) and over the five crossings where signoff/storc_crossings.toml runs the row's bench,
-the view and signoff's status. Written by `make datasheet` (scripts/datasheet.py) from CI on a clean
-clone, commit fbf1936. The views: "extracted" is the drawn stage's merged Magic extraction with the
+ss_hot, ff_hot) and over the crossings where signoff/storc_crossings.toml (five) or
+signoff/storc_box.toml (ff's two) runs the row's bench, the view and signoff's status. Written by `make datasheet` (scripts/datasheet.py) from CI on a clean
+clone, commit 88f7c1b. The views: "extracted" is the drawn stage's merged Magic extraction with the
 other blocks as schematics; "transistors" the whole converter in ngspice with the logic in d_cosim;
-"model" the real-number model with its parameters from block simulations of the extracted stage in
-the same run. Each figure per corner, power by block, area, plots and timing:
+"model" the real-number model in the same run, its stage constants fitted to two conversions of the
+analog part on transistors with the extracted stage, its other parameters from block simulations. Each figure per corner, power by block, area, plots and timing:
 [doc/datasheet.md](doc/datasheet.md).
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
 | row | limit | worst at the corners | worst at the crossings | unit | view | bench | status |
 |---|---|---|---|---|---|---|---|
-| main_typ | at most 2 | 0.595 (tt) |  | LSB | transistors, stage extracted | adc | met |
-| main_all | at most 2 | 0.595 (tt) |  | LSB | transistors, stage extracted | adc | met |
-| power | at most 2.5 | 1.4529 (tt) |  | mW | transistors, stage extracted | adc | met |
+| main_typ | at most 2 | 0.676 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| main_all | at most 2 | 0.676 (tt) |  | LSB | transistors, stage extracted | adc | met |
+| power | at most 2.5 | 1.4524 (tt) |  | mW | transistors, stage extracted | adc | met |
 | agree | at most 2 | 1 (tt) |  | LSB | model and transistors | adc | met |
-| dnl | at most 0.5 | 0.3814 (ff_hot) |  | LSB | model | model | met |
-| sndr | at least 56 | 59.08 (ff_hot) |  | dB | model | model | met |
-| box | at most 0.6 | 0.59849 (tt) |  | V | model | model | met |
-| sfdr | at least 70 | 81.53 (ss_hot) |  | dB | model | model | met (stretch) |
-| inl | at most 0.5 | 0.3946 (tt) |  | LSB | model | model | met (stretch) |
-| settle | at most 0.59 | 0.3299 (ss_hot) |  | mV | extracted | settle | met |
+| dnl | at most 0.5 | 0.3853 (ff_hot) |  | LSB | model | model | met |
+| sndr | at least 56 | 59.18 (ff_hot) |  | dB | model | model | met |
+| box | at most 0.6 | 0.59814 (ff_hot) |  | V | model | model | met |
+| sfdr | at least 70 | 80.81 (ff_hot) |  | dB | model | model | met (stretch) |
+| inl | at most 0.5 | 0.3 (tt) |  | LSB | model | model | met (stretch) |
+| settle | at most 0.59 | 0.3088 (ss_hot) |  | mV | extracted | settle | met |
 | ota_gain | at least 66 | 72.34 (ss_hot) | 68.984 (x_ss_hot_plo) | dB | schematic | ota | met |
 | cmp_offset | at most 5 | 2.8576 (tt, sigma of 30 samples) | 2.911 (x_ss_cold_plo, sigma of 30 samples) | mV | schematic | cmp | met |
-| noise | at most 150 | 128.46 (ff_hot) | 131.6 (x_ss_hot_plo) | uV | extracted | noise | met |
+| noise | at most 150 | 128.39 (ff_hot) | 131.54 (x_ss_hot_plo) | uV | extracted | noise | met |
 | loop_dm | at least 60 | 64.491 (ss_cold) | 62.192 (x_ss_cold_plo) | deg | schematic | loop | met |
 | loop_cm | at least 45 | 79.513 (ss_cold) | 80.12 (x_ss_cold_plo) | deg | schematic | loop | met |
 | startup | at most 5 | 1.009 (ss_cold) | 1.007 (x_ff_cold_phi) | us | schematic | bias | met |
@@ -57,18 +57,20 @@ the same run. Each figure per corner, power by block, area, plots and timing:
 | flow_route | at most 0 | 0 (tt) |  |  | routed logic | flow | met |
 | flow_slow | at least 0 | 0.5518 (tt) |  | ns | routed logic | flow | met |
 | flow_fast | at least 0 | 0.1819 (tt) |  | ns | routed logic | flow | met |
+| box_forced | at most 0.6 | 0.59734 (ff_hot) | 0.59731 (x_ff_hot_lv_plo) | V | transistors, stage extracted | box | met |
 | loop_cm_held | at least 45 | 79.513 (ss_cold) |  | deg | schematic | loop | met |
-| output_cm | at most 10 | 6.3249 (ff_hot) | 5.7506 (x_ss_cold_plo) | mV | transistors, stage extracted | ocm | met |
+| output_cm | at most 10 | 6.3229 (ff_hot) | 5.7447 (x_ss_cold_plo) | mV | transistors, stage extracted | ocm | met |
 | dac_errors | at most 0 | 0 (tt) |  |  | transistors, stage extracted | adc | met |
-| stage_offset | at most 0.5 | 0.8635 (tt) |  | mV | extracted | model_offset | missed (stretch) |
-| box_3sigma | at most 0.6 | 1.7656 (tt) |  | V | model | model_offset | missed (stretch) |
-| stage_settle | at most 0.59 | 0.2756 (ss_hot) | 0.288 (x_ff_cold_phi) | mV | extracted | stage | met |
+| stage_offset | at most 0.5 | 0.7224 (tt) |  | mV | extracted | model_offset | missed (stretch) |
+| box_3sigma | at most 0.6 | 1.7631 (tt) |  | V | model | model_offset | missed (stretch) |
+| stage_settle | at most 0.59 | 0.258 (ss_hot) | 0.2733 (x_ff_cold_phi) | mV | extracted | stage | met |
 <!-- end of the table -->
 
 Also in CI: storc_stage drawn, DRC clean and LVS matched (signoff/storc_stage.toml); the planted
 faults caught (two in circuits, one in the model's comparator, one in the layout, one in the logic).
 Not met, in signoff/pending with their best figures: the stretch rows stage_offset and box_3sigma,
-and the plan's aim for the hold's noise.
+and the plan's aim for the hold's noise. Found and listed there, with no row: storc_drv's force-bit
+latch drops a held 1 in 1 of the 30 mismatch samples at tt.
 
 ## Set-up and the two commands
 
@@ -85,8 +87,9 @@ means that everything that failed is on the pending list (signoff/pending).
 locked rows: the converter, its blocks and the model at four corners, the stage as the project's
 merge of its Magic extraction), signoff/storc_stage.toml (the drawn stage, kind analog, its locked
 limits: DRC, LVS, extraction, the stage bench on the extraction, the planted layout fault) and
-signoff/storc_crossings.toml (the project's own rows at the crossings, the stage extracted). Each
-prints its own verdict. `make all` draws the stage with Magic (`make layout`), extracts and merges it
+signoff/storc_crossings.toml (the project's own rows at the crossings, the stage extracted) and
+signoff/storc_box.toml (the box on transistors at ff's supply and temperature crossings). Each prints
+its own verdict. `make all` draws the stage with Magic (`make layout`), extracts and merges it
 (`make stage-extracted`) and builds the model and the ctrl bench (`make model ctrl-build`,
 Verilator). Outside CI: `make printed` (tg, clk and drv, which no row runs), `make adc-mismatch` (the
 converter with fixed-seed mismatch samples) and `make datasheet` (doc/plots and the two tables, from
@@ -108,11 +111,11 @@ alone took 22.0 minutes (1,318 s), exit 0, with the same verdicts and figures.
 | spice/ | storc_drv.spice (the switch drivers: role and DAC latches and gates of the project's own, hand-written, 348 MOS) and the levels above: storc_stage.spice (the residue stage), storc_adc.spice (the converter's analog part) |
 | rtl/ | the logic, synthesisable SystemVerilog, one module a file; storc_logic_top.v is the d_cosim wrapper |
 | model/ | the real-number model of the stage and the comparator (SystemVerilog), its harness around the logic, the ctrl bench (storc_ctrl_tb.sv) and their Verilator mains |
-| benches/ | plain ngspice decks, run through the configurations in signoff/ |
+| benches/ | plain ngspice decks, run through the configurations in signoff/; the .inc files are shared parts of decks (converter.inc: the converter with its logic; driven.inc, norm.inc, roles.inc, levels.inc, reads.inc, boxrun.inc: the analog part with the logic's roles from PWL sources, for the offset and box benches) |
 | scripts/ | measurements (Python), the model bench (model_bench.py: block simulations, then the model), the extraction's merge, the schematic generator |
 | layout/ | Magic Tcl, one script a block: tg.tcl, capbank.tcl (both capacitor sets and their switches), ota.tcl, cmfb.tcl, stage.tcl (placement and wiring of storc_stage); draw.tcl and common.tcl drive them (`make layout` writes build/layout/storc_stage.gds) |
 | flow/ | storc_logic through the stock ORFS flow on sky130hd: config.mk, the SDC, run.sh (the flow bench) and judge.tcl (timing, area and power of the routed block, one openroad run a corner) |
 | tests/ | pytest tests of the scripts, the logic and the model; tests/logic/ the Icarus logic bench and reset test; tests/faults/ planted faults; tests/cases/ inputs written here |
-| signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); pending |
+| signoff/ | storc.toml (benches, cells, faults) with the locked storc.limits.toml; storc_stage.toml (the drawn stage) with the locked storc_stage.limits.toml; storc_crossings.toml (the project's rows at the crossings); storc_box.toml (row x_box_forced at ff's crossings); pending |
 | sweeps/ | configurations of runs too long for CI (adc_mismatch.toml: `make adc-mismatch`) |
 | doc/ | datasheet.md (with plots/, written by scripts/datasheet.py), change record, design notes, review table (review.md), the logic's schedule and arithmetic (logic.md), design_review.rst (cases of the second review of the plan), storc_stage_layout.png (scripts/layout_png.py) and storc_logic_layout.png (scripts/flow_png.py) |

@@ -10,7 +10,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | 15-bit pipeline of 1-bit stages behind a sample-and-hold (sections 3.1, 6.1.1) | one stage reused every clock: a cyclic converter, two capacitor sets alternating; set A's hold into set B in clock 0 is the sample-and-hold | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
 | 2.4 um BiCMOS, bipolar amplifiers (chapter 6) | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode holds >= 66 dB over +-0.3 V per side without a second stage once its cascode gates come from wide-swing replicas: least 69.1 dB over the four corners and five crossings (ota bench, schematic, CI; the first cut, with I*R cascode biases, fell to 60.3 dB at a crossing, review L1) |
 | larger swing and reference (section 6.1) | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | the cascodes' headroom at 1.71 V |
-| C1 = C2, DAC step G*Vref/2 (sections 6.3, 4.7) | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the comparator-offset tolerance of 21.4 mV that the box row needs (plan, P1) |
+| C1 = C2, DAC step G*Vref/2 (sections 6.3, 4.7) | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the box row's comparator-offset tolerance: with ideal ratios the residue stays inside ±0.6 V up to (2 - G) Vref/G = 21.4 mV, the most radix 1.93 allows (plan, P1); the drawn stage with its wiring keeps 20.9 mV at ff_hot, its worst corner, and 21.0-21.4 mV at the others (the model on CI's parameters of commit 88f7c1b, the offset searched to 0.05 mV) |
 | capacitors sized for 15 bits (section 6.4.3) | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C: 72 uV for A's sample | 10 bits: the stage's 150 uV row and the cascade's 180 uV budget in the SNDR row (plan, Noise); larger sets cost the OTA settling current |
 | comparator offset handled by redundancy (section 4.5) | the same, plus three extra decisions in calibration conversions and averaging over 2^AVG | plan, R7 and R8 |
 
@@ -37,5 +37,6 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | every logic output reaches the analog blocks through a kit cell (inverter or buffer) | through a role latch of storc_drv's own gates (its transmission gate into an inverter), still never straight from a bridge; the bench's 500 ohm stands for the logic's output driver | the kit cells left storc_drv (row above) |
 | CAL starts a recalibration | CAL is a level, read through two flops at the end of clock 13 of each conversion; it must stay high until CAL_BUSY rises (up to 19 clocks) | the next conversion is chosen in clock 14 (storc_seq), so a request is taken at one place in the schedule |
 | the logic's power not budgeted (plan: 2.1 mW of analog blocks) | storc_logic on sky130_fd_sc_hd, its power from a gate-level simulation of the routed netlist (flow bench) | the power row judges the analog part on transistors, with the logic in d_cosim; the logic's figure is reported beside it in the datasheet |
-| sets A and B and sides P and N interleaved in the array (plan, Layout) | columns AN AP BN BP BN BP AN AP \| AP AN BP BN BP BN AP AN: the right half repeats the left with P and N swapped | a column's top plates couple to its left neighbour's bottom tracks; the mirrored order put A's N tops beside B's P bottoms only (review D1; 2.5-2.9 fF against 0.1) |
+| sets A and B and sides P and N interleaved in the array (plan, Layout) | columns AN BN BP AP AP BP BN AN \| AP BN BP AN AN BP BN AP: each group has one column beside the other set's side P and one beside its side N, its centroid on the centre line | a column's top plates couple to its left neighbour's bottom tracks, about 1.4 fF a track, and the other set's bottoms move with its decision while a set amplifies: coupled from both sides they cancel in the differential output, where from the opposite side alone they raised G by 0.2 % and added 0.7-0.8 mV by that decision (review D1, design notes) |
+| the model's parameters from block simulations of the stage (plan, Verification map) | the stage's gains, residue constants and the other set's decision term fitted to two conversions of storc_adc on transistors driven as the logic drives it (offset bench, every decision forced); the OTA's table, noise and comparator from block simulations | the stage alone under ideal controls read G about 0.1 % low at ff_hot and could not show the other set's decision, so the model held a box that the converter left (design notes) |
 | VCMB from a replica of the CMFB sinks (plan, storc_cmfb) | three 6/1 fingers at 8.3 uA (25 uA at tt), the density of the drawn OTA's sinks | the sinks run at 8.3 uA a finger since the tail went to 34 units; the output common mode stays within 6.3 mV of VCM at the corners and crossings (ocm bench, review D4) |

@@ -12,10 +12,11 @@ PhD thesis, MIT, 1994, sections 4.4 and 4.7; the departures from it are in
 ## Features
 - 10 bits at 500 kS/s from an 8 MHz clock; one word every 16 clocks, offset binary (512 at 0 V)
 - self-calibration after reset and on the CAL pin; averaging of 2^AVG measurements, AVG[2:0] a pin
-- calibration tolerant of comparator offset: the residue keeps inside ±0.6 V with ±20 mV of it
+- calibration tolerant of comparator offset: the residue keeps inside ±0.6 V with ±20 mV of it, in the
+  model and on transistors
 - one folded-cascode OTA with switched-capacitor common-mode feedback, two alternating MIM sets
 - constant-gm bias with start-up; non-overlapping clocks generated on chip
-- 1.71 to 1.89 V, -40 to 85 C; 1.44 mW of analog blocks and about 0.45 mW of logic at typical
+- 1.71 to 1.89 V, -40 to 85 C; 1.45 mW of analog blocks and about 0.45 mW of logic at typical
 
 ## Block diagram
 
@@ -66,38 +67,41 @@ are internal (doc/logic.md).
 ## Specification
 
 Every row of the specification at the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C; ss_hot:
-1.71 V, 85 C; ff_hot: 1.89 V, 85 C; passives high at ss, low at ff), and at the five crossings of
+1.71 V, 85 C; ff_hot: 1.89 V, 85 C; passives high at ss, low at ff), at the five crossings of
 signoff/storc_crossings.toml (1.71 V; process, temperature and passives at opposite extremes) where
-that configuration runs the row's bench. The views:
+that configuration runs the row's bench, and, for box_forced, at the two crossings of ff in
+signoff/storc_box.toml (1.71 V and 85 C; 1.89 V and -40 C; passives low). The views:
 - "extracted": storc_stage as drawn (layout/), its Magic extraction with fingers and MIM units
   merged (scripts/merge_extraction.py), the other blocks as schematics with estimated wire loads;
 - "transistors": the whole converter in ngspice, every analog block at transistor level, the logic
   in d_cosim (Verilator);
-- "model": the real-number SystemVerilog model (model/) around the logic, its parameters from block
-  simulations of the extracted stage and the comparator in the same run at the same corner
-  (scripts/model_bench.py); noise is an estimate from .noise;
+- "model": the real-number SystemVerilog model (model/) around the logic, in the same run at the same
+  corner (scripts/model_bench.py): the stage's gains, residue constants and the other set's decision
+  term fitted to two conversions of the analog part on transistors with the extracted stage (offset
+  bench), the OTA's gain table, the noise (an estimate from .noise) and the comparator from block
+  simulations;
 - "schematic": the block's xschem netlist with estimated wire loads.
 
 The table below is written by `make datasheet` (scripts/datasheet.py) from the folders of the last
 `make signoff`; the status column is signoff's (its "on the schematic", said of every row of
-signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit fbf1936.
+signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit 88f7c1b.
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
 | row | parameter | limit | min | tt | max | crossings | unit | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| main_typ | DC error after self-calibration, typical | at most 2 | 0.595 | 0.595 | 0.595 |  | LSB | transistors, stage extracted | met |
-| main_all | DC error after self-calibration | at most 2 | 0.384 | 0.595 | 0.595 |  | LSB | transistors, stage extracted | met |
-| power | supply power at 500 kS/s | at most 2.5 | 1.453 | 1.453 | 1.453 |  | mW | transistors, stage extracted | met |
-| agree | model against transistors, DC codes | at most 2 | 1 | 1 | 1 |  | LSB | model and transistors | met |
-| dnl | DNL | at most 0.5 | 0.3637 | 0.3728 | 0.3814 |  | LSB | model | met |
-| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.08 | 59.49 | 59.49 |  | dB | model | met |
-| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5983 | 0.5985 | 0.5985 |  | V | model | met |
-| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 81.53 | 83.65 | 83.65 |  | dB | model | met (stretch) |
-| inl | INL | at most 0.5 | 0.2295 | 0.3946 | 0.3946 |  | LSB | model | met (stretch) |
-| settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.0136 | 0.1192 | 0.3299 |  | mV | extracted | met |
+| main_typ | DC error after self-calibration, typical | at most 2 | 0.676 | 0.676 | 0.676 |  | LSB | transistors, stage extracted | met |
+| main_all | DC error after self-calibration | at most 2 | 0.452 | 0.676 | 0.676 |  | LSB | transistors, stage extracted | met |
+| power | supply power at 500 kS/s | at most 2.5 | 1.452 | 1.452 | 1.452 |  | mW | transistors, stage extracted | met |
+| agree | model against transistors, DC codes | at most 2 | 0 | 1 | 1 |  | LSB | model and transistors | met |
+| dnl | DNL | at most 0.5 | 0.3773 | 0.3773 | 0.3853 |  | LSB | model | met |
+| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.18 | 59.44 | 59.63 |  | dB | model | met |
+| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5974 | 0.5978 | 0.5981 |  | V | model | met |
+| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 80.81 | 81.98 | 83.99 |  | dB | model | met (stretch) |
+| inl | INL | at most 0.5 | 0.2458 | 0.3 | 0.3 |  | LSB | model | met (stretch) |
+| settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.0116 | 0.1132 | 0.3088 |  | mV | extracted | met |
 | ota_gain | OTA open-loop gain over +-0.3 V | at least 66 | 72.34 | 75.25 | 75.25 | 68.98 to 75.02 | dB | schematic | met |
 | cmp_offset | comparator offset, sigma | at most 5 | 2.858 | 2.858 | 2.858 | 2.911 | mV | schematic | met |
-| noise | stage input noise, rms | at most 150 | 92.57 | 108.9 | 128.5 | 88.79 to 131.6 | uV | extracted | met |
+| noise | stage input noise, rms | at most 150 | 92.56 | 108.9 | 128.4 | 88.76 to 131.5 | uV | extracted | met |
 | loop_dm | phase margin, differential loop | at least 60 | 64.49 | 66.52 | 68.5 | 62.19 to 69.59 | deg | schematic | met |
 | loop_cm | phase margin, common-mode loop | at least 45 | 79.51 | 80.3 | 80.91 | 80.12 to 81.36 | deg | schematic | met |
 | startup | bias start-up from a 0 V supply ramp | at most 5 | 0.8146 | 1 | 1.009 | 0.8526 to 1.007 | us | schematic | met |
@@ -107,12 +111,13 @@ signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, com
 | flow_route | logic: route, DRC and antenna violations | at most 0 | 0 | 0 | 0 |  |  | routed logic | met |
 | flow_slow | logic: worst slack, slow, 5 % derate | at least 0 | 0.5518 | 0.5518 | 0.5518 |  | ns | routed logic | met |
 | flow_fast | logic: worst slack, fast, 5 % derate | at least 0 | 0.1819 | 0.1819 | 0.1819 |  | ns | routed logic | met |
+| box_forced | largest residue, D1 wrong at +-19.9 mV | at most 0.6 | 0.5969 | 0.5971 | 0.5973 | 0.5972 to 0.5973 | V | transistors, stage extracted | met |
 | loop_cm_held | phase margin, common-mode loop held | at least 45 | 79.51 | 80.3 | 80.91 |  | deg | schematic | met |
-| output_cm | output common mode at PH2E, CMFB converged | at most 10 | 0.8642 | 0.8642 | 6.325 | 2.175 to 5.751 | mV | transistors, stage extracted | met |
+| output_cm | output common mode at PH2E, CMFB converged | at most 10 | 0.8582 | 0.8582 | 6.323 | 2.184 to 5.745 | mV | transistors, stage extracted | met |
 | dac_errors | DAC latch errors in the converter bench | at most 0 | 0 | 0 | 0 |  |  | transistors, stage extracted | met |
-| stage_offset | stage input offset, sigma | at most 0.5 | 0.8635 | 0.8635 | 0.8635 |  | mV | extracted | missed (stretch) |
-| box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.766 | 1.766 | 1.766 |  | V | model | missed (stretch) |
-| stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0156 | 0.1063 | 0.2756 | 0.0225 to 0.288 | mV | extracted | met |
+| stage_offset | stage input offset, sigma | at most 0.5 | 0.7224 | 0.7224 | 0.7224 |  | mV | extracted | missed (stretch) |
+| box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.763 | 1.763 | 1.763 |  | V | model | missed (stretch) |
+| stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0144 | 0.101 | 0.258 | 0.0207 to 0.2733 | mV | extracted | met |
 <!-- end of the table -->
 
 Benches with printed figures and no row (`make printed`, last run on commit a02ba05, schematic;
@@ -133,17 +138,19 @@ The clk gap past 2 ns (ss_cold, ss_hot and three crossings) takes up only what t
 
 Not met, and printed in signoff/pending with their best figures: the stage's input offset against
 the plan's 0.5 mV (stage_offset, stretch) and with it the box at ±3 sigma (box_3sigma, stretch), and
-the plan's aim for the hold's noise (150 uV).
+the plan's aim for the hold's noise (150 uV). Found and listed there, with no row: storc_drv's
+force-bit latch drops a held 1 as PH2 falls in 1 of the 30 mismatch samples at tt, so such a part
+would calibrate a weight with the wrong forced bit.
 
 ## Power and area
 
 | block | power at tt | run | view |
 |---|---|---|---|
-| whole converter, VDD over five conversions | 1.453 mW | CI, adc bench | transistors, stage extracted |
+| whole converter, VDD over five conversions | 1.452 mW | CI, adc bench | transistors, stage extracted |
 | storc_ota (its own supply) | 1.095 mW | CI, ota bench | schematic |
 | storc_bias | 0.157 mW | CI, bias bench | schematic |
 | storc_cmp at 8 MHz | 2.4 uW | CI, cmp bench | schematic |
-| clocks, drivers, CMFB and references: the rest | 0.199 mW | difference of the above | |
+| clocks, drivers, CMFB and references: the rest | 0.198 mW | difference of the above | |
 | storc_logic, from simulated activity: a -1 dBFS sine after calibration (413 uW while calibrating; 843 uW by vectorless propagation) | 0.446 mW | CI, flow bench | routed logic, gate-level dump |
 
 | block | area | run |
@@ -154,7 +161,7 @@ the plan's aim for the hold's noise (150 uV).
 
 ## Plots
 
-Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit fbf1936; the
+Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit 88f7c1b; the
 layouts by scripts/layout_png.py.
 
 ![DNL and INL](plots/dnl_inl.png)
@@ -294,13 +301,14 @@ on met4 below everything.
 
 - Bank: 16 x 15 units in a ring of dummies at a pitch of 7.0 um across and 5.6 um up, set by capm.11
   (1.34 um from a capm to unrelated met3) and by the generator's bottom-plate contact, which reaches
-  1.66 um past the capm. The columns run AN AP BN BP BN BP AN AP | AP AN BP BN BP BN AP AN: a
-  column's top plates couple to its left neighbour's bottom tracks, and the right half repeats the
-  left with P and N swapped, so every neighbour pair of A and B appears in both polarities. Each
-  group has two columns a side; P and N of a set keep their centroids within 0.04 pitch of each
-  other and within 0.22 pitch of the centre line. C1 and C2 alternate row by row, the CM unit and C3
-  take the middle row of the group's inner pair, and the 12 spare places are dummies with both
-  plates on VSS.
+  1.66 um past the capm. The columns run AN BN BP AP AP BP BN AN | AP BN BP AN AN BP BN AP. A
+  column's top plates couple to its left neighbour's bottom tracks (about 1.4 fF a track), and the
+  other set's bottoms move between VREFP and VREFN with its decision: each group has one column
+  beside the other set's side P and one beside its side N, so that coupling cancels in the
+  differential output. Each group has two columns a side with its column centroid on the centre
+  line; its C1 and C2 x centroids lie within 0.25 pitch of it. C1 and C2 alternate row by row,
+  the CM unit and C3 take the middle row of the group's inner pair, and the 12 spare places are
+  dummies with both plates on VSS.
 - A column's top plates are joined by 0.4 um met4 bridges, since a full-width strip added about
   4.5 fF to each of its own bottom plates. A VSS met4 shield runs only where a side P bus faces a
   side N bus, 2.5 um from each, and spacing serves elsewhere. In the side strips each top-plate and
@@ -321,8 +329,8 @@ on met4 below everything.
 
 Every measurement starts from a sentinel and is checked. A failed one, or in the stage benches a
 final value more than 30 mV from ideal, is counted in meas_failed and no headline figure is printed.
-The CMFB node has no DC path. The ota, loop, noise, settle, stage and offset benches put its steady
-state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts over a run).
+The CMFB node has no DC path. The ota, loop, noise, settle, stage, offset and box benches put its
+steady state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts over a run).
 
 | bench | circuit, sources and clocks | figures |
 |---|---|---|
@@ -336,12 +344,13 @@ state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microvolts ov
 | bias | storc_bias, OTA and CMFB as loads, VDD ramped from 0 V in 1 us through 10 ohm, 20 us | ibias_ua, start_us, t90_us (VDD at 90 %), ifin_ua (at the end), bias_power_mw (IBOTA included) |
 | settle | storc_stage, storc_bias, storc_clkgen, storc_drv, storc_cmp as in storc_adc, roles through 1 kohm 2 ns after their edge, references, VIN and CLK as in the adc bench | S_r55_mv, S_fin_mv, S_err_mv, S_drift_uv, S_cm_mv, S_d for amp_z1 and amp_z0, err_mv |
 | stage | storc_stage alone, controls through 300 ohm with 0.5 ns edges in storc_drv's order, storc_bias, storc_cmp in reset | S_err_mv, S_fin_mv, S_ideal_mv, S_cm_mv for six steps, err_mv |
-| noise | .noise of the tracking, amplify and hold networks, 100 Hz to 100 GHz, summing nodes biased by 1 Gohm | vn_track_uv, vn_amp_uv, vn_hold_uv, vn_uv, vn_conv_uv, noise_dead |
-| offset | storc_stage driven as in the stage bench for eleven clocks, storc_bias, storc_cmp in reset | X_c1_mv, X_c0_mv, X_out_offset_mv, X_r_mv, X_g, X_offset_mv, h, hold_c_mv, S_e55_uv, beta, ocm_mv |
+| noise | .noise of the tracking, amplify and hold networks, 100 Hz to 100 GHz, summing nodes biased by 1 Gohm | vn_track_uv, vn_amp_uv, vn_hold_uv, vn_uv, vn_conv_uv, noise_dead, beta (the amplify's feedback factor, AC at 1 MHz) |
+| offset | storc_adc from its operating point, the logic's roles from PWL sources on storc_seq's edges through 500 ohm (benches/driven.inc, norm.inc, roles.inc), references, VIN and CLK as in the adc bench: two NORM conversions of +0.12 and -0.34 V with every decision forced | vin_C_mv, res_C_N_mv, dec_C_N and e55_C_N_uv for clocks 0-11 (read by model_bench.py), ocm_mv; with zero_only, force_lost and X_out_offset_mv |
+| box | the offset bench's circuit: a conversion held to +19.9 mV with D1 forced to 0 and one held to -19.9 mV with D1 forced to 1, the comparator deciding after D1, each from the idle state | residue_v (largest \|residue\| 0.2 ns before PH2E falls, clocks 1-11 of both), hold_pos_mv, hold_neg_mv, res_pos_N_mv, res_neg_N_mv |
 | adc | the converter on transistors, storc_logic in d_cosim, from a 0 V supply | power_mw, vocm_err_mv, vref_err_mv, cal_w1..cal_w12, then adc_codes.py and the model's agree step |
 | ocm | the adc bench's converter (benches/converter.inc) for its first 8 us | vocm_abs_mv (largest \|CM - VCM\| at PH2E over the held clocks 7-12 of the settling count, once the drift between clocks 1-6 and 7-12 is under 2 mV), vocm_held_mv, vocm_drift_mv, vocm_amp_lo_mv, vocm_amp_hi_mv, vocm_amp_mean_mv (calibration clocks 13-28) |
-| model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, then the model | dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
-| model_offset | 30 fixed-seed samples of the offset bench's zero-input clocks at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), residue_3sigma_v |
+| model | model_bench.py: offset, ota, noise, cmp and cmp_noise at the corner, the stage's constants fitted, then the model | param_*, stage_X_out_offset_mv, stage_fit_err_mv, dnl_lsb, inl_lsb, sndr_db, sfdr_db, residue_v (as under Plots) |
+| model_offset | 30 fixed-seed samples of the offset bench's zero-input amplifies at tt, then the residue box at ±3 sigma | X_out_offset_mean_mv, X_out_offset_sigma_mv, offset_sigma_mv (worse sigma over 56/29), offset_samples, force_lost_samples, residue_3sigma_v |
 | ctrl | `make ctrl`: storc_logic_top unchanged around the stage and comparator models in Verilator (model/storc_ctrl_tb.sv), then storc_logic_top alone in Icarus (tests/logic/storc_reset_tb.sv) | checks, failures, unknown |
 | flow | flow/run.sh: storc_logic through ORFS on sky130hd, repaired at slow and fast; the routed block judged in one openroad run a corner on the final odb and SPEF (flow/judge.tcl) | violations, slack_slow_ns, slack_fast_ns, area_um2, power_uw |
 
@@ -402,18 +411,28 @@ sum_{j=0..10} G^(-2j), the sum being about 1.366. The 100 Hz lower end matches t
 of the bias resistor and of A's VIN switch must be nonzero, or noise_dead = 1 and no vn_uv is
 printed.
 
-**Stage offset.** A and B take turns as in a conversion, B sampling only through TRKOUT or TRKZERO,
-and each output is read at PH2E and 55 ns after PH2 rises. X_c1_mv and X_c0_mv are set X's
-zero-input amplifies (D = 1 and 0, ideal ∓0.559 V), X_out_offset_mv = (c1 + c0)/2 and
-X_r_mv = (c0 - c1)/2. X_g is A's gain on va = +0.52 V and B's on A's hold of vh = -0.53 V. h comes
-from A's holds of vh and of zero (hold_c_mv). A samples vh a clock after B's last zero-input
-amplify, so that the step on A's bottoms does not couple into B's held tops. beta = V(SUMP,
-SUMN)/V(OUTP, OUTN) is read by an AC run at 1 MHz in the amplify state. zero_only = 1 runs the first
-five clocks only, for mismatch.
+**Stage constants.** The offset bench runs the analog part as the logic drives it: storc_clkgen,
+storc_drv and the comparator clocked, the roles changing 0.35 ns after CLK's edges with 0.2 ns ramps,
+the input stepping 10 ns into clock 12, while both sets reset. The decisions, forced through
+FORCE_EN and FORCE_BIT as an ideal stage takes them, give each set D = 0 and 1 after the other set's
+D = 0 and 1 within its first five amplifies. Every residue is read 0.2 ns before PH2E falls, where the
+next set samples, its decision from the amplifying set's reference switches, and 55 ns after PH2
+rises. model_bench.py takes h and the hold offset from the two holds and fits each set's
+out = G in + (c1 or c0 by D) ± p by the other set's last decision (+p after D = 1) to its amplifies
+after an amplify, input and output inside ±0.6 V, after undoing the model's droop on the OTA's
+table; it stops where the fit misses a residue by more than 1 mV. The settling table takes the same
+amplifies. zero_only = 1 runs four zero-input amplifies (B, A, B, A with D of 1, 1, 0, 0) for the
+mismatch samples: X_out_offset_mv = (c1 + c0)/2, and force_lost counts the amplifies whose reference
+switch disagrees with the forced bit.
 
-**ngspice options.** The settle, stage and offset benches run reltol 1e-4 with gear (amp_z1 at tt
-0.0146 mV, 0.0154 mV at 1e-5, schematic) and `tran 1n`. zero_only has no latch and runs the default
-reltol (18 s of CPU against 32 s at tt, extracted, output offsets within 2.6 uV). The drv bench runs
+**Box on transistors.** Each conversion runs twice from the idle state: up to its hold, then whole,
+its input moved after the first run by the hold output's distance from ±19.9 mV over 56/57. No
+figure is printed unless both holds land within 20 uV of their targets.
+
+**ngspice options.** The settle and stage benches run reltol 1e-4 with gear (amp_z1 at tt
+0.0146 mV, 0.0154 mV at 1e-5, schematic) and `tran 1n`. The offset and box benches run trapezoidal
+integration and KLU at reltol 1e-4 without bypass and `tran 1n` (the box bench's residues within
+5 uV of the same run at `tran 10n`, which saved 7 % of the CPU); zero_only runs the default reltol. The drv bench runs
 reltol 1e-4, because at 1e-3 (tt) a shut DAC latch lost its forced 1 and -10 mV was decided as 1.
 The adc bench runs trapezoidal integration, KLU, bypass and xtrtol=7, about 2.5 times faster than
 gear and the sparse solver. ngspice tightens the truncation-error test seven times wherever an
@@ -435,7 +454,7 @@ Each script exits with status 1 and a message on a missing, garbled or incomplet
 | scripts/drv_pulses.py | drv_en.txt (each switch's EN), drv_dac.txt (each DAC latch's GATE and input) | the drv figures, naming each stray pulse and pair |
 | scripts/merge_extraction.py | IN.spice | OUT.spice, MOS fingers as m = mult = N with ad/as/pd/ps summing to each net's total, MIM units as m = N, mf = mult = N, parallel C summed, shorted dummies dropped |
 | scripts/gen_schematics.py | its tables of storc_capset and storc_clkgen | xschem/storc_{capset,clkgen}.sch, or exit 1 under `--check` on a difference |
-| scripts/model_bench.py | the block decks' figures at signoff's corner | model.params, the model's figures (`model`), the mismatch box (`offset`), model_code_K and model_diff_lsb (`agree`) |
+| scripts/model_bench.py | the block decks' figures at signoff's corner | the stage's fitted constants, model.params, the model's figures (`model`), the mismatch box and the samples that lost a forced bit (`offset`), model_code_K and model_diff_lsb (`agree`) |
 | scripts/model_metrics.py | the model's codes | DNL and INL from a ramp, SNDR, SFDR and ENOB from a coherent FFT |
 | scripts/datasheet.py | signoff's run folders | the plots and the tables of this sheet and the README |
 | scripts/layout_png.py | a GDS cell | a PNG in the kit's layer colours, through KLayout |
@@ -450,13 +469,13 @@ Each script exits with status 1 and a message on a missing, garbled or incomplet
 | test_drv_pulses.py | known strays, overlaps and gaps, the judged window, the tied-off drive, the DAC latches' hold |
 | test_merge_extraction.py | swapped fingers in either order, unequal widths and reversed MIM units kept apart, dummies dropped, C kept, bad input |
 | test_generated.py | committed schematics equal the generator's output, an inner net spelt like a port refused |
-| test_model_bench.py | deck assembly, parameters' units and signs, missing figures or signoff environment |
+| test_model_bench.py | deck assembly with the benches' includes, a known stage fitted back with either set's gain and the decision term's sign, residues past the box left out, a missing decision pair, a missed residue, garbled decisions, the settling table, the droop undone, the offset samples with one that lost a bit, parameters' units and signs, missing figures or signoff environment |
 | test_model_metrics.py | ideal and bowed ramps, wide and narrow codes in both orders, known sines, non-coherent records |
 | test_datasheet.py | the worst settling step in either order, table rows, missing or garbled values and markers |
 | test_layout_png.py | a missing GDS and wrong arguments |
 | test_logic.py | the logic bench (Icarus) passes with at least EXPECTED_CHECKS checks, and a wrong file list, an inverted comparator and the planted sequencer jump fail |
 | test_logic_cosim.py | storc_logic in d_cosim: CAL_BUSY and the OTA hold through the settling count, DOUT = 512, the roles of clocks 0, 7 and 8 of the first calibration conversion (k = 8), 10 and 11 clocks for k = 8 and 7 |
-| test_model.py | the model in Verilator and Icarus: ideal codes, a monotonic ramp, both alike with noise, one conversion of latency, a wrong-sign residue constant, the box at ±20 mV, bad params files |
+| test_model.py | the model in Verilator and Icarus: ideal codes, a monotonic ramp, both alike with noise, one conversion of latency, a wrong-sign residue constant, the box at ±20 mV, the decision term's residue against its equations, bad params files |
 | test_ctrl.py | known and garbled logs, the product passes, the planted AVG-latch fault fails on a copy, a register without reset counted as unknown, a missing simulator, a crash and a time-out |
 | test_flow_figures.py | known reports give known figures; missing, garbled or inconsistent reports and unconstrained slack fail |
 | test_flow_png.py | a missing GDS and wrong arguments |

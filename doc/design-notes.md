@@ -1059,3 +1059,65 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   and the converter bench's breakpoints, about 10 % on its four runs of 13-14 CPU-minutes. Within
   30 minutes on eight cores and 100 on two; the ocm bench's 8 us could be cut to the held clocks'
   6.2 us if the margin is needed.
+
+## The residue box at 20 mV of comparator offset (rows box, box_forced; storc_capbank, the model)
+- Failed: box bench (benches/box.sp, new: storc_adc on transistors from its operating point, the
+  logic's roles from PWL sources on storc_seq's edges, the stage's merged extraction, a hold output
+  of -19.9 mV with D1 forced to 1): at ff_hot the residues ran -598.8, -599.7, -599.9, -600.4 mV and
+  on to -702.6 mV in clock 11. Row box_forced in the bench's first form (both conversions in one
+  run): ff_hot 0.7032 V, x_ff_hot_lv_plo 0.7577 V, tt 0.5984, ss_cold 0.5981, ss_hot 0.5980 and
+  x_ff_cold_hv_plo 0.5988 V (signoff sim box); in its present form ff_hot 0.7652 V. The model's row
+  box read 0.5985 V at worst (CI, commit fbf1936).
+- Cause: the column order put each top group beside the other set's opposite side only: A's side-P
+  top took 1.38 / 1.61 fF from B's side-N C1 / C2 bottoms and 0.18 / 0.17 fF from B's side-P ones,
+  and alike for every top. A charge count of the extraction's capacitances on a set's floating tops,
+  from its sample to the end of its amplify (a script run here, not kept), gives: the other set's
+  C1 bottoms, which go from VREFP or VREFN to OUT while this set amplifies, act cross-coupled as a
+  negative feedback capacitance (G up about 0.11 %) and add a term of the other set's decision; its
+  C2 bottoms, from this set's input to OUT, act as a negative C2 (G up about 0.07 %). At a 29 fF unit
+  (ff_hot's low MIM) G 1.9357 (A) and 1.9356 (B), the fixed point r/(G-1) 0.5990 V, the decision
+  term 0.72 and 0.83 mV: about 19.9 mV of comparator offset stays inside the box.
+- Why the model passed: its offset deck ran the stage alone under ideal PWL controls, and in its
+  zero-input amplifies the other set tracked zero, where its OUT-connected bottoms carry its +-r
+  and cancel the decision's term (-0.06 mV there); it read G 1.9337 and 1.9322 at ff_hot.
+- Fix of the model: the offset deck runs storc_adc as the box bench does, two NORM conversions with
+  every decision forced as an ideal stage takes it, and scripts/model_bench.py fits each set's G, c1,
+  c0 and the decision term p to the amplifies inside the box; the stage model adds +p after the
+  other set's D = 1 and -p after D = 0. On the old order at ff_hot: G 1.93572 and 1.93554, p -0.708
+  and -0.766 mV, row box 0.9337 V (signoff sim model, the deck's first form with the comparator
+  deciding); the forced form gives G 1.93562 and 1.93533, p -0.707 and -0.783 mV.
+- Fix: columns AN BN BP AP AP BP BN AN | AP BN BP AN AN BP BN AP, one column of each group beside
+  the other set's side P and one beside its side N, each group's centroid on the centre line (found
+  by a search over half orders with two columns of each group a half). The same count: G 1.9309 and
+  1.9316 at 29 fF and 1.9309 and 1.9315 at 37 fF, decision term 0.004 and 0.065 mV. storc_stage
+  DRC, LVS, extraction and stage row met (signoff run signoff/storc_stage.toml).
+- Run (signoff sim, extracted, the benches' present form): box_forced tt 0.5971, ss_cold 0.5969,
+  ss_hot 0.5969, ff_hot 0.5973 V, x_box_forced 0.5973 (x_ff_hot_lv_plo) and 0.5972 V
+  (x_ff_cold_hv_plo); the residue falls from the first amplify on. Model: G 1.9289-1.9316, p under
+  0.07 mV, box 0.5974 (ss_hot) to 0.5981 V (ff_hot), dnl 0.358-0.401, inl 0.261-0.336 LSB.
+- Tolerance (the model's box mode on the model bench's parameters, the comparator offset searched to
+  0.05 mV, run here): ff_hot 19.25 (+) and 19.57 mV (-) on the old order, 20.92 and 21.24 mV on the
+  new; tt 21.04 / 21.18, ss_cold 21.21 / 21.30, ss_hot 21.30 / 21.39 mV (CI's parameters, commit
+  88f7c1b).
+- The offset deck's first form let the comparator decide; with the planted comparator fault (44 mV
+  off) its residues ran out of the box and the fit lost a pair of decisions, so the model bench
+  stopped before the DNL. Forced decisions keep the constants independent of the comparator: the
+  fault reads dnl 19.8 LSB at tt (signoff sim model on a patched copy). The settling table keeps to
+  the box too: a residue run out to 1.22 V at ss_cold had given it a 3 mV end point and INL 0.81 LSB.
+- The first amplify after the hold, which the fit leaves out, sits 0.03 (ss_cold) to 0.25 mV
+  (ff_hot) off it at a 0.33 V input, the others within 0.14 mV (signoff sim model, the four
+  corners). The model gives each set one G; the box's worst case starts from a hold near 20 mV, where
+  that difference is about 15 uV.
+
+## storc_drv: a force-bit latch that drops a held 1 (found, not mended)
+- Found: offset deck, zero-input amplifies with forced decisions, 30 fixed-seed mismatch samples at
+  tt (the model_offset bench, extracted stage): in sample 8 the force-bit latch xlfbit (drv_lat, open
+  in PH2) falls from 1.81 V to 0.09 V within 0.75 ns as PH2 falls, while FORCE_BIT stays at 1.8 V,
+  and set A's DAC takes 0 where 1 is forced. The same at reltol 1e-3, 1e-4 and 1e-5; the other 29
+  samples keep their bits.
+- Effect: every calibration forces D(k) through this latch, so a part with that draw measures a
+  weight with the wrong bit. No row holds it; the converter's two mismatch runs (make adc-mismatch)
+  drew other seeds.
+- Not mended here. The offset deck counts force_lost, the model_offset bench lists such samples
+  (force_lost_samples) and takes the offset's sigma from the others; signoff/pending keeps the row
+  drv-force-latch.
