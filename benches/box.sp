@@ -5,6 +5,7 @@ save v(xadc.outp) v(xadc.outn) v(xadc.ph2) v(xadc.ph2e) v(vcm)
 + v(xadc.a_refp) v(xadc.a_refn) v(xadc.b_refp) v(xadc.b_refn)
 let nidle = 1
 let nconv = 1
+let nper = 16
 let target = 19.9m
 let h0 = 56/57
 let nfail_all = 0

@@ -1,4 +1,4 @@
-.param tclk=125n tc0=250n
+.param tclk=125n tc0=125n
 * supply, references and common mode as in the converter bench, from the operating point
 vdds vdds 0 {vdd}
 rdd vdds vdd 0.2

@@ -7,7 +7,7 @@ let pwp[1] = 0.9
 let pwn[1] = 0.9
 let c = 0
 while c < nconv
-  let tq = tc0 + (nidle + 16 * c) * tclk + 10n
+  let tq = tc0 + (nidle + nper * c) * tclk + 10n
   let vq = vin[c]
   let pwp[2 + 4 * c] = tq
   let pwp[3 + 4 * c] = pwp[1 + 4 * c]

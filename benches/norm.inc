@@ -1,7 +1,7 @@
 .control
 * SCHEDULE: nidle idle clocks, then nconv conversions from their clock 12 as storc_seq's NORM
-* runs them; conversion c takes D(n) from the comparator where force[12 c + n] < 0, else forced to
-* it through FORCE_EN and FORCE_BIT
+* runs them, nper clocks each (16, or 12 to end after clock 7); conversion c takes D(n) from the
+* comparator where force[12 c + n] < 0, else forced to it through FORCE_EN and FORCE_BIT
 compose t_a_rst     values 1 1 0 0 1 1 0
 compose t_a_trkin1  values 0 0 1 0 0 0 0
 compose t_a_trkin   values 0 1 1 0 0 0 0
@@ -18,7 +18,7 @@ compose t_b_hold    values 0 0 0 0 0 0 0
 compose t_b_amp     values 0 0 0 0 1 1 0
 compose t_ota_hold2 values 1 1 1 0 0 0 0
 * a role's level in each class of clock: idle, 12, 13-15, 0, 1, 3-11 odd, 2-10 even
-let nj = nidle + 16 * nconv
+let nj = nidle + nper * nconv
 let nseq = vector(nj)
 let conv = vector(nj)
 let cls = 0 * vector(nj)
@@ -28,8 +28,8 @@ while j < nj
   let conv[j] = -1
   if j >= nidle
     let m = j - nidle
-    let c = floor(m / 16)
-    let mm = m - 16 * c
+    let c = floor(m / nper)
+    let mm = m - nper * c
     let n = mm + 12 - 16 * floor((mm + 12) / 16)
     let odd = n - 2 * floor(n / 2)
     let nseq[j] = n

@@ -4,11 +4,12 @@
 .csparam zero_only={zero_only}
 .include "$ROOT/benches/driven.inc"
 .control
-* two conversions with every decision forced as an ideal stage takes it: each set amplifies with
-* D = 0 and 1 after the other set's D = 0 and 1 within the first five amplifies, residues 50 mV or
-* more from a decision's threshold, so that the comparator's offset plays no part
-let nidle = 2
+* the first seven amplifies of two conversions, every decision forced as an ideal stage takes it:
+* each set amplifies with D = 0 and 1 after the other set's D = 0 and 1 within the first five,
+* residues 50 mV or more from a decision's threshold, so that the comparator's offset plays no part
+let nidle = 1
 let nconv = 2
+let nper = 12
 compose vin values 0.12 0.34
 let vin[1] = -vin[1]
 compose forced values 1 0 0 1 1 0 1 1 0 0 0 0 0 1 1 0 1 0 1 0 1 0
@@ -94,7 +95,7 @@ if (nfail = 0) & (zero_only < 0.5)
   foreach c 0 1
     let x = 1e3 * vin[$c]
     echo "vin_{$c}_mv = $&x"
-    foreach n 0 1 2 3 4 5 6 7 8 9 10 11
+    foreach n 0 1 2 3 4 5 6 7
       let i = 12 * $c + $n
       let x = 1e3 * res[i]
       echo "res_{$c}_{$n}_mv = $&x"

@@ -126,7 +126,7 @@ def sample_header(header, seed, work):
 
 # MODEL PARAMETERS FROM THE BLOCK FIGURES
 CONVERSIONS = 2          # of the offset deck
-CLOCKS = 12              # read in each: the hold (0) and the amplifies 1-11
+CLOCKS = 8               # read in each: the hold (0) and the amplifies 1-7
 FIT_LIMIT = 1e-3         # V: a residue the fitted stage misses by more is a failed read or fit
 BOX = 0.6                # V: the residues fitted
 
@@ -301,8 +301,16 @@ NOISE_NEED = ["beta", "vn_track_uv", "vn_hold_out_uv", "vn_amp_out_uv", "vn_conv
 def stage_figures(work, header, netlist, with_ota=True):
     """The stage's constants fitted to the offset deck's conversions, the OTA's table about the
     converter's output common mode with the amplify's feedback factor, and the comparator."""
-    deck = run_spice("offset", "benches/offset.sp", work, header, netlist, need=["ocm_mv"])
-    ota = noise = None
+    decks = {"offset": ("benches/offset.sp", ["ocm_mv"]), "cmp": ("benches/cmp.sp", ["offset_mv"])}
+    if with_ota:
+        decks["noise"] = ("benches/noise.sp", NOISE_NEED)
+    # the decks side by side: the offset deck takes most of the time
+    with ThreadPoolExecutor(len(decks)) as pool:
+        runs = {name: pool.submit(run_spice, name, deck, work, header, netlist, need=need)
+                for name, (deck, need) in decks.items()}
+        found = {name: run.result() for name, run in runs.items()}
+    deck, cmp, noise = found["offset"], found["cmp"], found.get("noise")
+    ota = None
     if with_ota:
         target = deck["ocm_mv"] * 1e-3
         ota = run_spice("ota", "benches/ota.sp", work, header, netlist,
@@ -310,12 +318,9 @@ def stage_figures(work, header, netlist, with_ota=True):
                         need=[f"gain_vod_{i}_db" for i in range(len(OTA_VOD))] + ["ocm_mv"])
         if abs(ota["ocm_mv"] - deck["ocm_mv"]) > 1.0:
             raise Bad(f"ota: output common mode {ota['ocm_mv']:.2f} mV, not the converter's {deck['ocm_mv']:.2f} mV")
-        noise = run_spice("noise", "benches/noise.sp", work, header, netlist, need=NOISE_NEED)
-        beta = noise["beta"]
-    stage = fit_stage(deck, droop_undoer(ota, beta) if ota else None)
+    stage = fit_stage(deck, droop_undoer(ota, noise["beta"]) if ota else None)
     stage["settle"] = settle_table(deck)
     stage["ocm_mv"] = deck["ocm_mv"]
-    cmp = run_spice("cmp", "benches/cmp.sp", work, header, netlist, need=["offset_mv"])
     return stage, ota, noise, cmp
 
 

@@ -64,14 +64,14 @@ KNOWN = {"a_g": 1.9312, "b_g": 1.9268, "a_c1": -0.5592, "a_c0": 0.5581, "b_c1": 
          "b_c0": 0.5590, "a_p": -0.0007, "b_p": 0.0004, "h": 0.9841, "hold_c": 0.0003}
 
 
-def deck_figures(known=KNOWN, inputs=(0.37, -0.41), cmp_offset=0.0):
+def deck_figures(known=KNOWN, inputs=(0.12, -0.34), cmp_offset=0.0):
     fig = {"ocm_mv": 1.0}
     for c, vin in enumerate(inputs):
         fig[f"vin_{c}_mv"] = vin * 1e3
         v = known["h"] * vin + known["hold_c"]
         fig.update({f"res_{c}_0_mv": v * 1e3, f"dec_{c}_0": 0.0, f"e55_{c}_0_uv": 5.0})
         prev = None
-        for n in range(1, 12):
+        for n in range(1, mb.CLOCKS):
             x = "b" if n % 2 else "a"
             d = int(v + cmp_offset > 0)
             memory = 0.0 if prev is None else (known[f"{x}_p"] if prev else -known[f"{x}_p"])
@@ -112,7 +112,7 @@ def test_fit_missing_a_decision_pair_fails():
 
 def test_fit_leaves_out_residues_past_the_box():
     fig = deck_figures()
-    fig["res_0_5_mv"] = 640.0
+    fig["res_1_7_mv"] = 640.0
     found = mb.fit_stage(fig)
     assert found["a_g"] == pytest.approx(KNOWN["a_g"]) and found["b_g"] == pytest.approx(KNOWN["b_g"])
 
@@ -124,7 +124,7 @@ def test_fit_refuses_a_stage_it_cannot_follow():
         mb.fit_stage(fig)
 
 
-@pytest.mark.parametrize("key, value", [("dec_0_3", 0.5), ("dec_1_9", 2.0)])
+@pytest.mark.parametrize("key, value", [("dec_0_3", 0.5), ("dec_1_6", 2.0)])
 def test_garbled_decision_fails(key, value):
     fig = deck_figures()
     fig[key] = value
@@ -134,14 +134,14 @@ def test_garbled_decision_fails(key, value):
 
 def test_missing_read_fails():
     fig = deck_figures()
-    del fig["res_1_11_mv"]
-    with pytest.raises(mb.Bad, match="res_1_11_mv"):
+    del fig["res_1_7_mv"]
+    with pytest.raises(mb.Bad, match="res_1_7_mv"):
         mb.fit_stage(fig)
 
 
 def test_settle_table_ascends_without_the_holds():
     table = mb.settle_table(deck_figures())
-    assert len(table) == 22
+    assert len(table) == 14
     outs = [out for out, _ in table]
     assert outs == sorted(outs) and all(b > a for a, b in zip(outs, outs[1:]))
     assert all(e == pytest.approx(-50.0 * out * 1e-6) for out, e in table)
@@ -149,11 +149,11 @@ def test_settle_table_ascends_without_the_holds():
 
 def test_settle_table_keeps_to_the_box():
     fig = deck_figures()
-    fig["res_1_11_mv"], fig["e55_1_11_uv"] = 1218.0, 3000.0
+    fig["res_1_7_mv"], fig["e55_1_7_uv"] = 1218.0, 3000.0
     fig["res_0_4_mv"] = -610.0
     table = mb.settle_table(fig)
-    # clock 11 of conversion 1 out, and clocks 4 and 5 of conversion 0 (out of and into -610 mV)
-    assert len(table) == 19 and max(abs(out) for out, _ in table) <= 0.6
+    # clock 7 of conversion 1 out, and clocks 4 and 5 of conversion 0 (out of and into -610 mV)
+    assert len(table) == 11 and max(abs(out) for out, _ in table) <= 0.6
 
 
 def stage_constants():

@@ -345,7 +345,7 @@ steady state V(CMFB) = V(VCMB) + output CM - V(VCM) on it through 1 Gohm (microv
 | settle | storc_stage, storc_bias, storc_clkgen, storc_drv, storc_cmp as in storc_adc, roles through 1 kohm 2 ns after their edge, references, VIN and CLK as in the adc bench | S_r55_mv, S_fin_mv, S_err_mv, S_drift_uv, S_cm_mv, S_d for amp_z1 and amp_z0, err_mv |
 | stage | storc_stage alone, controls through 300 ohm with 0.5 ns edges in storc_drv's order, storc_bias, storc_cmp in reset | S_err_mv, S_fin_mv, S_ideal_mv, S_cm_mv for six steps, err_mv |
 | noise | .noise of the tracking, amplify and hold networks, 100 Hz to 100 GHz, summing nodes biased by 1 Gohm | vn_track_uv, vn_amp_uv, vn_hold_uv, vn_uv, vn_conv_uv, noise_dead, beta (the amplify's feedback factor, AC at 1 MHz) |
-| offset | storc_adc from its operating point, the logic's roles from PWL sources on storc_seq's edges through 500 ohm (benches/driven.inc, norm.inc, roles.inc), references, VIN and CLK as in the adc bench: two NORM conversions of +0.12 and -0.34 V with every decision forced | vin_C_mv, res_C_N_mv, dec_C_N and e55_C_N_uv for clocks 0-11 (read by model_bench.py), ocm_mv; with zero_only, force_lost and X_out_offset_mv |
+| offset | storc_adc from its operating point, the logic's roles from PWL sources on storc_seq's edges through 500 ohm (benches/driven.inc, norm.inc, roles.inc), references, VIN and CLK as in the adc bench: two NORM conversions of +0.12 and -0.34 V up to clock 7, every decision forced | vin_C_mv, res_C_N_mv, dec_C_N and e55_C_N_uv for clocks 0-7 (read by model_bench.py), ocm_mv; with zero_only, force_lost and X_out_offset_mv |
 | box | the offset bench's circuit: a conversion held to +19.9 mV with D1 forced to 0 and one held to -19.9 mV with D1 forced to 1, the comparator deciding after D1, each from the idle state | residue_v (largest \|residue\| 0.2 ns before PH2E falls, clocks 1-11 of both), hold_pos_mv, hold_neg_mv, res_pos_N_mv, res_neg_N_mv |
 | adc | the converter on transistors, storc_logic in d_cosim, from a 0 V supply | power_mw, vocm_err_mv, vref_err_mv, cal_w1..cal_w12, then adc_codes.py and the model's agree step |
 | ocm | the adc bench's converter (benches/converter.inc) for its first 8 us | vocm_abs_mv (largest \|CM - VCM\| at PH2E over the held clocks 7-12 of the settling count, once the drift between clocks 1-6 and 7-12 is under 2 mV), vocm_held_mv, vocm_drift_mv, vocm_amp_lo_mv, vocm_amp_hi_mv, vocm_amp_mean_mv (calibration clocks 13-28) |
@@ -413,9 +413,10 @@ printed.
 
 **Stage constants.** The offset bench runs the analog part as the logic drives it: storc_clkgen,
 storc_drv and the comparator clocked, the roles changing 0.35 ns after CLK's edges with 0.2 ns ramps,
-the input stepping 10 ns into clock 12, while both sets reset. The decisions, forced through
-FORCE_EN and FORCE_BIT as an ideal stage takes them, give each set D = 0 and 1 after the other set's
-D = 0 and 1 within its first five amplifies. Every residue is read 0.2 ns before PH2E falls, where the
+the input stepping 10 ns into clock 12, while both sets reset. Each conversion ends after clock 7,
+where clock 12 of the next follows as it follows clock 11. The decisions, forced through FORCE_EN
+and FORCE_BIT as an ideal stage takes them, give each set D = 0 and 1 after the other set's D = 0
+and 1 within its first five amplifies. Every residue is read 0.2 ns before PH2E falls, where the
 next set samples, its decision from the amplifying set's reference switches, and 55 ns after PH2
 rises. model_bench.py takes h and the hold offset from the two holds and fits each set's
 out = G in + (c1 or c0 by D) ± p by the other set's last decision (+p after D = 1) to its amplifies
