@@ -7,7 +7,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -327,15 +326,11 @@ def stage_figures(work, header, netlist, with_ota=True):
 def offset_sigma(work, header, netlist):
     """Sigma of each set's output offset over fixed-seed mismatch samples of the zero-input deck,
     and the samples where the DAC did not take a forced bit."""
-    def sample(seed):
-        return run_spice(f"offset_sample{seed}", "benches/offset.sp", work, sample_header(header, seed, work),
-                         netlist, {"zero_only": 1}, need=["force_lost"])
-
-    # half the cores this process may use: the samples run beside the other benches
-    workers = max(1, len(os.sched_getaffinity(0)) // 2)
-    seeds = range(1, OFFSET_SAMPLES + 1)
-    with ThreadPoolExecutor(workers) as pool:
-        figures = dict(zip(seeds, pool.map(sample, seeds)))
+    figures = {}
+    for seed in range(1, OFFSET_SAMPLES + 1):
+        figures[seed] = run_spice(f"offset_sample{seed}", "benches/offset.sp", work,
+                                  sample_header(header, seed, work), netlist, {"zero_only": 1},
+                                  need=["force_lost"])
     return sample_offsets(figures)
 
 
