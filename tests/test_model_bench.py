@@ -279,3 +279,18 @@ def test_agree_needs_the_supply(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n")
     assert mb.main(["agree"]) == 1
+
+
+def test_stage_figures_runs_each_deck_once(monkeypatch, tmp_path):
+    ran = []
+
+    def fake_run(name, deck, work, header, netlist, params=None, need=()):
+        ran.append(name)
+        return {"offset": {"ocm_mv": 905.0}, "cmp": {"offset_mv": -1.5}}[name]
+
+    monkeypatch.setattr(mb, "run_spice", fake_run)
+    monkeypatch.setattr(mb, "fit_stage", lambda deck, undo: {"a_g": 1.93})
+    monkeypatch.setattr(mb, "settle_table", lambda deck: [])
+    stage, ota, noise, cmp = mb.stage_figures(tmp_path, tmp_path / "h", tmp_path / "n", with_ota=False)
+    assert sorted(ran) == ["cmp", "offset"]
+    assert (stage["ocm_mv"], cmp["offset_mv"], ota, noise) == (905.0, -1.5, None, None)
