@@ -26,7 +26,7 @@ High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994, chapters 4 and 
 One line a row of the specification: its limit, the worst figure over the four corners (tt, ss_cold,
 ss_hot, ff_hot) and over the crossings where signoff/storc_crossings.toml (five) or
 signoff/storc_box.toml (ff's two) runs the row's bench, the view and signoff's status. Written by `make datasheet` (scripts/datasheet.py) from CI on a clean
-clone, commit 88f7c1b. The views: "extracted" is the drawn stage's merged Magic extraction with the
+clone, commit aea92aa. The views: "extracted" is the drawn stage's merged Magic extraction with the
 other blocks as schematics; "transistors" the whole converter in ngspice with the logic in d_cosim;
 "model" the real-number model in the same run, its stage constants fitted to two conversions of the
 analog part on transistors with the extracted stage, its other parameters from block simulations. Each figure per corner, power by block, area, plots and timing:
@@ -39,11 +39,11 @@ analog part on transistors with the extracted stage, its other parameters from b
 | main_all | at most 2 | 0.676 (tt) |  | LSB | transistors, stage extracted | adc | met |
 | power | at most 2.5 | 1.4524 (tt) |  | mW | transistors, stage extracted | adc | met |
 | agree | at most 2 | 1 (tt) |  | LSB | model and transistors | adc | met |
-| dnl | at most 0.5 | 0.3853 (ff_hot) |  | LSB | model | model | met |
-| sndr | at least 56 | 59.18 (ff_hot) |  | dB | model | model | met |
-| box | at most 0.6 | 0.59814 (ff_hot) |  | V | model | model | met |
-| sfdr | at least 70 | 80.81 (ff_hot) |  | dB | model | model | met (stretch) |
-| inl | at most 0.5 | 0.3 (tt) |  | LSB | model | model | met (stretch) |
+| dnl | at most 0.5 | 0.3922 (ss_cold) |  | LSB | model | model | met |
+| sndr | at least 56 | 59.24 (ss_hot) |  | dB | model | model | met |
+| box | at most 0.6 | 0.59805 (tt) |  | V | model | model | met |
+| sfdr | at least 70 | 80.75 (tt) |  | dB | model | model | met (stretch) |
+| inl | at most 0.5 | 0.3368 (ss_cold) |  | LSB | model | model | met (stretch) |
 | settle | at most 0.59 | 0.3088 (ss_hot) |  | mV | extracted | settle | met |
 | ota_gain | at least 66 | 72.34 (ss_hot) | 68.984 (x_ss_hot_plo) | dB | schematic | ota | met |
 | cmp_offset | at most 5 | 2.8576 (tt, sigma of 30 samples) | 2.911 (x_ss_cold_plo, sigma of 30 samples) | mV | schematic | cmp | met |
@@ -57,12 +57,12 @@ analog part on transistors with the extracted stage, its other parameters from b
 | flow_route | at most 0 | 0 (tt) |  |  | routed logic | flow | met |
 | flow_slow | at least 0 | 0.5518 (tt) |  | ns | routed logic | flow | met |
 | flow_fast | at least 0 | 0.1819 (tt) |  | ns | routed logic | flow | met |
+| stage_offset | at most 0.5 | 0.7226 (tt) |  | mV | extracted | model_offset | missed (stretch) |
+| box_3sigma | at most 0.6 | 1.7633 (tt) |  | V | model | model_offset | missed (stretch) |
 | box_forced | at most 0.6 | 0.59734 (ff_hot) | 0.59731 (x_ff_hot_lv_plo) | V | transistors, stage extracted | box | met |
 | loop_cm_held | at least 45 | 79.513 (ss_cold) |  | deg | schematic | loop | met |
 | output_cm | at most 10 | 6.3229 (ff_hot) | 5.7447 (x_ss_cold_plo) | mV | transistors, stage extracted | ocm | met |
 | dac_errors | at most 0 | 0 (tt) |  |  | transistors, stage extracted | adc | met |
-| stage_offset | at most 0.5 | 0.7224 (tt) |  | mV | extracted | model_offset | missed (stretch) |
-| box_3sigma | at most 0.6 | 1.7631 (tt) |  | V | model | model_offset | missed (stretch) |
 | stage_settle | at most 0.59 | 0.258 (ss_hot) | 0.2733 (x_ff_cold_phi) | mV | extracted | stage | met |
 <!-- end of the table -->
 
@@ -95,13 +95,13 @@ Verilator). Outside CI: `make printed` (tg, clk and drv, which no row runs), `ma
 converter with fixed-seed mismatch samples) and `make datasheet` (doc/plots and the two tables, from
 the last `make signoff`); `make flow` runs the flow bench's script alone.
 
-CI's time, on clean clones of commit fbf1936 with an empty HOME on this 8-core machine, two runs side
-by side: `taskset -c 2-7 bash .ci/run` on six cores took 32.3 minutes (1,939 s) and `taskset -c 0,1
-bash .ci/run` on two 82.9 minutes (4,976 s), both exit 0 with SIGNOFF PASS for storc, storc_stage and
-storc_crossings and the same figures. The converter bench (four corners, 13-14 CPU-minutes each) and
-the ocm bench (nine runs of about 5 CPU-minutes) set the time; the flow bench took 15 minutes on four
-threads and 26 on two in these runs. Commit 2cd6037 (documents since fbf1936) on all eight cores
-alone took 22.0 minutes (1,318 s), exit 0, with the same verdicts and figures.
+CI's time, on clean clones of commit aea92aa with an empty HOME on this 8-core machine, one run at a
+time: `bash .ci/run` on all eight cores took 28.0 minutes (1,678 s) and `taskset -c 0,1 bash
+.ci/run` on two 109.9 minutes (6,596 s), both exit 0 with SIGNOFF PASS for storc, storc_box,
+storc_crossings and storc_stage and the same figures. The converter bench (four corners), the box
+bench (four corners and two crossings, two conversions on transistors each), the offset deck inside
+the model bench and the ocm bench set the time; on two cores 10 minutes of CI's 120 are left
+(design notes).
 
 ## Layout of the tree
 

@@ -10,7 +10,7 @@ High-Accuracy, High-Speed Analog-to-Digital Converters", PhD thesis, MIT, 1994) 
 | 15-bit pipeline of 1-bit stages behind a sample-and-hold (sections 3.1, 6.1.1) | one stage reused every clock: a cyclic converter, two capacitor sets alternating; set A's hold into set B in clock 0 is the sample-and-hold | 500 kS/s at 10 bits needs 12 decisions in 2 us: one stage at 8 MHz does it with one OTA's power and area |
 | 2.4 um BiCMOS, bipolar amplifiers (chapter 6) | SKY130 1.8 V CMOS: NMOS-input folded cascode with SC common-mode feedback | the kit; a folded cascode holds >= 66 dB over +-0.3 V per side without a second stage once its cascode gates come from wide-swing replicas: least 69.1 dB over the four corners and five crossings (ota bench, schematic, CI; the first cut, with I*R cascode biases, fell to 60.3 dB at a crossing, review L1) |
 | larger swing and reference (section 6.1) | +-0.6 V differential (1.2 Vpp), VREFP 1.2 V, VREFN 0.6 V, VCM 0.9 V | the cascodes' headroom at 1.71 V |
-| C1 = C2, DAC step G*Vref/2 (sections 6.3, 4.7) | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the box row's comparator-offset tolerance: with ideal ratios the residue stays inside ±0.6 V up to (2 - G) Vref/G = 21.4 mV, the most radix 1.93 allows (plan, P1); the drawn stage with its wiring keeps 20.9 mV at ff_hot, its worst corner, and 21.0-21.4 mV at the others (the model on CI's parameters of commit 88f7c1b, the offset searched to 0.05 mV) |
+| C1 = C2, DAC step G*Vref/2 (sections 6.3, 4.7) | C1 = 27U on the reference + 1U to VCM, C2 = 28U, C3 = 1U; r = (G-1)*Vref (plan, P1) | the box row's comparator-offset tolerance: with ideal ratios the residue stays inside ±0.6 V up to (2 - G) Vref/G = 21.4 mV, the most radix 1.93 allows (plan, P1); the drawn stage with its wiring keeps 20.97 mV at tt, its worst corner, 21.03 mV at ff_hot and 21.16-21.47 mV at ss_cold and ss_hot (the model on CI's parameters of commit aea92aa, the offset searched to 0.05 mV) |
 | capacitors sized for 15 bits (section 6.4.3) | 57U per side of 4 x 4 um MIM (about 1.9 pF), sized for kT/C at 85 C: 72 uV for A's sample | 10 bits: the stage's 150 uV row and the cascade's 180 uV budget in the SNDR row (plan, Noise); larger sets cost the OTA settling current |
 | comparator offset handled by redundancy (section 4.5) | the same, plus three extra decisions in calibration conversions and averaging over 2^AVG | plan, R7 and R8 |
 

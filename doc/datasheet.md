@@ -84,7 +84,7 @@ signoff/storc_box.toml (1.71 V and 85 C; 1.89 V and -40 C; passives low). The vi
 
 The table below is written by `make datasheet` (scripts/datasheet.py) from the folders of the last
 `make signoff`; the status column is signoff's (its "on the schematic", said of every row of
-signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit 88f7c1b.
+signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, commit aea92aa.
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->
 | row | parameter | limit | min | tt | max | crossings | unit | view | status |
@@ -93,11 +93,11 @@ signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, com
 | main_all | DC error after self-calibration | at most 2 | 0.452 | 0.676 | 0.676 |  | LSB | transistors, stage extracted | met |
 | power | supply power at 500 kS/s | at most 2.5 | 1.452 | 1.452 | 1.452 |  | mW | transistors, stage extracted | met |
 | agree | model against transistors, DC codes | at most 2 | 0 | 1 | 1 |  | LSB | model and transistors | met |
-| dnl | DNL | at most 0.5 | 0.3773 | 0.3773 | 0.3853 |  | LSB | model | met |
-| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.18 | 59.44 | 59.63 |  | dB | model | met |
-| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5974 | 0.5978 | 0.5981 |  | V | model | met |
-| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 80.81 | 81.98 | 83.99 |  | dB | model | met (stretch) |
-| inl | INL | at most 0.5 | 0.2458 | 0.3 | 0.3 |  | LSB | model | met (stretch) |
+| dnl | DNL | at most 0.5 | 0.3858 | 0.3893 | 0.3922 |  | LSB | model | met |
+| sndr | SNDR, 100 kHz, -1 dBFS | at least 56 | 59.24 | 59.37 | 59.66 |  | dB | model | met |
+| box | largest residue, comparator offset +-20 mV | at most 0.6 | 0.5973 | 0.598 | 0.598 |  | V | model | met |
+| sfdr | SFDR, 100 kHz, -1 dBFS | at least 70 | 80.75 | 80.75 | 82.27 |  | dB | model | met (stretch) |
+| inl | INL | at most 0.5 | 0.2989 | 0.2989 | 0.3368 |  | LSB | model | met (stretch) |
 | settle | settling error at 55 ns, converter's stage | at most 0.59 | 0.0116 | 0.1132 | 0.3088 |  | mV | extracted | met |
 | ota_gain | OTA open-loop gain over +-0.3 V | at least 66 | 72.34 | 75.25 | 75.25 | 68.98 to 75.02 | dB | schematic | met |
 | cmp_offset | comparator offset, sigma | at most 5 | 2.858 | 2.858 | 2.858 | 2.911 | mV | schematic | met |
@@ -111,12 +111,12 @@ signoff/storc.toml, is left out: signoff/pending). Run: CI on a clean clone, com
 | flow_route | logic: route, DRC and antenna violations | at most 0 | 0 | 0 | 0 |  |  | routed logic | met |
 | flow_slow | logic: worst slack, slow, 5 % derate | at least 0 | 0.5518 | 0.5518 | 0.5518 |  | ns | routed logic | met |
 | flow_fast | logic: worst slack, fast, 5 % derate | at least 0 | 0.1819 | 0.1819 | 0.1819 |  | ns | routed logic | met |
+| stage_offset | stage input offset, sigma | at most 0.5 | 0.7226 | 0.7226 | 0.7226 |  | mV | extracted | missed (stretch) |
+| box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.763 | 1.763 | 1.763 |  | V | model | missed (stretch) |
 | box_forced | largest residue, D1 wrong at +-19.9 mV | at most 0.6 | 0.5969 | 0.5971 | 0.5973 | 0.5972 to 0.5973 | V | transistors, stage extracted | met |
 | loop_cm_held | phase margin, common-mode loop held | at least 45 | 79.51 | 80.3 | 80.91 |  | deg | schematic | met |
 | output_cm | output common mode at PH2E, CMFB converged | at most 10 | 0.8582 | 0.8582 | 6.323 | 2.184 to 5.745 | mV | transistors, stage extracted | met |
 | dac_errors | DAC latch errors in the converter bench | at most 0 | 0 | 0 | 0 |  |  | transistors, stage extracted | met |
-| stage_offset | stage input offset, sigma | at most 0.5 | 0.7224 | 0.7224 | 0.7224 |  | mV | extracted | missed (stretch) |
-| box_3sigma | largest residue, stage offset +-3 sigma | at most 0.6 | 1.763 | 1.763 | 1.763 |  | V | model | missed (stretch) |
 | stage_settle | settling error at 55 ns, stage alone | at most 0.59 | 0.0144 | 0.101 | 0.258 | 0.0207 to 0.2733 | mV | extracted | met |
 <!-- end of the table -->
 
@@ -161,7 +161,7 @@ would calibrate a weight with the wrong forced bit.
 
 ## Plots
 
-Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit 88f7c1b; the
+Made by `make datasheet` (scripts/datasheet.py) from the runs of CI on commit aea92aa; the
 layouts by scripts/layout_png.py.
 
 ![DNL and INL](plots/dnl_inl.png)

@@ -1121,3 +1121,28 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
 - Not mended here. The offset deck counts force_lost, the model_offset bench lists such samples
   (force_lost_samples) and takes the offset's sigma from the others; signoff/pending keeps the row
   drv-force-latch.
+
+## CI's time with the box bench and the converter-driven offset deck
+- Failed: commit 88f7c1b on clean clones, `taskset -c 2-7 bash .ci/run` beside `taskset -c 0,1 bash
+  .ci/run`: six cores 52.0 minutes (3,117 s), every configuration SIGNOFF PASS; two cores 104.9
+  minutes (6,294 s), storc_box FAIL: its run at x_ff_cold_hv_plo passed signoff's 30 minutes a run.
+  Fix: the box bench's time-out at 90 minutes (commit 0f40c6b).
+- Failed: commit 0f40c6b on all eight cores alone took 34.6 minutes (2,075 s), exit 0, against the
+  aim of 30. Cause: the offset deck's two 16-clock conversions on transistors in each of the four
+  model runs and the 30 mismatch samples of model_offset, behind which the converter runs waited.
+- Fix tried (commit a576086): each offset-deck conversion ends after clock 7, the model bench runs
+  its offset, cmp and noise decks side by side, model_offset's rows first of storc.toml's own, and
+  the 30 samples on four threads: 38.5 minutes (2,313 s), exit 0; the samples ran beside the
+  converter runs and slowed them. Commit f84a10b put the samples one after another and dropped the
+  import that the decks' threads still used: CI failed after 1,401 s (model and model_offset exit 1,
+  NameError). Commit aea92aa brings the import back with a test of stage_figures on stubbed decks.
+- Run: commit aea92aa on all eight cores alone, 28.0 minutes (1,678 s), exit 0, storc, storc_box,
+  storc_crossings and storc_stage SIGNOFF PASS; `taskset -c 0,1 bash .ci/run` on a clean clone of
+  the same commit, the other cores idle, 109.9 minutes (6,596 s), exit 0, the same verdicts and
+  values.csv: inside CI's 120 minutes on two cores with 10 to spare. On two cores the four box runs,
+  the ocm runs and the faults come after model_offset and the flow and set the end.
+- The shorter deck moved the fitted G by up to 0.6 per mille (ss_hot, set B: 1.92957 against
+  1.93066 on commit 88f7c1b; ff_hot 1.93056 and 1.93118 against 1.93078 and 1.93159) and the model's
+  box to 0.59726-0.59805 V (0.59737-0.59814 V on commit 88f7c1b); the comparator offset it
+  tolerates is now 20.97 mV at tt, its worst corner, and 21.03 mV at ff_hot (the model's box mode
+  on CI's parameters, searched to 0.05 mV, run here).

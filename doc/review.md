@@ -3,14 +3,14 @@
 One row for each finding of the plan's review (P1, P2, R1-R10), of the review of the first landing
 (L1-L6), of the review of the drawn stage (D1-D6) and of the box on transistors (D7): the bench or
 test that shows it and its present figure. "CI" is the whole `signoff run` of the configurations on
-a clean clone of commit 88f7c1b (README); rows R3, R6 and R7 quote the weights and the ctrl bench
+a clean clone of commit aea92aa (README); rows R3, R6 and R7 quote the weights and the ctrl bench
 from CI on commit fbf1936, whose logic and converter bench are unchanged; "make printed" is that
 target's run on commit a02ba05 (tg, clk and drv, which no row runs). Views as in the datasheet. Cases of the second review of the plan are in
 doc/design_review.rst.
 
 | # | finding | shown by | present figure (run, view) | state |
 |---|---|---|---|---|
-| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM; the residue constants fitted to the offset bench's conversions; the model's box row at +-20 mV and the box bench on transistors | r = (c0 - c1)/2: 558.4 mV (A), 558.6 mV (B) at tt (CI, model bench, extracted); residue_v 0.59737 to 0.59814 V at the four corners (CI, model); box_forced 0.5969 to 0.5973 V at the corners and ff's crossings (CI, transistors) | met |
+| P1 | DAC step of a C1 = C2 stage leaves 10.7 mV of comparator offset in the box | storc_capset: 27U of C1 on the reference, 1U on VCM; the residue constants fitted to the offset bench's conversions; the model's box row at +-20 mV and the box bench on transistors | r = (c0 - c1)/2: 558.4 mV (A), 558.6 mV (B) at tt (CI, model bench, extracted); residue_v 0.59726 to 0.59805 V at the four corners (CI, model); box_forced 0.5969 to 0.5973 V at the corners and ff's crossings (CI, transistors) | met |
 | P2 | stability judged only in amplify | loop bench: pm_hold_deg and pm_amp_deg, the row takes the worse | hold the worse everywhere: least 64.5 deg at the corners (ss_cold), 62.2 deg at x_ss_cold_plo (CI, schematic) | met |
 | R1 | comparator fires before the tracking set samples; D reaches the amplifying set unlatched | clk bench at the switches; per-set DAC latch in storc_drv; the converter bench's dac_errors | PH2 to PH2E >= 57.8 ns, PH2E to CMPCK >= 0.70 ns, CMPCK to PH2 >= 3.90 ns at the four corners and five crossings (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
 | R2 | plain 1.8 V transmission gates are off near 0.9 V at ss_cold | tg bench: ron_max_ohm of the LVT pair | 365 ohm at ss_cold and x_ss_cold_plo, at most 282 elsewhere (make printed, schematic) | met |
@@ -25,10 +25,10 @@ doc/design_review.rst.
 | L1 | OTA gain collapses at the crossings (60.3 dB) | ota bench (row ota_gain), x_ota_gain at the crossings, its +-0.3 V centred on VCM - 10 mV, the lowest output common mode that row output_cm allows; headroom_min_mv printed | least 72.3 dB at the corners (ss_hot), 69.0 dB at x_ss_hot_plo; headroom at least 56.3 mV (x_ss_hot_plo) (CI, schematic) | met |
 | L2 | stage noise over its limit at a crossing (152.3 uV) | noise bench at the corners and crossings (rows noise, x_noise) | at most 131.5 uV (x_ss_hot_plo; CI, extracted) | met |
 | L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench: dac_hold_ns; adc bench: dac_errors (project row) | dac_hold_ns 1.54 (ff_hot) to 3.63 (ss_cold) (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
-| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 59.18 to 59.63 dB at the four corners (CI, model) | met |
+| L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 59.24 to 59.66 dB at the four corners (CI, model) | met |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us to 2 % of the operating point, the whole run if never; planted fault bias_no_startup | 0.81 to 1.01 us at the corners and crossings; the fault reads 20 us at the four corners (CI, schematic; faults check) | met |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit fbf1936: 32.3 minutes on six cores (`taskset -c 2-7`) beside 82.9 minutes on two (`taskset -c 0,1`); commit 2cd6037 (documents since) 22.0 minutes on eight cores alone; exit 0 each, every configuration SIGNOFF PASS (CI) | met |
-| D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | column order of layout/capbank.tcl; the model bench's fitted constants (systematic output offset); model_offset bench (the box at +-3 sigma) | each group beside the other set's side P and side N once (review D7); output offsets -0.08 to -0.13 mV (A), -0.10 to -0.23 mV (B) at the four corners, against the plan's 0.3 (CI, model bench, extracted); at +-3 sigma of the random offset 1.763 V (CI, model_offset) | met for the systematic offset; the box at 3 sigma open (R5) |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit aea92aa, one run at a time: 28.0 minutes on eight cores, 109.9 minutes on two (`taskset -c 0,1`), 10 minutes inside CI's 120; exit 0 each, every configuration SIGNOFF PASS (CI) | met, with thin headroom on two cores |
+| D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | column order of layout/capbank.tcl; the model bench's fitted constants (systematic output offset); model_offset bench (the box at +-3 sigma) | each group beside the other set's side P and side N once (review D7); output offsets -0.09 to -0.13 mV (A), -0.04 to -0.19 mV (B) at the four corners, against the plan's 0.3 (CI, model bench, extracted); at +-3 sigma of the random offset 1.763 V (CI, model_offset) | met for the systematic offset; the box at 3 sigma open (R5) |
 | D2 | the offset bench no longer ran | benches/offset.sp, now storc_adc driven as its logic drives it, run by the model bench | meas_failed 0 at the four corners (CI, model bench, extracted) | done |
 | D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction | settle, noise, adc (main_typ, main_all, power, agree, dac_errors) and the model benches simulate it (CI) | done |
 | D4 | the NMOS cascodes lose headroom at the drawn stage's output common mode | ocm bench (rows output_cm, x_output_cm) at reltol 1e-4; adc bench's vocm_err_mv; ota bench about VCM - 10 mV | held common mode within 6.32 mV of VCM at the four corners and 5.74 mV at the crossings (CI, ocm bench, extracted); the adc bench -4.27 to +8.06 mV in a conversion (CI, transistors); the calibration amplifies reach -14.7 mV at ss_cold (CI, ocm bench, printed); NMOS cascodes 56.3 mV over Vdsat and 69.0 dB at x_ss_hot_plo at -10 mV (CI, ota bench) | met |
