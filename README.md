@@ -100,8 +100,9 @@ time: `bash .ci/run` on all eight cores took 28.0 minutes (1,678 s) and `taskset
 .ci/run` on two 109.9 minutes (6,596 s), both exit 0 with SIGNOFF PASS for storc, storc_box,
 storc_crossings and storc_stage and the same figures. The converter bench (four corners), the box
 bench (four corners and two crossings, two conversions on transistors each), the offset deck inside
-the model bench and the ocm bench set the time; on two cores 10 minutes of CI's 120 are left
-(design notes).
+the model bench and the ocm bench set the time; on two cores 10 minutes of CI's 120 are left. A
+second eight-core run (commit d023528, documents only since) took 30.3 minutes (1,817 s), over the
+aim of 30: pending row ci-time (design notes).
 
 ## Layout of the tree
 

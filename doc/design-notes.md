@@ -1141,6 +1141,15 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   the same commit, the other cores idle, 109.9 minutes (6,596 s), exit 0, the same verdicts and
   values.csv: inside CI's 120 minutes on two cores with 10 to spare. On two cores the four box runs,
   the ocm runs and the faults come after model_offset and the flow and set the end.
+- Failed: commit d023528 (documents only since aea92aa) on all eight cores alone took 30.3 minutes
+  (1,817 s), exit 0, every configuration SIGNOFF PASS, values.csv as before: the aim of 30 is met
+  once and missed once (pending row ci-time). Cause, from the run folders' times: signoff runs eight
+  of storc.toml's jobs at a time; from 454 s on the four converter runs (to 1,402-1,488 s),
+  model_offset (to 1,490 s) and the flow (to 1,289 s) hold six, the four box runs (350-460 s each
+  under load) and then the four ocm runs take turns in the other two, the last ocm run starts at
+  1,402 s and ends at 1,610 s, and the planted comparator fault's model runs take 203 s after it.
+  Not mended: moving model_offset or the box rows to a configuration of their own would free
+  storc's slots, untried on two cores.
 - The shorter deck moved the fitted G by up to 0.6 per mille (ss_hot, set B: 1.92957 against
   1.93066 on commit 88f7c1b; ff_hot 1.93056 and 1.93118 against 1.93078 and 1.93159) and the model's
   box to 0.59726-0.59805 V (0.59737-0.59814 V on commit 88f7c1b); the comparator offset it

@@ -27,7 +27,7 @@ doc/design_review.rst.
 | L3 | the converter's figures rest on a tolerance where the drv bench flipped a closed latch | drv bench: dac_hold_ns; adc bench: dac_errors (project row) | dac_hold_ns 1.54 (ff_hot) to 3.63 (ss_cold) (make printed, schematic); dac_errors 0 of 282 at the four corners (CI, transistors) | met |
 | L4 | the hold's noise is judged nowhere | noise bench prints vn_conv_uv; the model's SNDR takes sample, hold and amplify noise | sndr 59.24 to 59.66 dB at the four corners (CI, model) | met |
 | L5 | the start-up row cannot catch a dead bias | bias bench: start_us to 2 % of the operating point, the whole run if never; planted fault bias_no_startup | 0.81 to 1.01 us at the corners and crossings; the fault reads 20 us at the four corners (CI, schematic; faults check) | met |
-| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit aea92aa, one run at a time: 28.0 minutes on eight cores, 109.9 minutes on two (`taskset -c 0,1`), 10 minutes inside CI's 120; exit 0 each, every configuration SIGNOFF PASS (CI) | met, with thin headroom on two cores |
+| L6 | CI's headroom on a 2-core machine is thin | CI timed on clean clones on eight cores and on two (`taskset -c 0,1`) | commit aea92aa, one run at a time: 28.0 minutes on eight cores, 109.9 minutes on two (`taskset -c 0,1`), 10 minutes inside CI's 120; commit d023528 (documents since) 30.3 minutes on eight; exit 0 each, every configuration SIGNOFF PASS (CI) | open: pending ci-time |
 | D1 | the sets' top plates couple unequally to the other set's reference-switched bottoms | column order of layout/capbank.tcl; the model bench's fitted constants (systematic output offset); model_offset bench (the box at +-3 sigma) | each group beside the other set's side P and side N once (review D7); output offsets -0.09 to -0.13 mV (A), -0.04 to -0.19 mV (B) at the four corners, against the plan's 0.3 (CI, model bench, extracted); at +-3 sigma of the random offset 1.763 V (CI, model_offset) | met for the systematic offset; the box at 3 sigma open (R5) |
 | D2 | the offset bench no longer ran | benches/offset.sp, now storc_adc driven as its logic drives it, run by the model bench | meas_failed 0 at the four corners (CI, model bench, extracted) | done |
 | D3 | the converter's configuration did not simulate the drawn stage | storc_stage's `extracted` in storc.toml: the project's merge of Magic's extraction | settle, noise, adc (main_typ, main_all, power, agree, dac_errors) and the model benches simulate it (CI) | done |
