@@ -1149,7 +1149,8 @@ storc_stage, capacitance only); the notes before "The residue stage drawn" are a
   under load) and then the four ocm runs take turns in the other two, the last ocm run starts at
   1,402 s and ends at 1,610 s, and the planted comparator fault's model runs take 203 s after it.
   Not mended: moving model_offset or the box rows to a configuration of their own would free
-  storc's slots, untried on two cores.
+  storc's slots, untried on two cores. Commit 5c048f3 (documents and signoff/pending since) on
+  eight cores alone: 29.2 minutes (1,754 s), exit 0, every configuration SIGNOFF PASS, the same values.csv.
 - The shorter deck moved the fitted G by up to 0.6 per mille (ss_hot, set B: 1.92957 against
   1.93066 on commit 88f7c1b; ff_hot 1.93056 and 1.93118 against 1.93078 and 1.93159) and the model's
   box to 0.59726-0.59805 V (0.59737-0.59814 V on commit 88f7c1b); the comparator offset it
