@@ -29,7 +29,9 @@ signoff/storc_box.toml (ff's two) runs the row's bench, the view and signoff's s
 clone, commit aea92aa. The views: "extracted" is the drawn stage's merged Magic extraction with the
 other blocks as schematics; "transistors" the whole converter in ngspice with the logic in d_cosim;
 "model" the real-number model in the same run, its stage constants fitted to two conversions of the
-analog part on transistors with the extracted stage, its other parameters from block simulations. Each figure per corner, power by block, area, plots and timing:
+analog part on transistors with the extracted stage, its other parameters from block simulations;
+its dnl, inl, sndr and sfdr are at AVG = 5, noise from .noise (each run calibrates once, then
+converts the ramp or the sine), not figures for every AVG. Each figure per corner, power by block, area, plots and timing:
 [doc/datasheet.md](doc/datasheet.md).
 
 <!-- table written by scripts/datasheet.py from the last make signoff; do not edit by hand -->

@@ -59,7 +59,9 @@ are internal (doc/logic.md).
 - Start-up: the bias starts within 1.01 us of a supply ramp (bias bench, schematic); the logic then
   waits 32 clocks (4 us) with the OTA held and both sets reset before it calibrates.
 - Calibration: 214 x 2^AVG clocks and 26 of division: 28 us at AVG = 0, 860 us at AVG = 5, 3.4 ms at
-  AVG = 7 (doc/logic.md). DOUT holds 512 and CAL_BUSY is high until it ends.
+  AVG = 7 (doc/logic.md). DOUT holds 512 and CAL_BUSY is high until it ends. The calibrated
+  figures hold at the temperature of the calibration; calibrate again through CAL after the
+  temperature has moved.
 - Transfer: DOUT = clamp(512 + (Y + 8.5 - Y0) M / 2^24), with Y the sum of the calibrated weights of
   the decisions, Y0 the code of a zero input and M the scale from the weights' span. ±0.6 V spans
   about codes 9 to 1015: the hold's gain 56/57 is a 1.75 % gain error, no linearity error.
@@ -79,7 +81,10 @@ signoff/storc_box.toml (1.71 V and 85 C; 1.89 V and -40 C; passives low). The vi
   corner (scripts/model_bench.py): the stage's gains, residue constants and the other set's decision
   term fitted to two conversions of the analog part on transistors with the extracted stage (offset
   bench), the OTA's gain table, the noise (an estimate from .noise) and the comparator from block
-  simulations;
+  simulations. Its rows dnl, inl, sndr and sfdr are at AVG = 5, noise from .noise: the ramp run and
+  the sine run each calibrate once with AVG = 5, then convert, both with that noise; no row gives
+  them at another AVG.
+  The box row runs with the noise off;
 - "schematic": the block's xschem netlist with estimated wire loads.
 
 The table below is written by `make datasheet` (scripts/datasheet.py) from the folders of the last
@@ -171,7 +176,8 @@ calibration with AVG = 5 and noise: model at tt.
 
 ![FFT](plots/fft.png)
 
-4096-point coherent FFT, 819 cycles (99.976 kHz) at -1 dBFS, no window: model at tt.
+4096-point coherent FFT, 819 cycles (99.976 kHz) at -1 dBFS, no window, after a calibration with
+AVG = 5 and noise: model at tt.
 
 ![residue](plots/residue.png)
 

@@ -1,8 +1,8 @@
 # STORC review table
 
 One row for each finding of the plan's review (P1, P2, R1-R10), of the review of the first landing
-(L1-L6), of the review of the drawn stage (D1-D6) and of the box on transistors (D7): the bench or
-test that shows it and its present figure. "CI" is the whole `signoff run` of the configurations on
+(L1-L6), of the review of the drawn stage (D1-D6), of the box on transistors (D7) and of the
+documents' conditions (D8): the bench or test that shows it and its present figure. "CI" is the whole `signoff run` of the configurations on
 a clean clone of commit aea92aa (README); rows R3, R6 and R7 quote the weights and the ctrl bench
 from CI on commit fbf1936, whose logic and converter bench are unchanged; "make printed" is that
 target's run on commit a02ba05 (tg, clk and drv, which no row runs). Views as in the datasheet. Cases of the second review of the plan are in
@@ -35,3 +35,4 @@ doc/design_review.rst.
 | D5 | the review table did not match the runs | this table, each entry from CI on commit fbf1936 or make printed on commit a02ba05 | every row restated | done |
 | D6 | dac_errors 1 of 282 at ss_cold | adc bench with breakpoints ahead of CMPCK's rise, PH2's fall and PH1's rise (project row dac_errors), judged against runs at reltol 1e-4 without bypass | 0 of 282 at the four corners (CI, transistors, the stage extracted); codes within one of the tight runs' and W1 within 0.2 % at ss_cold, tt, ss_hot and ff_hot (design notes, signoff sim) | met |
 | D7 | the residue left the box on transistors at ff_hot with D1 wrong at 19.9 mV | box bench (rows box_forced, x_box_forced); model fitted to the converter | before 0.70 V (ff_hot); now 0.5969 to 0.5973 V (CI, transistors) | met |
+| D8 | model rows lacked their AVG; calibration lacked its temperature | datasheet (model view, Timing), README results | dnl, inl, sndr, sfdr named at AVG = 5, noise from .noise; recalibrate through CAL after temperature moves | done |
